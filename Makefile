@@ -1,0 +1,40 @@
+# ---------------------------------------------------------------------------
+# Makefile    Winlux build, tests and sign-off
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/winlux.toml
+BUILD   := build
+
+.PHONY: all rtl stimulus test chain signoff pending clean
+
+all: rtl
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+rtl: $(BUILD)/rtl/winlux_test.vvp
+
+$(BUILD)/rtl/winlux_test.vvp: rtl/winlux_test.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s winlux_test -o $@ $<
+
+stimulus:
+	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_50m.inc 20
+	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits.inc
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+chain: rtl
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

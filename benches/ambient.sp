@@ -1,0 +1,41 @@
+ambient: TIA input movement for 0 to 50 uA of ambient light
+* ---------------------------------------------------------------------------
+* ambient.sp    TIA input shift over the ambient range
+* ---------------------------------------------------------------------------
+.include ../circuits/winlux_core.spice
+.include ../circuits/winlux_analog.spice
+
+* ---------------------------------------------------------------------------
+* Supplies and photodiode model
+* ---------------------------------------------------------------------------
+vdda   vdda  0     {vdd}
+vddd   vddd  0     {vddd}
+vpd    vpd   0     3.3
+cpd    vpd   pd    300f
+idark  vpd   pd    1n
+iamb   vpd   pd    0
+
+* ---------------------------------------------------------------------------
+* Digital pins through driver resistance, code 4
+* ---------------------------------------------------------------------------
+vk0    k0    0     0
+vk1    k1    0     0
+vk2    k2    0     {vddd}
+ven    en    0     0
+vtx    tx    0     0
+rk0    k0    code0 1k
+rk1    k1    code1 1k
+rk2    k2    code2 1k
+ren    en    ten   1k
+rtx    tx    txb   1k
+
+xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog
+crx    rx    0     20f
+
+.control
+dc iamb 0 50u 5u
+let shift_mv = abs(v(pd)[10] - v(pd)[0]) * 1000
+let pd_mv    = v(pd)[0] * 1000
+print shift_mv pd_mv
+.endc
+.end

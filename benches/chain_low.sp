@@ -1,0 +1,57 @@
+chain_low: whole receiver, PRBS7 at 50 Mb/s on ambient light, code 4
+* ---------------------------------------------------------------------------
+* chain_low.sp    Whole-receiver bit errors at 50 Mb/s
+* ---------------------------------------------------------------------------
+* Runs of seven equal bits last 140 ns here, so the low-pass reference,
+* the DC loop and the coupling capacitor droop more than at 200 Mb/s.
+.include ../circuits/winlux_core.spice
+.include ../circuits/winlux_analog.spice
+.include stimulus/chain_bits_50m.inc
+
+.param iamb = 50u
+.param ipp  = 20u
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+vdda   vdda  0     {vdd}
+vddd   vddd  0     {vddd}
+vpd    vpd   0     3.3
+
+* ---------------------------------------------------------------------------
+* Photodiode model
+* ---------------------------------------------------------------------------
+cpd    vpd   pd    300f
+idark  vpd   pd    1n
+iamb   vpd   pd    {iamb}
+gdata  vpd   pd    bits  0     {ipp}
+
+* ---------------------------------------------------------------------------
+* Digital pins through driver resistance, code 4 (300 fF)
+* ---------------------------------------------------------------------------
+vk0    k0    0     0
+vk1    k1    0     0
+vk2    k2    0     {vddd}
+ven    en    0     0
+vtx    tx    0     0
+rk0    k0    code0 1k
+rk1    k1    code1 1k
+rk2    k2    code2 1k
+ren    en    ten   1k
+rtx    tx    txb   1k
+
+* ---------------------------------------------------------------------------
+* Receiver, rx_data loaded by the test logic's input and a wire
+* ---------------------------------------------------------------------------
+xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog
+crx    rx    0     20f
+
+.control
+save v(bits) v(rx) v(xdut.s2dp) v(xdut.s2dn)
+tran 50p 3.36u
+let eye = v(xdut.s2dp) - v(xdut.s2dn)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt v(bits) v(rx) eye
+.endc
+.end

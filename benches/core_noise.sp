@@ -1,0 +1,48 @@
+core_noise: input-referred noise of the core at code 7
+* ---------------------------------------------------------------------------
+* core_noise.sp    Core output noise and input-referred noise, code 7
+* ---------------------------------------------------------------------------
+* No KLU here: it breaks .noise.
+.include ../circuits/winlux_core.spice
+.include ../circuits/winlux_analog.spice
+
+.param iamb = 0
+
+* ---------------------------------------------------------------------------
+* Supplies and photodiode model
+* ---------------------------------------------------------------------------
+vdda   vdda  0     {vdd}
+vddd   vddd  0     {vddd}
+vpd    vpd   0     3.3
+cpd    vpd   pd    300f
+idark  vpd   pd    1n
+iamb   vpd   pd    {iamb} ac 1
+
+* ---------------------------------------------------------------------------
+* Digital pins through driver resistance, code 7 (450 fF)
+* ---------------------------------------------------------------------------
+vk0    k0    0     {vddd}
+vk1    k1    0     {vddd}
+vk2    k2    0     {vddd}
+ven    en    0     0
+vtx    tx    0     0
+rk0    k0    code0 1k
+rk1    k1    code1 1k
+rk2    k2    code2 1k
+ren    en    ten   1k
+rtx    tx    txb   1k
+
+xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog
+crx    rx    0     20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1meg 1g
+let zt = mag(v(xdut.s2dp) - v(xdut.s2dn))
+wrdata zt.txt zt
+noise v(xdut.s2dp, xdut.s2dn) iamb dec 50 100k 400meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,50 @@
+p1db: input 1-dB compression, 10 MHz sine on 50 uA ambient
+* ---------------------------------------------------------------------------
+* p1db.sp    Input 1-dB compression point at the s2d output
+* ---------------------------------------------------------------------------
+.include ../circuits/winlux_core.spice
+.include ../circuits/winlux_analog.spice
+
+.param iamb = 50u
+.param app  = 10
+
+* ---------------------------------------------------------------------------
+* Supplies and photodiode model, sine of app uA peak to peak
+* ---------------------------------------------------------------------------
+vdda   vdda  0     {vdd}
+vddd   vddd  0     {vddd}
+vpd    vpd   0     3.3
+cpd    vpd   pd    300f
+idark  vpd   pd    1n
+isig   vpd   pd    dc {iamb} sin({iamb} {app * 0.5u} 10meg)
+
+* ---------------------------------------------------------------------------
+* Digital pins through driver resistance, code 4
+* ---------------------------------------------------------------------------
+vk0    k0    0     0
+vk1    k1    0     0
+vk2    k2    0     {vddd}
+ven    en    0     0
+vtx    tx    0     0
+rk0    k0    code0 1k
+rk1    k1    code1 1k
+rk2    k2    code2 1k
+ren    en    ten   1k
+rtx    tx    txb   1k
+
+xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog
+crx    rx    0     20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.s2dp) v(xdut.s2dn)
+foreach amplitude 010 020 030 040 050 060 080 100
+  alterparam app = $amplitude
+  reset
+  tran 0.1n 400n
+  let out = v(xdut.s2dp) - v(xdut.s2dn)
+  wrdata p1db_{$amplitude}.txt out
+end
+.endc
+.end

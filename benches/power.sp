@@ -1,0 +1,51 @@
+power: supply power while receiving PRBS7 at 200 Mb/s
+* ---------------------------------------------------------------------------
+* power.sp    Supply power from a transient
+* ---------------------------------------------------------------------------
+* vpd biases the photodiode and belongs to the bench, so it is not counted.
+.include ../circuits/winlux_core.spice
+.include ../circuits/winlux_analog.spice
+.include stimulus/chain_bits.inc
+
+.param iamb = 50u
+.param ipp  = 20u
+.csparam supply_a = {vdd}
+.csparam supply_d = {vddd}
+
+* ---------------------------------------------------------------------------
+* Supplies and photodiode model
+* ---------------------------------------------------------------------------
+vdda   vdda  0     {vdd}
+vddd   vddd  0     {vddd}
+vpd    vpd   0     3.3
+cpd    vpd   pd    300f
+idark  vpd   pd    1n
+iamb   vpd   pd    {iamb}
+gdata  vpd   pd    bits  0     {ipp}
+
+* ---------------------------------------------------------------------------
+* Digital pins through driver resistance, code 4
+* ---------------------------------------------------------------------------
+vk0    k0    0     0
+vk1    k1    0     0
+vk2    k2    0     {vddd}
+ven    en    0     0
+vtx    tx    0     0
+rk0    k0    code0 1k
+rk1    k1    code1 1k
+rk2    k2    code2 1k
+ren    en    ten   1k
+rtx    tx    txb   1k
+
+xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog
+crx    rx    0     20f
+
+.control
+save vdda#branch vddd#branch
+tran 20p 500n
+meas tran ia avg vdda#branch from=180n to=500n
+meas tran id avg vddd#branch from=180n to=500n
+let power_mw = -(ia * supply_a + id * supply_d) * 1000
+print power_mw
+.endc
+.end

@@ -1,0 +1,45 @@
+tia_poles: closed-loop TIA transimpedance for its pole pair
+* ---------------------------------------------------------------------------
+* tia_poles.sp    Closed-loop pole pair of the TIA
+* ---------------------------------------------------------------------------
+* The TIA sees its real input and output loads inside the whole receiver.
+.include ../circuits/winlux_core.spice
+.include ../circuits/winlux_analog.spice
+
+.param iamb = 0
+
+* ---------------------------------------------------------------------------
+* Supplies and photodiode model
+* ---------------------------------------------------------------------------
+vdda   vdda  0     {vdd}
+vddd   vddd  0     {vddd}
+vpd    vpd   0     3.3
+cpd    vpd   pd    300f
+idark  vpd   pd    1n
+iamb   vpd   pd    {iamb} ac 1
+
+* ---------------------------------------------------------------------------
+* Digital pins through driver resistance
+* ---------------------------------------------------------------------------
+vk0    k0    0     0
+vk1    k1    0     0
+vk2    k2    0     0
+ven    en    0     0
+vtx    tx    0     0
+rk0    k0    code0 1k
+rk1    k1    code1 1k
+rk2    k2    code2 1k
+ren    en    ten   1k
+rtx    tx    txb   1k
+
+xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog
+crx    rx    0     20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1meg 5g
+let zt = v(xdut.xcore.tiaout)
+wrdata tia.txt zt
+.endc
+.end

@@ -1,0 +1,44 @@
+* ---------------------------------------------------------------------------
+* winlux_degen.spice    Common-source stage with switched capacitive degeneration
+* ---------------------------------------------------------------------------
+* The zero 1/(2 pi RS Ceq) sits on the TIA pole at code 7 and moves out of
+* band at code 0. The ib diode, with 12 x RS below it, is a 1/12 replica of
+* the stage and biases its gate through 1 Mohm, so the coupling capacitor
+* frees the stage from the TIA output level.
+
+.subckt winlux_degen vdda vss in out code0 code1 code2 ib
+
+* ---------------------------------------------------------------------------
+* Gate bias and coupling
+* ---------------------------------------------------------------------------
+xmrep  ib    ib    srep  vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/12 replica, 10 uA
+xrrep  srep  vss   vss         sky130_fd_pr__res_high_po w=0.35 l=17.12                                    $ 12 x RS
+xrbias ib    gate  vss         sky130_fd_pr__res_high_po w=0.35 l=1004                                     $ 1 Mohm, 2 us with Cc
+xcc    gate  in                sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                  $ Cc 2 pF
+
+* ---------------------------------------------------------------------------
+* Stage
+* ---------------------------------------------------------------------------
+xmamp  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58  $ 120 uA, gm RS about 3
+xrs    src   vss   vss         sky130_fd_pr__res_high_po w=1 l=3.47                                        $ RS 1.5 kohm
+xrd    vdda  out   vss         sky130_fd_pr__res_high_po w=1 l=3.78                                        $ RD 1.6 kohm, gain 0.8
+
+* ---------------------------------------------------------------------------
+* Degeneration array, 50 fF units
+* ---------------------------------------------------------------------------
+* Top plates face the source, bottom plates face the switches. Each switch
+* is scaled with its capacitance, so every branch has the same time constant.
+xcf1   src   vss               sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85                                    $ fixed 100 fF
+xcf2   src   vss               sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc0a   src   bot0              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85                                    $ bit 0, 50 fF
+xc1a   src   bot1              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85                                    $ bit 1, 100 fF
+xc1b   src   bot1              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc2a   src   bot2              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85                                    $ bit 2, 200 fF
+xc2b   src   bot2              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc2c   src   bot2              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc2d   src   bot2              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xms0   bot0  code0 vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ switch per unit, under 50 ps
+xms1   bot1  code1 vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xms2   bot2  code2 vss   vss   sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+.ends winlux_degen

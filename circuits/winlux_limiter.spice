@@ -1,0 +1,59 @@
+* ---------------------------------------------------------------------------
+* winlux_limiter.spice    limiting amplifier with hysteresis to rx_data
+* ---------------------------------------------------------------------------
+.subckt winlux_limiter vdda vddd vss inp inm out ib
+
+* ---------------------------------------------------------------------------
+* bias
+* ---------------------------------------------------------------------------
+xmb0  ib      ib     vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ unit, 10 uA
+xmt1  tail1   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=30   l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ 15x, 150 uA
+xmt2  tail2   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=30   l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ 15x
+xmt3  tail3   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=30   l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ 15x
+xmt4  tail4   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=20   l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58         $ 10x
+
+* ---------------------------------------------------------------------------
+* gain stage 1
+* ---------------------------------------------------------------------------
+* Input pair area sets the offset. The kit draws 3.36 mV um for each nfet_01v8
+* on its own, so 2.52 um2 gives 3.0 mV sigma for the pair, at about 17 fF a side.
+xm1a  s1m     inp    tail1 vss  sky130_fd_pr__nfet_01v8     w=6    l=0.42 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ offset
+xm1b  s1p     inm    tail1 vss  sky130_fd_pr__nfet_01v8     w=6    l=0.42 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ offset
+xr1a  vdda    s1m    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3                                       $ 0.3 V drop
+xr1b  vdda    s1p    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3                                       $ 0.3 V drop
+
+* ---------------------------------------------------------------------------
+* gain stage 2
+* ---------------------------------------------------------------------------
+xm2a  s2m     s1p    tail2 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
+xm2b  s2p     s1m    tail2 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
+xr2a  vdda    s2m    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3                                       $ 0.3 V drop
+xr2b  vdda    s2p    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3                                       $ 0.3 V drop
+
+* ---------------------------------------------------------------------------
+* hysteresis stage
+* ---------------------------------------------------------------------------
+* Cross-coupled loads wider than the diodes give the hysteresis.
+xm3a  hm      s2p    tail3 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
+xm3b  hp      s2m    tail3 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
+xp3a  hm      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ diode
+xp3b  hp      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ diode
+xp3c  hm      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=1.479 as=1.479 pd=10.78 ps=10.78  $ cross-coupled, 4 mV hysteresis at tt
+xp3d  hp      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=1.479 as=1.479 pd=10.78 ps=10.78  $ cross-coupled, 4 mV hysteresis at tt
+
+* ---------------------------------------------------------------------------
+* differential to single ended
+* ---------------------------------------------------------------------------
+xm4a  dm      hp     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lvt for headroom
+xm4b  se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lvt for headroom
+xp4a  dm      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
+xp4b  se      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
+
+* ---------------------------------------------------------------------------
+* output stage on vddd
+* ---------------------------------------------------------------------------
+xo1p  ob      se     vddd  vddd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ first inverter
+xo1n  ob      se     vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ first inverter
+xo2p  out     ob     vddd  vddd sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ drives 30 fF
+xo2n  out     ob     vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ drives 30 fF
+.ends winlux_limiter

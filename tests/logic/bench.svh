@@ -1,0 +1,112 @@
+// ---------------------------------------------------------------------------
+// bench.svh    Shared stimulus and frame reader for logic benches
+// ---------------------------------------------------------------------------
+// Included in the body of a bench that declares the winlux_test pins, so
+// the tasks below drive and watch them by name.
+
+localparam realtime PERIOD       = 5.0;
+localparam int      FRAME_BITS   = 67;
+localparam int      DONE_TIMEOUT = 4000;
+
+int failures = 0;
+
+// ---------------------------------------------------------------------------
+// Checks
+// ---------------------------------------------------------------------------
+function automatic void expect_true(input bit condition, input string what);
+  if (!condition) begin
+    failures++;
+    $display("  mismatch at %0t ps: %s", $time, what);
+  end
+endfunction
+
+task automatic finish_bench(input string name);
+  if (failures == 0)
+    $display("PASS %s", name);
+  else
+    $display("FAIL %s (%0d mismatches)", name, failures);
+  $finish;
+endtask
+
+// ---------------------------------------------------------------------------
+// Stimulus
+// ---------------------------------------------------------------------------
+task automatic reset_dut();
+  rst_n   = 1'b0;
+  test_en = 1'b0;
+  start   = 1'b0;
+  sweep   = 1'b0;
+  code    = 3'd0;
+  repeat (3) @(negedge tclk);
+  rst_n = 1'b1;
+  repeat (4) @(negedge tclk);
+endtask
+
+// Inputs change on the falling edge, away from the sampling edge
+task automatic pulse_start(input logic [2:0] value, input logic sweep_value);
+  @(negedge tclk);
+  code  = value;
+  sweep = sweep_value;
+  start = 1'b1;
+  @(negedge tclk);
+  start = 1'b0;
+endtask
+
+// ---------------------------------------------------------------------------
+// Frame reader
+// ---------------------------------------------------------------------------
+// Waits for done, then takes frame bit k on the falling edge inside the
+// k-th cycle after the rising edge on which done rose. Returns the cycles
+// from the call to that edge, or -1 on a time-out.
+task automatic read_frame(output logic [7:0][7:0] counts, output logic [2:0] best,
+                          output int latency);
+  logic [FRAME_BITS-1:0] frame;
+  int                    cycles;
+
+  latency = -1;
+  frame   = '0;
+  cycles  = 0;
+  while (cycles < DONE_TIMEOUT && done !== 1'b1) begin
+    @(posedge tclk);
+    #0.1;
+    cycles++;
+    if (done !== 1'b1)
+      expect_true(sdo === 1'b0, "sdo low before done");
+  end
+  if (done !== 1'b1) begin
+    expect_true(1'b0, "done never rose");
+  end else begin
+    latency = cycles;
+
+    for (int k = 0; k < FRAME_BITS; k++) begin
+      @(negedge tclk);
+      expect_true(sdo === 1'b0 || sdo === 1'b1, "sdo known in frame");
+      expect_true(done === 1'b1, "done held through frame");
+      frame[FRAME_BITS - 1 - k] = sdo;
+    end
+    repeat (8) begin
+      @(negedge tclk);
+      expect_true(sdo === 1'b0, "sdo low after frame");
+      expect_true(done === 1'b1, "done held after frame");
+    end
+  end
+
+  for (int i = 0; i < 8; i++)
+    counts[i] = frame[FRAME_BITS - 1 - 8*i -: 8];
+  best = frame[2:0];
+endtask
+
+// Expected frame for a single-code run
+task automatic expect_single(input logic [7:0][7:0] counts, input logic [2:0] best,
+                             input logic [2:0] tested, input logic [7:0] count,
+                             input logic [2:0] best_expected);
+  for (int i = 0; i < 8; i++)
+    if (i == tested)
+      expect_true(counts[i] == count,
+                  $sformatf("count[%0d] is %0d, expected %0d", i, counts[i], count));
+    else
+      expect_true(counts[i] == 8'd255,
+                  $sformatf("unmeasured count[%0d] is %0d, expected 255", i, counts[i]));
+  expect_true(best == best_expected,
+              $sformatf("best code is %0d, expected %0d", best, best_expected));
+endtask

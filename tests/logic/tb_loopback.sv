@@ -1,0 +1,102 @@
+// ---------------------------------------------------------------------------
+// tb_loopback.sv    Ideal loop-back runs at several delays
+// ---------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module tb_loopback;
+
+  logic       tclk = 1'b0;
+  logic       rst_n, test_en, start, sweep, rx_data;
+  logic [2:0] code;
+  wire        tx_bit, sdo, done;
+  wire  [2:0] code_sel;
+
+  `include "bench.svh"
+
+  localparam int SETTLE = 512;
+
+  winlux_test #(.SETTLE(SETTLE)) dut (.*);
+
+  always #(PERIOD / 2) tclk = ~tclk;
+
+  // Transport delay, so no bit is swallowed by an inertial delay
+  realtime delay = 16.7;
+  always @(tx_bit) rx_data <= #(delay) tx_bit;
+
+  // ---------------------------------------------------------------------------
+  // Window length, counted from inside the checkers
+  // ---------------------------------------------------------------------------
+  int compared_rise = 0;
+  int compared_fall = 0;
+
+  always @(posedge tclk) begin
+    if (dut.rise_checker.run && dut.rise_checker.locked && !dut.rise_checker.finished)
+      compared_rise++;
+    if (dut.fall_checker.run && dut.fall_checker.locked && !dut.fall_checker.finished)
+      compared_fall++;
+  end
+
+  // ---------------------------------------------------------------------------
+  // One single-code run
+  // ---------------------------------------------------------------------------
+  task automatic loop_run(input logic [2:0] tested, input logic sweep_value,
+                          input realtime loop_delay);
+    logic [7:0][7:0] counts;
+    logic [2:0] best;
+    int         latency;
+
+    delay = loop_delay;
+    repeat (20) @(negedge tclk);
+    compared_rise = 0;
+    compared_fall = 0;
+    pulse_start(tested, sweep_value);
+
+    // code_sel holds the sampled code while the pins move
+    code = ~tested;
+    @(negedge tclk);
+    expect_true(code_sel == tested, "code_sel holds the code under test");
+    expect_true(done === 1'b0, "done cleared by start");
+
+    fork
+      read_frame(counts, best, latency);
+
+      // A clean stream locks on exactly LOCK_RUN bits
+      begin
+        wait (dut.rise_checker.locked === 1'b1 && dut.fall_checker.locked === 1'b1);
+        expect_true(dut.rise_checker.searched == 16 && dut.fall_checker.searched == 16,
+                    $sformatf("lock after %0d and %0d bits, expected 16",
+                              dut.rise_checker.searched, dut.fall_checker.searched));
+      end
+    join
+    expect_single(counts, best, tested, 8'd0, tested);
+    expect_true(compared_rise == 127 && compared_fall == 127,
+                $sformatf("windows of %0d and %0d bits, expected 127",
+                          compared_rise, compared_fall));
+    expect_true(code_sel == tested, "code_sel after the run");
+    expect_true(latency > SETTLE + 16 + 127 && latency < SETTLE + 381 + 127 + 30,
+                $sformatf("run took %0d cycles", latency));
+    $display("  code %0d sweep %0b delay %.1f ns: count %0d, best %0d, %0d cycles",
+             tested, sweep_value, loop_delay, counts[tested], best, latency);
+  endtask
+
+  initial begin
+    rx_data = 1'b0;
+    reset_dut();
+    test_en = 1'b1;
+
+    loop_run(3'd5, 1'b0, 16.7);
+    loop_run(3'd0, 1'b0, 1.2);
+    loop_run(3'd2, 1'b0, 13.6);
+    loop_run(3'd7, 1'b1, 23.9);
+    loop_run(3'd3, 1'b0, 41.3);
+
+    finish_bench("tb_loopback");
+  end
+
+  initial begin
+    #100us;
+    $display("FAIL tb_loopback (watchdog)");
+    $finish;
+  end
+
+endmodule

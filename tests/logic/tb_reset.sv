@@ -1,0 +1,140 @@
+// ---------------------------------------------------------------------------
+// tb_reset.sv    Known outputs after reset, in every phase
+// ---------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module tb_reset;
+
+  logic       tclk = 1'b0;
+  logic       rst_n, test_en, start, sweep, rx_data;
+  logic [2:0] code;
+  wire        tx_bit, sdo, done;
+  wire  [2:0] code_sel;
+
+  `include "bench.svh"
+
+  winlux_test dut (.*);
+
+  // ---------------------------------------------------------------------------
+  // Clock that can be held
+  // ---------------------------------------------------------------------------
+  logic running = 1'b0;
+
+  always begin
+    #(PERIOD / 2);
+    if (running)
+      tclk = ~tclk;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Loop-back
+  // ---------------------------------------------------------------------------
+  logic delayed = 1'b0;
+  always @(tx_bit) delayed <= #(13.3) tx_bit;
+  assign rx_data = delayed;
+
+  // ---------------------------------------------------------------------------
+  // Unknown-output monitor
+  // ---------------------------------------------------------------------------
+  logic watching = 1'b0;
+  int   samples  = 0;
+
+  // Icarus 13 reports $isunknown of a concatenation as 1, so the reduction
+  // XOR, which turns any x or z into x, does the test.
+  always @(tx_bit, code_sel, sdo, done, tclk)
+    if (watching) begin
+      #0.01;
+      samples++;
+      expect_true((^{tx_bit, code_sel, sdo, done}) !== 1'bx,
+                  $sformatf("output unknown: tx_bit %b code_sel %b sdo %b done %b",
+                            tx_bit, code_sel, sdo, done));
+    end
+
+  task automatic expect_reset_values(input string phase);
+    expect_true({tx_bit, sdo, done} === 3'b000,
+                $sformatf("%s: tx_bit %b sdo %b done %b", phase, tx_bit, sdo, done));
+    expect_true(code_sel === code, $sformatf("%s: code_sel %b, code %b", phase, code_sel, code));
+  endtask
+
+  initial begin
+    logic [7:0][7:0] counts;
+    logic [2:0]      best;
+    int              latency;
+
+    // Known inputs, clock held low
+    rst_n   = 1'b1;
+    test_en = 1'b1;
+    start   = 1'b0;
+    sweep   = 1'b1;
+    code    = 3'd5;
+    #1;
+    rst_n = 1'b0;
+    #1;
+    watching = 1'b1;
+    expect_reset_values("reset without clock");
+
+    // Clock running in reset
+    running = 1'b1;
+    repeat (10) @(negedge tclk);
+    expect_reset_values("reset with clock");
+
+    // Normal mode after release
+    test_en = 1'b0;
+    sweep   = 1'b0;
+    rst_n   = 1'b1;
+    repeat (50) @(negedge tclk);
+    expect_reset_values("normal mode");
+
+    // Full run, then reset in the middle of the frame
+    test_en = 1'b1;
+    repeat (10) @(negedge tclk);
+    pulse_start(3'd2, 1'b0);
+    fork
+      read_frame(counts, best, latency);
+      begin
+        wait (done === 1'b1);
+        repeat (20) @(posedge tclk);
+        #1.3;
+        rst_n = 1'b0;
+        #0.1;
+        expect_reset_values("reset during frame");
+      end
+    join_any
+    disable fork;
+
+    // The aborted frame is not checked, only the known outputs
+    repeat (5) @(negedge tclk);
+    expect_reset_values("held in reset");
+    rst_n = 1'b1;
+
+    // Release is re-timed by two tclk edges, so start waits for it
+    @(posedge tclk);
+    #0.1;
+    expect_true(dut.reset_n === 1'b0, "release re-timed");
+    repeat (2) @(negedge tclk);
+
+    // A run after the abort completes
+    pulse_start(3'd4, 1'b1);
+    read_frame(counts, best, latency);
+    expect_single(counts, best, 3'd4, 8'd0, 3'd4);
+
+    // Reset with the clock stopped high
+    @(posedge tclk);
+    running = 1'b0;
+    #1;
+    rst_n = 1'b0;
+    #1;
+    expect_reset_values("reset with clock high");
+
+    watching = 1'b0;
+    expect_true(samples > 1000, $sformatf("monitor saw only %0d samples", samples));
+    finish_bench("tb_reset");
+  end
+
+  initial begin
+    #100us;
+    $display("FAIL tb_reset (watchdog)");
+    $finish;
+  end
+
+endmodule

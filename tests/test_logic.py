@@ -1,0 +1,87 @@
+# ---------------------------------------------------------------------------
+# test_logic.py    Icarus benches and synthesis check for winlux_test
+# ---------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "winlux_test.sv"
+BENCH_DIR = ROOT / "tests" / "logic"
+
+BENCHES = ["tb_loopback", "tb_stuck", "tb_errors", "tb_rank", "tb_reset", "tb_modes"]
+
+
+def require(tool):
+    path = shutil.which(tool)
+    if path is None:
+        pytest.fail(f"{tool} is not on PATH, so the logic cannot be checked")
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Icarus benches
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("bench", BENCHES)
+def test_bench(bench, tmp_path):
+    iverilog = require("iverilog")
+    vvp = require("vvp")
+    image = tmp_path / f"{bench}.vvp"
+
+    compiled = subprocess.run(
+        [iverilog, "-g2012", "-Wall", "-I", str(BENCH_DIR), "-s", bench,
+         "-o", str(image), str(RTL), str(BENCH_DIR / f"{bench}.sv")],
+        capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+
+    ran = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True,
+                         timeout=300, cwd=tmp_path)
+    output = ran.stdout + ran.stderr
+    lines = output.splitlines()
+    assert ran.returncode == 0, output
+    assert f"PASS {bench}" in lines, output
+    assert not any(line.startswith("FAIL") for line in lines), output
+
+
+# ---------------------------------------------------------------------------
+# Synthesis
+# ---------------------------------------------------------------------------
+def test_synthesis_has_no_latches(tmp_path):
+    yosys = require("yosys")
+    script = (f"read_slang {RTL}; synth -top winlux_test; "
+              "select -assert-none t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*; "
+              "stat")
+    ran = subprocess.run([yosys, "-p", script], capture_output=True, text=True,
+                         timeout=300, cwd=tmp_path)
+    assert ran.returncode == 0, ran.stdout[-4000:] + ran.stderr
+
+    cells = re.findall(r"^\s+(\d+)\s+cells$", ran.stdout, re.MULTILINE)
+    assert cells, "no cell count in the yosys report"
+    assert int(cells[-1]) > 100
+
+    flops = re.findall(r"^\s+(\d+)\s+\$_DFF\w*$", ran.stdout, re.MULTILINE)
+    assert flops, "no flip-flops in the yosys report"
+
+
+# ---------------------------------------------------------------------------
+# d_cosim smoke run
+# ---------------------------------------------------------------------------
+def test_cosim_loopback(tmp_path):
+    iverilog = require("iverilog")
+    ngspice = require("ngspice")
+    deck = ROOT / "tests" / "cosim" / "winlux_test_cosim.spice"
+
+    compiled = subprocess.run(
+        [iverilog, "-g2012", "-s", "winlux_test", "-o", "winlux_test.vvp", str(RTL)],
+        capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+
+    ran = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,
+                         timeout=300, cwd=tmp_path)
+    output = ran.stdout + ran.stderr
+    assert ran.returncode == 0, output[-4000:]
+    assert "PASS winlux_test_cosim" in output.splitlines(), output[-4000:]
+    assert "counts 255 255 255 255 255 255 0 255" in output, output[-4000:]

@@ -1,0 +1,222 @@
+# ---------------------------------------------------------------------------
+# post.py    Bench figures from ngspice ASCII output
+# ---------------------------------------------------------------------------
+import glob
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from winlux import measure, stimulus
+from winlux.measure import MeasureError
+
+BAND_LOW    = 100e3
+BAND_HIGH   = 375e6
+P1DB_FREQ   = 10e6
+P1DB_WINDOW = 200e-9
+
+
+# ---------------------------------------------------------------------------
+# Run folder and files
+# ---------------------------------------------------------------------------
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def supply(name):
+    try:
+        value = float(environment(name))
+    except ValueError:
+        raise MeasureError(f"{name} is not a number") from None
+    if not value > 0:
+        raise MeasureError(f"{name} is not positive")
+    return value
+
+
+def run_file(name):
+    return os.path.join(environment("SIGNOFF_DIR"), name)
+
+
+def read_table(path, columns):
+    name = os.path.basename(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{name} is missing")
+    with open(path) as stream:
+        lines = [line.split() for line in stream if line.strip()]
+    if not lines:
+        raise MeasureError(f"{name} is empty")
+
+    header, rows = lines[0], lines[1:]
+    if len(header) != columns:
+        raise MeasureError(f"{name} has {len(header)} columns, {columns} expected")
+    if any(re.fullmatch(r"[-+.0-9eE]+", word) for word in header):
+        raise MeasureError(f"{name} lacks its header line of vector names")
+    if len(rows) < 2:
+        raise MeasureError(f"{name} holds {len(rows)} rows")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != columns:
+            raise MeasureError(f"{name} line {number} has {len(row)} values, {columns} expected")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{name} holds a value that is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{name} holds NaN or infinity")
+    return data
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+def chain(arguments):
+    if len(arguments) > 1:
+        raise MeasureError("chain takes at most one argument, the bit period in ns")
+    try:
+        bit = float(arguments[0]) * 1e-9 if arguments else stimulus.BIT_NS * 1e-9
+    except ValueError:
+        raise MeasureError("the bit period must be a number of ns") from None
+    time, sent, rx, eye = read_table(run_file("chain.txt"), 4).T
+    bits = stimulus.chain_bits()
+    start = stimulus.START_NS * 1e-9
+    if not measure.pattern_matches(time, sent, bits, start, bit, 0.5):
+        raise MeasureError("v(bits) in chain.txt is not the chain pattern")
+
+    errors, latency = measure.chain_errors(time, rx, bits, start, bit, supply("SIGNOFF_VDDD"))
+    eye_opening = measure.eye_opening(time, eye, bits, start, bit)
+    return [("errors", errors), ("latency_ns", latency * 1e9), ("eye_mv", eye_opening * 1e3)]
+
+
+def core_ac(arguments):
+    bandwidths, zt_refs, figures = [], [], []
+    for code in range(8):
+        freq, zt = read_table(run_file(f"ac_code{code}.txt"), 2).T
+        bandwidths.append(measure.bandwidth(freq, zt))
+        zt_refs.append(measure.reference_zt(freq, zt))
+    figures += [(f"bw_code{code}_mhz", bw / 1e6) for code, bw in enumerate(bandwidths)]
+    figures += [(f"zt_code{code}_dbohm", measure.zt_dbohm(zt)) for code, zt in enumerate(zt_refs)]
+
+    codes = measure.code_figures(bandwidths, zt_refs)
+    figures += [("bw_top_mhz",      codes["bw_top"] / 1e6),
+                ("bw_rise_min_mhz", codes["bw_rise_min"] / 1e6),
+                ("bw_ratio",        codes["bw_ratio"]),
+                ("zt_min_dbohm",    codes["zt_min_dbohm"])]
+    return figures
+
+
+def core_noise(arguments):
+    freq, density = read_table(run_file("noise.txt"), 2).T
+    zt_freq, zt = read_table(run_file("zt.txt"), 2).T
+    out_rms = measure.integrated_noise(freq, density, BAND_LOW, BAND_HIGH)
+    zt_ref = measure.reference_zt(zt_freq, zt)
+    in_rms = measure.input_noise(out_rms, zt_ref)
+    return [("out_rms_uv", out_rms * 1e6), ("zt10_dbohm", measure.zt_dbohm(zt_ref)), ("in_rms_na", in_rms * 1e9)]
+
+
+def p1db(arguments):
+    paths = sorted(glob.glob(run_file("p1db_[0-9][0-9][0-9].txt")))
+    if len(paths) < 2:
+        raise MeasureError(f"{len(paths)} p1db_NNN.txt files, at least two needed")
+
+    inputs_pp, gains = [], []
+    for path in paths:
+        input_pp = int(re.search(r"p1db_([0-9]{3})\.txt$", path).group(1)) * 1e-6
+        time, output = read_table(path, 2).T
+        amplitude = measure.fundamental(time, output, P1DB_FREQ, time[-1] - P1DB_WINDOW, time[-1])
+        inputs_pp.append(input_pp)
+        gains.append(measure.compression_gain(input_pp, amplitude))
+
+    compression, bound = measure.p1db(inputs_pp, gains)
+    return [("p1db_uapp", compression * 1e6), ("p1db_bound", int(bound)), ("gain_dbohm", measure.zt_dbohm(gains[0]))]
+
+
+def stability(arguments):
+    figures = []
+    for loop, unit, scale in (("tia", "mhz", 1e6), ("dcloop", "khz", 1e3)):
+        columns = read_table(run_file(f"tian_{loop}.txt"), 9).T
+        freq = columns[0]
+        v1, i1, v2, i2 = (columns[k] + 1j * columns[k + 1] for k in (1, 3, 5, 7))
+        margin, crossover = measure.phase_margin(freq, measure.tian_loop_gain(v1, i1, v2, i2))
+        figures += [(f"{loop}_pm_deg", margin), (f"{loop}_fc_{unit}", crossover / scale)]
+    return figures
+
+
+def startup(arguments):
+    try:
+        tolerances = [float(word) for word in arguments]
+    except ValueError:
+        raise MeasureError("startup tolerances must be numbers in volts") from None
+    if not tolerances:
+        raise MeasureError("startup needs one tolerance in volts per monitored column")
+    paths = sorted(glob.glob(run_file("startup_*.txt")))
+    if not paths:
+        raise MeasureError("no startup_*.txt file")
+
+    figures, records = [], []
+    for path in paths:
+        tag = os.path.basename(path)[len("startup_"):-len(".txt")]
+        if not re.fullmatch(r"[a-z0-9_]+", tag):
+            raise MeasureError(f"{os.path.basename(path)} does not make a figure name")
+        time, supply_wave, *signals = read_table(path, 2 + len(tolerances)).T
+        settle = measure.settle_time(time, supply_wave, signals, tolerances)
+        figures.append((f"settle_{tag}_us", settle * 1e6))
+        records.append(signals)
+    measure.same_final_state(records, tolerances)
+    figures.append(("settle_us", max(value for _, value in figures)))
+    return figures
+
+
+def testmode(arguments):
+    time, tclk, done, sdo = read_table(run_file("testmode.txt"), 4).T
+    counts, best = measure.testmode_frame(time, tclk, done, sdo, supply("SIGNOFF_VDDD"))
+    return [("errors", counts[4]), ("best_code", best)] + [(f"count_code{code}", count)
+                                                           for code, count in enumerate(counts)]
+
+
+def tia_poles(arguments):
+    freq, real, imaginary = read_table(run_file("tia.txt"), 3).T
+    f0, q = measure.pole_pair(freq, real + 1j * imaginary)
+    return [("tia_f0_mhz", f0 / 1e6), ("tia_q", q)]
+
+
+def s2d_gain(arguments):
+    vin, vout = read_table(run_file("s2d.txt"), 2).T
+    gain, span = measure.linear_range(vin, vout)
+    return [("s2d_gain", gain), ("s2d_linear_vpp", span)]
+
+
+BENCHES = {"chain": chain, "core_ac": core_ac, "core_noise": core_noise, "p1db": p1db,
+           "stability": stability, "startup": startup, "testmode": testmode,
+           "tia_poles": tia_poles, "s2d_gain": s2d_gain}
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+def formatted(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if not math.isfinite(value):
+        raise MeasureError("a figure is not finite")
+    return f"{value:.6g}"
+
+
+def main(argv):
+    if len(argv) < 1 or argv[0] not in BENCHES:
+        raise MeasureError(f"usage: python3 -m winlux.post {{{'|'.join(BENCHES)}}} [arguments]")
+    if argv[0] not in ("startup", "chain") and len(argv) > 1:
+        raise MeasureError(f"{argv[0]} takes no arguments")
+    figures = BENCHES[argv[0]](argv[1:])
+    lines = [f"{name} = {formatted(value)}" for name, value in figures]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (ValueError, ArithmeticError, OSError) as error:
+        sys.exit(f"winlux.post: {error}")

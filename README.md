@@ -1,0 +1,135 @@
+<!-- ------------------------------------------------------------------------
+     README.md    Winlux optical receiver IP for SKY130
+     ------------------------------------------------------------------------ -->
+# Winlux
+
+Winlux is a SKY130 optical receiver for an on-chip photodiode. It turns the
+photocurrent into CMOS bits at up to 200 Mb/s while up to 50 uA of ambient
+light flows into the same node. A 3-bit code switches the capacitance that
+bypasses the degeneration resistor of one gain stage, which sets the
+receiver's bandwidth for the data rate. A test mode lets a production tester
+check the whole chain without light, through a switched test current and a
+PRBS7 checker in SystemVerilog.
+
+```
+             vpd (photodiode cathode, bench supply)
+               |
+          photodiode (300 fF, dark current)
+               | pd
+   +-----------+---------------------------------------------+
+   |           |                                             |
+ testsrc      tia --Cc--> degen --------> s2d --------> limiter --> rx_data
+ (steered)    (RF 12k)    (RS || Ceq,     (+ lpf          (hysteresis)
+   ^           |           code_sel[2:0])   reference)         |
+   |         dcloop (OTA integrator, NMOS sink on pd)          |
+   |                                                           v
+   +---- tx_bit, code_sel[2:0] ---- winlux_test (SystemVerilog, tclk 200 MHz)
+                  winlux_bias feeds every analog block
+```
+
+## 1 Results
+
+The table below gives the worst value of each row of the specification over
+the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), both ambients where
+the row asks for them, and 10 mismatch samples where the row has samples.
+Every figure is from the schematic, simulated in ngspice by the run
+`signoff run signoff/winlux.toml` (table in build/signoff/winlux/spec/table.md).
+No layout has been drawn yet.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| prbs_typical: bit errors, 20 uA pp on 50 uA, 200 Mb/s | 0 | 0 | tt | schematic |
+| prbs_corners: the same at every corner | 0 | 0 | all five | schematic |
+| prbs_mismatch: the same over 10 samples | 0 | 0 | tt | schematic |
+| bw_top: bandwidth at code 7 | at least 250 MHz | 564 MHz | ss_hot | schematic |
+| bw_rise: smallest rise from one code to the next | at least 0 | 14.7 MHz | ff_hot, 50 uA | schematic |
+| bw_ratio: code 7 over code 0 | at least 1.5 | 2.42 | ff_hot | schematic |
+| zt_min: differential transimpedance at 10 MHz | at least 66 dBohm | 76.7 dBohm | ff_hot | schematic |
+| noise: input-referred, code 7, to 375 MHz | at most 120 nA | 86.9 nA | ss_hot, 50 uA | schematic |
+| ambient_shift: TIA input, 0 to 50 uA | at most 10 mV | 3.96 mV | ss_hot | schematic |
+| ambient_mismatch: the same over 10 samples | at most 10 mV | 3.50 mV | tt | schematic |
+| p1db: input 1-dB compression on 50 uA | at least 40 uA pp | 64.0 uA pp | ss_cold | schematic |
+| power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.86 mW | tt | schematic |
+| tia_stability: TIA loop phase margin | at least 45 deg | 88.8 deg | ss_cold, 50 uA | schematic |
+| dcloop_stability: DC loop phase margin | at least 60 deg | 90.1 deg | ff_hot, 50 uA | schematic |
+| startup: 1 us and 10 ms ramps to settled | at most 20 us | 11.8 us | ff_hot | schematic |
+| testmode: test-mode errors at code 4 | 0 | 0 | tt | schematic |
+
+The chain bench also prints the eye opening of the s2d output at the
+sampling point. The same run gave 118 to 159 mV over the corners and 134 to
+143 mV over the mismatch samples, with a latency from photocurrent to
+rx_data of 0.85 to 1.2 ns. The p1db figure is a lower bound of 100 uA pp
+(the largest amplitude swept) at every corner but ss_cold.
+
+The same run also judges the project's own rows from the design review
+(doc/design_review.rst). The table below lists them.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| prbs_low_rate: bit errors at 50 Mb/s | 0 | 0 | all five | schematic |
+| tia_damping: Q of the TIA pole pair | at most 0.5 | 0.457 | ss_cold | schematic |
+| s2d_linear: s2d input range within 1 dB | at least 0.45 V pp | 0.684 V pp | ff_cold | schematic |
+| sink_standing: DC-loop sink current at zero ambient | at least 2 uA | 6.85 uA | ss_cold | schematic |
+| sink_mismatch: the same over 10 samples | at least 2 uA | 5.33 uA | tt | schematic |
+| test_current: test-current amplitude | at most 20 uA | 19.1 uA | ff_hot | schematic |
+
+Rows not yet met, and parts of the specification not yet built, stand in
+`signoff/pending`: the logic bench, the logic reset row, the logic flow, the
+behavioural model and its agreement, the layout, the datasheet, the second
+channel and the planted faults.
+
+## 2 Running
+
+The main job runs the whole receiver on PRBS7 at typical and prints its bit
+errors, latency and eye opening:
+
+```
+make chain
+```
+
+The tests run the unit tests of the measurement code and the logic, then the
+whole sign-off:
+
+```
+make test
+```
+
+Both need `signoff`, the project's sign-off command, on the PATH, with
+ngspice 45, Icarus Verilog 13, Yosys and Python 3 with numpy and pytest. The
+last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
+
+## 3 Contents
+
+The repository is organised by view. The table below gives the folders.
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit per block, plus winlux_core and winlux_analog |
+| rtl/ | winlux_test.sv, the test logic |
+| benches/ | ngspice decks, one per bench, and generated stimulus in benches/stimulus |
+| winlux/ | Python: stimulus generator and the measurements that the benches call |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, Icarus benches of the logic, a d_cosim smoke deck |
+| doc/ | design review table and design notes |
+
+The blocks and their ports are listed in the table below.
+
+| Cell | Ports |
+|---|---|
+| winlux_tia | vdda vss in out fb ib |
+| winlux_dcloop | vdda vss sense sink ib |
+| winlux_degen | vdda vss in out code0 code1 code2 ib |
+| winlux_lpf | vss in out |
+| winlux_s2d | vdda vss inp inm outp outn ib |
+| winlux_limiter | vdda vddd vss inp inm out ib |
+| winlux_testsrc | vdda vddd vss out dump en bit ib |
+| winlux_bias | vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_test |
+| winlux_core | vdda vss pd outp outn code0 code1 code2 ib_tia ib_degen ib_s2d |
+| winlux_analog | vdda vddd vss pd code_sel0 code_sel1 code_sel2 test_en tx_bit rx_data |
+| winlux_test | tclk rst_n test_en start sweep code[2:0] rx_data tx_bit code_sel[2:0] sdo done |
+
+Each ib input takes 10 uA (at tt) from winlux_bias into an NMOS diode. The
+exception is the test source, whose ib pin is a sink of about 8.7 uA into
+winlux_bias, from a reference of its own.
