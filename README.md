@@ -61,6 +61,9 @@ sampling point. The same run gave 118 to 159 mV over the corners and 134 to
 rx_data of 0.85 to 1.2 ns. The p1db figure is a lower bound of 100 uA pp
 (the largest amplitude swept) at every corner but ss_cold.
 
+The power figure is the analog supplies (vdda and vddd) in normal mode. The
+test logic is idle then, and its power is not simulated.
+
 The same run also judges the project's own rows from the design review
 (doc/design_review.rst). The table below lists them.
 
@@ -100,7 +103,26 @@ last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
-## 3 Contents
+## 3 Test mode
+
+With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
+tester's 200 MHz clock, and the test source steers about 17 uA into pd for
+each one. A start pulse samples the code pins, waits 512 cycles for the
+chain to settle, then checks rx_data. Two checkers run, one on samples taken
+at each clock edge, and the code reports the smaller count. Each checker
+locks after 16 bits that follow the PRBS7 recurrence from a register that is
+not all zero, then counts mismatches against a free-running PRBS7 generator
+over exactly 127 bits. A checker that does not lock within 381 bits reports
+255, so an output stuck low or high never passes. Unmeasured codes read 255.
+
+When the run ends, done rises and the 67-bit frame leaves on sdo, MSB first,
+one bit per cycle from the edge on which done rose: the eight 8-bit counts,
+code 0 first, then the 3-bit best code. The best code is the centre of the
+widest run of codes that share the fewest errors, the higher run among
+equals, with a half-integer centre rounded up. The eight-code sweep is not
+built yet, so sweep high behaves as sweep low.
+
+## 4 Contents
 
 The repository is organised by view. The table below gives the folders.
 
