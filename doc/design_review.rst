@@ -12,7 +12,9 @@ The plan was reviewed before any circuit was designed, and again later by
 reading the plan and the specification. Each finding below was worked as a
 concrete case. The table gives the case, its severity, the fix taken in the
 design and the run or test that covers it. Bench names refer to
-``signoff/winlux.toml``; rows marked pending stand in ``signoff/pending``.
+``signoff/winlux.toml``; rows marked pending stand in ``signoff/pending``. Measured figures
+in the table are from the schematic, in the run ``signoff run
+signoff/winlux.toml``. The 18 mV skew is the design value, n kT/q ln 1.7.
 
 .. list-table::
    :header-rows: 1

@@ -106,8 +106,9 @@ SIGNOFF OPEN means that everything that failed is listed in
 ## 3 Test mode
 
 With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
-tester's 200 MHz clock, and the test source steers about 17 uA into pd for
-each one. A start pulse samples the code pins, waits 512 cycles for the
+tester's 200 MHz clock, and the test source steers its current into pd for
+each one (17.3 uA at tt and 16.5 to 19.1 uA over the corners, schematic,
+bench bias of the run above). A start pulse samples the code pins, waits 512 cycles for the
 chain to settle, then checks rx_data. Two checkers run, one on samples taken
 at each clock edge, and the code reports the smaller count. Each checker
 locks after 16 bits that follow the PRBS7 recurrence from a register that is
