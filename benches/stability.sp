@@ -2,10 +2,11 @@ stability: TIA and DC-loop phase margins with Tian probes
 * ---------------------------------------------------------------------------
 * stability.sp    Loop gains of the TIA and the DC-compensation loop
 * ---------------------------------------------------------------------------
-* The receiver is built here from its leaf blocks, as in winlux_analog and
-* winlux_core, so that a probe can sit where fb joins out and where sense
-* joins pd. Each probe is a 0 V source with its + side on the driving node
-* and a current source into that node.
+* The receiver is built here as in winlux_analog, so that a probe can sit
+* where the core's fb joins tiaout and where sense joins pd. Each probe is a
+* 0 V source with its + side on the driving node and a current source into
+* that node.
+.include ../circuits/winlux_core.spice
 
 .param iamb = 0
 
@@ -34,13 +35,11 @@ ren    en    ten   1k
 rtx    tx    txb   1k
 
 * ---------------------------------------------------------------------------
-* Receiver from leaf blocks, with both probes
+* Receiver with both probes
 * ---------------------------------------------------------------------------
 xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_test       winlux_bias
-xtia   vdda  0     pd    tiaout fb    ib_tia                           winlux_tia
-xdegen vdda  0     tiaout dgout code0 code1 code2 ib_degen             winlux_degen
-xlpf   0     dgout dgavg                                               winlux_lpf
-xs2d   vdda  0     dgout dgavg s2dp  s2dn  ib_s2d                      winlux_s2d
+xcore  vdda  0     pd    fb    tiaout s2dp s2dn code0 code1 code2
++      ib_tia ib_degen ib_s2d                                          winlux_core
 xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim                      winlux_limiter
 xtest  vdda  vddd  0     pd    0     ten   txb   ib_test               winlux_testsrc
 xloop  vdda  0     sense pd    ib_dcloop                               winlux_dcloop
@@ -52,13 +51,8 @@ vploop pd    sense dc 0 ac 0
 iploop 0     pd    dc 0 ac 0
 
 * ---------------------------------------------------------------------------
-* Estimated wire loads, as in winlux_core and winlux_analog
+* Estimated wire loads, as in winlux_analog
 * ---------------------------------------------------------------------------
-cwtia  tiaout 0    15f
-cwdg   dgout  0    10f
-cwavg  dgavg  0    5f
-cwop   s2dp   0    10f
-cwon   s2dn   0    10f
 cwpd   pd     0    20f
 cwrx   rx     0    10f
 

@@ -39,7 +39,7 @@ crx    rx    0     20f
 set wr_singlescale
 set wr_vecnames
 ac dec 50 1meg 5g
-let zt = v(xdut.xcore.tiaout)
+let zt = v(xdut.tiaout)
 wrdata tia.txt zt
 .endc
 .end

@@ -14,7 +14,7 @@
 xmrep  ib    ib    srep  vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/12 replica, 10 uA
 xrrep  srep  vss   vss         sky130_fd_pr__res_high_po w=0.35 l=17.12                                    $ 12 x RS
 xrbias ib    gate  vss         sky130_fd_pr__res_high_po w=0.35 l=1004                                     $ 1 Mohm, 2 us with Cc
-xcc    gate  in                sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                  $ Cc 2 pF
+xcc    in    gate              sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                  $ Cc 2 pF, bottom plate off tiaout
 
 * ---------------------------------------------------------------------------
 * Stage

@@ -15,7 +15,7 @@ xmmir  pbias ib    vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as
 xmpd   pbias pbias vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ PMOS diode
 xmload out   pgate vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ load source, 8 x 10 uA, small drain
 xrflt  pbias pgate vss         sky130_fd_pr__res_high_po w=0.35 l=99.5                                     $ 100 kohm gate filter
-xcflt  vdda  pgate             sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                    $ 1 pF, mirror noise above 1.6 MHz
+xcflt  pgate vdda              sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                    $ 1 pF, mirror noise above 1.6 MHz; bottom plate on vdda
 
 * ---------------------------------------------------------------------------
 * Core
