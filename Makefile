@@ -20,7 +20,7 @@ $(BUILD)/rtl/winlux_test.vvp: rtl/winlux_test.sv
 	iverilog -g2012 -s winlux_test -o $@ $<
 
 stimulus:
-	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_50m.inc 20
+	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_25m.inc 40
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits.inc
 
 # ---------------------------------------------------------------------------

@@ -1,12 +1,12 @@
-chain_low: whole receiver, PRBS7 at 50 Mb/s on ambient light, code 4
+chain_low: whole receiver, PRBS7 at 25 Mb/s on ambient light, code 4
 * ---------------------------------------------------------------------------
-* chain_low.sp    Whole-receiver bit errors at 50 Mb/s
+* chain_low.sp    Whole-receiver bit errors at 25 Mb/s, the lowest rate
 * ---------------------------------------------------------------------------
-* Runs of seven equal bits last 140 ns here, so the low-pass reference,
+* Runs of seven equal bits last 280 ns here, so the low-pass reference,
 * the DC loop and the coupling capacitor droop more than at 200 Mb/s.
 .include ../circuits/winlux_core.spice
 .include ../circuits/winlux_analog.spice
-.include stimulus/chain_bits_50m.inc
+.include stimulus/chain_bits_25m.inc
 
 .param iamb = 50u
 .param ipp  = 20u
@@ -48,7 +48,7 @@ crx    rx    0     20f
 
 .control
 save v(bits) v(rx) v(xdut.s2dp) v(xdut.s2dn)
-tran 50p 3.36u
+tran 100p 6.72u
 let eye = v(xdut.s2dp) - v(xdut.s2dn)
 set wr_singlescale
 set wr_vecnames

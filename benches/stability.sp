@@ -38,7 +38,8 @@ rtx    tx    txb   1k
 * Receiver with both probes
 * ---------------------------------------------------------------------------
 xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_test       winlux_bias
-xcore  vdda  0     pd    fb    tiaout s2dp s2dn code0 code1 code2
+xfe    vdda  0     vfe                                             winlux_fesupply
+xcore  vdda  vfe   0     pd    fb    tiaout s2dp s2dn code0 code1 code2
 +      ib_tia ib_degen ib_s2d                                          winlux_core
 xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim                      winlux_limiter
 xtest  vdda  vddd  0     pd    0     ten   txb   ib_test               winlux_testsrc

@@ -10,7 +10,8 @@
 * Blocks
 * ---------------------------------------------------------------------------
 xbias  vdda  vss   ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_test   winlux_bias
-xcore  vdda  vss   pd    tiaout tiaout s2dp s2dn code_sel0 code_sel1 code_sel2
+xfe    vdda  vss   vfe                                               winlux_fesupply
+xcore  vdda  vfe   vss   pd    tiaout tiaout s2dp s2dn code_sel0 code_sel1 code_sel2
 +      ib_tia ib_degen ib_s2d                                        winlux_core
 xloop  vdda  vss   pd    pd    ib_dcloop                             winlux_dcloop
 xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim                  winlux_limiter

@@ -75,7 +75,8 @@ def test_cosim_loopback(tmp_path):
     deck = ROOT / "tests" / "cosim" / "winlux_test_cosim.spice"
 
     compiled = subprocess.run(
-        [iverilog, "-g2012", "-s", "winlux_test", "-o", "winlux_test.vvp", str(RTL)],
+        [iverilog, "-g2012", "-s", "winlux_test", "-Pwinlux_test.SETTLE=512", "-o", "winlux_test.vvp",
+         str(RTL)],
         capture_output=True, text=True, timeout=120, cwd=tmp_path)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
 

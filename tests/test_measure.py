@@ -182,6 +182,59 @@ def test_chain_short_pattern_fails():
 
 
 # ---------------------------------------------------------------------------
+# Sampling window
+# ---------------------------------------------------------------------------
+def gated_wave(bits, delay, inside, step=0.05e-9):
+    # Each bit reads right only within its middle share `inside`, and inverted elsewhere.
+    time = np.arange(0, START + (len(bits) + 6) * BIT, step)
+    slot = np.floor((time - START - delay) / BIT).astype(int)
+    phase = (time - START - delay) / BIT - slot
+    valid = (slot >= 0) & (slot < len(bits))
+    level = np.zeros_like(time)
+    level[valid] = np.asarray(bits)[slot[valid]]
+    wrong = np.abs(phase - 0.5) > inside / 2
+    return time, np.where(wrong, 1 - level, level) * VDDD
+
+
+def test_window_of_clean_edges_is_one_unit_interval():
+    bits = stimulus.chain_bits()
+    time, rx = bit_wave(bits, 7.3e-9, 0.0, VDDD, edge=0.05e-9, step=0.01e-9)
+    assert measure.sampling_window(time, rx, bits, START, BIT, VDDD) == pytest.approx(0.98, abs=0.011)
+
+
+@pytest.mark.parametrize("inside, delay", [(0.4, 1.0e-9), (0.7, 3.3e-9)])
+def test_window_of_gated_bits(inside, delay):
+    bits = stimulus.chain_bits()
+    time, rx = gated_wave(bits, delay, inside)
+    window = measure.sampling_window(time, rx, bits, START, BIT, VDDD)
+    assert window == pytest.approx(inside - 0.02, abs=0.011)
+    assert measure.chain_errors(time, rx, bits, START, BIT, VDDD) == (0, pytest.approx(delay, abs=0.06e-9))
+
+
+def test_window_of_errored_chain_is_zero():
+    bits = stimulus.chain_bits()
+    received = list(bits)
+    received[60] ^= 1
+    time, rx = bit_wave(received, 2e-9, 0.0, VDDD)
+    assert measure.sampling_window(time, rx, bits, START, BIT, VDDD) == 0.0
+
+
+def test_window_beyond_the_grid_fails():
+    bits = stimulus.chain_bits()
+    time, rx = bit_wave(bits, -0.8 * BIT, 0.0, VDDD)
+    with pytest.raises(MeasureError, match="end of the latency grid"):
+        measure.sampling_window(time, rx, bits, START, BIT, VDDD)
+
+
+def test_window_nan_fails():
+    bits = stimulus.chain_bits()
+    time, rx = bit_wave(bits, 1e-9, 0.0, VDDD)
+    rx[300] = np.nan
+    with pytest.raises(MeasureError):
+        measure.sampling_window(time, rx, bits, START, BIT, VDDD)
+
+
+# ---------------------------------------------------------------------------
 # Eye
 # ---------------------------------------------------------------------------
 def test_eye_opening_asymmetric_levels():
@@ -285,6 +338,40 @@ def test_noise_band_outside_data_fails():
     freq = np.logspace(6, 9, 31)
     with pytest.raises(MeasureError):
         measure.integrated_noise(freq, np.full_like(freq, 1e-8), 100e3, 375e6)
+
+
+# ---------------------------------------------------------------------------
+# Supply rejection
+# ---------------------------------------------------------------------------
+def test_ripple_flat_known_answer():
+    freq = np.logspace(5, 9, 201)
+    out = np.full_like(freq, 0.63)
+    assert measure.ripple_input_current(freq, out, 6300.0, 1e6, 300e6) == pytest.approx(1e-4, rel=1e-9)
+
+
+@pytest.mark.parametrize("peak_at, expected", [(30e6, 0.5 / 5000), (600e6, 0.05 / 5000), (0.3e6, 0.05 / 5000)])
+def test_ripple_peak_only_inside_band(peak_at, expected):
+    freq = np.logspace(5, 9, 401)
+    out = 0.05 + 0.45 * np.exp(-np.log(freq / peak_at) ** 2 / 0.05)
+    assert measure.ripple_input_current(freq, out, 5000.0, 1e6, 300e6) == pytest.approx(expected, rel=1e-2)
+
+
+def test_ripple_rising_edge_of_band_counts():
+    freq = np.logspace(5, 9, 101)
+    out = 1e-3 * freq / 1e6
+    assert measure.ripple_input_current(freq, out, 1000.0, 1e6, 300e6) == pytest.approx(0.3 / 1000, rel=1e-2)
+
+
+def test_ripple_short_sweep_fails():
+    freq = np.logspace(6, 8, 51)
+    with pytest.raises(MeasureError):
+        measure.ripple_input_current(freq, np.ones_like(freq), 1000.0, 1e6, 300e6)
+
+
+def test_ripple_needs_positive_transimpedance():
+    freq = np.logspace(5, 9, 51)
+    with pytest.raises(MeasureError):
+        measure.ripple_input_current(freq, np.ones_like(freq), 0.0, 1e6, 300e6)
 
 
 # ---------------------------------------------------------------------------

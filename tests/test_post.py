@@ -81,9 +81,10 @@ def write_chain(folder, delay=4.2e-9, received=None):
 def test_chain_figures(tmp_path):
     write_chain(tmp_path)
     printed = figures(run_post(tmp_path, "chain"))
-    assert list(printed) == ["errors", "latency_ns", "eye_mv"]
+    assert list(printed) == ["errors", "latency_ns", "window_ui", "eye_mv"]
     assert printed["errors"] == 0
     assert printed["latency_ns"] == pytest.approx(4.2, abs=0.06)
+    assert printed["window_ui"] == pytest.approx(0.98, abs=0.011)
     assert printed["eye_mv"] == pytest.approx(150.0, abs=0.01)
 
 
@@ -199,6 +200,37 @@ def test_core_noise_short_band_fails(tmp_path):
     write_table(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"], freq, np.full_like(freq, 10e-9))
     write_table(tmp_path / "zt.txt", ["frequency", "zt"], freq, np.full_like(freq, 3000.0))
     assert_fails(run_post(tmp_path, "core_noise"), "outside the data")
+
+
+# ---------------------------------------------------------------------------
+# psrr
+# ---------------------------------------------------------------------------
+def write_psrr(folder, vdda_gain=0.2, vddd_gain=0.05):
+    freq = np.logspace(6, np.log10(400e6), 136)
+    write_table(folder / "zt.txt", ["frequency", "out"], freq, np.full_like(freq, 4000.0))
+    write_table(folder / "ripple_vdda.txt", ["frequency", "out"], freq, np.full_like(freq, vdda_gain))
+    write_table(folder / "ripple_vddd.txt", ["frequency", "out"], freq, np.full_like(freq, vddd_gain))
+
+
+@pytest.mark.parametrize("vdda_gain, vddd_gain", [(0.2, 0.05), (0.05, 0.2)])
+def test_psrr_figures(tmp_path, vdda_gain, vddd_gain):
+    write_psrr(tmp_path, vdda_gain, vddd_gain)
+    printed = figures(run_post(tmp_path, "psrr"))
+    assert printed["vdda_ua_per_mv"] == pytest.approx(vdda_gain / 4000 * 1e3, rel=1e-5)
+    assert printed["vddd_ua_per_mv"] == pytest.approx(vddd_gain / 4000 * 1e3, rel=1e-5)
+    assert printed["psrr_ua_per_mv"] == pytest.approx(0.05, rel=1e-5)
+
+
+def test_psrr_missing_supply_fails(tmp_path):
+    write_psrr(tmp_path)
+    (tmp_path / "ripple_vddd.txt").unlink()
+    assert_fails(run_post(tmp_path, "psrr"), "ripple_vddd.txt is missing")
+
+
+def test_psrr_garbled_file_fails(tmp_path):
+    write_psrr(tmp_path)
+    (tmp_path / "ripple_vdda.txt").write_text("frequency out\n1e6 0.1\n2e6 abc\n")
+    assert_fails(run_post(tmp_path, "psrr"), "not a number")
 
 
 # ---------------------------------------------------------------------------

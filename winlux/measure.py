@@ -60,11 +60,12 @@ def crossings(time, signal, level, rising):
 # ---------------------------------------------------------------------------
 # Chain errors, latency and eye
 # ---------------------------------------------------------------------------
-# Latency grid from -1/2 to 4 bits
-# The grid starts half a bit early so that a chain faster than half a bit still has its whole
-# passing window on the grid, which keeps the window centre unbiased.
+# Latency grid from -1 to 4 bits
+# The grid starts a whole bit early, so that a chain faster than half a bit
+# still has its whole passing window on the grid and the window can be
+# measured on both sides.
 def latency_grid(bit):
-    return np.arange(-LATENCY_STEP // 2, LATENCY_BITS * LATENCY_STEP + 1) * bit / LATENCY_STEP
+    return np.arange(-LATENCY_STEP, LATENCY_BITS * LATENCY_STEP + 1) * bit / LATENCY_STEP
 
 
 def sample_counted(time, signal, start, bit, preamble, counted):
@@ -100,15 +101,34 @@ def pattern_matches(time, signal, bits, start, bit, threshold):
     return bool(np.all(levels == np.asarray(bits)[inside]))
 
 
-def chain_errors(time, rx, bits, start, bit, vddd, preamble=PREAMBLE, counted=COUNTED):
+def latency_mismatches(time, rx, bits, start, bit, vddd, preamble=PREAMBLE, counted=COUNTED):
     time, rx = checked_scale(time, rx)
     sent = counted_bits(bits, preamble, counted)
     received = sample_counted(time, rx, start, bit, preamble, counted) > vddd / 2
-    mismatches = np.count_nonzero(received != sent, axis=1)
+    return latency_grid(bit), np.count_nonzero(received != sent, axis=1)
 
+
+def chain_errors(time, rx, bits, start, bit, vddd, preamble=PREAMBLE, counted=COUNTED):
+    grid, mismatches = latency_mismatches(time, rx, bits, start, bit, vddd, preamble, counted)
     errors = mismatches.min()
-    latency = widest_run_centre(latency_grid(bit), mismatches == errors)
+    latency = widest_run_centre(grid, mismatches == errors)
     return int(errors), latency
+
+
+# Error-free sampling window
+# The width runs between the outermost error-free grid points of the widest
+# run, in unit intervals. A run that reaches an end of the grid is not
+# enclosed, so its width is unknown.
+def sampling_window(time, rx, bits, start, bit, vddd, preamble=PREAMBLE, counted=COUNTED):
+    grid, mismatches = latency_mismatches(time, rx, bits, start, bit, vddd, preamble, counted)
+    clean = np.flatnonzero(mismatches == 0)
+    if len(clean) == 0:
+        return 0.0
+    runs = np.split(clean, np.flatnonzero(np.diff(clean) > 1) + 1)
+    widest = max(runs, key=len)
+    if widest[0] == 0 or widest[-1] == len(grid) - 1:
+        raise MeasureError("the error-free window reaches an end of the latency grid")
+    return float((grid[widest[-1]] - grid[widest[0]]) / bit)
 
 
 def eye_opening(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED):
@@ -244,6 +264,23 @@ def integrated_noise(freq, density, f1, f2):
 
 def input_noise(out_rms, zt_ref):
     return out_rms / zt_ref
+
+
+# ---------------------------------------------------------------------------
+# Supply rejection
+# ---------------------------------------------------------------------------
+# Output per volt of ripple, over the transimpedance at f_ref, gives the
+# input current that the ripple is worth. The worst point of the band counts.
+def ripple_input_current(freq, out, zt_ref, f1, f2):
+    freq, out = checked_scale(freq, out, strict=True)
+    if not freq[0] <= f1 < f2 <= freq[-1]:
+        raise MeasureError(f"band {f1:g} to {f2:g} Hz lies outside the data, {freq[0]:g} to {freq[-1]:g} Hz")
+    if not zt_ref > 0 or np.any(out < 0):
+        raise MeasureError("transimpedance must be positive and ripple magnitudes not negative")
+    inside = (freq > f1) & (freq < f2)
+    edges = [np.interp(f, freq, out) for f in (f1, f2)]
+    worst = max(out[inside].max(initial=0.0), *edges)
+    return float(worst / zt_ref)
 
 
 # ---------------------------------------------------------------------------

@@ -14,6 +14,8 @@ from winlux.measure import MeasureError
 
 BAND_LOW    = 100e3
 BAND_HIGH   = 375e6
+RIPPLE_LOW  = 1e6
+RIPPLE_HIGH = 300e6
 P1DB_FREQ   = 10e6
 P1DB_WINDOW = 200e-9
 
@@ -86,9 +88,12 @@ def chain(arguments):
     if not measure.pattern_matches(time, sent, bits, start, bit, 0.5):
         raise MeasureError("v(bits) in chain.txt is not the chain pattern")
 
-    errors, latency = measure.chain_errors(time, rx, bits, start, bit, supply("SIGNOFF_VDDD"))
+    vddd = supply("SIGNOFF_VDDD")
+    errors, latency = measure.chain_errors(time, rx, bits, start, bit, vddd)
+    window = measure.sampling_window(time, rx, bits, start, bit, vddd)
     eye_opening = measure.eye_opening(time, eye, bits, start, bit)
-    return [("errors", errors), ("latency_ns", latency * 1e9), ("eye_mv", eye_opening * 1e3)]
+    return [("errors", errors), ("latency_ns", latency * 1e9), ("window_ui", window),
+            ("eye_mv", eye_opening * 1e3)]
 
 
 def core_ac(arguments):
@@ -115,6 +120,18 @@ def core_noise(arguments):
     zt_ref = measure.reference_zt(zt_freq, zt)
     in_rms = measure.input_noise(out_rms, zt_ref)
     return [("out_rms_uv", out_rms * 1e6), ("zt10_dbohm", measure.zt_dbohm(zt_ref)), ("in_rms_na", in_rms * 1e9)]
+
+
+def psrr(arguments):
+    zt_freq, zt = read_table(run_file("zt.txt"), 2).T
+    zt_ref = measure.reference_zt(zt_freq, zt)
+    figures = []
+    for supply_name in ("vdda", "vddd"):
+        freq, out = read_table(run_file(f"ripple_{supply_name}.txt"), 2).T
+        amps_per_volt = measure.ripple_input_current(freq, out, zt_ref, RIPPLE_LOW, RIPPLE_HIGH)
+        figures.append((f"{supply_name}_ua_per_mv", amps_per_volt * 1e3))
+    figures.append(("psrr_ua_per_mv", max(value for _, value in figures)))
+    return figures
 
 
 def p1db(arguments):
@@ -190,7 +207,7 @@ def s2d_gain(arguments):
 
 
 BENCHES = {"chain": chain, "core_ac": core_ac, "core_noise": core_noise, "p1db": p1db,
-           "stability": stability, "startup": startup, "testmode": testmode,
+           "psrr": psrr, "stability": stability, "startup": startup, "testmode": testmode,
            "tia_poles": tia_poles, "s2d_gain": s2d_gain}
 
 

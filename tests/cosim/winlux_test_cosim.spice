@@ -3,7 +3,9 @@ Winlux test logic in d_cosim, single-code loop-back
 * winlux_test_cosim.spice    d_cosim smoke run of the test logic
 * ---------------------------------------------------------------------------
 * Run from the folder that holds winlux_test.vvp, compiled by
-*   iverilog -g2012 -s winlux_test -o winlux_test.vvp rtl/winlux_test.sv
+*   iverilog -g2012 -s winlux_test -Pwinlux_test.SETTLE=512 -o winlux_test.vvp
+*   rtl/winlux_test.sv
+* The short settling wait keeps this run within 4.2 us.
 
 .param vddd   = 1.8
 .param period = 5n

@@ -1,0 +1,12 @@
+* ---------------------------------------------------------------------------
+* winlux_fesupply.spice    RC filter for the TIA's supply
+* ---------------------------------------------------------------------------
+* The TIA's load resistor injects vdda ripple into tiaout, and the coupling
+* capacitor passes it to the degenerated stage above the TIA's loop
+* bandwidth. The filter takes that ripple down above 160 MHz.
+
+.subckt winlux_fesupply vdda vss vfe
+xra    vdda  vfe   vss         sky130_fd_pr__res_high_po w=5.73 l=0.5                                      $ 100 ohm, wide for the TIA's 0.5 mA
+xrb    vdda  vfe   vss         sky130_fd_pr__res_high_po w=5.73 l=0.5                                      $ with xra, 50 ohm, 25 mV drop at tt
+xc     vfe   vss               sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4                                    $ 20 pF, pole near 160 MHz
+.ends winlux_fesupply
