@@ -49,6 +49,8 @@ def rect(cell, name, x1, y1, x2, y2):
 
 
 def cut_array(cell, name, x1, y1, x2, y2, size, pitch):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
     nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
     x0 = (x1 + x2) / 2 - ((nx - 1) * pitch + size) / 2
@@ -62,7 +64,7 @@ def cut_array(cell, name, x1, y1, x2, y2, size, pitch):
 
 def stack(cell, x, y, low, high, nx=1, ny=1):
     levels = METALS[METALS.index(low):METALS.index(high) + 1]
-    for metal, upper in zip(levels, levels[1:]):
+    for metal in levels[:-1]:
         cut = CUTS[metal]
         size, pitch = CUT[cut], PITCH[cut]
         half_x = ((nx - 1) * pitch + size) / 2
@@ -95,7 +97,8 @@ HEAD    = 2.08
 
 
 def nmos(cell, x0, y0, w, fingers, gate_side="left"):
-    """Vertical fingers; source bar below, gate bar and drain bar above."""
+    """Vertical fingers, with the source bar below and the gate and drain
+    bars above."""
     pitch = GATE_L + SD_IN
     length = 2 * SD_END + fingers * GATE_L + (fingers - 1) * SD_IN
     rect(cell, "diff", x0, y0, x0 + length, y0 + w)
@@ -132,16 +135,19 @@ def nmos(cell, x0, y0, w, fingers, gate_side="left"):
     centres += [gates[-1] + GATE_L + 0.165]
     source_y1, source_y2 = y0 - 0.65, y0 - 0.25
     drain_y1, drain_y2 = y0 + w + 0.70, y0 + w + 1.10
+    reach = max(0.5 * w + 0.2, 0.4)
     for index, cx in enumerate(centres):
         cut_array(cell, "licon", cx - 0.085, y0 + 0.1, cx + 0.085,
                   y0 + w - 0.1, 0.17, 0.34)
         rect(cell, "li", cx - 0.085, y0 + 0.02, cx + 0.085, y0 + w - 0.02)
-        cut_array(cell, "mcon", cx - 0.085, y0 + 0.1, cx + 0.085,
-                  y0 + w - 0.1, 0.17, 0.36)
         if index % 2 == 0:
-            rect(cell, "m1", cx - 0.115, source_y1, cx + 0.115, y0 + w - 0.04)
+            cut_array(cell, "mcon", cx - 0.085, y0 + 0.1, cx + 0.085,
+                      y0 + reach - 0.06, 0.17, 0.36)
+            rect(cell, "m1", cx - 0.115, source_y1, cx + 0.115, y0 + reach)
         else:
-            rect(cell, "m1", cx - 0.115, y0 + 0.04, cx + 0.115, drain_y2)
+            cut_array(cell, "mcon", cx - 0.085, y0 + w - reach + 0.06,
+                      cx + 0.085, y0 + w - 0.1, 0.17, 0.36)
+            rect(cell, "m1", cx - 0.115, y0 + w - reach, cx + 0.115, drain_y2)
     sources, drains = centres[0::2], centres[1::2]
     source = rect(cell, "m1", sources[0] - 0.115, source_y1,
                   sources[-1] + 0.115, source_y2)
@@ -169,7 +175,7 @@ def res_implants(cell, x1, y1, x2, y2, w):
 
 
 def poly_res(cell, x, y, w, l, implants=True):
-    """Horizontal res_high_po segment; returns its two li heads."""
+    """Horizontal res_high_po segment, returning its two li heads."""
     span = l + 2 * HEAD
     rect(cell, "poly", x, y, x + span, y + w)
     rect(cell, "polyres", x + HEAD, y, x + HEAD + l, y + w)
@@ -198,7 +204,7 @@ def head_contact(cell, head):
 
 
 def mim(cell, x, y, w, l, margins=(0.14, 0.14, 0.14, 0.14), inset=0.325):
-    """capm at (x, y); met3 margins (left, bottom, right, top); met4 top."""
+    """Unit at (x, y) with met3 margins (left, bottom, right, top)."""
     rect(cell, "capm", x, y, x + w, y + l)
     left, bottom, right, top = margins
     rect(cell, "m3", x - left, y - bottom, x + w + right, y + l + top)
@@ -249,6 +255,7 @@ OUT_Y     = 50.0
 AMP_Y     = 44.2
 REP_X     = 48.0
 AMP_X     = 50.9
+VSS_X     = 65.2
 VSS_Y     = 41.75
 RS_X      = 58.5
 RD_X      = 55.0
@@ -448,8 +455,8 @@ def draw_stage(cell, exit_x):
     head_contact(cell, rs[0])
     stack(cell, exit_x, source.center().y, "m1", "m4")
     rs_vss = head_contact(cell, rs[1])
-    rect(cell, "m1", 65.0, VSS_Y - 0.25, 65.4, rs_vss.top)
-    stack(cell, 65.2, VSS_Y, "m1", "m3")
+    rect(cell, "m1", VSS_X - 0.2, VSS_Y - 0.25, VSS_X + 0.2, rs_vss.top)
+    stack(cell, VSS_X, VSS_Y, "m1", "m3")
 
     # Gate from the coupling capacitor plate
     gx, gy = amp["gate"]
@@ -476,9 +483,10 @@ def draw_stage(cell, exit_x):
     head_contact(cell, rrep[1])
     rect(cell, "m2", wire_x - 0.2, wire_y, wire_x + 0.2, RREP_Y + 0.175)
     stack(cell, wire_x, RREP_Y + 0.175, "m1", "m2")
-    stack(cell, 65.3, RREP_Y + 0.175, "m1", "m2")
-    rect(cell, "m2", 65.1, wire_y, 65.5, RREP_Y + 0.175)
-    stack(cell, 65.3, wire_y, "m1", "m2")
+    vss_x = VSS_X + 0.1
+    stack(cell, vss_x, RREP_Y + 0.175, "m1", "m2")
+    rect(cell, "m2", vss_x - 0.2, wire_y, vss_x + 0.2, RREP_Y + 0.175)
+    stack(cell, vss_x, wire_y, "m1", "m2")
 
     # Output, RD and vdda
     drain = amp["drain"]
