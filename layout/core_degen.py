@@ -135,6 +135,9 @@ def nmos(cell, x0, y0, w, fingers, gate_side="left"):
     centres += [gates[-1] + GATE_L + 0.165]
     source_y1, source_y2 = y0 - 0.65, y0 - 0.25
     drain_y1, drain_y2 = y0 + w + 0.70, y0 + w + 1.10
+
+    # Source metal takes the lower part of each column and drain metal the
+    # upper part, so the two combs overlap only at mid-finger.
     reach = max(0.5 * w + 0.2, 0.4)
     for index, cx in enumerate(centres):
         cut_array(cell, "licon", cx - 0.085, y0 + 0.1, cx + 0.085,
@@ -390,14 +393,14 @@ def draw_array(cell):
     # src mesh on the top plates, out through the ring beside column 2
     for row in (1, 2, 3):
         y = ARRAY_Y + row * UNIT_P + UNIT / 2
-        rect(cell, "m4", ARRAY_X + UNIT_P + UNIT / 2, y - 0.5,
-             ARRAY_X + 3 * UNIT_P + UNIT / 2, y + 0.5)
+        rect(cell, "m4", ARRAY_X + UNIT_P + UNIT / 2, y - 0.25,
+             ARRAY_X + 3 * UNIT_P + UNIT / 2, y + 0.25)
     x = ARRAY_X + 2 * UNIT_P + UNIT / 2
-    rect(cell, "m4", x - 0.5, ARRAY_Y + UNIT_P + UNIT / 2, x + 0.5,
+    rect(cell, "m4", x - 0.25, ARRAY_Y + UNIT_P + UNIT / 2, x + 0.25,
          ARRAY_Y + 3 * UNIT_P + UNIT / 2)
     exit_x = ARRAY_X + 2 * UNIT_P + UNIT + 1.075
-    rect(cell, "m4", exit_x - 0.525, ARRAY_Y + 3 * UNIT_P + UNIT / 2 - 0.5,
-         exit_x + 0.525, AMP_Y - 0.2)
+    rect(cell, "m4", exit_x - 0.25, ARRAY_Y + 3 * UNIT_P + UNIT / 2 - 0.25,
+         exit_x + 0.25, AMP_Y - 0.2)
     return vias, exit_x
 
 
