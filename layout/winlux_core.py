@@ -320,6 +320,23 @@ def mim(d, x, y, width, length):
 
 
 # ---------------------------------------------------------------------------
+# Substrate tap
+# ---------------------------------------------------------------------------
+def tap_strip(d, x0, x1, y):
+    """p+ tap row 0.41 high from (x0, y), with li and met1 on top."""
+    d.box("tap", x0, y, x1, y + TAP_HEIGHT)
+    d.box("psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_HEIGHT + 0.125)
+    n = max(1, int(math.floor((x1 - x0 - 0.12 - CONTACT) / 0.36 + 1e-6)) + 1)
+    start = (x0 + x1) / 2 - ((n - 1) * 0.36 + CONTACT) / 2
+    for j in range(n):
+        cx = start + j * 0.36
+        d.box("licon", cx, y + 0.12, cx + CONTACT, y + 0.29)
+        d.box("mcon", cx, y + 0.12, cx + CONTACT, y + 0.29)
+    d.box("li", start - 0.08, y + 0.12, start + (n - 1) * 0.36 + CONTACT + 0.08, y + 0.29)
+    d.box("m1", x0, y + 0.09, x1, y + 0.32)
+
+
+# ---------------------------------------------------------------------------
 # Wiring
 # ---------------------------------------------------------------------------
 def path(d, layer, points, width):
@@ -430,9 +447,135 @@ def draw_tia(layout):
 
 
 # ---------------------------------------------------------------------------
+# Low-pass reference
+# ---------------------------------------------------------------------------
+def draw_lpf(layout):
+    cell, d = new_cell(layout, "winlux_lpf")
+    res = resistor(d, 1.0, 3.5, 0.35, 1000, 32)
+    cap_x, cap_y = 0.3, 3.0
+    mim(d, cap_x, cap_y, 31.47, 31.47)
+    width = 34.6
+
+    # vss tap
+    tap_strip(d, 1.0, 30.0, 0.2)
+    d.box("m1", 0.0, 0.0, 31.0, 0.52)
+    port(d, "m1", 0.5, 0.3, "vss")
+
+    # in
+    t_in = res.terminals[0]
+    via_at(d, t_in[0], t_in[1], "m1", "m2")
+    path(d, "m2", [t_in, (0.0, t_in[1])], 0.3)
+    port(d, "m2", 0.25, t_in[1], "in")
+
+    # out: resistor end and MIM top plate
+    t_out = res.terminals[1]
+    island = (cap_x + 31.47 + 1.9, cap_y + 1.0)
+    via_at(d, t_out[0], t_out[1], "m1", "m2")
+    path(d, "m2", [t_out, (width, t_out[1])], 0.3)
+    path(d, "m2", [(island[0], t_out[1]), island], 0.3)
+    d.box("m4", cap_x + 31.2, island[1] - 0.4, island[0] + 0.4, island[1] + 0.4)
+    via_at(d, island[0], island[1], "m2", "m4")
+    port(d, "m2", width - 0.25, t_out[1], "out")
+
+    # vdda on the bottom plate
+    d.box("m3", cap_x - 0.14, cap_y + 31.47, cap_x + 31.61, cap_y + 32.47)
+    port(d, "m3", 15.0, cap_y + 32.1, "vdda")
+    return cell
+
+
+# ---------------------------------------------------------------------------
+# Single-to-differential amplifier
+# ---------------------------------------------------------------------------
+def draw_s2d(layout):
+    cell, d = new_cell(layout, "winlux_s2d")
+    row = 1.635
+    mib = mosfet(d, 1.0, row, "n", 1, 2, 1)
+
+    # tails share one diffusion, drains A B B A (sp sn sn sp)
+    tail = mosfet(d, 5.0, row, "n", 20, 2, 8, split=[0, 1, 1, 0])
+    sp_y, sn_y = tail.drain_y
+
+    # input pair in four units, A B B A
+    prow = 6.2
+    units = []
+    for i, name in enumerate("ABBA"):
+        units.append((name, mosfet(d, 6.0 + i * 3.37, prow, "n", 8, 0.25, 2, source_to_tap=False)))
+    width = 29.0
+
+    # vss: rail, pair taps, left strap
+    d.box("m1", 0.0, 0.0, width, 0.9)
+    tap_y = units[0][1].tap_y
+    d.box("m1", 0.0, tap_y - 0.115, units[-1][1].x1, tap_y + 0.115)
+    d.box("m1", 0.0, 0.0, 0.5, tap_y + 0.115)
+    port(d, "m1", 2.0, 0.45, "vss")
+
+    # ib: diode to tail gates
+    drain_x = mib.drains[0]
+    d.hwire("m1", mib.gate_x[0], drain_x + 0.2, mib.gate_y, 0.32)
+    d.hwire("m1", drain_x - 0.2, tail.gate_x[0], tail.gate_y, 0.32)
+    via_at(d, drain_x, mib.gate_y, "m1", "m2")
+    via_at(d, drain_x, tail.gate_y, "m1", "m2")
+    path(d, "m2", [(drain_x, mib.drain_y), (drain_x, tail.gate_y)], 0.3)
+    gate_center = (mib.gate_x[0] + mib.gate_x[1]) / 2
+    via_at(d, gate_center, mib.gate_y, "m1", "m2")
+    path(d, "m2", [(gate_center, mib.gate_y), (0.0, mib.gate_y)], 0.3)
+    port(d, "m2", 0.25, mib.gate_y, "ib")
+
+    # tail drains to pair sources on met3
+    for name, unit in units:
+        pad_x = unit.x1 + 0.45
+        d.box("m1", unit.sources[-1], unit.source_y - 0.15, pad_x + 0.25, unit.source_y + 0.15)
+        pad_y = unit.source_y + 0.1
+        via_at(d, pad_x, pad_y, "m1", "m3")
+        bar_y = sp_y if name == "A" else sn_y
+        via_at(d, pad_x, bar_y, "m2", "m3")
+        path(d, "m3", [(pad_x, bar_y), (pad_x, pad_y)], 0.4)
+
+    # tracks above the pair
+    tracks = {"inp": prow + 5.2, "inm": prow + 6.2, "outn": prow + 7.2, "outp": prow + 8.2}
+    for net, ty in tracks.items():
+        d.hwire("m3", 0.3 if net.startswith("in") else 5.0, width - 0.3 if net.startswith("out") else 22.0, ty, 0.4)
+    for name, unit in units:
+        gate_net, drain_net = ("inp", "outn") if name == "A" else ("inm", "outp")
+        gx = unit.x0 - 0.45
+        d.hwire("m1", gx - 0.16, unit.gate_x[0], unit.gate_y, 0.32)
+        via_at(d, gx, unit.gate_y, "m1", "m2")
+        path(d, "m2", [(gx, unit.gate_y), (gx, tracks[gate_net])], 0.3)
+        via_at(d, gx, tracks[gate_net], "m2", "m3")
+        dx = unit.drains[0]
+        path(d, "m2", [(dx, unit.drain_y), (dx, tracks[drain_net])], 0.3)
+        via_at(d, dx, tracks[drain_net], "m2", "m3")
+    port(d, "m3", 0.55, tracks["inp"], "inp")
+    port(d, "m3", 0.55, tracks["inm"], "inm")
+    port(d, "m3", width - 0.55, tracks["outp"], "outp")
+    port(d, "m3", width - 0.55, tracks["outn"], "outn")
+
+    # RDEG between sp and sn
+    rdeg = resistor(d, 25.5, 4.2, 1.0, 5.01, 1)
+    r_sp, r_sn = rdeg.terminals
+    d.hwire("m2", tail.drains[-1], r_sp[0], sp_y, 0.32)
+    via_at(d, r_sp[0], sp_y, "m1", "m2")
+    path(d, "m2", [(tail.drains[-1], sn_y), (27.5, sn_y), (27.5, r_sn[1]), (r_sn[0], r_sn[1])], 0.32)
+    via_at(d, r_sn[0], r_sn[1], "m1", "m2")
+
+    # matched loads
+    loads = resistor(d, 12.0, 17.5, 1.0, 5.01, 1), resistor(d, 14.6, 17.5, 1.0, 5.01, 1)
+    vdda_y = 26.0
+    d.box("m1", 0.0, vdda_y - 0.5, width, vdda_y + 0.5)
+    port(d, "m1", 2.0, vdda_y, "vdda")
+    for load, net in zip(loads, ("outp", "outn")):
+        bottom, top = load.terminals
+        via_at(d, bottom[0], bottom[1], "m1", "m2")
+        path(d, "m2", [bottom, (bottom[0], tracks[net])], 0.3)
+        via_at(d, bottom[0], tracks[net], "m2", "m3")
+        path(d, "m1", [top, (top[0], vdda_y)], 0.5)
+    return cell
+
+
+# ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-BLOCKS = {"winlux_tia": draw_tia}
+BLOCKS = {"winlux_tia": draw_tia, "winlux_lpf": draw_lpf, "winlux_s2d": draw_s2d}
 
 
 def main(argv):
