@@ -1,12 +1,13 @@
 # ---------------------------------------------------------------------------
 # Makefile    Winlux build, tests and sign-off
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
 CONFIG  := signoff/winlux.toml
 BUILD   := build
 
-.PHONY: all rtl stimulus test chain signoff pending clean
+.PHONY: all rtl gds stimulus test chain signoff pending clean
 
 all: rtl
 
@@ -18,6 +19,11 @@ rtl: $(BUILD)/rtl/winlux_test.vvp
 $(BUILD)/rtl/winlux_test.vvp: rtl/winlux_test.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s winlux_test -o $@ $<
+
+gds: $(BUILD)/gds/winlux_core.gds
+
+$(BUILD)/gds/winlux_core.gds: layout/winlux_core.py $(wildcard layout/core_degen.py)
+	$(PYTHON_EXE) layout/winlux_core.py $@
 
 stimulus:
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_50m.inc 20

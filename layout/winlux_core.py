@@ -573,6 +573,186 @@ def draw_s2d(layout):
 
 
 # ---------------------------------------------------------------------------
+# Degenerated stage
+# ---------------------------------------------------------------------------
+# The stage is drawn by layout/core_degen.py. Until that file is present a
+# 120 um square is kept free and its ports are assumed on its edges.
+DEGEN_FRAME = (0.0, 0.0, 120.0, 120.0)
+DEGEN_PORTS = {
+    "in":    ("m2", 0.0, 60.0),
+    "out":   ("m2", 120.0, 60.0),
+    "code0": ("m2", 20.0, 0.0),
+    "code1": ("m2", 35.0, 0.0),
+    "code2": ("m2", 50.0, 0.0),
+    "ib":    ("m2", 80.0, 0.0),
+    "vss":   ("m2", 100.0, 0.0),
+    "vdda":  ("m2", 60.0, 120.0),
+}
+METAL_OF_LAYER = {67: "li", 68: "m1", 69: "m2", 70: "m3", 71: "m4"}
+
+
+def cell_ports(layout, cell):
+    """Port labels of a cell: name to (metal, x, y)."""
+    ports = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer not in METAL_OF_LAYER:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                point = shapes.dtrans() * db.DPoint(shape.dtext.x, shape.dtext.y)
+                ports.setdefault(shape.text_string, (METAL_OF_LAYER[info.layer], point.x, point.y))
+            shapes.next()
+    return ports
+
+
+def degen_cell(layout):
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    try:
+        from core_degen import draw_degen
+    except ImportError:
+        return layout.create_cell("winlux_degen"), DEGEN_FRAME, DEGEN_PORTS
+    cell = draw_degen(layout)
+    box = cell.dbbox()
+    return cell, (box.left, box.bottom, box.right, box.top), cell_ports(layout, cell)
+
+
+# ---------------------------------------------------------------------------
+# Core
+# ---------------------------------------------------------------------------
+def place(top, cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def pin(d, layer, x, y, name):
+    """Core pin on the bottom edge: a stub from y up to the wire."""
+    d.vwire(layer, x, 0.0, y, 0.3 if layer == "m2" else 0.4)
+    d.label(layer, x, 0.3, name)
+
+
+def draw_core(layout):
+    tia = draw_tia(layout)
+    lpf = draw_lpf(layout)
+    s2d = draw_s2d(layout)
+    degen, frame, degen_ports = degen_cell(layout)
+    top, d = new_cell(layout, "winlux_core")
+    tia_ports = cell_ports(layout, tia)
+    lpf_ports = cell_ports(layout, lpf)
+    s2d_ports = cell_ports(layout, s2d)
+
+    # placement
+    row = 5.0
+    tia_at = (1.5, row)
+    degen_at = (33.0 - frame[0], row - frame[1])
+    degen_right = degen_at[0] + frame[2]
+    degen_top = degen_at[1] + frame[3]
+    lpf_at = (degen_right + 5.0, row + 4.5)
+    s2d_at = (lpf_at[0] + 39.0, row)
+    width = s2d_at[0] + 32.0
+    place(top, tia, *tia_at)
+    place(top, degen, *degen_at)
+    place(top, lpf, *lpf_at)
+    place(top, s2d, *s2d_at)
+
+    def at(ports, origin, name):
+        layer, x, y = ports[name]
+        return layer, snap(origin[0] + x), snap(origin[1] + y)
+
+    # vss band
+    # Rails join the band through 2 um fingers, which keeps every merged
+    # piece of met1 under 3 um wide (met1.3b).
+    d.box("m1", 0.0, 1.0, width, 3.8)
+    d.label("m1", 0.5, 2.5, "vss")
+    for x0, x1, rail in ((tia_at[0], tia_at[0] + 25.5, row + 0.5), (s2d_at[0], s2d_at[0] + 29.0, row + 0.5),
+                         (lpf_at[0], lpf_at[0] + 31.0, lpf_at[1] + 0.3)):
+        for k in range(int((x1 - x0 - 2.0) // 6.0) + 1):
+            d.box("m1", x0 + k * 6.0, 3.5, x0 + k * 6.0 + 2.0, rail)
+    # stage rail down to the band, clear of its bottom pins
+    layer, x, y = at(degen_ports, degen_at, "vss")
+    pins = [at(degen_ports, degen_at, name)[1] for name in ("code0", "code1", "code2", "ib")]
+    for step in range(40):
+        tap_x = x + (step // 2 + 1) * (1 if step % 2 else -1) * 0.5 if step else x
+        if all(abs(tap_x - px) > 1.2 for px in pins):
+            break
+    d.vwire(layer, tap_x, y, 2.5, 0.5)
+    via_at(d, tap_x, 2.5, "m1", layer)
+
+    # vdda band
+    band = max(degen_top, tia_at[1] + 40.0, lpf_at[1] + 36.0) + 3.0
+    d.box("m3", 0.0, band, width, band + 3.0)
+    d.label("m3", 0.5, band + 1.5, "vdda")
+    _, x, y = at(tia_ports, tia_at, "vdda")
+    d.box("m3", x - 2.0, y - 0.3, x + 2.0, band + 0.5)
+    _, x, y = at(lpf_ports, lpf_at, "vdda")
+    d.box("m3", x - 2.0, y - 0.3, x + 2.0, band + 0.5)
+    _, x, y = at(s2d_ports, s2d_at, "vdda")
+    via_stack(d, x + 2.0, y - 0.5, x + 6.0, y + 0.5, "m1", "m3")
+    d.box("m3", x + 2.0, y - 0.5, x + 6.0, band + 0.5)
+    layer, x, y = at(degen_ports, degen_at, "vdda")
+    d.vwire(layer, x, y, band + 1.5, 0.5)
+    if layer != "m3":
+        via_at(d, x, band + 1.5, layer, "m3")
+
+    # pd, fb, ib_tia
+    layer, x, y = at(tia_ports, tia_at, "in")
+    pin(d, layer, x, y, "pd")
+    layer, x, y = at(tia_ports, tia_at, "fb")
+    pin(d, layer, x, y, "fb")
+    layer, x, y = at(tia_ports, tia_at, "ib")
+    path(d, layer, [(x, y), (0.5, y)], 0.3)
+    pin(d, layer, 0.5, y, "ib_tia")
+
+    # tiaout: TIA to the stage input, pin beside fb
+    _, x, y = at(tia_ports, tia_at, "out")
+    layer, xin, yin = at(degen_ports, degen_at, "in")
+    jog = degen_at[0] + frame[0] - 3.0
+    path(d, "m3", [(x, y), (jog, y), (jog, yin), (jog + 1.0, yin)], 0.4)
+    d.hwire(layer, jog, xin, yin, 0.3 if layer == "m2" else 0.4)
+    if layer != "m3":
+        via_at(d, jog, yin, layer, "m3")
+    via_at(d, jog - 1.5, y, "m2", "m3")
+    pin(d, "m2", jog - 1.5, y, "tiaout")
+
+    # stage bias and code
+    for name, port_name in (("code0", "code0"), ("code1", "code1"), ("code2", "code2"), ("ib_degen", "ib")):
+        layer, x, y = at(degen_ports, degen_at, port_name)
+        pin(d, layer, x, y, name)
+
+    # dgout: stage output to the low-pass and the s2d input
+    layer, xo, yo = at(degen_ports, degen_at, "out")
+    lane = degen_right + 1.0
+    d.hwire(layer, xo, lane, yo, 0.3 if layer == "m2" else 0.4)
+    if layer != "m3":
+        via_at(d, lane, yo, layer, "m3")
+    _, xp, yp = at(s2d_ports, s2d_at, "inp")
+    _, xl, yl = at(lpf_ports, lpf_at, "in")
+    channel = row + 1.5
+    path(d, "m3", [(lane, yo), (lane, channel), (s2d_at[0] - 0.8, channel), (s2d_at[0] - 0.8, yp), (xp, yp)], 0.4)
+    path(d, "m3", [(lane, yl), (lpf_at[0] - 2.0, yl)], 0.4)
+    via_at(d, lpf_at[0] - 2.0, yl, "m2", "m3")
+    path(d, "m2", [(lpf_at[0] - 2.0, yl), (xl, yl)], 0.3)
+
+    # dgavg: low-pass output to the s2d reference input
+    _, xa, ya = at(lpf_ports, lpf_at, "out")
+    _, xm, ym = at(s2d_ports, s2d_at, "inm")
+    path(d, "m2", [(xa, ya), (s2d_at[0] - 1.8, ya), (s2d_at[0] - 1.8, ym)], 0.3)
+    via_at(d, s2d_at[0] - 1.8, ym, "m2", "m3")
+    path(d, "m3", [(s2d_at[0] - 1.8, ym), (xm, ym)], 0.4)
+
+    # s2d bias and outputs
+    layer, x, y = at(s2d_ports, s2d_at, "ib")
+    path(d, layer, [(x, y), (s2d_at[0] - 2.6, y)], 0.3)
+    pin(d, layer, s2d_at[0] - 2.6, y, "ib_s2d")
+    for name in ("outp", "outn"):
+        _, x, y = at(s2d_ports, s2d_at, name)
+        d.hwire("m3", x, width, y, 0.4)
+        d.label("m3", width - 0.3, y, name)
+    return top
+
+
+# ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 BLOCKS = {"winlux_tia": draw_tia, "winlux_lpf": draw_lpf, "winlux_s2d": draw_s2d}
