@@ -26,7 +26,7 @@ $(BUILD)/gds/winlux_core.gds: layout/winlux_core.py $(wildcard layout/core_degen
 	$(PYTHON_EXE) layout/winlux_core.py $@
 
 stimulus:
-	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_50m.inc 20
+	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_25m.inc 40
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits.inc
 
 # ---------------------------------------------------------------------------
