@@ -679,10 +679,13 @@ def draw_core(layout):
     d.vwire(layer, tap_x, y, 2.5, 0.5)
     via_at(d, tap_x, 2.5, "m1", layer)
 
-    # vdda band
+    # supply bands: vfe over the TIA, vdda over the rest
     band = max(degen_top, tia_at[1] + 40.0, lpf_at[1] + 36.0) + 3.0
-    d.box("m3", 0.0, band, width, band + 3.0)
-    d.label("m3", 0.5, band + 1.5, "vdda")
+    split = tia_at[0] + 26.0
+    d.box("m3", 0.0, band, split, band + 3.0)
+    d.label("m3", 0.5, band + 1.5, "vfe")
+    d.box("m3", split + 2.0, band, width, band + 3.0)
+    d.label("m3", width - 0.5, band + 1.5, "vdda")
     _, x, y = at(tia_ports, tia_at, "vdda")
     d.box("m3", x - 2.0, y - 0.3, x + 2.0, band + 0.5)
     _, x, y = at(lpf_ports, lpf_at, "vdda")
