@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+from types import SimpleNamespace
 
 import klayout.db as db
 
@@ -133,10 +134,6 @@ CONTACT    = 0.17
 TAP_HEIGHT = 0.41
 
 
-class Mos:
-    pass
-
-
 def mosfet(d, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, mirror=False, split=None):
     """Draw a MOSFET with its lower left diffusion corner at (x, y).
 
@@ -157,7 +154,7 @@ def mosfet(d, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, 
 
     bottom = y
     top = snap(y + finger)
-    m = Mos()
+    m = SimpleNamespace()
     m.x0, m.x1 = x, snap(x + diff_width)
     implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
     box("diff", x, bottom, m.x1, top)
@@ -251,15 +248,11 @@ def mosfet(d, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, 
 HEAD = 2.08
 
 
-class Resistor:
-    pass
-
-
 def resistor(d, x, y, width, length, segments, gap=0.6):
     """Series segments of one res_high_po, left to right, from (x, y)."""
     seg = snap(length / segments)
     pitch = snap(width + gap)
-    r = Resistor()
+    r = SimpleNamespace()
     r.heads = []
     columns = max(1, int(math.floor((width - 0.16 - 0.19) / 0.36 + 1e-6)) + 1)
     for i in range(segments):
@@ -273,7 +266,7 @@ def resistor(d, x, y, width, length, segments, gap=0.6):
             for k in range(columns):
                 lx = cx - span / 2 + k * 0.36
                 d.box("licon", lx, lo, lx + 0.19, hi)
-            d.box("li", sx, lo - 0.08 if lo < y0 else lo - 0.08, sx + width, hi + 0.08)
+            d.box("li", sx, lo - 0.08, sx + width, hi + 0.08)
         r.heads.append(((cx, y0 - 1.0), (cx, y1 + 1.0)))
 
     # joints and terminals
