@@ -665,10 +665,8 @@ def draw_core(layout):
     # stage rail down to the band, clear of its bottom pins
     layer, x, y = at(degen_ports, degen_at, "vss")
     pins = [at(degen_ports, degen_at, name)[1] for name in ("code0", "code1", "code2", "ib")]
-    for step in range(40):
-        tap_x = x + (step // 2 + 1) * (1 if step % 2 else -1) * 0.5 if step else x
-        if all(abs(tap_x - px) > 1.2 for px in pins):
-            break
+    offsets = sorted((k * 0.5 for k in range(-20, 21)), key=abs)
+    tap_x = next(x + o for o in offsets if all(abs(x + o - px) > 1.2 for px in pins))
     d.vwire(layer, tap_x, y, 2.5, 0.5)
     via_at(d, tap_x, 2.5, "m1", layer)
 
