@@ -621,7 +621,8 @@ def place(top, cell, x, y):
 
 def pin(d, layer, x, y, name):
     """Core pin on the bottom edge: a stub from y up to the wire."""
-    d.vwire(layer, x, 0.0, y, 0.3 if layer == "m2" else 0.4)
+    half = 0.15 if layer == "m2" else 0.2
+    d.box(layer, x - half, 0.0, x + half, y + half)
     d.label(layer, x, 0.3, name)
 
 
