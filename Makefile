@@ -22,7 +22,7 @@ $(BUILD)/rtl/winlux_test.vvp: rtl/winlux_test.sv
 
 gds: $(BUILD)/gds/winlux_core.gds
 
-$(BUILD)/gds/winlux_core.gds: layout/winlux_core.py $(wildcard layout/core_degen.py)
+$(BUILD)/gds/winlux_core.gds: layout/winlux_core.py
 	$(PYTHON_EXE) layout/winlux_core.py $@
 
 stimulus:

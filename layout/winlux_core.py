@@ -38,13 +38,17 @@ LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71,
 METALS = ["li", "m1", "m2", "m3", "m4"]
 CUTS   = {"m1": "mcon", "m2": "via", "m3": "via2", "m4": "via3"}
 
-# cut size, spacing, lower and upper enclosure
-CUT_RULES = {
-    "mcon": (0.17, 0.19, 0.00,  0.06),
-    "via":  (0.15, 0.17, 0.085, 0.085),
-    "via2": (0.20, 0.20, 0.085, 0.065),
-    "via3": (0.20, 0.20, 0.09,  0.065),
+# cut size, pitch, enclosure kept inside a filled pad
+CUT = {
+    "licon": (0.17, 0.34, 0.08),
+    "mcon":  (0.17, 0.36, 0.06),
+    "via":   (0.15, 0.32, 0.085),
+    "via2":  (0.20, 0.40, 0.085),
+    "via3":  (0.20, 0.40, 0.09),
 }
+
+# pad side around a single cut
+PAD = {"li": 0.33, "m1": 0.37, "m2": 0.37, "m3": 0.52, "m4": 0.52}
 
 GRID = 0.005
 
@@ -56,70 +60,74 @@ def snap(value):
 # ---------------------------------------------------------------------------
 # Shapes
 # ---------------------------------------------------------------------------
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
+def box(cell, layer, x0, y0, x1, y1):
+    shape = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(shape)
+    return shape
 
-    def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*LAYERS[layer])
-        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        self.cell.shapes(index).insert(box)
 
-    def hwire(self, layer, x0, x1, y, width):
-        self.box(layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+def cuts(cell, cut, x0, y0, x1, y1):
+    """Centred array of cuts filling a box."""
+    size, pitch, _ = CUT[cut]
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    nx = max(1, int(math.floor((x1 - x0 - size) / pitch + 1e-6)) + 1)
+    ny = max(1, int(math.floor((y1 - y0 - size) / pitch + 1e-6)) + 1)
+    sx = (x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2
+    sy = (y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            box(cell, cut, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
-    def vwire(self, layer, x, y0, y1, width):
-        self.box(layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
 
-    def label(self, layer, x, y, text):
-        index = self.layout.layer(*LABELS[layer])
-        self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+def wire(cell, layer, points, width):
+    """Manhattan wire through the points."""
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if abs(ya - yb) < 1e-6:
+            box(cell, layer, min(xa, xb) - width / 2, ya - width / 2, max(xa, xb) + width / 2, ya + width / 2)
+        else:
+            box(cell, layer, xa - width / 2, min(ya, yb) - width / 2, xa + width / 2, max(ya, yb) + width / 2)
 
-    def cuts(self, cut, x0, y0, x1, y1):
-        """Fill a box with an array of cuts, centred."""
-        size, space, _, _ = CUT_RULES[cut]
-        pitch = size + space
-        nx = max(1, int(math.floor((x1 - x0 - size) / pitch + 1e-6)) + 1)
-        ny = max(1, int(math.floor((y1 - y0 - size) / pitch + 1e-6)) + 1)
-        sx = (x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2
-        sy = (y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2
-        for i in range(nx):
-            for j in range(ny):
-                self.box(cut, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+def label(cell, layer, x, y, text):
+    index = cell.layout().layer(*LABELS[layer])
+    cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def port(cell, layer, x, y, name, size=0.5):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    label(cell, layer, x, y, name)
 
 
 # ---------------------------------------------------------------------------
 # Via stack
 # ---------------------------------------------------------------------------
-def via_stack(d, x0, y0, x1, y1, bottom, top):
-    """Metal pads on every level from bottom to top, cuts filling the box."""
-    low = METALS.index(bottom)
-    high = METALS.index(top)
-    for level in range(low, high + 1):
-        d.box(METALS[level], x0, y0, x1, y1)
-    for level in range(low + 1, high + 1):
-        cut = CUTS[METALS[level]]
-        margin = max(CUT_RULES[cut][2], CUT_RULES[cut][3])
-        d.cuts(cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+def via(cell, x, y, bottom, top, nx=1, ny=1, pad=None):
+    """Stack centred on (x, y) from bottom to top metal.
 
-
-def via_at(d, x, y, bottom, top, nx=1, ny=1):
-    """Smallest legal stack around (x, y) holding nx by ny cuts on each level."""
-    half_x = 0.0
-    half_y = 0.0
-    low = METALS.index(bottom)
-    high = METALS.index(top)
-    for level in range(low + 1, high + 1):
-        size, space, _, _ = CUT_RULES[CUTS[METALS[level]]]
-        margin = 0.09
-        half_x = max(half_x, (nx * size + (nx - 1) * space) / 2 + margin)
-        half_y = max(half_y, (ny * size + (ny - 1) * space) / 2 + margin)
-    if high >= METALS.index("m3"):
-        half_x = max(half_x, 0.25)
-        half_y = max(half_y, 0.25)
-    via_stack(d, x - half_x, y - half_y, x + half_x, y + half_y, bottom, top)
-    return half_x, half_y
+    Without pad, every level holds nx by ny cuts on its PAD side. A pad side
+    (or width and height) puts one box on every level and fills it with cuts.
+    """
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    if pad is not None:
+        width, height = pad if isinstance(pad, tuple) else (pad, pad)
+        for metal in levels:
+            box(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        for metal in levels[1:]:
+            margin = CUT[CUTS[metal]][2]
+            cuts(cell, CUTS[metal], x - width / 2 + margin, y - height / 2 + margin,
+                 x + width / 2 - margin, y + height / 2 - margin)
+        return
+    step = max(CUT[CUTS[metal]][1] for metal in levels[1:])
+    for metal in levels[1:]:
+        size, pitch, _ = CUT[CUTS[metal]]
+        half_x = ((nx - 1) * pitch + size) / 2
+        half_y = ((ny - 1) * pitch + size) / 2
+        cuts(cell, CUTS[metal], x - half_x, y - half_y, x + half_x, y + half_y)
+    for metal in levels:
+        half_x = ((nx - 1) * step + PAD[metal]) / 2
+        half_y = ((ny - 1) * step + PAD[metal]) / 2
+        box(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 # ---------------------------------------------------------------------------
@@ -134,7 +142,7 @@ CONTACT    = 0.17
 TAP_HEIGHT = 0.41
 
 
-def mosfet(d, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, mirror=False, split=None):
+def mosfet(cell, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, mirror=False, split=None):
     """Draw a MOSFET with its lower left diffusion corner at (x, y).
 
     split gives a net index (0 or 1) for each drain strip of two devices
@@ -149,31 +157,31 @@ def mosfet(d, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, 
     def yy(value):
         return 2 * base - value if mirror else value
 
-    def box(layer, x0, y0, x1, y1):
-        d.box(layer, x0, yy(y0), x1, yy(y1))
+    def part(layer, x0, y0, x1, y1):
+        box(cell, layer, x0, yy(y0), x1, yy(y1))
 
     bottom = y
     top = snap(y + finger)
     m = SimpleNamespace()
     m.x0, m.x1 = x, snap(x + diff_width)
     implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    box("diff", x, bottom, m.x1, top)
-    box(implant, x - 0.125, bottom - 0.125, m.x1 + 0.125, top + 0.125)
+    part("diff", x, bottom, m.x1, top)
+    part(implant, x - 0.125, bottom - 0.125, m.x1 + 0.125, top + 0.125)
 
     # gates
     gate_x = [snap(x + end + i * pitch) for i in range(fingers)]
     # poly contacts stay 0.235 from the diffusion, which p+ needs
     bar_bottom, bar_top = snap(top + 0.10), snap(top + 0.50)
     for gx in gate_x:
-        box("poly", gx, bottom - 0.13, gx + length, bar_top)
+        part("poly", gx, bottom - 0.13, gx + length, bar_top)
     centers = [snap(gx + length / 2) for gx in gate_x]
-    box("poly", min(gate_x[0], centers[0] - 0.135), bar_bottom, max(gate_x[-1] + length, centers[-1] + 0.135), bar_top)
+    part("poly", min(gate_x[0], centers[0] - 0.135), bar_bottom, max(gate_x[-1] + length, centers[-1] + 0.135), bar_top)
     for cx in centers:
-        box("licon", cx - 0.085, top + 0.24, cx + 0.085, top + 0.41)
-        box("mcon", cx - 0.085, top + 0.24, cx + 0.085, top + 0.41)
-    box("npc", centers[0] - 0.185, top + 0.14, centers[-1] + 0.185, top + 0.51)
-    box("li", centers[0] - 0.165, top + 0.24, centers[-1] + 0.165, top + 0.41)
-    box("m1", centers[0] - 0.145, top + 0.165, centers[-1] + 0.145, top + 0.485)
+        part("licon", cx - 0.085, top + 0.24, cx + 0.085, top + 0.41)
+        part("mcon", cx - 0.085, top + 0.24, cx + 0.085, top + 0.41)
+    part("npc", centers[0] - 0.185, top + 0.14, centers[-1] + 0.185, top + 0.51)
+    part("li", centers[0] - 0.165, top + 0.24, centers[-1] + 0.165, top + 0.41)
+    part("m1", centers[0] - 0.145, top + 0.165, centers[-1] + 0.145, top + 0.485)
     m.gate_y = yy(snap(top + 0.325))
     m.gate_x = (snap(centers[0] - 0.145), snap(centers[-1] + 0.145))
 
@@ -186,28 +194,28 @@ def mosfet(d, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, 
     middle = snap((bottom + top) / 2)
     for index, sx in enumerate(strips):
         for j in range(count):
-            box("licon", sx - 0.085, first + j * 0.34, sx + 0.085, first + j * 0.34 + CONTACT)
-        box("li", sx - 0.085, min(bottom, first - 0.08), sx + 0.085, max(top, first + (count - 1) * 0.34 + CONTACT + 0.08))
+            part("licon", sx - 0.085, first + j * 0.34, sx + 0.085, first + j * 0.34 + CONTACT)
+        part("li", sx - 0.085, min(bottom, first - 0.08), sx + 0.085, max(top, first + (count - 1) * 0.34 + CONTACT + 0.08))
         for j in range(mcount):
-            box("mcon", sx - 0.085, mfirst + j * 0.36, sx + 0.085, mfirst + j * 0.36 + CONTACT)
+            part("mcon", sx - 0.085, mfirst + j * 0.36, sx + 0.085, mfirst + j * 0.36 + CONTACT)
         upper = max(top - 0.04, middle + 0.16)
         lower = min(bottom + 0.04, middle - 0.16)
         if index % 2 == 0:
-            box("m1", sx - 0.13, bottom - 0.44, sx + 0.13, upper)
+            part("m1", sx - 0.13, bottom - 0.44, sx + 0.13, upper)
         else:
-            box("m1", sx - 0.13, lower, sx + 0.13, upper)
+            part("m1", sx - 0.13, lower, sx + 0.13, upper)
             net = split[index // 2] if split else 0
             vy = middle + (0.3 * (2 * net - 1) if split else 0)
-            box("via", sx - 0.075, vy - 0.075, sx + 0.075, vy + 0.075)
+            part("via", sx - 0.075, vy - 0.075, sx + 0.075, vy + 0.075)
     drains = strips[1::2]
-    box("m1", strips[0] - 0.13, bottom - 0.44, strips[-1] + 0.13, bottom - 0.14)
+    part("m1", strips[0] - 0.13, bottom - 0.44, strips[-1] + 0.13, bottom - 0.14)
     if split:
         m.drain_y = [yy(snap(middle - 0.3)), yy(snap(middle + 0.3))]
         for vy in (middle - 0.3, middle + 0.3):
-            box("m2", drains[0] - 0.13, vy - 0.16, drains[-1] + 0.13, vy + 0.16)
+            part("m2", drains[0] - 0.13, vy - 0.16, drains[-1] + 0.13, vy + 0.16)
     else:
         m.drain_y = yy(middle)
-        box("m2", drains[0] - 0.13, middle - 0.16, drains[-1] + 0.13, middle + 0.16)
+        part("m2", drains[0] - 0.13, middle - 0.16, drains[-1] + 0.13, middle + 0.16)
     m.source_y = yy(snap(bottom - 0.29))
     m.bottom, m.top = (yy(top), yy(bottom)) if mirror else (bottom, top)
     m.drains = drains
@@ -219,23 +227,23 @@ def mosfet(d, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, 
     if tap:
         t1 = snap(bottom - 0.545)
         t0 = snap(t1 - TAP_HEIGHT)
-        box("tap", x, t0, m.x1, t1)
-        box(tap_implant, x - 0.125, t0 - 0.125, m.x1 + 0.125, t1 + 0.125)
+        part("tap", x, t0, m.x1, t1)
+        part(tap_implant, x - 0.125, t0 - 0.125, m.x1 + 0.125, t1 + 0.125)
         n = max(1, int(math.floor((diff_width - 0.12 - CONTACT) / 0.36 + 1e-6)) + 1)
         start = x + diff_width / 2 - ((n - 1) * 0.36 + CONTACT) / 2
         for j in range(n):
             cx = start + j * 0.36
-            box("licon", cx, t0 + 0.12, cx + CONTACT, t0 + 0.29)
-            box("mcon", cx, t0 + 0.12, cx + CONTACT, t0 + 0.29)
-        box("li", start - 0.08, t0 + 0.12, start + (n - 1) * 0.36 + CONTACT + 0.08, t0 + 0.29)
-        box("m1", x, t0 + 0.09, m.x1, t0 + 0.32)
+            part("licon", cx, t0 + 0.12, cx + CONTACT, t0 + 0.29)
+            part("mcon", cx, t0 + 0.12, cx + CONTACT, t0 + 0.29)
+        part("li", start - 0.08, t0 + 0.12, start + (n - 1) * 0.36 + CONTACT + 0.08, t0 + 0.29)
+        part("m1", x, t0 + 0.09, m.x1, t0 + 0.32)
         if source_to_tap:
-            box("m1", strips[0] - 0.13, t0 + 0.09, strips[-1] + 0.13, bottom - 0.14)
+            part("m1", strips[0] - 0.13, t0 + 0.09, strips[-1] + 0.13, bottom - 0.14)
         m.tap_y = yy(snap(t0 + 0.205))
         if kind == "p":
-            box("nwell", x - 0.18, t0 - 0.18, m.x1 + 0.18, top + 0.18)
+            part("nwell", x - 0.18, t0 - 0.18, m.x1 + 0.18, top + 0.18)
     elif kind == "p":
-        box("nwell", x - 0.18, bottom - 0.18, m.x1 + 0.18, top + 0.18)
+        part("nwell", x - 0.18, bottom - 0.18, m.x1 + 0.18, top + 0.18)
     return m
 
 
@@ -248,7 +256,7 @@ def mosfet(d, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, 
 HEAD = 2.08
 
 
-def resistor(d, x, y, width, length, segments, gap=0.6):
+def resistor(cell, x, y, width, length, segments, gap=0.6):
     """Series segments of one res_high_po, left to right, from (x, y)."""
     seg = snap(length / segments)
     pitch = snap(width + gap)
@@ -259,21 +267,21 @@ def resistor(d, x, y, width, length, segments, gap=0.6):
         sx = snap(x + i * pitch)
         cx = sx + width / 2
         y0, y1 = snap(y), snap(y + seg)
-        d.box("poly", sx, y0 - HEAD, sx + width, y1 + HEAD)
-        d.box("polyres", sx, y0, sx + width, y1)
+        box(cell, "poly", sx, y0 - HEAD, sx + width, y1 + HEAD)
+        box(cell, "polyres", sx, y0, sx + width, y1)
         for lo, hi in ((y0 - 2.0, y0), (y1, y1 + 2.0)):
             span = columns * 0.19 + (columns - 1) * 0.17
             for k in range(columns):
                 lx = cx - span / 2 + k * 0.36
-                d.box("licon", lx, lo, lx + 0.19, hi)
-            d.box("li", sx, lo - 0.08, sx + width, hi + 0.08)
+                box(cell, "licon", lx, lo, lx + 0.19, hi)
+            box(cell, "li", sx, lo - 0.08, sx + width, hi + 0.08)
         r.heads.append(((cx, y0 - 1.0), (cx, y1 + 1.0)))
 
     # joints and terminals
     for i in range(segments - 1):
         lower = i % 2 == 1
         ya, yb = (y - 2.08, y - 0.08) if lower else (y + seg + 0.08, y + seg + 2.08)
-        d.box("li", x + i * pitch, ya, x + (i + 1) * pitch + width, yb)
+        box(cell, "li", x + i * pitch, ya, x + (i + 1) * pitch + width, yb)
     ends = [(x + width / 2, "bottom")]
     last = x + (segments - 1) * pitch + width / 2
     ends.append((last, "top" if segments % 2 == 1 else "bottom"))
@@ -281,20 +289,20 @@ def resistor(d, x, y, width, length, segments, gap=0.6):
     for cx, side in ends:
         lo, hi = (y - 2.0, y) if side == "bottom" else (y + seg, y + seg + 2.0)
         half = max(0.145, width / 2 - 0.03) if columns > 1 else 0.145
-        d.box("m1", cx - half, lo + 0.03, cx + half, hi - 0.03)
+        box(cell, "m1", cx - half, lo + 0.03, cx + half, hi - 0.03)
         span = columns * 0.19 + (columns - 1) * 0.17
         for k in range(columns):
             mx = cx - span / 2 + k * 0.36 + 0.01
             for j in range(5):
-                d.box("mcon", mx, lo + 0.1 + j * 0.36, mx + 0.17, lo + 0.27 + j * 0.36)
+                box(cell, "mcon", mx, lo + 0.1 + j * 0.36, mx + 0.17, lo + 0.27 + j * 0.36)
         r.terminals.append((snap(cx), snap((lo + hi) / 2)))
 
     # implants over the whole array
     x1 = x + (segments - 1) * pitch + width
     grow_x = max(0.2, (1.27 - (x1 - x)) / 2)
-    d.box("rpm", x - grow_x, y - HEAD - 0.2, x1 + grow_x, y + seg + HEAD + 0.2)
-    d.box("psdm", x - grow_x, y - HEAD - 0.2, x1 + grow_x, y + seg + HEAD + 0.2)
-    d.box("npc", x - 0.095, y - HEAD - 0.095, x1 + 0.095, y + seg + HEAD + 0.095)
+    box(cell, "rpm", x - grow_x, y - HEAD - 0.2, x1 + grow_x, y + seg + HEAD + 0.2)
+    box(cell, "psdm", x - grow_x, y - HEAD - 0.2, x1 + grow_x, y + seg + HEAD + 0.2)
+    box(cell, "npc", x - 0.095, y - HEAD - 0.095, x1 + 0.095, y + seg + HEAD + 0.095)
     r.x1 = snap(x1)
     r.top = snap(y + seg + HEAD)
     r.bottom = snap(y - HEAD)
@@ -304,138 +312,229 @@ def resistor(d, x, y, width, length, segments, gap=0.6):
 # ---------------------------------------------------------------------------
 # MIM capacitor
 # ---------------------------------------------------------------------------
-def mim(d, x, y, width, length):
-    """cap_mim_m3_1: capm and met4 top plate, met3 bottom plate 0.14 larger."""
-    d.box("capm", x, y, x + width, y + length)
-    d.box("m3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
-    d.box("m4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
-    d.cuts("via3", x + 0.3, y + 0.3, x + width - 0.3, y + length - 0.3)
+def mim(cell, x, y, width, length, margins=(0.14, 0.14, 0.14, 0.14), inset=0.325):
+    """cap_mim_m3_1 with met3 margins (left, bottom, right, top), or none."""
+    box(cell, "capm", x, y, x + width, y + length)
+    if margins:
+        left, bottom, right, top = margins
+        box(cell, "m3", x - left, y - bottom, x + width + right, y + length + top)
+    cuts(cell, "via3", x + inset, y + inset, x + width - inset, y + length - inset)
+    return box(cell, "m4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
 
 
 # ---------------------------------------------------------------------------
 # Substrate tap
 # ---------------------------------------------------------------------------
-def tap_strip(d, x0, x1, y):
+def tap_strip(cell, x0, x1, y):
     """p+ tap row 0.41 high from (x0, y), with li and met1 on top."""
-    d.box("tap", x0, y, x1, y + TAP_HEIGHT)
-    d.box("psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_HEIGHT + 0.125)
+    box(cell, "tap", x0, y, x1, y + TAP_HEIGHT)
+    box(cell, "psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_HEIGHT + 0.125)
     n = max(1, int(math.floor((x1 - x0 - 0.12 - CONTACT) / 0.36 + 1e-6)) + 1)
     start = (x0 + x1) / 2 - ((n - 1) * 0.36 + CONTACT) / 2
     for j in range(n):
         cx = start + j * 0.36
-        d.box("licon", cx, y + 0.12, cx + CONTACT, y + 0.29)
-        d.box("mcon", cx, y + 0.12, cx + CONTACT, y + 0.29)
-    d.box("li", start - 0.08, y + 0.12, start + (n - 1) * 0.36 + CONTACT + 0.08, y + 0.29)
-    d.box("m1", x0, y + 0.09, x1, y + 0.32)
+        box(cell, "licon", cx, y + 0.12, cx + CONTACT, y + 0.29)
+        box(cell, "mcon", cx, y + 0.12, cx + CONTACT, y + 0.29)
+    box(cell, "li", start - 0.08, y + 0.12, start + (n - 1) * 0.36 + CONTACT + 0.08, y + 0.29)
+    box(cell, "m1", x0, y + 0.09, x1, y + 0.32)
 
 
 # ---------------------------------------------------------------------------
-# Wiring
+# Stage devices
 # ---------------------------------------------------------------------------
-def path(d, layer, points, width):
-    """Manhattan wire through the points."""
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        if abs(ya - yb) < 1e-6:
-            d.hwire(layer, xa, xb, ya, width)
+GATE_L  = 0.15
+SD_IN   = 0.33
+SD_END  = 0.31
+
+
+def nmos(cell, x0, y0, w, fingers, gate_side="left"):
+    """Vertical fingers, with the source bar below and the gate and drain
+    bars above."""
+    pitch = GATE_L + SD_IN
+    length = 2 * SD_END + fingers * GATE_L + (fingers - 1) * SD_IN
+    box(cell, "diff", x0, y0, x0 + length, y0 + w)
+    box(cell, "nsdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125,
+         y0 + w + 0.125)
+
+    # Gate fingers and bar
+    bar_y1, bar_y2 = y0 + w + 0.15, y0 + w + 0.48
+    gates = [x0 + SD_END + i * pitch for i in range(fingers)]
+    for gx in gates:
+        box(cell, "poly", gx, y0 - 0.13, gx + GATE_L, bar_y2)
+    if gate_side == "left":
+        pad_x = x0 - 0.435
+        box(cell, "poly", pad_x - 0.165, bar_y1, gates[-1] + GATE_L, bar_y2)
+    else:
+        pad_x = x0 + length + 0.435
+        box(cell, "poly", gates[0], bar_y1, pad_x + 0.165, bar_y2)
+    pad_y = (bar_y1 + bar_y2) / 2
+    bar_x1 = min(pad_x - 0.085, gates[0])
+    bar_x2 = max(pad_x + 0.085, gates[-1] + GATE_L)
+    cuts(cell, "licon", bar_x1, pad_y - 0.085, bar_x2, pad_y + 0.085)
+    box(cell, "li", bar_x1 - 0.08, pad_y - 0.085, bar_x2 + 0.08,
+         pad_y + 0.085)
+    box(cell, "npc", bar_x1 - 0.1, pad_y - 0.185, bar_x2 + 0.1,
+         pad_y + 0.185)
+    box(cell, "mcon", pad_x - 0.085, pad_y - 0.085, pad_x + 0.085,
+         pad_y + 0.085)
+    box(cell, "m1", pad_x - 0.2, pad_y - 0.2, pad_x + 0.2, pad_y + 0.2)
+
+    # Source and drain columns
+    centres = [x0 + SD_END - 0.165]
+    centres += [gx + GATE_L + SD_IN / 2 for gx in gates[:-1]]
+    centres += [gates[-1] + GATE_L + 0.165]
+    source_y1, source_y2 = y0 - 0.65, y0 - 0.25
+    drain_y1, drain_y2 = y0 + w + 0.70, y0 + w + 1.10
+
+    # Source metal takes the lower part of each column and drain metal the
+    # upper part, so the two combs overlap only at mid-finger.
+    reach = max(0.5 * w + 0.2, 0.4)
+    for index, cx in enumerate(centres):
+        cuts(cell, "licon", cx - 0.085, y0 + 0.1, cx + 0.085, y0 + w - 0.1)
+        box(cell, "li", cx - 0.085, y0 + 0.02, cx + 0.085, y0 + w - 0.02)
+        if index % 2 == 0:
+            cuts(cell, "mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y0 + reach - 0.06)
+            box(cell, "m1", cx - 0.115, source_y1, cx + 0.115, y0 + reach)
         else:
-            d.vwire(layer, xa, ya, yb, width)
+            cuts(cell, "mcon", cx - 0.085, y0 + w - reach + 0.06, cx + 0.085, y0 + w - 0.1)
+            box(cell, "m1", cx - 0.115, y0 + w - reach, cx + 0.115, drain_y2)
+    sources, drains = centres[0::2], centres[1::2]
+    source = box(cell, "m1", sources[0] - 0.115, source_y1,
+                  sources[-1] + 0.115, source_y2)
+    drain = box(cell, "m1", drains[0] - 0.115, drain_y1,
+                 drains[-1] + 0.115, drain_y2)
+    return {"source": source, "drain": drain, "gate": (pad_x, pad_y)}
 
 
-def port(d, layer, x, y, name, size=0.5):
-    d.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    d.label(layer, x, y, name)
+def ptap(cell, x1, y1, x2, y2):
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    box(cell, "li", x1, y1, x2, y2)
+    cuts(cell, "mcon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    box(cell, "m1", x1, y1, x2, y2)
 
 
-def new_cell(layout, name):
-    cell = layout.create_cell(name)
-    return cell, Drawing(layout, cell)
+def res_implants(cell, x1, y1, x2, y2, w):
+    side = max(0.2, (1.27 - w) / 2)
+    box(cell, "npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+    box(cell, "psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    box(cell, "rpm", x1 - 0.2, y1 - side, x2 + 0.2, y2 + side)
+
+
+def poly_res(cell, x, y, w, l, implants=True):
+    """Horizontal res_high_po segment, returning its two li heads."""
+    span = l + 2 * HEAD
+    box(cell, "poly", x, y, x + span, y + w)
+    box(cell, "polyres", x + HEAD, y, x + HEAD + l, y + w)
+    if implants:
+        res_implants(cell, x, y, x + span, y + w, w)
+    slots = max(1, int((w - 0.16 + 0.35) / 0.54))
+    for start in (x + 0.08, x + HEAD + l):
+        for k in range(slots):
+            if slots == 1:
+                bottom = y + (w - 0.19) / 2
+            else:
+                space = (w - 0.16 - slots * 0.19) / (slots - 1)
+                bottom = y + 0.08 + k * (0.19 + space)
+            bottom = round(bottom, 3)
+            box(cell, "licon", start, bottom, start + 2.0, bottom + 0.19)
+    return (box(cell, "li", x, y, x + HEAD + 0.08, y + w),
+            box(cell, "li", x + HEAD + l - 0.08, y, x + span, y + w))
+
+
+def head_contact(cell, head):
+    cy = head.center().y
+    cuts(cell, "mcon", head.left + 0.1, cy - 0.085, head.right - 0.1, cy + 0.085)
+    return box(cell, "m1", head.left + 0.05, cy - 0.15, head.right - 0.05,
+                cy + 0.15)
 
 
 # ---------------------------------------------------------------------------
 # TIA
 # ---------------------------------------------------------------------------
 def draw_tia(layout):
-    cell, d = new_cell(layout, "winlux_tia")
+    cell = layout.create_cell("winlux_tia")
     row = 1.635
-    mib = mosfet(d, 2.0, row, "n", 2, 1, 2)
-    mmir = mosfet(d, 5.67, row, "n", 2, 1, 2)
-    mcore = mosfet(d, 10.04, row, "n", 12, 0.25, 6)
+    mib = mosfet(cell, 2.0, row, "n", 2, 1, 2)
+    mmir = mosfet(cell, 5.67, row, "n", 2, 1, 2)
+    mcore = mosfet(cell, 10.04, row, "n", 12, 0.25, 6)
     prow = 10.0
-    mpd = mosfet(d, 5.67, prow, "p", 0.5, 0.5, 1, mirror=True)
-    mload = mosfet(d, 10.04, prow, "p", 4, 0.5, 2, mirror=True)
-    d.box("nwell", mpd.x0 - 0.18, prow - 2.18, mload.x1 + 0.18, prow + 1.135)
-    rf = resistor(d, 15.5, 4.0, 1.0, 35.68, 4)
-    rl = resistor(d, 22.6, 4.0, 1.0, 8.07, 1)
-    rflt = resistor(d, 1.0, 14.5, 0.35, 99.5, 10)
+    mpd = mosfet(cell, 5.67, prow, "p", 0.5, 0.5, 1, mirror=True)
+    mload = mosfet(cell, 10.04, prow, "p", 4, 0.5, 2, mirror=True)
+    box(cell, "nwell", mpd.x0 - 0.18, prow - 2.18, mload.x1 + 0.18, prow + 1.135)
+    rf = resistor(cell, 15.5, 4.0, 1.0, 35.68, 4)
+    rl = resistor(cell, 22.6, 4.0, 1.0, 8.07, 1)
+    rflt = resistor(cell, 1.0, 14.5, 0.35, 99.5, 10)
     cap_x, cap_y = 0.5, 15.5
-    mim(d, cap_x, cap_y, 22.2, 22.2)
+    mim(cell, cap_x, cap_y, 22.2, 22.2)
     width = 25.5
 
     # vss rail
-    d.box("m1", 0.0, 0.0, width, 0.9)
-    port(d, "m1", 1.0, 0.45, "vss")
+    box(cell, "m1", 0.0, 0.0, width, 0.9)
+    port(cell, "m1", 1.0, 0.45, "vss")
 
     # ib: diode and mirror gate
-    d.hwire("m1", mib.gate_x[1], mmir.gate_x[0], mib.gate_y, 0.32)
-    path(d, "m2", [(mib.drains[0], mib.drain_y), (mib.drains[0], mib.gate_y)], 0.3)
-    via_at(d, mib.drains[0], mib.gate_y, "m1", "m2")
-    d.hwire("m1", 0.3, mib.gate_x[0], mib.gate_y, 0.32)
-    via_at(d, 0.45, mib.gate_y, "m1", "m2")
-    port(d, "m2", 0.45, mib.gate_y, "ib")
+    wire(cell, "m1", [(mib.gate_x[1], mib.gate_y), (mmir.gate_x[0], mib.gate_y)], 0.32)
+    wire(cell, "m2", [(mib.drains[0], mib.drain_y), (mib.drains[0], mib.gate_y)], 0.3)
+    via(cell, mib.drains[0], mib.gate_y, "m1", "m2", pad=0.33)
+    wire(cell, "m1", [(0.3, mib.gate_y), (mib.gate_x[0], mib.gate_y)], 0.32)
+    via(cell, 0.45, mib.gate_y, "m1", "m2", pad=0.33)
+    port(cell, "m2", 0.45, mib.gate_y, "ib")
 
     # pbias: mirror drain, PMOS diode, filter resistor
     pb_x = mpd.drains[0]
-    d.hwire("m1", mpd.gate_x[0], pb_x + 0.16, mpd.gate_y, 0.32)
-    via_at(d, pb_x, mpd.gate_y, "m1", "m2")
-    path(d, "m2", [(pb_x, mpd.drain_y), (pb_x, mpd.gate_y)], 0.3)
-    path(d, "m2", [(mmir.drains[0], mmir.drain_y), (mmir.drains[0], mpd.gate_y), (pb_x, mpd.gate_y)], 0.3)
+    wire(cell, "m1", [(mpd.gate_x[0], mpd.gate_y), (pb_x + 0.16, mpd.gate_y)], 0.32)
+    via(cell, pb_x, mpd.gate_y, "m1", "m2", pad=0.33)
+    wire(cell, "m2", [(pb_x, mpd.drain_y), (pb_x, mpd.gate_y)], 0.3)
+    wire(cell, "m2", [(mmir.drains[0], mmir.drain_y), (mmir.drains[0], mpd.gate_y), (pb_x, mpd.gate_y)], 0.3)
     t0 = rflt.terminals[0]
-    via_at(d, t0[0], t0[1], "m1", "m2")
-    path(d, "m2", [t0, (t0[0], mpd.gate_y), (pb_x, mpd.gate_y)], 0.3)
+    via(cell, t0[0], t0[1], "m1", "m2", pad=0.33)
+    wire(cell, "m2", [t0, (t0[0], mpd.gate_y), (pb_x, mpd.gate_y)], 0.3)
 
     # pgate: filter resistor, load gate, MIM top plate
     t1 = rflt.terminals[1]
-    via_at(d, t1[0], t1[1], "m1", "m2")
+    via(cell, t1[0], t1[1], "m1", "m2", pad=0.33)
     gate_end = mload.gate_x[1] + 0.5
-    d.hwire("m1", mload.gate_x[1], gate_end, mload.gate_y, 0.32)
-    via_at(d, gate_end - 0.1, mload.gate_y, "m1", "m2")
+    wire(cell, "m1", [(mload.gate_x[1], mload.gate_y), (gate_end, mload.gate_y)], 0.32)
+    via(cell, gate_end - 0.1, mload.gate_y, "m1", "m2", pad=0.33)
     island = (cap_x + 22.2 + 1.9, cap_y + 1.0)
-    path(d, "m2", [(gate_end - 0.1, mload.gate_y), (island[0], mload.gate_y), island], 0.3)
-    path(d, "m2", [t1, (island[0], t1[1])], 0.3)
-    d.box("m4", cap_x + 22.0, island[1] - 0.4, island[0] + 0.4, island[1] + 0.4)
-    via_at(d, island[0], island[1], "m2", "m4")
+    wire(cell, "m2", [(gate_end - 0.1, mload.gate_y), (island[0], mload.gate_y), island], 0.3)
+    wire(cell, "m2", [t1, (island[0], t1[1])], 0.3)
+    box(cell, "m4", cap_x + 22.0, island[1] - 0.4, island[0] + 0.4, island[1] + 0.4)
+    via(cell, island[0], island[1], "m2", "m4", pad=0.5)
 
     # out: core drain, load drain, RL
     out_x = mload.drains[0]
-    path(d, "m2", [(out_x, mcore.drain_y), (out_x, mload.drain_y)], 0.3)
+    wire(cell, "m2", [(out_x, mcore.drain_y), (out_x, mload.drain_y)], 0.3)
     out_y = mcore.drain_y
-    via_at(d, mcore.drains[-1], out_y, "m2", "m3")
+    via(cell, mcore.drains[-1], out_y, "m2", "m3", pad=0.5)
     rl_bottom = rl.terminals[0]
-    via_at(d, rl_bottom[0], out_y, "m1", "m3")
-    path(d, "m3", [(mcore.drains[-1], out_y), (width, out_y)], 0.4)
-    port(d, "m3", width - 0.3, out_y, "out")
+    via(cell, rl_bottom[0], out_y, "m1", "m3", pad=0.5)
+    wire(cell, "m3", [(mcore.drains[-1], out_y), (width, out_y)], 0.4)
+    port(cell, "m3", width - 0.3, out_y, "out")
 
     # in: core gate and RF
     rf_in = rf.terminals[0]
-    d.hwire("m1", mcore.gate_x[1], rf_in[0], mcore.gate_y, 0.32)
-    via_at(d, 14.3, mcore.gate_y, "m1", "m2")
-    path(d, "m2", [(14.3, mcore.gate_y), (14.3, 0.0)], 0.3)
-    port(d, "m2", 14.3, 0.25, "in")
+    wire(cell, "m1", [(mcore.gate_x[1], mcore.gate_y), (rf_in[0], mcore.gate_y)], 0.32)
+    via(cell, 14.3, mcore.gate_y, "m1", "m2", pad=0.33)
+    wire(cell, "m2", [(14.3, mcore.gate_y), (14.3, 0.0)], 0.3)
+    port(cell, "m2", 14.3, 0.25, "in")
 
     # fb
     rf_fb = rf.terminals[1]
-    via_at(d, rf_fb[0], rf_fb[1], "m1", "m2")
-    path(d, "m2", [rf_fb, (rf_fb[0], 0.0)], 0.3)
-    port(d, "m2", rf_fb[0], 0.25, "fb")
+    via(cell, rf_fb[0], rf_fb[1], "m1", "m2", pad=0.33)
+    wire(cell, "m2", [rf_fb, (rf_fb[0], 0.0)], 0.3)
+    port(cell, "m2", rf_fb[0], 0.25, "fb")
 
     # vdda: PMOS taps, RL top, MIM bottom plate
     tap_y = mload.tap_y
-    d.box("m1", 3.0, tap_y - 0.115, rl.terminals[1][0] + 0.3, tap_y + 0.4)
-    path(d, "m1", [(rl.terminals[1][0], tap_y), rl.terminals[1]], 0.5)
-    d.box("m3", 3.0, tap_y - 0.115, 4.5, cap_y)
-    via_stack(d, 3.0, tap_y - 0.115, 4.5, tap_y + 0.4, "m1", "m3")
-    d.box("m3", cap_x - 0.14, cap_y + 22.2, cap_x + 22.34, cap_y + 23.2)
-    port(d, "m3", 12.0, cap_y + 22.8, "vdda")
+    box(cell, "m1", 3.0, tap_y - 0.115, rl.terminals[1][0] + 0.3, tap_y + 0.4)
+    wire(cell, "m1", [(rl.terminals[1][0], tap_y), rl.terminals[1]], 0.5)
+    box(cell, "m3", 3.0, tap_y - 0.115, 4.5, cap_y)
+    via(cell, 3.75, tap_y + 0.1425, "m1", "m3", pad=(1.5, 0.515))
+    box(cell, "m3", cap_x - 0.14, cap_y + 22.2, cap_x + 22.34, cap_y + 23.2)
+    port(cell, "m3", 12.0, cap_y + 22.8, "vdda")
     return cell
 
 
@@ -443,36 +542,36 @@ def draw_tia(layout):
 # Low-pass reference
 # ---------------------------------------------------------------------------
 def draw_lpf(layout):
-    cell, d = new_cell(layout, "winlux_lpf")
-    res = resistor(d, 1.0, 3.5, 0.35, 1000, 32)
+    cell = layout.create_cell("winlux_lpf")
+    res = resistor(cell, 1.0, 3.5, 0.35, 1000, 32)
     cap_x, cap_y = 0.3, 3.0
-    mim(d, cap_x, cap_y, 31.47, 31.47)
+    mim(cell, cap_x, cap_y, 31.47, 31.47)
     width = 34.6
 
     # vss tap
-    tap_strip(d, 1.0, 30.0, 0.2)
-    d.box("m1", 0.0, 0.0, 31.0, 0.52)
-    port(d, "m1", 0.5, 0.3, "vss")
+    tap_strip(cell, 1.0, 30.0, 0.2)
+    box(cell, "m1", 0.0, 0.0, 31.0, 0.52)
+    port(cell, "m1", 0.5, 0.3, "vss")
 
     # in
     t_in = res.terminals[0]
-    via_at(d, t_in[0], t_in[1], "m1", "m2")
-    path(d, "m2", [t_in, (0.0, t_in[1])], 0.3)
-    port(d, "m2", 0.25, t_in[1], "in")
+    via(cell, t_in[0], t_in[1], "m1", "m2", pad=0.33)
+    wire(cell, "m2", [t_in, (0.0, t_in[1])], 0.3)
+    port(cell, "m2", 0.25, t_in[1], "in")
 
     # out: resistor end and MIM top plate
     t_out = res.terminals[1]
     island = (cap_x + 31.47 + 1.9, cap_y + 1.0)
-    via_at(d, t_out[0], t_out[1], "m1", "m2")
-    path(d, "m2", [t_out, (width, t_out[1])], 0.3)
-    path(d, "m2", [(island[0], t_out[1]), island], 0.3)
-    d.box("m4", cap_x + 31.2, island[1] - 0.4, island[0] + 0.4, island[1] + 0.4)
-    via_at(d, island[0], island[1], "m2", "m4")
-    port(d, "m2", width - 0.25, t_out[1], "out")
+    via(cell, t_out[0], t_out[1], "m1", "m2", pad=0.33)
+    wire(cell, "m2", [t_out, (width, t_out[1])], 0.3)
+    wire(cell, "m2", [(island[0], t_out[1]), island], 0.3)
+    box(cell, "m4", cap_x + 31.2, island[1] - 0.4, island[0] + 0.4, island[1] + 0.4)
+    via(cell, island[0], island[1], "m2", "m4", pad=0.5)
+    port(cell, "m2", width - 0.25, t_out[1], "out")
 
     # vdda on the bottom plate
-    d.box("m3", cap_x - 0.14, cap_y + 31.47, cap_x + 31.61, cap_y + 32.47)
-    port(d, "m3", 15.0, cap_y + 32.1, "vdda")
+    box(cell, "m3", cap_x - 0.14, cap_y + 31.47, cap_x + 31.61, cap_y + 32.47)
+    port(cell, "m3", 15.0, cap_y + 32.1, "vdda")
     return cell
 
 
@@ -480,107 +579,394 @@ def draw_lpf(layout):
 # Single-to-differential amplifier
 # ---------------------------------------------------------------------------
 def draw_s2d(layout):
-    cell, d = new_cell(layout, "winlux_s2d")
+    cell = layout.create_cell("winlux_s2d")
     row = 1.635
-    mib = mosfet(d, 1.0, row, "n", 1, 2, 1)
+    mib = mosfet(cell, 1.0, row, "n", 1, 2, 1)
 
     # tails share one diffusion, drains A B B A (sp sn sn sp)
-    tail = mosfet(d, 5.0, row, "n", 20, 2, 8, split=[0, 1, 1, 0])
+    tail = mosfet(cell, 5.0, row, "n", 20, 2, 8, split=[0, 1, 1, 0])
     sp_y, sn_y = tail.drain_y
 
     # input pair in four units, A B B A
     prow = 6.2
     units = []
     for i, name in enumerate("ABBA"):
-        units.append((name, mosfet(d, 6.0 + i * 3.37, prow, "n", 8, 0.25, 2, source_to_tap=False)))
+        units.append((name, mosfet(cell, 6.0 + i * 3.37, prow, "n", 8, 0.25, 2, source_to_tap=False)))
     width = 29.0
 
     # vss: rail, pair taps, left strap
-    d.box("m1", 0.0, 0.0, width, 0.9)
+    box(cell, "m1", 0.0, 0.0, width, 0.9)
     tap_y = units[0][1].tap_y
-    d.box("m1", 0.0, tap_y - 0.115, units[-1][1].x1, tap_y + 0.115)
-    d.box("m1", 0.0, 0.0, 0.5, tap_y + 0.115)
-    port(d, "m1", 2.0, 0.45, "vss")
+    box(cell, "m1", 0.0, tap_y - 0.115, units[-1][1].x1, tap_y + 0.115)
+    box(cell, "m1", 0.0, 0.0, 0.5, tap_y + 0.115)
+    port(cell, "m1", 2.0, 0.45, "vss")
 
     # ib: diode to tail gates
     drain_x = mib.drains[0]
-    d.hwire("m1", mib.gate_x[0], drain_x + 0.2, mib.gate_y, 0.32)
-    d.hwire("m1", drain_x - 0.2, tail.gate_x[0], tail.gate_y, 0.32)
-    via_at(d, drain_x, mib.gate_y, "m1", "m2")
-    via_at(d, drain_x, tail.gate_y, "m1", "m2")
-    path(d, "m2", [(drain_x, mib.drain_y), (drain_x, tail.gate_y)], 0.3)
+    wire(cell, "m1", [(mib.gate_x[0], mib.gate_y), (drain_x + 0.2, mib.gate_y)], 0.32)
+    wire(cell, "m1", [(drain_x - 0.2, tail.gate_y), (tail.gate_x[0], tail.gate_y)], 0.32)
+    via(cell, drain_x, mib.gate_y, "m1", "m2", pad=0.33)
+    via(cell, drain_x, tail.gate_y, "m1", "m2", pad=0.33)
+    wire(cell, "m2", [(drain_x, mib.drain_y), (drain_x, tail.gate_y)], 0.3)
     gate_center = (mib.gate_x[0] + mib.gate_x[1]) / 2
-    via_at(d, gate_center, mib.gate_y, "m1", "m2")
-    path(d, "m2", [(gate_center, mib.gate_y), (0.0, mib.gate_y)], 0.3)
-    port(d, "m2", 0.25, mib.gate_y, "ib")
+    via(cell, gate_center, mib.gate_y, "m1", "m2", pad=0.33)
+    wire(cell, "m2", [(gate_center, mib.gate_y), (0.0, mib.gate_y)], 0.3)
+    port(cell, "m2", 0.25, mib.gate_y, "ib")
 
     # tail drains to pair sources on met3
     for name, unit in units:
         pad_x = unit.x1 + 0.45
-        d.box("m1", unit.sources[-1], unit.source_y - 0.15, pad_x + 0.25, unit.source_y + 0.15)
+        box(cell, "m1", unit.sources[-1], unit.source_y - 0.15, pad_x + 0.25, unit.source_y + 0.15)
         pad_y = unit.source_y + 0.1
-        via_at(d, pad_x, pad_y, "m1", "m3")
+        via(cell, pad_x, pad_y, "m1", "m3", pad=0.5)
         bar_y = sp_y if name == "A" else sn_y
-        via_at(d, pad_x, bar_y, "m2", "m3")
-        path(d, "m3", [(pad_x, bar_y), (pad_x, pad_y)], 0.4)
+        via(cell, pad_x, bar_y, "m2", "m3", pad=0.5)
+        wire(cell, "m3", [(pad_x, bar_y), (pad_x, pad_y)], 0.4)
 
     # tracks above the pair
     tracks = {"inp": prow + 5.2, "inm": prow + 6.2, "outn": prow + 7.2, "outp": prow + 8.2}
     for net, ty in tracks.items():
-        d.hwire("m3", 0.3 if net.startswith("in") else 5.0, width - 0.3 if net.startswith("out") else 22.0, ty, 0.4)
+        wire(cell, "m3", [(0.3 if net.startswith("in") else 5.0, ty), (width - 0.3 if net.startswith("out") else 22.0, ty)], 0.4)
     for name, unit in units:
         gate_net, drain_net = ("inp", "outn") if name == "A" else ("inm", "outp")
         gx = unit.x0 - 0.45
-        d.hwire("m1", gx - 0.16, unit.gate_x[0], unit.gate_y, 0.32)
-        via_at(d, gx, unit.gate_y, "m1", "m2")
-        path(d, "m2", [(gx, unit.gate_y), (gx, tracks[gate_net])], 0.3)
-        via_at(d, gx, tracks[gate_net], "m2", "m3")
+        wire(cell, "m1", [(gx - 0.16, unit.gate_y), (unit.gate_x[0], unit.gate_y)], 0.32)
+        via(cell, gx, unit.gate_y, "m1", "m2", pad=0.33)
+        wire(cell, "m2", [(gx, unit.gate_y), (gx, tracks[gate_net])], 0.3)
+        via(cell, gx, tracks[gate_net], "m2", "m3", pad=0.5)
         dx = unit.drains[0]
-        path(d, "m2", [(dx, unit.drain_y), (dx, tracks[drain_net])], 0.3)
-        via_at(d, dx, tracks[drain_net], "m2", "m3")
-    port(d, "m3", 0.55, tracks["inp"], "inp")
-    port(d, "m3", 0.55, tracks["inm"], "inm")
-    port(d, "m3", width - 0.55, tracks["outp"], "outp")
-    port(d, "m3", width - 0.55, tracks["outn"], "outn")
+        wire(cell, "m2", [(dx, unit.drain_y), (dx, tracks[drain_net])], 0.3)
+        via(cell, dx, tracks[drain_net], "m2", "m3", pad=0.5)
+    port(cell, "m3", 0.55, tracks["inp"], "inp")
+    port(cell, "m3", 0.55, tracks["inm"], "inm")
+    port(cell, "m3", width - 0.55, tracks["outp"], "outp")
+    port(cell, "m3", width - 0.55, tracks["outn"], "outn")
 
     # RDEG between sp and sn
-    rdeg = resistor(d, 25.5, 4.2, 1.0, 5.01, 1)
+    rdeg = resistor(cell, 25.5, 4.2, 1.0, 5.01, 1)
     r_sp, r_sn = rdeg.terminals
-    d.hwire("m2", tail.drains[-1], r_sp[0], sp_y, 0.32)
-    via_at(d, r_sp[0], sp_y, "m1", "m2")
-    path(d, "m2", [(tail.drains[-1], sn_y), (27.5, sn_y), (27.5, r_sn[1]), (r_sn[0], r_sn[1])], 0.32)
-    via_at(d, r_sn[0], r_sn[1], "m1", "m2")
+    wire(cell, "m2", [(tail.drains[-1], sp_y), (r_sp[0], sp_y)], 0.32)
+    via(cell, r_sp[0], sp_y, "m1", "m2", pad=0.33)
+    wire(cell, "m2", [(tail.drains[-1], sn_y), (27.5, sn_y), (27.5, r_sn[1]), (r_sn[0], r_sn[1])], 0.32)
+    via(cell, r_sn[0], r_sn[1], "m1", "m2", pad=0.33)
 
     # matched loads
-    loads = resistor(d, 12.0, 17.5, 1.0, 5.01, 1), resistor(d, 14.6, 17.5, 1.0, 5.01, 1)
+    loads = resistor(cell, 12.0, 17.5, 1.0, 5.01, 1), resistor(cell, 14.6, 17.5, 1.0, 5.01, 1)
     vdda_y = 26.0
-    d.box("m1", 0.0, vdda_y - 0.5, width, vdda_y + 0.5)
-    port(d, "m1", 2.0, vdda_y, "vdda")
+    box(cell, "m1", 0.0, vdda_y - 0.5, width, vdda_y + 0.5)
+    port(cell, "m1", 2.0, vdda_y, "vdda")
     for load, net in zip(loads, ("outp", "outn")):
         bottom, top = load.terminals
-        via_at(d, bottom[0], bottom[1], "m1", "m2")
-        path(d, "m2", [bottom, (bottom[0], tracks[net])], 0.3)
-        via_at(d, bottom[0], tracks[net], "m2", "m3")
-        path(d, "m1", [top, (top[0], vdda_y)], 0.5)
+        via(cell, bottom[0], bottom[1], "m1", "m2", pad=0.33)
+        wire(cell, "m2", [bottom, (bottom[0], tracks[net])], 0.3)
+        via(cell, bottom[0], tracks[net], "m2", "m3", pad=0.5)
+        wire(cell, "m1", [top, (top[0], vdda_y)], 0.5)
     return cell
 
 
 # ---------------------------------------------------------------------------
+# Degenerated stage floorplan (um)
+# ---------------------------------------------------------------------------
+# Met3 that is not a unit's own plate keeps 1.34 um from its capm (Magic
+# capm.11), and neighbouring plates 1.2 um (capm.2b), so the units sit 2.15 um
+# apart and every bottom-plate via lands on a 0.6 um tab.
+STAGE_WIDTH  = 72.5
+STAGE_HEIGHT = 63.1
+RAIL         = 1.6
+TAP_Y        = (1.9, 2.31)
+RAIL_TAPS    = (5.0, 15.0, 25.0, 33.0, 40.0, 48.0, 60.0, 66.0, 70.0)
+
+CC_X         = 2.6
+CC_Y         = 28.5
+CC_SIZE      = 31.47
+IN_Y         = 44.2
+
+RB_X         = 2.5
+RB_Y         = 3.0
+RB_PITCH     = 0.6
+RB_COUNT     = 40
+RB_L         = 25.1
+RB_W         = 0.35
+
+UNIT         = 4.85
+UNIT_P       = 7.0
+ARRAY_X      = 37.5
+ARRAY_Y      = 8.5
+RING         = 1.0
+TAB          = 0.6
+BUS2         = (6.8, 7.2)
+BUS1         = (6.1, 6.5)
+SW_Y         = 2.7
+
+X_GATE       = 34.47
+X_IB         = 35.9
+GATE_Y       = 46.5
+IB_Y         = 48.0
+OUT_Y        = 50.0
+AMP_Y        = 44.2
+REP_X        = 48.0
+AMP_X        = 50.9
+VSS_X        = 65.2
+VSS_Y        = 41.75
+RS_X         = 58.5
+RD_X         = 55.0
+RD_Y         = 52.0
+RREP_X       = 45.5
+RREP_Y       = 55.825
+
+# Inner 3 x 3 by (row, column), and the side of each plate's via tab
+ROLE = {
+    (1, 1): "bit2",  (1, 3): "bit2",  (3, 1): "bit2",  (3, 3): "bit2",
+    (2, 1): "bit1",  (2, 3): "bit1",
+    (2, 2): "bit0",
+    (1, 2): "fixed", (3, 2): "fixed",
+}
+TAB_SIDE = {
+    (1, 1): "left",  (3, 1): "left",  (1, 3): "right", (3, 3): "right",
+    (2, 1): "right", (2, 3): "left",  (2, 2): "bottom",
+}
+
+
+def unit_xy(row, col):
+    return ARRAY_X + col * UNIT_P, ARRAY_Y + row * UNIT_P
+
+# ---------------------------------------------------------------------------
 # Degenerated stage
 # ---------------------------------------------------------------------------
-# The stage is drawn by layout/core_degen.py. Until that file is present a
-# 120 um square is kept free and its ports are assumed on its edges.
-DEGEN_FRAME = (0.0, 0.0, 120.0, 120.0)
-DEGEN_PORTS = {
-    "in":    ("m2", 0.0, 60.0),
-    "out":   ("m2", 120.0, 60.0),
-    "code0": ("m2", 20.0, 0.0),
-    "code1": ("m2", 35.0, 0.0),
-    "code2": ("m2", 50.0, 0.0),
-    "ib":    ("m2", 80.0, 0.0),
-    "vss":   ("m2", 100.0, 0.0),
-    "vdda":  ("m2", 60.0, 120.0),
-}
+def draw_rails(cell):
+    box(cell, "m3", 0, 0, STAGE_WIDTH, RAIL)
+    label(cell, "m3", STAGE_WIDTH / 2, RAIL / 2, "vss")
+    box(cell, "m3", 0, STAGE_HEIGHT - RAIL, STAGE_WIDTH, STAGE_HEIGHT)
+    label(cell, "m3", STAGE_WIDTH / 2, STAGE_HEIGHT - RAIL / 2, "vdda")
+    ptap(cell, 1.0, TAP_Y[0], STAGE_WIDTH - 1.0, TAP_Y[1])
+    for x in RAIL_TAPS:
+        box(cell, "m1", x - 0.185, RAIL / 2, x + 0.185, TAP_Y[1])
+        via(cell, x, RAIL / 2, "m1", "m3")
+
+
+def draw_input(cell):
+    # Coupling capacitor, top plate on in
+    mim(cell, CC_X, CC_Y, CC_SIZE, CC_SIZE, (0.14, 0.14, 0.8, 0.14), 0.4)
+    box(cell, "m4", 0, IN_Y - 0.6, CC_X + 0.3, IN_Y + 0.6)
+    via(cell, 0.5, IN_Y, "m3", "m4", nx=2, ny=2)
+    port(cell, "m3", 0.5, IN_Y, "in", size=1.0)
+
+    # Bias resistor in straight segments joined by li
+    segments = [poly_res(cell, RB_X, RB_Y + k * RB_PITCH, RB_W, RB_L,
+                         implants=False) for k in range(RB_COUNT)]
+    for k in range(RB_COUNT - 1):
+        end = k % 2
+        lower, upper = segments[k][end], segments[k + 1][end]
+        box(cell, "li", lower.left, lower.bottom, upper.right, upper.top)
+
+    # Implants once over the block, as per-segment ones leave sub-minimum gaps
+    top = RB_Y + (RB_COUNT - 1) * RB_PITCH + RB_W
+    res_implants(cell, RB_X, RB_Y, RB_X + RB_L + 2 * HEAD, top, RB_W)
+
+    # ib end at the bottom, gate end at the top
+    ib = head_contact(cell, segments[0][1])
+    box(cell, "m1", ib.left, ib.bottom, X_IB + 0.2, ib.top)
+    via(cell, X_IB, ib.center().y, "m1", "m2")
+    box(cell, "m2", X_IB - 0.2, 0, X_IB + 0.2, IB_Y)
+    label(cell, "m2", X_IB, 0.25, "ib")
+    gate = head_contact(cell, segments[-1][1])
+    box(cell, "m1", gate.left, gate.bottom, X_GATE + 0.2, gate.top)
+    box(cell, "m1", X_GATE - 0.2, gate.bottom, X_GATE + 0.2, CC_Y + 0.2)
+    via(cell, X_GATE, CC_Y + 0.2, "m1", "m3")
+
+
+def draw_array(cell):
+    size = 4 * UNIT_P + UNIT
+
+    # Dummy ring plate, down to vss on both sides
+    outer = (ARRAY_X - RING, ARRAY_Y - RING, ARRAY_X + size + RING,
+             ARRAY_Y + size + RING)
+    inner = (ARRAY_X + UNIT + 0.14, ARRAY_Y + UNIT + 0.14,
+             ARRAY_X + 4 * UNIT_P - 0.14, ARRAY_Y + 4 * UNIT_P - 0.14)
+    box(cell, "m3", outer[0], outer[1], outer[2], inner[1])
+    box(cell, "m3", outer[0], inner[3], outer[2], outer[3])
+    box(cell, "m3", outer[0], outer[1], inner[0], outer[3])
+    box(cell, "m3", inner[2], outer[1], outer[2], outer[3])
+    box(cell, "m3", outer[0], 0, outer[0] + 2.5, outer[1])
+    box(cell, "m3", outer[2] - 2.5, 0, outer[2], outer[1])
+
+    # Dummies, both plates on vss
+    for row in range(5):
+        for col in range(5):
+            if 0 < row < 4 and 0 < col < 4:
+                continue
+            x, y = unit_xy(row, col)
+            box(cell, "capm", x, y, x + UNIT, y + UNIT)
+            cuts(cell, "via3", x + 0.325, y + 0.325, x + UNIT - 0.325, y + UNIT - 0.325)
+            box(cell, "m4", x + 0.195, y + 0.195, x + UNIT - 0.195,
+                 y + UNIT - 0.195)
+            cx, cy = x + UNIT / 2, y + UNIT / 2
+            if row in (0, 4):
+                edge = y if row == 0 else y + UNIT
+                step = -1 if row == 0 else 1
+                box(cell, "m4", cx - 0.5, edge - 0.2 * step, cx + 0.5,
+                     edge + 0.6 * step)
+                cuts(cell, "via3", cx - 0.4, edge + 0.3 * step, cx + 0.4, edge + 0.5 * step)
+            else:
+                edge = x if col == 0 else x + UNIT
+                step = -1 if col == 0 else 1
+                box(cell, "m4", edge - 0.2 * step, cy - 0.5,
+                     edge + 0.6 * step, cy + 0.5)
+                cuts(cell, "via3", edge + 0.3 * step, cy - 0.4, edge + 0.5 * step, cy + 0.4)
+
+    # Active units and their bottom-plate vias
+    vias = {}
+    for (row, col), role in ROLE.items():
+        x, y = unit_xy(row, col)
+        side = TAB_SIDE.get((row, col))
+        margins = [0.14, 0.14, 0.14, 0.14]
+        if side:
+            margins[["left", "bottom", "right", "top"].index(side)] = TAB
+        mim(cell, x, y, UNIT, UNIT, tuple(margins))
+        cy = y + UNIT / 2
+        if role == "fixed":
+            y1, y2 = (inner[1], y) if row == 1 else (y + UNIT, inner[3])
+            box(cell, "m3", x - 0.14, y1, x + UNIT + 0.14, y2)
+        elif side == "bottom":
+            vias[(row, col)] = (x + UNIT - 0.45, y - 0.4)
+            cuts(cell, "via2", x + UNIT - 0.75, y - 0.5, x + UNIT - 0.15, y - 0.3)
+        else:
+            vx = x - 0.4 if side == "left" else x + UNIT + 0.4
+            vias[(row, col)] = (vx, cy)
+            cuts(cell, "via2", vx - 0.1, cy - 0.3, vx + 0.1, cy + 0.3)
+
+    # src mesh on the top plates, out through the ring beside column 2
+    for row in (1, 2, 3):
+        y = ARRAY_Y + row * UNIT_P + UNIT / 2
+        box(cell, "m4", ARRAY_X + UNIT_P + UNIT / 2, y - 0.25,
+             ARRAY_X + 3 * UNIT_P + UNIT / 2, y + 0.25)
+    x = ARRAY_X + 2 * UNIT_P + UNIT / 2
+    box(cell, "m4", x - 0.25, ARRAY_Y + UNIT_P + UNIT / 2, x + 0.25,
+         ARRAY_Y + 3 * UNIT_P + UNIT / 2)
+    exit_x = ARRAY_X + 2 * UNIT_P + UNIT + 1.075
+    box(cell, "m4", exit_x - 0.25, ARRAY_Y + 3 * UNIT_P + UNIT / 2 - 0.25,
+         exit_x + 0.25, AMP_Y - 0.2)
+    return vias, exit_x
+
+
+def draw_switches(cell, vias):
+    left2, right2 = vias[(1, 1)][0], vias[(1, 3)][0]
+    left1, right1 = vias[(2, 1)][0], vias[(2, 3)][0]
+    top2, top1 = vias[(3, 1)][1], vias[(2, 1)][1]
+    bit0_x = ARRAY_X + 19.25
+
+    # Plate wires down to the switch row
+    for x in (left2, right2):
+        box(cell, "m2", x - 0.25, BUS2[0] - 0.05, x + 0.25, top2 + 0.4)
+        via(cell, x, sum(BUS2) / 2, "m1", "m2")
+    for x in (left1, right1):
+        box(cell, "m2", x - 0.25, BUS1[0] - 0.05, x + 0.25, top1 + 0.4)
+        via(cell, x, sum(BUS1) / 2, "m1", "m2")
+    box(cell, "m1", left2 - 0.25, BUS2[0], right2 + 0.25, BUS2[1])
+    box(cell, "m1", left1 - 0.25, BUS1[0], right1 + 0.25, BUS1[1])
+    x, y = vias[(2, 2)]
+    box(cell, "m2", x - 0.45, y - 0.25, bit0_x + 0.25, y + 0.25)
+    box(cell, "m2", bit0_x - 0.25, SW_Y + 2.6, bit0_x + 0.25, y + 0.25)
+
+    # Switches, each scaled with its bit
+    switches = (("code2", 4, ARRAY_X + 8.0, BUS2),
+                ("code1", 2, ARRAY_X + 14.0, BUS1),
+                ("code0", 1, bit0_x - 0.625, None))
+    for name, fingers, x, bus in switches:
+        device = nmos(cell, x, SW_Y, 2.0, fingers)
+        drain = device["drain"]
+        dx, dy = drain.center().x, drain.center().y
+        via(cell, dx, dy, "m1", "m2")
+        if bus:
+            box(cell, "m2", dx - 0.2, dy, dx + 0.2, sum(bus) / 2)
+            via(cell, dx, sum(bus) / 2, "m1", "m2")
+        gx, gy = device["gate"]
+        via(cell, gx, gy, "m1", "m2")
+        box(cell, "m2", gx - 0.2, 0, gx + 0.2, gy)
+        label(cell, "m2", gx, 0.25, name)
+
+
+def draw_stage(cell, exit_x):
+    # Replica, tap and amplifier
+    rep = nmos(cell, REP_X, AMP_Y, 2.0, 1)
+    tap_x = REP_X + 1.4
+    ptap(cell, tap_x, AMP_Y, tap_x + 0.41, AMP_Y + 2.0)
+    box(cell, "m1", tap_x, VSS_Y - 0.25, tap_x + 0.41, AMP_Y)
+    via(cell, tap_x + 0.205, VSS_Y, "m1", "m3")
+    amp = nmos(cell, AMP_X, AMP_Y, 2.0, 12, gate_side="right")
+
+    # src and RS
+    source = amp["source"]
+    rs = poly_res(cell, RS_X, source.center().y - 0.5, 1.0, 3.47)
+    box(cell, "m1", source.left, source.bottom, rs[0].right - 0.1,
+         source.top)
+    head_contact(cell, rs[0])
+    via(cell, exit_x, source.center().y, "m1", "m4")
+    rs_vss = head_contact(cell, rs[1])
+    box(cell, "m1", VSS_X - 0.2, VSS_Y - 0.25, VSS_X + 0.2, rs_vss.top)
+    via(cell, VSS_X, VSS_Y, "m1", "m3")
+
+    # Gate from the coupling capacitor plate
+    gx, gy = amp["gate"]
+    via(cell, gx, gy, "m1", "m3")
+    box(cell, "m3", CC_X + CC_SIZE, GATE_Y - 0.3, gx + 0.26, GATE_Y + 0.3)
+
+    # Replica diode on ib
+    rep_gx, rep_gy = rep["gate"]
+    drain = rep["drain"]
+    box(cell, "m1", rep_gx - 0.2, rep_gy - 0.2, drain.right, drain.top)
+    box(cell, "m1", REP_X + 0.2, drain.bottom, REP_X + 0.6, IB_Y)
+    via(cell, REP_X + 0.4, IB_Y, "m1", "m3")
+    box(cell, "m3", X_IB - 0.26, IB_Y - 0.25, REP_X + 0.66, IB_Y + 0.25)
+    via(cell, X_IB, IB_Y, "m2", "m3")
+
+    # Replica source resistor
+    rep_source = rep["source"]
+    wire_x, wire_y = REP_X - 1.0, rep_source.center().y
+    box(cell, "m1", wire_x - 0.2, rep_source.bottom, rep_source.right,
+         rep_source.top)
+    via(cell, wire_x, wire_y, "m1", "m2")
+    rrep = poly_res(cell, RREP_X, RREP_Y, 0.35, 17.12)
+    head_contact(cell, rrep[0])
+    head_contact(cell, rrep[1])
+    box(cell, "m2", wire_x - 0.2, wire_y, wire_x + 0.2, RREP_Y + 0.175)
+    via(cell, wire_x, RREP_Y + 0.175, "m1", "m2")
+    vss_x = VSS_X + 0.1
+    via(cell, vss_x, RREP_Y + 0.175, "m1", "m2")
+    box(cell, "m2", vss_x - 0.2, wire_y, vss_x + 0.2, RREP_Y + 0.175)
+    via(cell, vss_x, wire_y, "m1", "m2")
+
+    # Output, RD and vdda
+    drain = amp["drain"]
+    dy = drain.center().y
+    rd = poly_res(cell, RD_X, RD_Y, 1.0, 3.78)
+    head_contact(cell, rd[0])
+    head_contact(cell, rd[1])
+    via(cell, RD_X + 0.5, dy, "m1", "m2")
+    box(cell, "m2", RD_X + 0.3, dy, RD_X + 0.7, RD_Y + 0.5)
+    via(cell, RD_X + 0.5, RD_Y + 0.5, "m1", "m2")
+    via(cell, RD_X + 0.5, OUT_Y, "m2", "m3")
+    box(cell, "m3", RD_X + 0.24, OUT_Y - 0.25, STAGE_WIDTH, OUT_Y + 0.25)
+    label(cell, "m3", (RD_X + 0.24 + STAGE_WIDTH) / 2, OUT_Y, "out")
+    vdda_x = rd[1].right - 1.04
+    via(cell, vdda_x, RD_Y + 0.5, "m1", "m2")
+    box(cell, "m2", vdda_x - 0.2, RD_Y + 0.5, vdda_x + 0.2,
+         STAGE_HEIGHT - RAIL / 2)
+    via(cell, vdda_x, STAGE_HEIGHT - RAIL / 2, "m2", "m3")
+
+def draw_degen(layout):
+    cell = layout.create_cell("winlux_degen")
+    draw_rails(cell)
+    draw_input(cell)
+    vias, exit_x = draw_array(cell)
+    draw_switches(cell, vias)
+    draw_stage(cell, exit_x)
+    return cell
+
+
+# ---------------------------------------------------------------------------
+# Core
+# ---------------------------------------------------------------------------
 METAL_OF_LAYER = {67: "li", 68: "m1", 69: "m2", 70: "m3", 71: "m4"}
 
 
@@ -601,40 +987,29 @@ def cell_ports(layout, cell):
     return ports
 
 
-def degen_cell(layout):
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    try:
-        from core_degen import draw_degen
-    except ImportError:
-        return layout.create_cell("winlux_degen"), DEGEN_FRAME, DEGEN_PORTS
-    cell = draw_degen(layout)
-    box = cell.dbbox()
-    return cell, (box.left, box.bottom, box.right, box.top), cell_ports(layout, cell)
-
-
-# ---------------------------------------------------------------------------
-# Core
-# ---------------------------------------------------------------------------
 def place(top, cell, x, y):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
-def pin(d, layer, x, y, name):
+def edge_pin(cell, layer, x, y, name):
     """Core pin on the bottom edge: a stub from y up to the wire."""
     half = 0.15 if layer == "m2" else 0.2
-    d.box(layer, x - half, 0.0, x + half, y + half)
-    d.label(layer, x, 0.3, name)
+    box(cell, layer, x - half, 0.0, x + half, y + half)
+    label(cell, layer, x, 0.3, name)
 
 
 def draw_core(layout):
     tia = draw_tia(layout)
     lpf = draw_lpf(layout)
     s2d = draw_s2d(layout)
-    degen, frame, degen_ports = degen_cell(layout)
-    top, d = new_cell(layout, "winlux_core")
+    degen = draw_degen(layout)
+    cell = layout.create_cell("winlux_core")
     tia_ports = cell_ports(layout, tia)
     lpf_ports = cell_ports(layout, lpf)
     s2d_ports = cell_ports(layout, s2d)
+    degen_ports = cell_ports(layout, degen)
+    frame = degen.dbbox()
+    frame = (frame.left, frame.bottom, frame.right, frame.top)
 
     # placement
     row = 5.0
@@ -645,10 +1020,10 @@ def draw_core(layout):
     lpf_at = (degen_right + 5.0, row + 4.5)
     s2d_at = (lpf_at[0] + 39.0, row)
     width = s2d_at[0] + 32.0
-    place(top, tia, *tia_at)
-    place(top, degen, *degen_at)
-    place(top, lpf, *lpf_at)
-    place(top, s2d, *s2d_at)
+    place(cell, tia, *tia_at)
+    place(cell, degen, *degen_at)
+    place(cell, lpf, *lpf_at)
+    place(cell, s2d, *s2d_at)
 
     def at(ports, origin, name):
         layer, x, y = ports[name]
@@ -657,100 +1032,100 @@ def draw_core(layout):
     # vss band
     # Rails join the band through 2 um fingers, which keeps every merged
     # piece of met1 under 3 um wide (met1.3b).
-    d.box("m1", 0.0, 1.0, width, 3.8)
-    d.label("m1", 0.5, 2.5, "vss")
+    box(cell, "m1", 0.0, 1.0, width, 3.8)
+    label(cell, "m1", 0.5, 2.5, "vss")
     for x0, x1, rail in ((tia_at[0], tia_at[0] + 25.5, row + 0.5), (s2d_at[0], s2d_at[0] + 29.0, row + 0.5),
                          (lpf_at[0], lpf_at[0] + 31.0, lpf_at[1] + 0.3)):
         for k in range(int((x1 - x0 - 2.0) // 6.0) + 1):
-            d.box("m1", x0 + k * 6.0, 3.5, x0 + k * 6.0 + 2.0, rail)
+            box(cell, "m1", x0 + k * 6.0, 3.5, x0 + k * 6.0 + 2.0, rail)
     # stage rail down to the band, clear of its bottom pins
     layer, x, y = at(degen_ports, degen_at, "vss")
     pins = [at(degen_ports, degen_at, name)[1] for name in ("code0", "code1", "code2", "ib")]
     offsets = sorted((k * 0.5 for k in range(-20, 21)), key=abs)
     tap_x = next(x + o for o in offsets if all(abs(x + o - px) > 1.2 for px in pins))
-    d.vwire(layer, tap_x, y, 2.5, 0.5)
-    via_at(d, tap_x, 2.5, "m1", layer)
+    wire(cell, layer, [(tap_x, y), (tap_x, 2.5)], 0.5)
+    via(cell, tap_x, 2.5, "m1", layer, pad=0.5)
 
     # supply bands: vfe over the TIA, vdda over the rest
     band = max(degen_top, tia_at[1] + 40.0, lpf_at[1] + 36.0) + 3.0
     split = tia_at[0] + 26.0
-    d.box("m3", 0.0, band, split, band + 3.0)
-    d.label("m3", 0.5, band + 1.5, "vfe")
-    d.box("m3", split + 2.0, band, width, band + 3.0)
-    d.label("m3", width - 0.5, band + 1.5, "vdda")
+    box(cell, "m3", 0.0, band, split, band + 3.0)
+    label(cell, "m3", 0.5, band + 1.5, "vfe")
+    box(cell, "m3", split + 2.0, band, width, band + 3.0)
+    label(cell, "m3", width - 0.5, band + 1.5, "vdda")
     _, x, y = at(tia_ports, tia_at, "vdda")
-    d.box("m3", x - 2.0, y - 0.3, x + 2.0, band + 0.5)
+    box(cell, "m3", x - 2.0, y - 0.3, x + 2.0, band + 0.5)
     _, x, y = at(lpf_ports, lpf_at, "vdda")
-    d.box("m3", x - 2.0, y - 0.3, x + 2.0, band + 0.5)
+    box(cell, "m3", x - 2.0, y - 0.3, x + 2.0, band + 0.5)
     _, x, y = at(s2d_ports, s2d_at, "vdda")
-    via_stack(d, x + 2.0, y - 0.5, x + 6.0, y + 0.5, "m1", "m3")
-    d.box("m3", x + 2.0, y - 0.5, x + 6.0, band + 0.5)
+    via(cell, x + 4.0, y, "m1", "m3", pad=(4.0, 1.0))
+    box(cell, "m3", x + 2.0, y - 0.5, x + 6.0, band + 0.5)
     layer, x, y = at(degen_ports, degen_at, "vdda")
-    d.vwire(layer, x, y, band + 1.5, 0.5)
+    wire(cell, layer, [(x, y), (x, band + 1.5)], 0.5)
     if layer != "m3":
-        via_at(d, x, band + 1.5, layer, "m3")
+        via(cell, x, band + 1.5, layer, "m3", pad=0.5)
 
     # pd, fb, ib_tia
     layer, x, y = at(tia_ports, tia_at, "in")
-    pin(d, layer, x, y, "pd")
+    edge_pin(cell, layer, x, y, "pd")
     layer, x, y = at(tia_ports, tia_at, "fb")
-    pin(d, layer, x, y, "fb")
+    edge_pin(cell, layer, x, y, "fb")
     layer, x, y = at(tia_ports, tia_at, "ib")
-    path(d, layer, [(x, y), (0.5, y)], 0.3)
-    pin(d, layer, 0.5, y, "ib_tia")
+    wire(cell, layer, [(x, y), (0.5, y)], 0.3)
+    edge_pin(cell, layer, 0.5, y, "ib_tia")
 
     # tiaout: TIA to the stage input, pin beside fb
     _, x, y = at(tia_ports, tia_at, "out")
     layer, xin, yin = at(degen_ports, degen_at, "in")
     jog = degen_at[0] + frame[0] - 3.0
-    path(d, "m3", [(x, y), (jog, y), (jog, yin), (jog + 1.0, yin)], 0.4)
-    d.hwire(layer, jog, xin, yin, 0.3 if layer == "m2" else 0.4)
+    wire(cell, "m3", [(x, y), (jog, y), (jog, yin), (jog + 1.0, yin)], 0.4)
+    wire(cell, layer, [(jog, yin), (xin, yin)], 0.3 if layer == "m2" else 0.4)
     if layer != "m3":
-        via_at(d, jog, yin, layer, "m3")
-    via_at(d, jog - 1.5, y, "m2", "m3")
-    pin(d, "m2", jog - 1.5, y, "tiaout")
+        via(cell, jog, yin, layer, "m3", pad=0.5)
+    via(cell, jog - 1.5, y, "m2", "m3", pad=0.5)
+    edge_pin(cell, "m2", jog - 1.5, y, "tiaout")
 
     # stage bias and code
     for name, port_name in (("code0", "code0"), ("code1", "code1"), ("code2", "code2"), ("ib_degen", "ib")):
         layer, x, y = at(degen_ports, degen_at, port_name)
-        pin(d, layer, x, y, name)
+        edge_pin(cell, layer, x, y, name)
 
     # dgout: stage output to the low-pass and the s2d input
     layer, xo, yo = at(degen_ports, degen_at, "out")
     lane = degen_right + 1.0
-    d.hwire(layer, xo, lane, yo, 0.3 if layer == "m2" else 0.4)
+    wire(cell, layer, [(xo, yo), (lane, yo)], 0.3 if layer == "m2" else 0.4)
     if layer != "m3":
-        via_at(d, lane, yo, layer, "m3")
+        via(cell, lane, yo, layer, "m3", pad=0.5)
     _, xp, yp = at(s2d_ports, s2d_at, "inp")
     _, xl, yl = at(lpf_ports, lpf_at, "in")
     channel = row + 1.5
-    path(d, "m3", [(lane, yo), (lane, channel), (s2d_at[0] - 0.8, channel), (s2d_at[0] - 0.8, yp), (xp, yp)], 0.4)
-    path(d, "m3", [(lane, yl), (lpf_at[0] - 2.0, yl)], 0.4)
-    via_at(d, lpf_at[0] - 2.0, yl, "m2", "m3")
-    path(d, "m2", [(lpf_at[0] - 2.0, yl), (xl, yl)], 0.3)
+    wire(cell, "m3", [(lane, yo), (lane, channel), (s2d_at[0] - 0.8, channel), (s2d_at[0] - 0.8, yp), (xp, yp)], 0.4)
+    wire(cell, "m3", [(lane, yl), (lpf_at[0] - 2.0, yl)], 0.4)
+    via(cell, lpf_at[0] - 2.0, yl, "m2", "m3", pad=0.5)
+    wire(cell, "m2", [(lpf_at[0] - 2.0, yl), (xl, yl)], 0.3)
 
     # dgavg: low-pass output to the s2d reference input
     _, xa, ya = at(lpf_ports, lpf_at, "out")
     _, xm, ym = at(s2d_ports, s2d_at, "inm")
-    path(d, "m2", [(xa, ya), (s2d_at[0] - 1.8, ya), (s2d_at[0] - 1.8, ym)], 0.3)
-    via_at(d, s2d_at[0] - 1.8, ym, "m2", "m3")
-    path(d, "m3", [(s2d_at[0] - 1.8, ym), (xm, ym)], 0.4)
+    wire(cell, "m2", [(xa, ya), (s2d_at[0] - 1.8, ya), (s2d_at[0] - 1.8, ym)], 0.3)
+    via(cell, s2d_at[0] - 1.8, ym, "m2", "m3", pad=0.5)
+    wire(cell, "m3", [(s2d_at[0] - 1.8, ym), (xm, ym)], 0.4)
 
     # s2d bias and outputs
     layer, x, y = at(s2d_ports, s2d_at, "ib")
-    path(d, layer, [(x, y), (s2d_at[0] - 2.6, y)], 0.3)
-    pin(d, layer, s2d_at[0] - 2.6, y, "ib_s2d")
+    wire(cell, layer, [(x, y), (s2d_at[0] - 2.6, y)], 0.3)
+    edge_pin(cell, layer, s2d_at[0] - 2.6, y, "ib_s2d")
     for name in ("outp", "outn"):
         _, x, y = at(s2d_ports, s2d_at, name)
-        d.hwire("m3", x, width, y, 0.4)
-        d.label("m3", width - 0.3, y, name)
-    return top
+        wire(cell, "m3", [(x, y), (width, y)], 0.4)
+        label(cell, "m3", width - 0.3, y, name)
+    return cell
 
 
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-BLOCKS = {"winlux_tia": draw_tia, "winlux_lpf": draw_lpf, "winlux_s2d": draw_s2d}
+BLOCKS = {"winlux_tia": draw_tia, "winlux_degen": draw_degen, "winlux_lpf": draw_lpf, "winlux_s2d": draw_s2d}
 
 
 def main(argv):
