@@ -131,6 +131,33 @@ def via(cell, x, y, bottom, top, nx=1, ny=1, pad=None):
 
 
 # ---------------------------------------------------------------------------
+# Body tap
+# ---------------------------------------------------------------------------
+CONTACT    = 0.17
+TAP_HEIGHT = 0.41
+
+
+def body_tap(cell, x0, y0, x1, y1, implant="psdm"):
+    """Tap 0.41 across, one row of contacts along it, met1 on top."""
+    along_x = x1 - x0 >= y1 - y0
+    a0, c0, a1 = (x0, y0, x1) if along_x else (y0, x0, y1)
+
+    def part(layer, u0, v0, u1, v1):
+        box(cell, layer, *((u0, v0, u1, v1) if along_x else (v0, u0, v1, u1)))
+
+    part("tap", a0, c0, a1, c0 + TAP_HEIGHT)
+    part(implant, a0 - 0.125, c0 - 0.125, a1 + 0.125, c0 + TAP_HEIGHT + 0.125)
+    n = max(1, int(math.floor((a1 - a0 - 0.12 - CONTACT) / 0.36 + 1e-6)) + 1)
+    start = (a0 + a1) / 2 - ((n - 1) * 0.36 + CONTACT) / 2
+    for j in range(n):
+        u = start + j * 0.36
+        part("licon", u, c0 + 0.12, u + CONTACT, c0 + 0.29)
+        part("mcon", u, c0 + 0.12, u + CONTACT, c0 + 0.29)
+    part("li", start - 0.08, c0 + 0.12, start + (n - 1) * 0.36 + CONTACT + 0.08, c0 + 0.29)
+    part("m1", a0, c0 + 0.09, a1, c0 + 0.32)
+
+
+# ---------------------------------------------------------------------------
 # MOSFET
 # ---------------------------------------------------------------------------
 # Gates run vertically, source and drain strips between them. Sources are
@@ -138,8 +165,6 @@ def via(cell, x, y, bottom, top, nx=1, ny=1, pad=None):
 # ones, gathered on a met2 bar across the middle. The gate bar lies above,
 # the body tap row below the source bar.
 GATE_SPACE = 0.06
-CONTACT    = 0.17
-TAP_HEIGHT = 0.41
 
 
 def mosfet(cell, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, mirror=False, split=None):
@@ -227,16 +252,7 @@ def mosfet(cell, x, y, kind, width, length, fingers, source_to_tap=True, tap=Tru
     if tap:
         t1 = snap(bottom - 0.545)
         t0 = snap(t1 - TAP_HEIGHT)
-        part("tap", x, t0, m.x1, t1)
-        part(tap_implant, x - 0.125, t0 - 0.125, m.x1 + 0.125, t1 + 0.125)
-        n = max(1, int(math.floor((diff_width - 0.12 - CONTACT) / 0.36 + 1e-6)) + 1)
-        start = x + diff_width / 2 - ((n - 1) * 0.36 + CONTACT) / 2
-        for j in range(n):
-            cx = start + j * 0.36
-            part("licon", cx, t0 + 0.12, cx + CONTACT, t0 + 0.29)
-            part("mcon", cx, t0 + 0.12, cx + CONTACT, t0 + 0.29)
-        part("li", start - 0.08, t0 + 0.12, start + (n - 1) * 0.36 + CONTACT + 0.08, t0 + 0.29)
-        part("m1", x, t0 + 0.09, m.x1, t0 + 0.32)
+        body_tap(cell, x, min(yy(t0), yy(t1)), m.x1, max(yy(t0), yy(t1)), tap_implant)
         if source_to_tap:
             part("m1", strips[0] - 0.13, t0 + 0.09, strips[-1] + 0.13, bottom - 0.14)
         m.tap_y = yy(snap(t0 + 0.205))
@@ -323,23 +339,6 @@ def mim(cell, x, y, width, length, margins=(0.14, 0.14, 0.14, 0.14), inset=0.325
 
 
 # ---------------------------------------------------------------------------
-# Substrate tap
-# ---------------------------------------------------------------------------
-def tap_strip(cell, x0, x1, y):
-    """p+ tap row 0.41 high from (x0, y), with li and met1 on top."""
-    box(cell, "tap", x0, y, x1, y + TAP_HEIGHT)
-    box(cell, "psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_HEIGHT + 0.125)
-    n = max(1, int(math.floor((x1 - x0 - 0.12 - CONTACT) / 0.36 + 1e-6)) + 1)
-    start = (x0 + x1) / 2 - ((n - 1) * 0.36 + CONTACT) / 2
-    for j in range(n):
-        cx = start + j * 0.36
-        box(cell, "licon", cx, y + 0.12, cx + CONTACT, y + 0.29)
-        box(cell, "mcon", cx, y + 0.12, cx + CONTACT, y + 0.29)
-    box(cell, "li", start - 0.08, y + 0.12, start + (n - 1) * 0.36 + CONTACT + 0.08, y + 0.29)
-    box(cell, "m1", x0, y + 0.09, x1, y + 0.32)
-
-
-# ---------------------------------------------------------------------------
 # Stage devices
 # ---------------------------------------------------------------------------
 GATE_L  = 0.15
@@ -404,15 +403,6 @@ def nmos(cell, x0, y0, w, fingers, gate_side="left"):
     drain = box(cell, "m1", drains[0] - 0.115, drain_y1,
                  drains[-1] + 0.115, drain_y2)
     return {"source": source, "drain": drain, "gate": (pad_x, pad_y)}
-
-
-def ptap(cell, x1, y1, x2, y2):
-    box(cell, "tap", x1, y1, x2, y2)
-    box(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    cuts(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
-    box(cell, "li", x1, y1, x2, y2)
-    cuts(cell, "mcon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
-    box(cell, "m1", x1, y1, x2, y2)
 
 
 def res_implants(cell, x1, y1, x2, y2, w):
@@ -549,7 +539,7 @@ def draw_lpf(layout):
     width = 34.6
 
     # vss tap
-    tap_strip(cell, 1.0, 30.0, 0.2)
+    body_tap(cell, 1.0, 0.2, 30.0, 0.61)
     box(cell, "m1", 0.0, 0.0, 31.0, 0.52)
     port(cell, "m1", 0.5, 0.3, "vss")
 
@@ -738,9 +728,9 @@ def draw_rails(cell):
     label(cell, "m3", STAGE_WIDTH / 2, RAIL / 2, "vss")
     box(cell, "m3", 0, STAGE_HEIGHT - RAIL, STAGE_WIDTH, STAGE_HEIGHT)
     label(cell, "m3", STAGE_WIDTH / 2, STAGE_HEIGHT - RAIL / 2, "vdda")
-    ptap(cell, 1.0, TAP_Y[0], STAGE_WIDTH - 1.0, TAP_Y[1])
+    body_tap(cell, 1.0, TAP_Y[0], STAGE_WIDTH - 1.0, TAP_Y[1])
     for x in RAIL_TAPS:
-        box(cell, "m1", x - 0.185, RAIL / 2, x + 0.185, TAP_Y[1])
+        box(cell, "m1", x - 0.185, RAIL / 2, x + 0.185, sum(TAP_Y) / 2)
         via(cell, x, RAIL / 2, "m1", "m3")
 
 
@@ -890,7 +880,7 @@ def draw_stage(cell, exit_x):
     # Replica, tap and amplifier
     rep = nmos(cell, REP_X, AMP_Y, 2.0, 1)
     tap_x = REP_X + 1.4
-    ptap(cell, tap_x, AMP_Y, tap_x + 0.41, AMP_Y + 2.0)
+    body_tap(cell, tap_x, AMP_Y, tap_x + 0.41, AMP_Y + 2.0)
     box(cell, "m1", tap_x, VSS_Y - 0.25, tap_x + 0.41, AMP_Y)
     via(cell, tap_x + 0.205, VSS_Y, "m1", "m3")
     amp = nmos(cell, AMP_X, AMP_Y, 2.0, 12, gate_side="right")
