@@ -266,63 +266,62 @@ def mosfet(cell, x, y, kind, width, length, fingers, source_to_tap=True, tap=Tru
 # ---------------------------------------------------------------------------
 # Poly resistor
 # ---------------------------------------------------------------------------
-# res_high_po segments stand vertically, joined head to head by li. The
-# body (polyres marker) is exactly l, which is what Magic reports after its
-# l+0.16 correction.
+# res_high_po segments of one resistor side by side, joined head to head by
+# li. The body (polyres marker) is exactly l, which is what Magic reports
+# after its l+0.16 correction.
 HEAD = 2.08
 
 
-def resistor(cell, x, y, width, length, segments, gap=0.6):
-    """Series segments of one res_high_po, left to right, from (x, y)."""
+def resistor(cell, x, y, width, length, segments, gap=0.6, horizontal=False):
+    """Segments from the first body's lower left corner (x, y), returning
+    the met1 centres of both ends.
+
+    Upright segments step right and start at their lower ends. Horizontal
+    ones step up and start at their right ends, so the first joint is on the
+    left.
+    """
     seg = snap(length / segments)
     pitch = snap(width + gap)
-    r = SimpleNamespace()
-    r.heads = []
+    span = (segments - 1) * pitch + width
     columns = max(1, int(math.floor((width - 0.16 - 0.19) / 0.36 + 1e-6)) + 1)
+
+    # u across the segments, v along them, v = 0 at the start of the body
+    def point(u, v):
+        return (x + seg - v, y + u) if horizontal else (x + u, y + v)
+
+    def part(layer, u0, v0, u1, v1):
+        box(cell, layer, *point(u0, v0), *point(u1, v1))
+
     for i in range(segments):
-        sx = snap(x + i * pitch)
-        cx = sx + width / 2
-        y0, y1 = snap(y), snap(y + seg)
-        box(cell, "poly", sx, y0 - HEAD, sx + width, y1 + HEAD)
-        box(cell, "polyres", sx, y0, sx + width, y1)
-        for lo, hi in ((y0 - 2.0, y0), (y1, y1 + 2.0)):
-            span = columns * 0.19 + (columns - 1) * 0.17
+        u = i * pitch
+        part("poly", u, -HEAD, u + width, seg + HEAD)
+        part("polyres", u, 0, u + width, seg)
+        for lo, hi in ((-2.0, 0), (seg, seg + 2.0)):
+            first = u + width / 2 - (columns * 0.19 + (columns - 1) * 0.17) / 2
             for k in range(columns):
-                lx = cx - span / 2 + k * 0.36
-                box(cell, "licon", lx, lo, lx + 0.19, hi)
-            box(cell, "li", sx, lo - 0.08, sx + width, hi + 0.08)
-        r.heads.append(((cx, y0 - 1.0), (cx, y1 + 1.0)))
+                part("licon", first + k * 0.36, lo, first + k * 0.36 + 0.19, hi)
+            part("li", u, lo - 0.08, u + width, hi + 0.08)
 
     # joints and terminals
     for i in range(segments - 1):
-        lower = i % 2 == 1
-        ya, yb = (y - 2.08, y - 0.08) if lower else (y + seg + 0.08, y + seg + 2.08)
-        box(cell, "li", x + i * pitch, ya, x + (i + 1) * pitch + width, yb)
-    ends = [(x + width / 2, "bottom")]
-    last = x + (segments - 1) * pitch + width / 2
-    ends.append((last, "top" if segments % 2 == 1 else "bottom"))
-    r.terminals = []
-    for cx, side in ends:
-        lo, hi = (y - 2.0, y) if side == "bottom" else (y + seg, y + seg + 2.0)
+        v0, v1 = (-HEAD, -0.08) if i % 2 == 1 else (seg + 0.08, seg + HEAD)
+        part("li", i * pitch, v0, (i + 1) * pitch + width, v1)
+    terminals = []
+    for u, lo in ((width / 2, -2.0), (span - width / 2, seg if segments % 2 == 1 else -2.0)):
         half = max(0.145, width / 2 - 0.03) if columns > 1 else 0.145
-        box(cell, "m1", cx - half, lo + 0.03, cx + half, hi - 0.03)
-        span = columns * 0.19 + (columns - 1) * 0.17
+        part("m1", u - half, lo + 0.03, u + half, lo + 1.97)
+        first = u - (columns * 0.19 + (columns - 1) * 0.17) / 2 + 0.01
         for k in range(columns):
-            mx = cx - span / 2 + k * 0.36 + 0.01
             for j in range(5):
-                box(cell, "mcon", mx, lo + 0.1 + j * 0.36, mx + 0.17, lo + 0.27 + j * 0.36)
-        r.terminals.append((snap(cx), snap((lo + hi) / 2)))
+                part("mcon", first + k * 0.36, lo + 0.1 + j * 0.36, first + k * 0.36 + 0.17, lo + 0.27 + j * 0.36)
+        terminals.append(tuple(snap(value) for value in point(u, lo + 1.0)))
 
     # implants over the whole array
-    x1 = x + (segments - 1) * pitch + width
-    grow_x = max(0.2, (1.27 - (x1 - x)) / 2)
-    box(cell, "rpm", x - grow_x, y - HEAD - 0.2, x1 + grow_x, y + seg + HEAD + 0.2)
-    box(cell, "psdm", x - grow_x, y - HEAD - 0.2, x1 + grow_x, y + seg + HEAD + 0.2)
-    box(cell, "npc", x - 0.095, y - HEAD - 0.095, x1 + 0.095, y + seg + HEAD + 0.095)
-    r.x1 = snap(x1)
-    r.top = snap(y + seg + HEAD)
-    r.bottom = snap(y - HEAD)
-    return r
+    grow = max(0.2, (1.27 - span) / 2)
+    part("rpm", -grow, -HEAD - 0.2, span + grow, seg + HEAD + 0.2)
+    part("psdm", -grow, -HEAD - 0.2, span + grow, seg + HEAD + 0.2)
+    part("npc", -0.095, -HEAD - 0.095, span + 0.095, seg + HEAD + 0.095)
+    return terminals
 
 
 # ---------------------------------------------------------------------------
@@ -405,41 +404,6 @@ def nmos(cell, x0, y0, w, fingers, gate_side="left"):
     return {"source": source, "drain": drain, "gate": (pad_x, pad_y)}
 
 
-def res_implants(cell, x1, y1, x2, y2, w):
-    side = max(0.2, (1.27 - w) / 2)
-    box(cell, "npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
-    box(cell, "psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
-    box(cell, "rpm", x1 - 0.2, y1 - side, x2 + 0.2, y2 + side)
-
-
-def poly_res(cell, x, y, w, l, implants=True):
-    """Horizontal res_high_po segment, returning its two li heads."""
-    span = l + 2 * HEAD
-    box(cell, "poly", x, y, x + span, y + w)
-    box(cell, "polyres", x + HEAD, y, x + HEAD + l, y + w)
-    if implants:
-        res_implants(cell, x, y, x + span, y + w, w)
-    slots = max(1, int((w - 0.16 + 0.35) / 0.54))
-    for start in (x + 0.08, x + HEAD + l):
-        for k in range(slots):
-            if slots == 1:
-                bottom = y + (w - 0.19) / 2
-            else:
-                space = (w - 0.16 - slots * 0.19) / (slots - 1)
-                bottom = y + 0.08 + k * (0.19 + space)
-            bottom = round(bottom, 3)
-            box(cell, "licon", start, bottom, start + 2.0, bottom + 0.19)
-    return (box(cell, "li", x, y, x + HEAD + 0.08, y + w),
-            box(cell, "li", x + HEAD + l - 0.08, y, x + span, y + w))
-
-
-def head_contact(cell, head):
-    cy = head.center().y
-    cuts(cell, "mcon", head.left + 0.1, cy - 0.085, head.right - 0.1, cy + 0.085)
-    return box(cell, "m1", head.left + 0.05, cy - 0.15, head.right - 0.05,
-                cy + 0.15)
-
-
 # ---------------------------------------------------------------------------
 # TIA
 # ---------------------------------------------------------------------------
@@ -478,12 +442,12 @@ def draw_tia(layout):
     via(cell, pb_x, mpd.gate_y, "m1", "m2", pad=0.33)
     wire(cell, "m2", [(pb_x, mpd.drain_y), (pb_x, mpd.gate_y)], 0.3)
     wire(cell, "m2", [(mmir.drains[0], mmir.drain_y), (mmir.drains[0], mpd.gate_y), (pb_x, mpd.gate_y)], 0.3)
-    t0 = rflt.terminals[0]
+    t0 = rflt[0]
     via(cell, t0[0], t0[1], "m1", "m2", pad=0.33)
     wire(cell, "m2", [t0, (t0[0], mpd.gate_y), (pb_x, mpd.gate_y)], 0.3)
 
     # pgate: filter resistor, load gate, MIM top plate
-    t1 = rflt.terminals[1]
+    t1 = rflt[1]
     via(cell, t1[0], t1[1], "m1", "m2", pad=0.33)
     gate_end = mload.gate_x[1] + 0.5
     wire(cell, "m1", [(mload.gate_x[1], mload.gate_y), (gate_end, mload.gate_y)], 0.32)
@@ -499,28 +463,28 @@ def draw_tia(layout):
     wire(cell, "m2", [(out_x, mcore.drain_y), (out_x, mload.drain_y)], 0.3)
     out_y = mcore.drain_y
     via(cell, mcore.drains[-1], out_y, "m2", "m3", pad=0.5)
-    rl_bottom = rl.terminals[0]
+    rl_bottom = rl[0]
     via(cell, rl_bottom[0], out_y, "m1", "m3", pad=0.5)
     wire(cell, "m3", [(mcore.drains[-1], out_y), (width, out_y)], 0.4)
     port(cell, "m3", width - 0.3, out_y, "out")
 
     # in: core gate and RF
-    rf_in = rf.terminals[0]
+    rf_in = rf[0]
     wire(cell, "m1", [(mcore.gate_x[1], mcore.gate_y), (rf_in[0], mcore.gate_y)], 0.32)
     via(cell, 14.3, mcore.gate_y, "m1", "m2", pad=0.33)
     wire(cell, "m2", [(14.3, mcore.gate_y), (14.3, 0.0)], 0.3)
     port(cell, "m2", 14.3, 0.25, "in")
 
     # fb
-    rf_fb = rf.terminals[1]
+    rf_fb = rf[1]
     via(cell, rf_fb[0], rf_fb[1], "m1", "m2", pad=0.33)
     wire(cell, "m2", [rf_fb, (rf_fb[0], 0.0)], 0.3)
     port(cell, "m2", rf_fb[0], 0.25, "fb")
 
     # vdda: PMOS taps, RL top, MIM bottom plate
     tap_y = mload.tap_y
-    box(cell, "m1", 3.0, tap_y - 0.115, rl.terminals[1][0] + 0.3, tap_y + 0.4)
-    wire(cell, "m1", [(rl.terminals[1][0], tap_y), rl.terminals[1]], 0.5)
+    box(cell, "m1", 3.0, tap_y - 0.115, rl[1][0] + 0.3, tap_y + 0.4)
+    wire(cell, "m1", [(rl[1][0], tap_y), rl[1]], 0.5)
     box(cell, "m3", 3.0, tap_y - 0.115, 4.5, cap_y)
     via(cell, 3.75, tap_y + 0.1425, "m1", "m3", pad=(1.5, 0.515))
     box(cell, "m3", cap_x - 0.14, cap_y + 22.2, cap_x + 22.34, cap_y + 23.2)
@@ -544,13 +508,13 @@ def draw_lpf(layout):
     port(cell, "m1", 0.5, 0.3, "vss")
 
     # in
-    t_in = res.terminals[0]
+    t_in = res[0]
     via(cell, t_in[0], t_in[1], "m1", "m2", pad=0.33)
     wire(cell, "m2", [t_in, (0.0, t_in[1])], 0.3)
     port(cell, "m2", 0.25, t_in[1], "in")
 
     # out: resistor end and MIM top plate
-    t_out = res.terminals[1]
+    t_out = res[1]
     island = (cap_x + 31.47 + 1.9, cap_y + 1.0)
     via(cell, t_out[0], t_out[1], "m1", "m2", pad=0.33)
     wire(cell, "m2", [t_out, (width, t_out[1])], 0.3)
@@ -634,7 +598,7 @@ def draw_s2d(layout):
 
     # RDEG between sp and sn
     rdeg = resistor(cell, 25.5, 4.2, 1.0, 5.01, 1)
-    r_sp, r_sn = rdeg.terminals
+    r_sp, r_sn = rdeg
     wire(cell, "m2", [(tail.drains[-1], sp_y), (r_sp[0], sp_y)], 0.32)
     via(cell, r_sp[0], sp_y, "m1", "m2", pad=0.33)
     wire(cell, "m2", [(tail.drains[-1], sn_y), (27.5, sn_y), (27.5, r_sn[1]), (r_sn[0], r_sn[1])], 0.32)
@@ -646,7 +610,7 @@ def draw_s2d(layout):
     box(cell, "m1", 0.0, vdda_y - 0.5, width, vdda_y + 0.5)
     port(cell, "m1", 2.0, vdda_y, "vdda")
     for load, net in zip(loads, ("outp", "outn")):
-        bottom, top = load.terminals
+        bottom, top = load
         via(cell, bottom[0], bottom[1], "m1", "m2", pad=0.33)
         wire(cell, "m2", [bottom, (bottom[0], tracks[net])], 0.3)
         via(cell, bottom[0], tracks[net], "m2", "m3", pad=0.5)
@@ -672,7 +636,7 @@ CC_SIZE      = 31.47
 IN_Y         = 44.2
 
 RB_X         = 2.5
-RB_Y         = 3.0
+RB_Y         = 3.02
 RB_PITCH     = 0.6
 RB_COUNT     = 40
 RB_L         = 25.1
@@ -742,26 +706,15 @@ def draw_input(cell):
     port(cell, "m3", 0.5, IN_Y, "in", size=1.0)
 
     # Bias resistor in straight segments joined by li
-    segments = [poly_res(cell, RB_X, RB_Y + k * RB_PITCH, RB_W, RB_L,
-                         implants=False) for k in range(RB_COUNT)]
-    for k in range(RB_COUNT - 1):
-        end = k % 2
-        lower, upper = segments[k][end], segments[k + 1][end]
-        box(cell, "li", lower.left, lower.bottom, upper.right, upper.top)
-
-    # Implants once over the block, as per-segment ones leave sub-minimum gaps
-    top = RB_Y + (RB_COUNT - 1) * RB_PITCH + RB_W
-    res_implants(cell, RB_X, RB_Y, RB_X + RB_L + 2 * HEAD, top, RB_W)
+    ib, gate = resistor(cell, RB_X + HEAD, RB_Y, RB_W, RB_COUNT * RB_L, RB_COUNT, RB_PITCH - RB_W, horizontal=True)
 
     # ib end at the bottom, gate end at the top
-    ib = head_contact(cell, segments[0][1])
-    box(cell, "m1", ib.left, ib.bottom, X_IB + 0.2, ib.top)
-    via(cell, X_IB, ib.center().y, "m1", "m2")
+    box(cell, "m1", ib[0], ib[1] - 0.15, X_IB + 0.2, ib[1] + 0.15)
+    via(cell, X_IB, ib[1], "m1", "m2")
     box(cell, "m2", X_IB - 0.2, 0, X_IB + 0.2, IB_Y)
     label(cell, "m2", X_IB, 0.25, "ib")
-    gate = head_contact(cell, segments[-1][1])
-    box(cell, "m1", gate.left, gate.bottom, X_GATE + 0.2, gate.top)
-    box(cell, "m1", X_GATE - 0.2, gate.bottom, X_GATE + 0.2, CC_Y + 0.2)
+    box(cell, "m1", gate[0], gate[1] - 0.15, X_GATE + 0.2, gate[1] + 0.15)
+    box(cell, "m1", X_GATE - 0.2, gate[1] - 0.15, X_GATE + 0.2, CC_Y + 0.2)
     via(cell, X_GATE, CC_Y + 0.2, "m1", "m3")
 
 
@@ -887,13 +840,10 @@ def draw_stage(cell, exit_x):
 
     # src and RS
     source = amp["source"]
-    rs = poly_res(cell, RS_X, source.center().y - 0.5, 1.0, 3.47)
-    box(cell, "m1", source.left, source.bottom, rs[0].right - 0.1,
-         source.top)
-    head_contact(cell, rs[0])
+    rs_vss, rs_src = resistor(cell, RS_X + HEAD, source.center().y - 0.5, 1.0, 3.47, 1, horizontal=True)
+    box(cell, "m1", source.left, source.bottom, rs_src[0], source.top)
     via(cell, exit_x, source.center().y, "m1", "m4")
-    rs_vss = head_contact(cell, rs[1])
-    box(cell, "m1", VSS_X - 0.2, VSS_Y - 0.25, VSS_X + 0.2, rs_vss.top)
+    box(cell, "m1", VSS_X - 0.2, VSS_Y - 0.25, VSS_X + 0.2, rs_vss[1] + 0.15)
     via(cell, VSS_X, VSS_Y, "m1", "m3")
 
     # Gate from the coupling capacitor plate
@@ -916,9 +866,7 @@ def draw_stage(cell, exit_x):
     box(cell, "m1", wire_x - 0.2, rep_source.bottom, rep_source.right,
          rep_source.top)
     via(cell, wire_x, wire_y, "m1", "m2")
-    rrep = poly_res(cell, RREP_X, RREP_Y, 0.35, 17.12)
-    head_contact(cell, rrep[0])
-    head_contact(cell, rrep[1])
+    resistor(cell, RREP_X + HEAD, RREP_Y, 0.35, 17.12, 1, horizontal=True)
     box(cell, "m2", wire_x - 0.2, wire_y, wire_x + 0.2, RREP_Y + 0.175)
     via(cell, wire_x, RREP_Y + 0.175, "m1", "m2")
     vss_x = VSS_X + 0.1
@@ -929,16 +877,14 @@ def draw_stage(cell, exit_x):
     # Output, RD and vdda
     drain = amp["drain"]
     dy = drain.center().y
-    rd = poly_res(cell, RD_X, RD_Y, 1.0, 3.78)
-    head_contact(cell, rd[0])
-    head_contact(cell, rd[1])
+    rd_vdda = resistor(cell, RD_X + HEAD, RD_Y, 1.0, 3.78, 1, horizontal=True)[0]
     via(cell, RD_X + 0.5, dy, "m1", "m2")
     box(cell, "m2", RD_X + 0.3, dy, RD_X + 0.7, RD_Y + 0.5)
     via(cell, RD_X + 0.5, RD_Y + 0.5, "m1", "m2")
     via(cell, RD_X + 0.5, OUT_Y, "m2", "m3")
     box(cell, "m3", RD_X + 0.24, OUT_Y - 0.25, STAGE_WIDTH, OUT_Y + 0.25)
     label(cell, "m3", (RD_X + 0.24 + STAGE_WIDTH) / 2, OUT_Y, "out")
-    vdda_x = rd[1].right - 1.04
+    vdda_x = rd_vdda[0]
     via(cell, vdda_x, RD_Y + 0.5, "m1", "m2")
     box(cell, "m2", vdda_x - 0.2, RD_Y + 0.5, vdda_x + 0.2,
          STAGE_HEIGHT - RAIL / 2)
