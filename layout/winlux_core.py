@@ -163,27 +163,36 @@ def body_tap(cell, x0, y0, x1, y1, implant="psdm"):
 # Gates run vertically, source and drain strips between them. Sources are
 # the even strips, gathered on a met1 bar below the diffusion, drains the odd
 # ones, gathered on a met2 bar across the middle. The gate bar lies above,
-# the body tap row below the source bar.
+# the body tap row below the source bar. A device with its gate contact on
+# one side keeps the space above the gate free for a met1 drain comb.
 GATE_SPACE = 0.06
 
 
-def mosfet(cell, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, mirror=False, split=None):
+def mosfet(cell, x, y, kind, width, length, fingers, source_to_tap=True, tap=True, mirror=False, split=None,
+           side=None):
     """Draw a MOSFET with its lower left diffusion corner at (x, y).
 
     split gives a net index (0 or 1) for each drain strip of two devices
     sharing one diffusion; net 0 gets the lower drain bar, net 1 the upper.
+    side ("left" or "right") puts one gate contact beside the diffusion and
+    the drains on a met1 bar above the gate.
     """
     finger = snap(width / fingers)
-    pitch = snap(length + 2 * GATE_SPACE + CONTACT)
-    end = snap(GATE_SPACE + CONTACT + 0.06)
-    diff_width = snap(2 * end + fingers * length + (fingers - 1) * (pitch - length))
+    # the comb's source and drain met1 only meet at mid-finger and need the wider gap
+    space = 0.33 if side else 2 * GATE_SPACE + CONTACT
+    pitch = snap(length + space)
+    end = snap(0.145 + space / 2)
+    diff_width = snap(2 * end + fingers * length + (fingers - 1) * space)
     base = y
 
     def yy(value):
         return 2 * base - value if mirror else value
 
     def part(layer, x0, y0, x1, y1):
-        box(cell, layer, x0, yy(y0), x1, yy(y1))
+        return box(cell, layer, x0, yy(y0), x1, yy(y1))
+
+    def fill(cut, x0, y0, x1, y1):
+        cuts(cell, cut, x0, yy(y0), x1, yy(y1))
 
     bottom = y
     top = snap(y + finger)
@@ -195,57 +204,68 @@ def mosfet(cell, x, y, kind, width, length, fingers, source_to_tap=True, tap=Tru
 
     # gates
     gate_x = [snap(x + end + i * pitch) for i in range(fingers)]
-    # poly contacts stay 0.235 from the diffusion, which p+ needs
-    bar_bottom, bar_top = snap(top + 0.10), snap(top + 0.50)
+    bar_bottom, bar_top = (snap(top + 0.15), snap(top + 0.48)) if side else (snap(top + 0.10), snap(top + 0.50))
     for gx in gate_x:
         part("poly", gx, bottom - 0.13, gx + length, bar_top)
-    centers = [snap(gx + length / 2) for gx in gate_x]
-    part("poly", min(gate_x[0], centers[0] - 0.135), bar_bottom, max(gate_x[-1] + length, centers[-1] + 0.135), bar_top)
-    for cx in centers:
-        part("licon", cx - 0.085, top + 0.24, cx + 0.085, top + 0.41)
-        part("mcon", cx - 0.085, top + 0.24, cx + 0.085, top + 0.41)
-    part("npc", centers[0] - 0.185, top + 0.14, centers[-1] + 0.185, top + 0.51)
-    part("li", centers[0] - 0.165, top + 0.24, centers[-1] + 0.165, top + 0.41)
-    part("m1", centers[0] - 0.145, top + 0.165, centers[-1] + 0.145, top + 0.485)
-    m.gate_y = yy(snap(top + 0.325))
-    m.gate_x = (snap(centers[0] - 0.145), snap(centers[-1] + 0.145))
+    if side:
+        pad_x = x - 0.435 if side == "left" else m.x1 + 0.435
+        pad_y = (bar_bottom + bar_top) / 2
+        part("poly", min(pad_x - 0.165, gate_x[0]), bar_bottom, max(pad_x + 0.165, gate_x[-1] + length), bar_top)
+        x0, x1 = min(pad_x - 0.085, gate_x[0]), max(pad_x + 0.085, gate_x[-1] + length)
+        fill("licon", x0, pad_y - 0.085, x1, pad_y + 0.085)
+        part("li", x0 - 0.08, pad_y - 0.085, x1 + 0.08, pad_y + 0.085)
+        part("npc", x0 - 0.1, pad_y - 0.185, x1 + 0.1, pad_y + 0.185)
+        part("mcon", pad_x - 0.085, pad_y - 0.085, pad_x + 0.085, pad_y + 0.085)
+        part("m1", pad_x - 0.2, pad_y - 0.2, pad_x + 0.2, pad_y + 0.2)
+        m.gate = (snap(pad_x), yy(snap(pad_y)))
+    else:
+        # poly contacts stay 0.235 from the diffusion, which p+ needs
+        centers = [snap(gx + length / 2) for gx in gate_x]
+        part("poly", min(gate_x[0], centers[0] - 0.135), bar_bottom, max(gate_x[-1] + length, centers[-1] + 0.135),
+             bar_top)
+        for cx in centers:
+            part("licon", cx - 0.085, top + 0.24, cx + 0.085, top + 0.41)
+            part("mcon", cx - 0.085, top + 0.24, cx + 0.085, top + 0.41)
+        part("npc", centers[0] - 0.185, top + 0.14, centers[-1] + 0.185, top + 0.51)
+        part("li", centers[0] - 0.165, top + 0.24, centers[-1] + 0.165, top + 0.41)
+        part("m1", centers[0] - 0.145, top + 0.165, centers[-1] + 0.145, top + 0.485)
+        m.gate_y = yy(snap(top + 0.325))
+        m.gate_x = (snap(centers[0] - 0.145), snap(centers[-1] + 0.145))
 
     # source and drain strips
-    strips = [snap(x + end - GATE_SPACE - CONTACT / 2 + i * pitch) for i in range(fingers + 1)]
-    count = max(1, int(math.floor((finger - 0.16 - CONTACT) / 0.34 + 1e-6)) + 1)
-    first = (bottom + top) / 2 - ((count - 1) * 0.34 + CONTACT) / 2
-    mcount = max(1, int(math.floor((finger - 0.2 - CONTACT) / 0.36 + 1e-6)) + 1)
-    mfirst = (bottom + top) / 2 - ((mcount - 1) * 0.36 + CONTACT) / 2
+    strips = [snap(x + 0.145 + i * pitch) for i in range(fingers + 1)]
+    m.sources, m.drains = strips[0::2], strips[1::2]
     middle = snap((bottom + top) / 2)
+    reach = max(0.5 * finger + 0.2, 0.4)
+    trim = 0.02 if side else 0.0
     for index, sx in enumerate(strips):
-        for j in range(count):
-            part("licon", sx - 0.085, first + j * 0.34, sx + 0.085, first + j * 0.34 + CONTACT)
-        part("li", sx - 0.085, min(bottom, first - 0.08), sx + 0.085, max(top, first + (count - 1) * 0.34 + CONTACT + 0.08))
-        for j in range(mcount):
-            part("mcon", sx - 0.085, mfirst + j * 0.36, sx + 0.085, mfirst + j * 0.36 + CONTACT)
-        upper = max(top - 0.04, middle + 0.16)
-        lower = min(bottom + 0.04, middle - 0.16)
-        if index % 2 == 0:
-            part("m1", sx - 0.13, bottom - 0.44, sx + 0.13, upper)
+        fill("licon", sx - 0.085, bottom + 0.08, sx + 0.085, top - 0.08)
+        part("li", sx - 0.085, bottom + trim, sx + 0.085, top - trim)
+        if side and index % 2 == 0:
+            fill("mcon", sx - 0.085, bottom + 0.1, sx + 0.085, bottom + reach - 0.06)
+            part("m1", sx - 0.115, bottom - 0.65, sx + 0.115, bottom + reach)
+        elif side:
+            fill("mcon", sx - 0.085, top - reach + 0.06, sx + 0.085, top - 0.1)
+            part("m1", sx - 0.115, top - reach, sx + 0.115, top + 1.10)
         else:
+            fill("mcon", sx - 0.085, bottom + 0.1, sx + 0.085, top - 0.1)
+            upper = max(top - 0.04, middle + 0.16)
+            lower = bottom - 0.44 if index % 2 == 0 else min(bottom + 0.04, middle - 0.16)
             part("m1", sx - 0.13, lower, sx + 0.13, upper)
+        if not side and index % 2 == 1:
             net = split[index // 2] if split else 0
             vy = middle + (0.3 * (2 * net - 1) if split else 0)
             part("via", sx - 0.075, vy - 0.075, sx + 0.075, vy + 0.075)
-    drains = strips[1::2]
+    if side:
+        m.source = part("m1", m.sources[0] - 0.115, bottom - 0.65, m.sources[-1] + 0.115, bottom - 0.25)
+        m.drain = part("m1", m.drains[0] - 0.115, top + 0.70, m.drains[-1] + 0.115, top + 1.10)
+        return m
     part("m1", strips[0] - 0.13, bottom - 0.44, strips[-1] + 0.13, bottom - 0.14)
-    if split:
-        m.drain_y = [yy(snap(middle - 0.3)), yy(snap(middle + 0.3))]
-        for vy in (middle - 0.3, middle + 0.3):
-            part("m2", drains[0] - 0.13, vy - 0.16, drains[-1] + 0.13, vy + 0.16)
-    else:
-        m.drain_y = yy(middle)
-        part("m2", drains[0] - 0.13, middle - 0.16, drains[-1] + 0.13, middle + 0.16)
     m.source_y = yy(snap(bottom - 0.29))
-    m.bottom, m.top = (yy(top), yy(bottom)) if mirror else (bottom, top)
-    m.drains = drains
-    m.sources = strips[0::2]
-    m.strips = strips
+    drain_bars = (middle - 0.3, middle + 0.3) if split else (middle,)
+    for vy in drain_bars:
+        part("m2", m.drains[0] - 0.13, vy - 0.16, m.drains[-1] + 0.13, vy + 0.16)
+    m.drain_y = [yy(snap(vy)) for vy in drain_bars] if split else yy(middle)
 
     # body tap
     m.tap_y = None
@@ -335,73 +355,6 @@ def mim(cell, x, y, width, length, margins=(0.14, 0.14, 0.14, 0.14), inset=0.325
         box(cell, "m3", x - left, y - bottom, x + width + right, y + length + top)
     cuts(cell, "via3", x + inset, y + inset, x + width - inset, y + length - inset)
     return box(cell, "m4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
-
-
-# ---------------------------------------------------------------------------
-# Stage devices
-# ---------------------------------------------------------------------------
-GATE_L  = 0.15
-SD_IN   = 0.33
-SD_END  = 0.31
-
-
-def nmos(cell, x0, y0, w, fingers, gate_side="left"):
-    """Vertical fingers, with the source bar below and the gate and drain
-    bars above."""
-    pitch = GATE_L + SD_IN
-    length = 2 * SD_END + fingers * GATE_L + (fingers - 1) * SD_IN
-    box(cell, "diff", x0, y0, x0 + length, y0 + w)
-    box(cell, "nsdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125,
-         y0 + w + 0.125)
-
-    # Gate fingers and bar
-    bar_y1, bar_y2 = y0 + w + 0.15, y0 + w + 0.48
-    gates = [x0 + SD_END + i * pitch for i in range(fingers)]
-    for gx in gates:
-        box(cell, "poly", gx, y0 - 0.13, gx + GATE_L, bar_y2)
-    if gate_side == "left":
-        pad_x = x0 - 0.435
-        box(cell, "poly", pad_x - 0.165, bar_y1, gates[-1] + GATE_L, bar_y2)
-    else:
-        pad_x = x0 + length + 0.435
-        box(cell, "poly", gates[0], bar_y1, pad_x + 0.165, bar_y2)
-    pad_y = (bar_y1 + bar_y2) / 2
-    bar_x1 = min(pad_x - 0.085, gates[0])
-    bar_x2 = max(pad_x + 0.085, gates[-1] + GATE_L)
-    cuts(cell, "licon", bar_x1, pad_y - 0.085, bar_x2, pad_y + 0.085)
-    box(cell, "li", bar_x1 - 0.08, pad_y - 0.085, bar_x2 + 0.08,
-         pad_y + 0.085)
-    box(cell, "npc", bar_x1 - 0.1, pad_y - 0.185, bar_x2 + 0.1,
-         pad_y + 0.185)
-    box(cell, "mcon", pad_x - 0.085, pad_y - 0.085, pad_x + 0.085,
-         pad_y + 0.085)
-    box(cell, "m1", pad_x - 0.2, pad_y - 0.2, pad_x + 0.2, pad_y + 0.2)
-
-    # Source and drain columns
-    centres = [x0 + SD_END - 0.165]
-    centres += [gx + GATE_L + SD_IN / 2 for gx in gates[:-1]]
-    centres += [gates[-1] + GATE_L + 0.165]
-    source_y1, source_y2 = y0 - 0.65, y0 - 0.25
-    drain_y1, drain_y2 = y0 + w + 0.70, y0 + w + 1.10
-
-    # Source metal takes the lower part of each column and drain metal the
-    # upper part, so the two combs overlap only at mid-finger.
-    reach = max(0.5 * w + 0.2, 0.4)
-    for index, cx in enumerate(centres):
-        cuts(cell, "licon", cx - 0.085, y0 + 0.1, cx + 0.085, y0 + w - 0.1)
-        box(cell, "li", cx - 0.085, y0 + 0.02, cx + 0.085, y0 + w - 0.02)
-        if index % 2 == 0:
-            cuts(cell, "mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y0 + reach - 0.06)
-            box(cell, "m1", cx - 0.115, source_y1, cx + 0.115, y0 + reach)
-        else:
-            cuts(cell, "mcon", cx - 0.085, y0 + w - reach + 0.06, cx + 0.085, y0 + w - 0.1)
-            box(cell, "m1", cx - 0.115, y0 + w - reach, cx + 0.115, drain_y2)
-    sources, drains = centres[0::2], centres[1::2]
-    source = box(cell, "m1", sources[0] - 0.115, source_y1,
-                  sources[-1] + 0.115, source_y2)
-    drain = box(cell, "m1", drains[0] - 0.115, drain_y1,
-                 drains[-1] + 0.115, drain_y2)
-    return {"source": source, "drain": drain, "gate": (pad_x, pad_y)}
 
 
 # ---------------------------------------------------------------------------
@@ -816,14 +769,14 @@ def draw_switches(cell, vias):
                 ("code1", 2, ARRAY_X + 14.0, BUS1),
                 ("code0", 1, bit0_x - 0.625, None))
     for name, fingers, x, bus in switches:
-        device = nmos(cell, x, SW_Y, 2.0, fingers)
-        drain = device["drain"]
+        device = mosfet(cell, x, SW_Y, "n", 2.0 * fingers, 0.15, fingers, tap=False, side="left")
+        drain = device.drain
         dx, dy = drain.center().x, drain.center().y
         via(cell, dx, dy, "m1", "m2")
         if bus:
             box(cell, "m2", dx - 0.2, dy, dx + 0.2, sum(bus) / 2)
             via(cell, dx, sum(bus) / 2, "m1", "m2")
-        gx, gy = device["gate"]
+        gx, gy = device.gate
         via(cell, gx, gy, "m1", "m2")
         box(cell, "m2", gx - 0.2, 0, gx + 0.2, gy)
         label(cell, "m2", gx, 0.25, name)
@@ -831,15 +784,15 @@ def draw_switches(cell, vias):
 
 def draw_stage(cell, exit_x):
     # Replica, tap and amplifier
-    rep = nmos(cell, REP_X, AMP_Y, 2.0, 1)
+    rep = mosfet(cell, REP_X, AMP_Y, "n", 2.0, 0.15, 1, tap=False, side="left")
     tap_x = REP_X + 1.4
     body_tap(cell, tap_x, AMP_Y, tap_x + 0.41, AMP_Y + 2.0)
     box(cell, "m1", tap_x, VSS_Y - 0.25, tap_x + 0.41, AMP_Y)
     via(cell, tap_x + 0.205, VSS_Y, "m1", "m3")
-    amp = nmos(cell, AMP_X, AMP_Y, 2.0, 12, gate_side="right")
+    amp = mosfet(cell, AMP_X, AMP_Y, "n", 24.0, 0.15, 12, tap=False, side="right")
 
     # src and RS
-    source = amp["source"]
+    source = amp.source
     rs_vss, rs_src = resistor(cell, RS_X + HEAD, source.center().y - 0.5, 1.0, 3.47, 1, horizontal=True)
     box(cell, "m1", source.left, source.bottom, rs_src[0], source.top)
     via(cell, exit_x, source.center().y, "m1", "m4")
@@ -847,13 +800,13 @@ def draw_stage(cell, exit_x):
     via(cell, VSS_X, VSS_Y, "m1", "m3")
 
     # Gate from the coupling capacitor plate
-    gx, gy = amp["gate"]
+    gx, gy = amp.gate
     via(cell, gx, gy, "m1", "m3")
     box(cell, "m3", CC_X + CC_SIZE, GATE_Y - 0.3, gx + 0.26, GATE_Y + 0.3)
 
     # Replica diode on ib
-    rep_gx, rep_gy = rep["gate"]
-    drain = rep["drain"]
+    rep_gx, rep_gy = rep.gate
+    drain = rep.drain
     box(cell, "m1", rep_gx - 0.2, rep_gy - 0.2, drain.right, drain.top)
     box(cell, "m1", REP_X + 0.2, drain.bottom, REP_X + 0.6, IB_Y)
     via(cell, REP_X + 0.4, IB_Y, "m1", "m3")
@@ -861,7 +814,7 @@ def draw_stage(cell, exit_x):
     via(cell, X_IB, IB_Y, "m2", "m3")
 
     # Replica source resistor
-    rep_source = rep["source"]
+    rep_source = rep.source
     wire_x, wire_y = REP_X - 1.0, rep_source.center().y
     box(cell, "m1", wire_x - 0.2, rep_source.bottom, rep_source.right,
          rep_source.top)
@@ -875,7 +828,7 @@ def draw_stage(cell, exit_x):
     via(cell, vss_x, wire_y, "m1", "m2")
 
     # Output, RD and vdda
-    drain = amp["drain"]
+    drain = amp.drain
     dy = drain.center().y
     rd_vdda = resistor(cell, RD_X + HEAD, RD_Y, 1.0, 3.78, 1, horizontal=True)[0]
     via(cell, RD_X + 0.5, dy, "m1", "m2")
