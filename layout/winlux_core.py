@@ -178,7 +178,7 @@ def mosfet(cell, x, y, kind, width, length, fingers, source_to_tap=True, tap=Tru
     the drains on a met1 bar above the gate.
     """
     finger = snap(width / fingers)
-    # the comb's source and drain met1 only meet at mid-finger and need the wider gap
+    # A comb's source and drain met1 overlap only at mid-finger, which needs a wider gate gap.
     space = 0.33 if side else 2 * GATE_SPACE + CONTACT
     pitch = snap(length + space)
     end = snap(0.145 + space / 2)
@@ -347,13 +347,13 @@ def resistor(cell, x, y, width, length, segments, gap=0.6, horizontal=False):
 # ---------------------------------------------------------------------------
 # MIM capacitor
 # ---------------------------------------------------------------------------
-def mim(cell, x, y, width, length, margins=(0.14, 0.14, 0.14, 0.14), inset=0.325):
+def mim(cell, x, y, width, length, margins=(0.14, 0.14, 0.14, 0.14)):
     """cap_mim_m3_1 with met3 margins (left, bottom, right, top), or none."""
     box(cell, "capm", x, y, x + width, y + length)
     if margins:
         left, bottom, right, top = margins
         box(cell, "m3", x - left, y - bottom, x + width + right, y + length + top)
-    cuts(cell, "via3", x + inset, y + inset, x + width - inset, y + length - inset)
+    cuts(cell, "via3", x + 0.325, y + 0.325, x + width - 0.325, y + length - 0.325)
     return box(cell, "m4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
 
 
@@ -623,19 +623,16 @@ RREP_Y       = 55.825
 
 # Inner 3 x 3 by (row, column), and the side of each plate's via tab
 ROLE = {
-    (1, 1): "bit2",  (1, 3): "bit2",  (3, 1): "bit2",  (3, 3): "bit2",
-    (2, 1): "bit1",  (2, 3): "bit1",
-    (2, 2): "bit0",
-    (1, 2): "fixed", (3, 2): "fixed",
+    (1, 1): "bit2",  (1, 3): "bit2",  (3, 1): "bit2",  (3, 3): "bit2", (2, 1): "bit1",  (2, 3): "bit1", (2, 2): "bit0", (1, 2): "fixed", (3, 2): "fixed",
 }
 TAB_SIDE = {
-    (1, 1): "left",  (3, 1): "left",  (1, 3): "right", (3, 3): "right",
-    (2, 1): "right", (2, 3): "left",  (2, 2): "bottom",
+    (1, 1): "left",  (3, 1): "left",  (1, 3): "right", (3, 3): "right", (2, 1): "right", (2, 3): "left",  (2, 2): "bottom",
 }
 
 
 def unit_xy(row, col):
     return ARRAY_X + col * UNIT_P, ARRAY_Y + row * UNIT_P
+
 
 # ---------------------------------------------------------------------------
 # Degenerated stage
@@ -652,13 +649,13 @@ def draw_rails(cell):
 
 
 def draw_input(cell):
-    # Coupling capacitor, top plate on in
-    mim(cell, CC_X, CC_Y, CC_SIZE, CC_SIZE, (0.14, 0.14, 0.8, 0.14), 0.4)
+    # coupling capacitor, top plate on in
+    mim(cell, CC_X, CC_Y, CC_SIZE, CC_SIZE, (0.14, 0.14, 0.8, 0.14))
     box(cell, "m4", 0, IN_Y - 0.6, CC_X + 0.3, IN_Y + 0.6)
     via(cell, 0.5, IN_Y, "m3", "m4", nx=2, ny=2)
     port(cell, "m3", 0.5, IN_Y, "in", size=1.0)
 
-    # Bias resistor in straight segments joined by li
+    # bias resistor
     ib, gate = resistor(cell, RB_X + HEAD, RB_Y, RB_W, RB_COUNT * RB_L, RB_COUNT, RB_PITCH - RB_W, horizontal=True)
 
     # ib end at the bottom, gate end at the top
@@ -674,11 +671,9 @@ def draw_input(cell):
 def draw_array(cell):
     size = 4 * UNIT_P + UNIT
 
-    # Dummy ring plate, down to vss on both sides
-    outer = (ARRAY_X - RING, ARRAY_Y - RING, ARRAY_X + size + RING,
-             ARRAY_Y + size + RING)
-    inner = (ARRAY_X + UNIT + 0.14, ARRAY_Y + UNIT + 0.14,
-             ARRAY_X + 4 * UNIT_P - 0.14, ARRAY_Y + 4 * UNIT_P - 0.14)
+    # dummy ring plate, down to vss on both sides
+    outer = (ARRAY_X - RING, ARRAY_Y - RING, ARRAY_X + size + RING, ARRAY_Y + size + RING)
+    inner = (ARRAY_X + UNIT + 0.14, ARRAY_Y + UNIT + 0.14, ARRAY_X + 4 * UNIT_P - 0.14, ARRAY_Y + 4 * UNIT_P - 0.14)
     box(cell, "m3", outer[0], outer[1], outer[2], inner[1])
     box(cell, "m3", outer[0], inner[3], outer[2], outer[3])
     box(cell, "m3", outer[0], outer[1], inner[0], outer[3])
@@ -686,31 +681,26 @@ def draw_array(cell):
     box(cell, "m3", outer[0], 0, outer[0] + 2.5, outer[1])
     box(cell, "m3", outer[2] - 2.5, 0, outer[2], outer[1])
 
-    # Dummies, both plates on vss
+    # dummies, both plates on vss
     for row in range(5):
         for col in range(5):
             if 0 < row < 4 and 0 < col < 4:
                 continue
             x, y = unit_xy(row, col)
-            box(cell, "capm", x, y, x + UNIT, y + UNIT)
-            cuts(cell, "via3", x + 0.325, y + 0.325, x + UNIT - 0.325, y + UNIT - 0.325)
-            box(cell, "m4", x + 0.195, y + 0.195, x + UNIT - 0.195,
-                 y + UNIT - 0.195)
+            mim(cell, x, y, UNIT, UNIT, None)
             cx, cy = x + UNIT / 2, y + UNIT / 2
             if row in (0, 4):
                 edge = y if row == 0 else y + UNIT
                 step = -1 if row == 0 else 1
-                box(cell, "m4", cx - 0.5, edge - 0.2 * step, cx + 0.5,
-                     edge + 0.6 * step)
+                box(cell, "m4", cx - 0.5, edge - 0.2 * step, cx + 0.5, edge + 0.6 * step)
                 cuts(cell, "via3", cx - 0.4, edge + 0.3 * step, cx + 0.4, edge + 0.5 * step)
             else:
                 edge = x if col == 0 else x + UNIT
                 step = -1 if col == 0 else 1
-                box(cell, "m4", edge - 0.2 * step, cy - 0.5,
-                     edge + 0.6 * step, cy + 0.5)
+                box(cell, "m4", edge - 0.2 * step, cy - 0.5, edge + 0.6 * step, cy + 0.5)
                 cuts(cell, "via3", edge + 0.3 * step, cy - 0.4, edge + 0.5 * step, cy + 0.4)
 
-    # Active units and their bottom-plate vias
+    # active units and their bottom-plate vias
     vias = {}
     for (row, col), role in ROLE.items():
         x, y = unit_xy(row, col)
@@ -734,14 +724,11 @@ def draw_array(cell):
     # src mesh on the top plates, out through the ring beside column 2
     for row in (1, 2, 3):
         y = ARRAY_Y + row * UNIT_P + UNIT / 2
-        box(cell, "m4", ARRAY_X + UNIT_P + UNIT / 2, y - 0.25,
-             ARRAY_X + 3 * UNIT_P + UNIT / 2, y + 0.25)
+        box(cell, "m4", ARRAY_X + UNIT_P + UNIT / 2, y - 0.25, ARRAY_X + 3 * UNIT_P + UNIT / 2, y + 0.25)
     x = ARRAY_X + 2 * UNIT_P + UNIT / 2
-    box(cell, "m4", x - 0.25, ARRAY_Y + UNIT_P + UNIT / 2, x + 0.25,
-         ARRAY_Y + 3 * UNIT_P + UNIT / 2)
+    box(cell, "m4", x - 0.25, ARRAY_Y + UNIT_P + UNIT / 2, x + 0.25, ARRAY_Y + 3 * UNIT_P + UNIT / 2)
     exit_x = ARRAY_X + 2 * UNIT_P + UNIT + 1.075
-    box(cell, "m4", exit_x - 0.25, ARRAY_Y + 3 * UNIT_P + UNIT / 2 - 0.25,
-         exit_x + 0.25, AMP_Y - 0.2)
+    box(cell, "m4", exit_x - 0.25, ARRAY_Y + 3 * UNIT_P + UNIT / 2 - 0.25, exit_x + 0.25, AMP_Y - 0.2)
     return vias, exit_x
 
 
@@ -751,7 +738,7 @@ def draw_switches(cell, vias):
     top2, top1 = vias[(3, 1)][1], vias[(2, 1)][1]
     bit0_x = ARRAY_X + 19.25
 
-    # Plate wires down to the switch row
+    # plate wires down to the switch row
     for x in (left2, right2):
         box(cell, "m2", x - 0.25, BUS2[0] - 0.05, x + 0.25, top2 + 0.4)
         via(cell, x, sum(BUS2) / 2, "m1", "m2")
@@ -764,7 +751,7 @@ def draw_switches(cell, vias):
     box(cell, "m2", x - 0.45, y - 0.25, bit0_x + 0.25, y + 0.25)
     box(cell, "m2", bit0_x - 0.25, SW_Y + 2.6, bit0_x + 0.25, y + 0.25)
 
-    # Switches, each scaled with its bit
+    # switches, each scaled with its bit
     switches = (("code2", 4, ARRAY_X + 8.0, BUS2),
                 ("code1", 2, ARRAY_X + 14.0, BUS1),
                 ("code0", 1, bit0_x - 0.625, None))
@@ -783,7 +770,7 @@ def draw_switches(cell, vias):
 
 
 def draw_stage(cell, exit_x):
-    # Replica, tap and amplifier
+    # replica, tap and amplifier
     rep = mosfet(cell, REP_X, AMP_Y, "n", 2.0, 0.15, 1, tap=False, side="left")
     tap_x = REP_X + 1.4
     body_tap(cell, tap_x, AMP_Y, tap_x + 0.41, AMP_Y + 2.0)
@@ -799,12 +786,12 @@ def draw_stage(cell, exit_x):
     box(cell, "m1", VSS_X - 0.2, VSS_Y - 0.25, VSS_X + 0.2, rs_vss[1] + 0.15)
     via(cell, VSS_X, VSS_Y, "m1", "m3")
 
-    # Gate from the coupling capacitor plate
+    # gate from the coupling capacitor plate
     gx, gy = amp.gate
     via(cell, gx, gy, "m1", "m3")
     box(cell, "m3", CC_X + CC_SIZE, GATE_Y - 0.3, gx + 0.26, GATE_Y + 0.3)
 
-    # Replica diode on ib
+    # replica diode on ib
     rep_gx, rep_gy = rep.gate
     drain = rep.drain
     box(cell, "m1", rep_gx - 0.2, rep_gy - 0.2, drain.right, drain.top)
@@ -813,11 +800,10 @@ def draw_stage(cell, exit_x):
     box(cell, "m3", X_IB - 0.26, IB_Y - 0.25, REP_X + 0.66, IB_Y + 0.25)
     via(cell, X_IB, IB_Y, "m2", "m3")
 
-    # Replica source resistor
+    # replica source resistor
     rep_source = rep.source
     wire_x, wire_y = REP_X - 1.0, rep_source.center().y
-    box(cell, "m1", wire_x - 0.2, rep_source.bottom, rep_source.right,
-         rep_source.top)
+    box(cell, "m1", wire_x - 0.2, rep_source.bottom, rep_source.right, rep_source.top)
     via(cell, wire_x, wire_y, "m1", "m2")
     resistor(cell, RREP_X + HEAD, RREP_Y, 0.35, 17.12, 1, horizontal=True)
     box(cell, "m2", wire_x - 0.2, wire_y, wire_x + 0.2, RREP_Y + 0.175)
@@ -827,7 +813,7 @@ def draw_stage(cell, exit_x):
     box(cell, "m2", vss_x - 0.2, wire_y, vss_x + 0.2, RREP_Y + 0.175)
     via(cell, vss_x, wire_y, "m1", "m2")
 
-    # Output, RD and vdda
+    # out, RD and vdda
     drain = amp.drain
     dy = drain.center().y
     rd_vdda = resistor(cell, RD_X + HEAD, RD_Y, 1.0, 3.78, 1, horizontal=True)[0]
@@ -839,9 +825,9 @@ def draw_stage(cell, exit_x):
     label(cell, "m3", (RD_X + 0.24 + STAGE_WIDTH) / 2, OUT_Y, "out")
     vdda_x = rd_vdda[0]
     via(cell, vdda_x, RD_Y + 0.5, "m1", "m2")
-    box(cell, "m2", vdda_x - 0.2, RD_Y + 0.5, vdda_x + 0.2,
-         STAGE_HEIGHT - RAIL / 2)
+    box(cell, "m2", vdda_x - 0.2, RD_Y + 0.5, vdda_x + 0.2, STAGE_HEIGHT - RAIL / 2)
     via(cell, vdda_x, STAGE_HEIGHT - RAIL / 2, "m2", "m3")
+
 
 def draw_degen(layout):
     cell = layout.create_cell("winlux_degen")
@@ -897,15 +883,14 @@ def draw_core(layout):
     lpf_ports = cell_ports(layout, lpf)
     s2d_ports = cell_ports(layout, s2d)
     degen_ports = cell_ports(layout, degen)
-    frame = degen.dbbox()
-    frame = (frame.left, frame.bottom, frame.right, frame.top)
+    stage = degen.dbbox()
 
     # placement
     row = 5.0
     tia_at = (1.5, row)
-    degen_at = (33.0 - frame[0], row - frame[1])
-    degen_right = degen_at[0] + frame[2]
-    degen_top = degen_at[1] + frame[3]
+    degen_at = (33.0 - stage.left, row - stage.bottom)
+    degen_right = degen_at[0] + stage.right
+    degen_top = degen_at[1] + stage.top
     lpf_at = (degen_right + 5.0, row + 4.5)
     s2d_at = (lpf_at[0] + 39.0, row)
     width = s2d_at[0] + 32.0
@@ -928,12 +913,12 @@ def draw_core(layout):
         for k in range(int((x1 - x0 - 2.0) // 6.0) + 1):
             box(cell, "m1", x0 + k * 6.0, 3.5, x0 + k * 6.0 + 2.0, rail)
     # stage rail down to the band, clear of its bottom pins
-    layer, x, y = at(degen_ports, degen_at, "vss")
+    _, x, y = at(degen_ports, degen_at, "vss")
     pins = [at(degen_ports, degen_at, name)[1] for name in ("code0", "code1", "code2", "ib")]
     offsets = sorted((k * 0.5 for k in range(-20, 21)), key=abs)
     tap_x = next(x + o for o in offsets if all(abs(x + o - px) > 1.2 for px in pins))
-    wire(cell, layer, [(tap_x, y), (tap_x, 2.5)], 0.5)
-    via(cell, tap_x, 2.5, "m1", layer, pad=0.5)
+    wire(cell, "m3", [(tap_x, y), (tap_x, 2.5)], 0.5)
+    via(cell, tap_x, 2.5, "m1", "m3", pad=0.5)
 
     # supply bands: vfe over the TIA, vdda over the rest
     band = max(degen_top, tia_at[1] + 40.0, lpf_at[1] + 36.0) + 3.0
@@ -949,10 +934,8 @@ def draw_core(layout):
     _, x, y = at(s2d_ports, s2d_at, "vdda")
     via(cell, x + 4.0, y, "m1", "m3", pad=(4.0, 1.0))
     box(cell, "m3", x + 2.0, y - 0.5, x + 6.0, band + 0.5)
-    layer, x, y = at(degen_ports, degen_at, "vdda")
-    wire(cell, layer, [(x, y), (x, band + 1.5)], 0.5)
-    if layer != "m3":
-        via(cell, x, band + 1.5, layer, "m3", pad=0.5)
+    _, x, y = at(degen_ports, degen_at, "vdda")
+    wire(cell, "m3", [(x, y), (x, band + 1.5)], 0.5)
 
     # pd, fb, ib_tia
     layer, x, y = at(tia_ports, tia_at, "in")
@@ -965,12 +948,9 @@ def draw_core(layout):
 
     # tiaout: TIA to the stage input, pin beside fb
     _, x, y = at(tia_ports, tia_at, "out")
-    layer, xin, yin = at(degen_ports, degen_at, "in")
-    jog = degen_at[0] + frame[0] - 3.0
-    wire(cell, "m3", [(x, y), (jog, y), (jog, yin), (jog + 1.0, yin)], 0.4)
-    wire(cell, layer, [(jog, yin), (xin, yin)], 0.3 if layer == "m2" else 0.4)
-    if layer != "m3":
-        via(cell, jog, yin, layer, "m3", pad=0.5)
+    _, xin, yin = at(degen_ports, degen_at, "in")
+    jog = degen_at[0] + stage.left - 3.0
+    wire(cell, "m3", [(x, y), (jog, y), (jog, yin), (xin, yin)], 0.4)
     via(cell, jog - 1.5, y, "m2", "m3", pad=0.5)
     edge_pin(cell, "m2", jog - 1.5, y, "tiaout")
 
@@ -980,11 +960,9 @@ def draw_core(layout):
         edge_pin(cell, layer, x, y, name)
 
     # dgout: stage output to the low-pass and the s2d input
-    layer, xo, yo = at(degen_ports, degen_at, "out")
+    _, xo, yo = at(degen_ports, degen_at, "out")
     lane = degen_right + 1.0
-    wire(cell, layer, [(xo, yo), (lane, yo)], 0.3 if layer == "m2" else 0.4)
-    if layer != "m3":
-        via(cell, lane, yo, layer, "m3", pad=0.5)
+    wire(cell, "m3", [(xo, yo), (lane, yo)], 0.4)
     _, xp, yp = at(s2d_ports, s2d_at, "inp")
     _, xl, yl = at(lpf_ports, lpf_at, "in")
     channel = row + 1.5
