@@ -533,7 +533,8 @@ def draw_s2d(layout):
     # tracks above the pair
     tracks = {"inp": prow + 5.2, "inm": prow + 6.2, "outn": prow + 7.2, "outp": prow + 8.2}
     for net, ty in tracks.items():
-        wire(cell, "m3", [(0.3 if net.startswith("in") else 5.0, ty), (width - 0.3 if net.startswith("out") else 22.0, ty)], 0.4)
+        start, end = (0.3, 22.0) if net.startswith("in") else (5.0, width - 0.3)
+        wire(cell, "m3", [(start, ty), (end, ty)], 0.4)
     for name, unit in units:
         gate_net, drain_net = ("inp", "outn") if name == "A" else ("inm", "outp")
         gx = unit.x0 - 0.45
@@ -623,10 +624,14 @@ RREP_Y       = 55.825
 
 # Inner 3 x 3 by (row, column), and the side of each plate's via tab
 ROLE = {
-    (1, 1): "bit2",  (1, 3): "bit2",  (3, 1): "bit2",  (3, 3): "bit2", (2, 1): "bit1",  (2, 3): "bit1", (2, 2): "bit0", (1, 2): "fixed", (3, 2): "fixed",
+    (1, 1): "bit2",  (1, 3): "bit2",  (3, 1): "bit2",  (3, 3): "bit2",
+    (2, 1): "bit1",  (2, 3): "bit1",
+    (2, 2): "bit0",
+    (1, 2): "fixed", (3, 2): "fixed",
 }
 TAB_SIDE = {
-    (1, 1): "left",  (3, 1): "left",  (1, 3): "right", (3, 3): "right", (2, 1): "right", (2, 3): "left",  (2, 2): "bottom",
+    (1, 1): "left",  (3, 1): "left",  (1, 3): "right", (3, 3): "right",
+    (2, 1): "right", (2, 3): "left",  (2, 2): "bottom",
 }
 
 
