@@ -37,7 +37,8 @@ rtx    tx    txb   1k
 * ---------------------------------------------------------------------------
 * Receiver with both probes
 * ---------------------------------------------------------------------------
-xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_test       winlux_bias
+xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref    winlux_bias
+xtref  vdda  0     ib_testref ib_test                                 winlux_testref
 xcore  vdda  0     pd    fb    tiaout s2dp s2dn code0 code1 code2
 +      ib_tia ib_degen ib_s2d                                          winlux_core
 xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim                      winlux_limiter

@@ -9,7 +9,8 @@
 * ---------------------------------------------------------------------------
 * Blocks
 * ---------------------------------------------------------------------------
-xbias  vdda  vss   ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_test   winlux_bias
+xbias  vdda  vss   ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref winlux_bias
+xtref  vdda  vss   ib_testref ib_test                               winlux_testref
 xcore  vdda  vss   pd    tiaout tiaout s2dp s2dn code_sel0 code_sel1 code_sel2
 +      ib_tia ib_degen ib_s2d                                        winlux_core
 xloop  vdda  vss   pd    pd    ib_dcloop                             winlux_dcloop
@@ -32,5 +33,6 @@ cwb3   ib_degen  vss  20f
 cwb4   ib_s2d    vss  20f
 cwb5   ib_lim    vss  20f
 cwb6   ib_test   vss  20f
+cwb7   ib_testref vss 20f
 
 .ends winlux_analog

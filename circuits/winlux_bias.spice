@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
-* winlux_bias.spice    constant-gm and test-current references
+* winlux_bias.spice    constant-gm bias for every analog block
 * ---------------------------------------------------------------------------
-.subckt winlux_bias vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_test
+.subckt winlux_bias vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref
 
 * ---------------------------------------------------------------------------
 * constant-gm core
@@ -18,6 +18,8 @@ xmp4  ib_dcloop p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=
 xmp5  ib_degen  p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ as xmp3
 xmp6  ib_s2d    p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ as xmp3
 xmp7  ib_lim    p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ as xmp3
+xmn3a ib_testref n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ unit, 20 uA to winlux_testref
+xmn3b ib_testref n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ separate draw from xmn3a
 
 * start-up
 * The kick device joins p1 to n1 only while n1 is low, so it works at any
@@ -25,26 +27,5 @@ xmp7  ib_lim    p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=
 xms1  kick1   vss    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak pull-up, under 1 uA
 xms2  kick1   n1     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ senses core current
 xms3  p1      kick1  n1    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ kick
-
-* ---------------------------------------------------------------------------
-* test-current reference
-* ---------------------------------------------------------------------------
-* The current is the VGS of xm1 over xr2. xm1 runs far above its zero-TC
-* density, so its VGS rises with temperature and process as the resistor does.
-* Its drain current comes from the constant-gm core, because a load taken from
-* tgate would close a positive loop through xm3 and latch. The loop has no
-* zero-current state once the core runs, so it needs no start-up of its own.
-xm1   tdrv    vtest  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ density sets the corner spread
-xr2   vtest   vss    vss        sky130_fd_pr__res_high_po   w=0.35 l=105                                       $ 8.7 uA at tt
-xm3   tgate   tdrv   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ loop inverter
-xpc   tgate   tgate  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
-xpa   vtest   tgate  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit, resistor leg
-xpb   tdrv    p1     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ 3x core unit, density of xm1
-xc1   vtest   tdrv   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                      $ Miller 2 pF, phase margin over 60 deg
-
-* output sink
-xpo   tsink   tgate  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
-xmnd  tsink   tsink  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ unit
-xmno  ib_test tsink  vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ sinks from testsrc
 
 .ends winlux_bias

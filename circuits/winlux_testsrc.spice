@@ -26,13 +26,13 @@ xmi2n gdump   gout   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1
 * Each branch has its own enable switch, so the diode and the source see the
 * same drop and en low removes the current drawn from ib as well.
 xsd   sd      enb    vdda  vdda sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ switch, half of xss
-xmd1  md      ib     sd    vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit
-xmd2  ib      ib     md    vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ self-cascode of unit
+xmd1  md      ib     sd    vdda sky130_fd_pr__pfet_01v8_lvt w=8    l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit, large for matching
+xmd2  ib      ib     md    vdda sky130_fd_pr__pfet_01v8_lvt w=8    l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ self-cascode of unit
 xss   ss      enb    vdda  vdda sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ switch
-xms1a ms      ib     ss    vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit, two for 2x
-xms1b ms      ib     ss    vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit, two for 2x
-xms2a common  ib     ms    vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ self-cascode
-xms2b common  ib     ms    vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ self-cascode
+xms1a ms      ib     ss    vdda sky130_fd_pr__pfet_01v8_lvt w=8    l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit, two for 2x
+xms1b ms      ib     ss    vdda sky130_fd_pr__pfet_01v8_lvt w=8    l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit, two for 2x
+xms2a common  ib     ms    vdda sky130_fd_pr__pfet_01v8_lvt w=8    l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ self-cascode
+xms2b common  ib     ms    vdda sky130_fd_pr__pfet_01v8_lvt w=8    l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ self-cascode
 
 * ---------------------------------------------------------------------------
 * steering pair

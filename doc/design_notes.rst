@@ -101,3 +101,34 @@ now spans plus and minus 0.8 V.
 The settling time takes each signal's final value from the end of its
 record, so a bias that never started would read as settled. The startup
 measurement now also requires both supply ramps to end in the same state.
+
+14 Test current above 20 uA over mismatch
+-----------------------------------------
+The test current met its 20 uA limit at every corner, but not over
+mismatch. The bias bench gave 18.77 uA at ff_cold and 19.23 uA at ff_hot,
+and 40 samples at ff_cold gave a mean of 18.93 uA with a sigma of 0.53 uA,
+so the mean plus three sigma was 20.53 uA (schematic, runs
+``signoff sim signoff/winlux.toml bias --corner ff_cold --samples 40``).
+The single 0.42 x 0.15 um lvt sense device, the 8/2 PMOS mirrors and the
+4/2 mirrors of the test source set the sigma.
+
+The reference moved to its own block, winlux_testref. The sense device is
+now eight separate 0.42 x 0.15 um instances at 17.5 uA each, the resistor is
+two parallel strings, the PMOS mirrors are 32/8 and the test-source mirrors
+8/4. A longer sense device or a wider resistor was tried as well, but either
+widens the spread over the corners (ratio of highest to lowest 1.19 to
+1.27 against 1.14), because the short lvt device's threshold roll-off is what
+tracks the resistor. The same runs now give the figures below.
+
+========  ==========  ==========  ==========  ==========  ==========
+Run       ss_cold     ss_hot      tt          ff_cold     ff_hot
+========  ==========  ==========  ==========  ==========  ==========
+Before    16.45 uA    16.62 uA    17.40 uA    18.77 uA    19.23 uA
+After     16.82 uA    16.24 uA    17.07 uA    18.65 uA    18.14 uA
+========  ==========  ==========  ==========  ==========  ==========
+
+Over 40 samples the mean plus three sigma is 19.54 uA at ff_cold (mean
+18.68 uA, sigma 0.285 uA) and 18.91 uA at ff_hot (mean 18.18 uA, sigma
+0.245 uA). The lowest value fell from 16.45 to 16.24 uA, the price of the
+0.46 uA margin. The row test_current_mismatch judges the fast corners on
+the mean plus three sigma.

@@ -1,0 +1,44 @@
+* ---------------------------------------------------------------------------
+* winlux_testref.spice    test-current reference for winlux_testsrc
+* ---------------------------------------------------------------------------
+* The current is the VGS of the xm1 array over xr2. Minimum-length lvt
+* devices are used because their threshold roll-off tracks the resistor over
+* process, which a longer device does not. Each is its own instance, so their
+* mismatch averages. The array takes its drain current from the constant-gm
+* core through ib, because a load taken from tgate would close a positive
+* loop through xm3 and latch. The loop has no zero-current state once the core
+* runs, so it needs no start-up of its own.
+.subckt winlux_testref vdda vss ib out
+
+* ---------------------------------------------------------------------------
+* sense bias
+* ---------------------------------------------------------------------------
+xpd   ib      ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    m=2  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 20 uA from the core
+xpb   tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    m=14 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 140 uA, 17.5 uA per sense device
+
+* ---------------------------------------------------------------------------
+* VGS over R loop
+* ---------------------------------------------------------------------------
+xm1a  tdrv    vtest  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ density sets the corner spread
+xm1b  tdrv    vtest  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xm1a
+xm1c  tdrv    vtest  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xm1a
+xm1d  tdrv    vtest  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xm1a
+xm1e  tdrv    vtest  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xm1a
+xm1f  tdrv    vtest  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xm1a
+xm1g  tdrv    vtest  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xm1a
+xm1h  tdrv    vtest  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as xm1a
+xr2a  vtest   vss    vss        sky130_fd_pr__res_high_po   w=0.35 l=195                                             $ narrow for the corner spread
+xr2b  vtest   vss    vss        sky130_fd_pr__res_high_po   w=0.35 l=195                                             $ as xr2a, 8.5 uA together
+xm3   tgate   tdrv   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58        $ loop inverter
+xpc   tgate   tgate  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=32   l=8    ad=9.28 as=9.28 pd=64.58 ps=64.58      $ loop diode
+xpa   vtest   tgate  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=32   l=8    ad=9.28 as=9.28 pd=64.58 ps=64.58      $ resistor leg, large for matching
+xc1   vtest   tdrv   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                         $ Miller 2 pF
+
+* ---------------------------------------------------------------------------
+* output sink
+* ---------------------------------------------------------------------------
+xpo   tsink   tgate  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=32   l=8    ad=9.28 as=9.28 pd=64.58 ps=64.58      $ copy of xpa
+xmnd  tsink   tsink  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58        $ diode
+xmno  out     tsink  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58        $ sinks from winlux_testsrc
+
+.ends winlux_testref
