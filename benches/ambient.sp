@@ -10,7 +10,7 @@ ambient: TIA input movement for 0 to 50 uA of ambient light
 * ---------------------------------------------------------------------------
 vdda   vdda  0     {vdd}
 vddd   vddd  0     {vddd}
-vpd    vpd   0     3.3
+vpd    vpd   0     {vdd}
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
 iamb   vpd   pd    0
@@ -36,6 +36,8 @@ crx    rx    0     20f
 dc iamb 0 50u 5u
 let shift_mv = abs(v(pd)[10] - v(pd)[0]) * 1000
 let pd_mv    = v(pd)[0] * 1000
-print shift_mv pd_mv
+let reverse0_v  = v(vpd)[0] - v(pd)[0]
+let reverse50_v = v(vpd)[10] - v(pd)[10]
+print shift_mv pd_mv reverse0_v reverse50_v
 .endc
 .end

@@ -14,7 +14,7 @@ chain: whole receiver, PRBS7 at 200 Mb/s on ambient light, code 4
 * ---------------------------------------------------------------------------
 vdda   vdda  0     {vdd}
 vddd   vddd  0     {vddd}
-vpd    vpd   0     3.3
+vpd    vpd   0     {vdd}
 
 * ---------------------------------------------------------------------------
 * Photodiode model

@@ -14,7 +14,7 @@ core_ac: core transimpedance and bandwidth at the eight codes
 * ---------------------------------------------------------------------------
 vdda   vdda  0     {vdd}
 vddd   vddd  0     {vddd}
-vpd    vpd   0     3.3
+vpd    vpd   0     {vdd}
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
 iamb   vpd   pd    {iamb} ac 1

@@ -13,7 +13,7 @@ core_noise: input-referred noise of the core at code 7
 * ---------------------------------------------------------------------------
 vdda   vdda  0     {vdd}
 vddd   vddd  0     {vddd}
-vpd    vpd   0     3.3
+vpd    vpd   0     {vdd}
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
 iamb   vpd   pd    {iamb} ac 1

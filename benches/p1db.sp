@@ -1,4 +1,4 @@
-p1db: input 1-dB compression, 10 MHz sine on 50 uA ambient
+p1db: input 1-dB compression, 10 MHz sine on top of 50 uA ambient
 * ---------------------------------------------------------------------------
 * p1db.sp    Input 1-dB compression point at the s2d output
 * ---------------------------------------------------------------------------
@@ -11,12 +11,14 @@ p1db: input 1-dB compression, 10 MHz sine on 50 uA ambient
 * ---------------------------------------------------------------------------
 * Supplies and photodiode model, sine of app uA peak to peak
 * ---------------------------------------------------------------------------
+* Light only adds to the ambient, so the sine rides on iamb with its minimum
+* there. The operating point starts the DC loop settled at the sine's mean.
 vdda   vdda  0     {vdd}
 vddd   vddd  0     {vddd}
-vpd    vpd   0     3.3
+vpd    vpd   0     {vdd}
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
-isig   vpd   pd    dc {iamb} sin({iamb} {app * 0.5u} 10meg)
+isig   vpd   pd    dc {iamb + app * 0.5u} sin({iamb + app * 0.5u} {app * 0.5u} 10meg)
 
 * ---------------------------------------------------------------------------
 * Digital pins through driver resistance, code 4

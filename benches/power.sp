@@ -17,7 +17,7 @@ power: supply power while receiving PRBS7 at 200 Mb/s
 * ---------------------------------------------------------------------------
 vdda   vdda  0     {vdd}
 vddd   vddd  0     {vddd}
-vpd    vpd   0     3.3
+vpd    vpd   0     {vdd}
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
 iamb   vpd   pd    {iamb}

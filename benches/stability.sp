@@ -15,7 +15,7 @@ stability: TIA and DC-loop phase margins with Tian probes
 * ---------------------------------------------------------------------------
 vdda   vdda  0     {vdd}
 vddd   vddd  0     {vddd}
-vpd    vpd   0     3.3
+vpd    vpd   0     {vdd}
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
 iamb   vpd   pd    {iamb}

@@ -16,7 +16,7 @@ startup: supply ramps of 1 us and 10 ms to settled bias and TIA input
 * ---------------------------------------------------------------------------
 vdda   vdda  0     pwl(0 0 {ramp} {vdd})
 vddd   vddd  0     pwl(0 0 {ramp} {vddd})
-vpd    vpd   0     3.3
+vpd    vpd   0     pwl(0 0 {ramp} {vdd})
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
 iamb   vpd   pd    {iamb}
