@@ -4,12 +4,16 @@ startup: supply ramps of 1 us and 10 ms to settled bias and TIA input
 * ---------------------------------------------------------------------------
 * A 1 us ramp injects current through every capacitor on the supplies and
 * can start the bias on its own, so a 10 ms ramp is run as well and the
-* worse settling time is reported.
+* worse settling time is reported. Both ramps run again with test_en
+* following vddd, and every record carries the test reference's nodes. Its
+* loop gate is recorded as a source-gate voltage, because the node itself
+* follows vdda to the end of the 10 ms ramp.
 .include ../circuits/winlux_core.spice
 .include ../circuits/winlux_analog.spice
 
 .param iamb = 0
 .param ramp = 1u
+.param enable = 0
 
 * ---------------------------------------------------------------------------
 * Supplies and photodiode model
@@ -27,9 +31,10 @@ iamb   vpd   pd    {iamb}
 rk0    vss0  code0 1k
 rk1    vss0  code1 1k
 rk2    vddd  code2 1k
-ren    vss0  ten   1k
+ren    enpin ten   1k
 rtx    vss0  txb   1k
 vss0   vss0  0     0
+ven    enpin 0     pwl(0 0 {ramp} {vddd * enable})
 
 xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog
 crx    rx    0     20f
@@ -37,12 +42,29 @@ crx    rx    0     20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int)
+save v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) v(xdut.xtref.tgate) v(xdut.xtref.tsink)
+
+* test_en low
 tran 10n 31u uic
-wrdata startup_1us.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int)
+let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
+wrdata startup_1us.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 alterparam ramp = 10m
 reset
 tran 100n 10.03m uic
-wrdata startup_10ms.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int)
+let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
+wrdata startup_10ms.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
+
+* test_en following vddd
+alterparam enable = 1
+alterparam ramp = 1u
+reset
+tran 10n 31u uic
+let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
+wrdata startup_1us_test.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
+alterparam ramp = 10m
+reset
+tran 100n 10.03m uic
+let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
+wrdata startup_10ms_test.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 .endc
 .end

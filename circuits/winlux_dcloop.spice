@@ -3,9 +3,9 @@
 * ---------------------------------------------------------------------------
 * The OTA integrates sense (pd through a res_high_po) against a half-scale
 * replica of the TIA core and drives the degenerated NMOS sink on pd. Its
-* pair runs in weak inversion with the sense device 1.7 times wider, so pd
-* settles about 18 mV (n kT/q ln 1.7) below the replica and the sink keeps
-* about 10 uA at zero ambient in every part.
+* pair runs in weak inversion with the sense device twice as wide, so pd
+* settles about 23 mV at 27 C (n kT/q ln 2) below the replica and the sink keeps
+* about 9 uA at zero ambient even at ss_cold.
 
 .subckt winlux_dcloop vdda vss sense sink ib
 
@@ -29,11 +29,11 @@ xmrc   vref  vref  vss   vss   sky130_fd_pr__nfet_01v8 w=6    l=0.25 ad=1.74  as
 * OTA integrator
 * ---------------------------------------------------------------------------
 xrsns  sense senf  vss         sky130_fd_pr__res_high_po w=0.35 l=99.5                                     $ 100 kohm isolates pd
-xmin1  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=17   l=2    ad=4.93  as=4.93  pd=34.58 ps=34.58  $ 1.7 x wide, skew 18 mV
+xmin1  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=2    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 2 x wide, skew 18 mV when cold
 xmin2  int   vref  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ sigma 0.7 mV
-xmld1  mir   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror load
-xmld2  int   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57                                  $ 4 pF, loop near 100 kHz
+xmld1  mir   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ mirror load, large for matching
+xmld2  int   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=64    l=64                                     $ 8.2 pF, crossover under 120 kHz
 
 * ---------------------------------------------------------------------------
 * Start-up preset
