@@ -8,7 +8,8 @@ Winlux design notes
 Each note gives what failed, its cause and its fix. Figures are from
 schematic simulations in ngspice at the corner named. Notes 1 to 10 were
 found in block runs while designing, before the committed benches existed;
-notes 11 to 13 came from the committed benches and tests.
+notes 11 to 13 came from the committed benches and tests, and notes 14 to
+18 from the design review (doc/design_review.rst).
 
 1 TIA faster than the zero it must meet
 ---------------------------------------
@@ -132,3 +133,102 @@ Over 40 samples the mean plus three sigma is 19.54 uA at ff_cold (mean
 0.245 uA). The lowest value fell from 16.45 to 16.24 uA, the price of the
 0.46 uA margin. The row test_current_mismatch judges the fast corners on
 the mean plus three sigma.
+
+15 Photodiode cathode above the supply range
+--------------------------------------------
+Every bench held the photodiode cathode (vpd) at 3.3 V, a supply that the
+IP's range does not offer. The benches now hold it at the corner's vdda,
+and the start-up bench ramps it with vdda. The ambient bench prints the
+reverse bias at pd (vpd less pd) at both ends of its sweep. The table below
+gives it from ``signoff sim signoff/winlux.toml ambient --corner CORNER``
+(schematic).
+
+=========  =========  =========  =========  =========  =========
+Ambient    ss_cold    ss_hot     tt         ff_cold    ff_hot
+=========  =========  =========  =========  =========  =========
+0          0.742 V    0.782 V    0.929 V    1.073 V    1.101 V
+50 uA      0.739 V    0.779 V    0.926 V    1.071 V    1.099 V
+=========  =========  =========  =========  =========  =========
+
+The bench model of the photodiode has a fixed 300 fF and a fixed dark
+current, so the move changes no figure of chain, core_ac or core_noise. A
+real junction has more capacitance at 0.74 V of reverse bias than at 3.3 V,
+and its capacitance must be quoted at that bias.
+
+16 DC-loop standing current three sigma from zero
+-------------------------------------------------
+At ss_cold the sink current at zero ambient had a mean of 7.15 uA and a
+sigma of 1.54 uA over 40 samples (sink bench, schematic), so 4.6 sigma from
+zero. The skew of the OTA pair, n kT/q ln 1.7, is only about 14 mV at
+-40 C, against the offsets of the replica and of the 4/1 PMOS mirror.
+
+The sense device of the pair is now twice the width of the reference device
+(skew ln 2, about 18 mV at -40 C), and the mirror is 16/4. Over 40 samples
+at ss_cold the standing current has a mean of 9.45 uA and a sigma of
+1.47 uA, so it is 6.4 sigma from zero and the mean less three sigma is
+5.04 uA (row sink_cold_mismatch, at least 2 uA). Nominal values are 9.08 uA (ss_cold),
+10.95 uA (ss_hot), 12.49 uA (tt), 14.66 uA (ff_cold) and 15.84 uA
+(ff_hot). The ambient shift over the same 40 samples has a mean of 3.05 mV
+and a sigma of 0.60 mV, so the mean plus three sigma is 4.85 mV (row
+ambient_cold_mismatch, at most 10 mV), against 6.98 mV before. The sink
+still covers the ambient and the signal at ss_cold, where the ambient shift
+is 2.90 mV and the compression point 64.5 uA pp (note 18).
+
+The larger standing current raised the loop gain. The stability bench gave
+a DC-loop crossover of 63 to 256 kHz before (ss_cold at zero ambient to
+ff_hot at 50 uA), which is too high a high-pass corner for 25 Mb/s, where
+runs of seven equal bits last 280 ns. The integrating capacitor grew from
+4 to 8.2 pF, and the crossover is now 36.6 to 127 kHz with a phase margin of
+89.5 deg or more. Only ff_cold (121 kHz) and ff_hot (127 kHz) at 50 uA lie
+above 120 kHz. A larger capacitor would bring them under it but push
+start-up at ss_cold past 17 us, because the loop's time constant at
+the slow corners sets the settling time and the crossover spans a factor of
+2.2 from ss to ff at 50 uA. The start-up figures are in note 17.
+
+17 Start-up of the test reference not shown
+-------------------------------------------
+The start-up bench ran with test_en low and watched neither the test
+reference nor its loop. Both supply ramps now run again with test_en
+following vddd, and every record carries the reference voltage across xr2,
+the source-gate voltage of the loop gate and the gate of the output mirror.
+The loop gate is recorded against vdda, because the node itself follows
+vdda up to the end of the 10 ms ramp and read as 38 us of settling at
+ss_cold. The test reference settles 2.25 us after the 1 us ramp at ss_cold.
+The table below gives the settling time, the worse of the two ambients,
+from ``signoff sim signoff/winlux.toml startup --corner CORNER``
+(schematic). The limit is 20 us, and 17 us leaves a margin of 3 us.
+
+=========  =========  =========  =========  =========  =========
+Ramp       ss_cold    ss_hot     tt         ff_cold    ff_hot
+=========  =========  =========  =========  =========  =========
+1 us       16.18 us   15.26 us   10.34 us   6.98 us    6.52 us
+10 ms      0          0          0          0          12.08 us
+=========  =========  =========  =========  =========  =========
+
+The 12.08 us at ff_hot is pd following the end of the 10 ms ramp, as
+before (11.8 us). The records with test_en high give the same times as
+those with it low.
+
+18 P1dB sine below the ambient
+------------------------------
+The p1db bench centred its sine on the 50 uA ambient, so half of each
+period asked for less light than the ambient. The sine now rides on the
+ambient with its minimum at 50 uA, and the operating point starts the DC
+loop settled at the sine's mean. The larger mean costs compression range
+(p1db bench, schematic), because the sink carries up to 100 uA at the
+largest amplitude. Every value stays above the 40 uA limit.
+
+The table below gives the compression point in uA peak to peak. The
+centred values are from the run ``signoff run signoff/winlux.toml`` of the
+README, and a value of 100 is a lower bound, the largest amplitude swept.
+
+=========  =========  =========  =========  =========  =========
+Stimulus   ss_cold    ss_hot     tt         ff_cold    ff_hot
+=========  =========  =========  =========  =========  =========
+Centred    64.0       100        100        100        100
+On top     64.5       78.5       87.2       89.9       100
+=========  =========  =========  =========  =========  =========
+
+With the DC loop of note 16 replaced by the earlier one, the new stimulus
+gives 64.3 uA pp at ss_cold and 86.7 uA pp at tt, so the
+drop comes from the stimulus and not from the loop.

@@ -12,7 +12,7 @@ check the whole chain without light, through a switched test current and a
 PRBS7 checker in SystemVerilog.
 
 ```
-             vpd (photodiode cathode, bench supply)
+             vpd (photodiode cathode, held at vdda in the benches)
                |
           photodiode (300 fF, dark current)
                | pd
@@ -24,7 +24,7 @@ PRBS7 checker in SystemVerilog.
    |         dcloop (OTA integrator, NMOS sink on pd)          |
    |                                                           v
    +---- tx_bit, code_sel[2:0] ---- winlux_test (SystemVerilog, tclk 200 MHz)
-                  winlux_bias feeds every analog block
+                  winlux_bias feeds every analog block, winlux_testref the test source
 ```
 
 ## 1 Results
@@ -76,6 +76,28 @@ The same run also judges the project's own rows from the design review
 | sink_mismatch: the same over 10 samples | at least 2 uA | 5.33 uA | tt | schematic |
 | test_current: test-current amplitude | at most 20 uA | 19.1 uA | ff_hot | schematic |
 
+Five repairs from the design review changed the test-current reference,
+the DC loop and four benches after that run (doc/design_notes.rst, notes 14
+to 18). The rows that moved were simulated again, one bench at a time, with
+`signoff sim signoff/winlux.toml BENCH --corner CORNER` at the five corners
+and with `--samples 40` where a row has 40 samples. The table below gives
+their worst values from those runs (schematic); the whole `signoff run` has
+not been repeated since.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| p1db: sine now on top of the 50 uA ambient | at least 40 uA pp | 64.5 uA pp | ss_cold | schematic |
+| dcloop_stability | at least 60 deg | 89.5 deg | ff_hot, 50 uA | schematic |
+| startup: now also with test_en high | at most 20 us | 16.2 us | ss_cold, 50 uA | schematic |
+| noise | at most 120 nA | 86.6 nA | ss_hot, 50 uA | schematic |
+| ambient_shift | at most 10 mV | 3.10 mV | ss_hot | schematic |
+| power | at most 12.5 mW | 3.08 mW | tt | schematic |
+| sink_standing | at least 2 uA | 9.08 uA | ss_cold | schematic |
+| sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 5.04 uA | ss_cold | schematic |
+| ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 4.85 mV | ss_cold | schematic |
+| test_current | at most 20 uA | 18.65 uA | ff_cold | schematic |
+| test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 19.54 uA | ff_cold | schematic |
+
 Rows not yet met, and parts of the specification not yet built, stand in
 `signoff/pending`: the logic bench, the logic reset row, the logic flow, the
 behavioural model and its agreement, the layout, the datasheet, the second
@@ -107,8 +129,8 @@ SIGNOFF OPEN means that everything that failed is listed in
 
 With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
 tester's 200 MHz clock, and the test source steers its current into pd for
-each one (17.3 uA at tt and 16.5 to 19.1 uA over the corners, schematic,
-bench bias of the run above). A start pulse samples the code pins, waits 512 cycles for the
+each one (17.1 uA at tt and 16.2 to 18.6 uA over the corners, schematic,
+`signoff sim signoff/winlux.toml bias --corner CORNER`). A start pulse samples the code pins, waits 512 cycles for the
 chain to settle, then checks rx_data. Two checkers run, one on samples taken
 at each clock edge, and the code reports the smaller count. Each checker
 locks after 16 bits that follow the PRBS7 recurrence from a register that is
@@ -148,11 +170,13 @@ The blocks and their ports are listed in the table below.
 | winlux_s2d | vdda vss inp inm outp outn ib |
 | winlux_limiter | vdda vddd vss inp inm out ib |
 | winlux_testsrc | vdda vddd vss out dump en bit ib |
-| winlux_bias | vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_test |
+| winlux_bias | vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref |
+| winlux_testref | vdda vss ib out |
 | winlux_core | vdda vss pd outp outn code0 code1 code2 ib_tia ib_degen ib_s2d |
 | winlux_analog | vdda vddd vss pd code_sel0 code_sel1 code_sel2 test_en tx_bit rx_data |
 | winlux_test | tclk rst_n test_en start sweep code[2:0] rx_data tx_bit code_sel[2:0] sdo done |
 
 Each ib input takes 10 uA (at tt) from winlux_bias into an NMOS diode. The
-exception is the test source, whose ib pin is a sink of about 8.7 uA into
-winlux_bias, from a reference of its own.
+exceptions are winlux_testref, whose ib pin gives 20 uA into a sink of
+winlux_bias, and the test source, whose ib pin is a sink of about 8.5 uA
+into winlux_testref.
