@@ -151,7 +151,9 @@ Ambient    ss_cold    ss_hot     tt         ff_cold    ff_hot
 =========  =========  =========  =========  =========  =========
 
 The bench model of the photodiode has a fixed 300 fF and a fixed dark
-current, so the move changes no figure of chain, core_ac or core_noise. A
+current, so the move changes no figure of chain, core_ac or core_noise
+(core_noise at ss_cold reads 68.7 and 73.5 nA, and core_ac 264.5 MHz at
+code 0, with the cathode at either voltage). A
 real junction has more capacitance at 0.74 V of reverse bias than at 3.3 V,
 and its capacitance must be quoted at that bias.
 
