@@ -14,7 +14,7 @@ sink: DC-loop sink current at zero ambient
 * ---------------------------------------------------------------------------
 vdda   vdda  0     {vdd}
 vddd   vddd  0     {vddd}
-vpd    vpd   0     3.3
+vpd    vpd   0     {vdd}
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
 iamb   vpd   pd    {iamb}
@@ -36,7 +36,8 @@ rtx    tx    txb   1k
 * ---------------------------------------------------------------------------
 * Receiver from leaf blocks
 * ---------------------------------------------------------------------------
-xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_test       winlux_bias
+xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref    winlux_bias
+xtref  vdda  0     ib_testref ib_test                                 winlux_testref
 xfe    vdda  0     vfe                                             winlux_fesupply
 xcore  vdda  vfe   0     pd    tiaout tiaout s2dp s2dn code0 code1 code2
 +      ib_tia ib_degen ib_s2d                                          winlux_core
