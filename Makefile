@@ -5,11 +5,12 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF    ?= signoff
 CONFIG  := signoff/winlux.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all rtl gds stimulus test chain signoff pending clean
+.PHONY: all rtl gds plots stimulus test chain signoff pending clean
 
-all: rtl
+all: rtl gds
 
 # ---------------------------------------------------------------------------
 # Build
@@ -25,6 +26,9 @@ gds: $(BUILD)/gds/winlux_core.gds
 $(BUILD)/gds/winlux_core.gds: layout/winlux_core.py
 	$(PYTHON_EXE) layout/winlux_core.py $@
 
+plots: gds
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/gds/winlux_core.gds doc/plots/layout.png
+
 stimulus:
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_25m.inc 40
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits.inc
@@ -35,9 +39,12 @@ stimulus:
 chain: rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
-test: rtl
+# Every configuration is run whole, and a failed one fails the target at the end.
+test: rtl gds
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
 
 pending:
 	@cat signoff/pending
