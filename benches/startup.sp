@@ -7,7 +7,9 @@ startup: supply ramps of 1 us and 10 ms to settled bias and TIA input
 * worse settling time is reported. Both ramps run again with test_en
 * following vddd, and every record carries the test reference's nodes. Its
 * loop gate is recorded as a source-gate voltage, because the node itself
-* follows vdda to the end of the 10 ms ramp.
+* follows vdda to the end of the 10 ms ramp. The 10 ms ramps allow steps of
+* up to 1 us, which keeps their run time near that of the 1 us ramps. The
+* ramp's end is a breakpoint, so the settling after it is still resolved.
 .include ../circuits/winlux_core.spice
 .include ../circuits/winlux_analog.spice
 
@@ -50,7 +52,7 @@ let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_1us.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 alterparam ramp = 10m
 reset
-tran 100n 10.03m uic
+tran 1u 10.03m uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 
@@ -63,7 +65,7 @@ let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_1us_test.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 alterparam ramp = 10m
 reset
-tran 100n 10.03m uic
+tran 1u 10.03m uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms_test.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 .endc

@@ -6,10 +6,11 @@ Winlux design notes
 ===================
 
 Each note gives what failed, its cause and its fix. Figures are from
-schematic simulations in ngspice at the corner named. Notes 1 to 10 were
-found in block runs while designing, before the committed benches existed;
-notes 11 to 13 came from the committed benches and tests, and notes 14 to
-18 from the design review (doc/design_review.rst).
+ngspice simulations at the corner named, of the schematic unless a note
+says the extracted core. Notes 1 to 10 were found in block runs while
+designing, before the committed benches existed; notes 11 to 13 came from
+the committed benches and tests, notes 14 to 20 from the design review
+(doc/design_review.rst) and note 21 from the drawn core.
 
 1 TIA faster than the zero it must meet
 ---------------------------------------
@@ -234,3 +235,44 @@ On top     64.5       78.5       87.2       89.9       100
 With the DC loop of note 16 replaced by the earlier one, the new stimulus
 gives 64.3 uA pp at ss_cold and 86.7 uA pp at tt, so the
 drop comes from the stimulus and not from the loop.
+
+19 Supply ripple through the TIA's load resistor
+------------------------------------------------
+With the low-pass reference's capacitor returned to vdda, the psrr bench
+still gave 0.126 uA of equivalent input current per mV of vdda ripple at
+ss_hot and 0.119 at ss_cold, against the 0.1 limit (schematic, before the
+core was drawn, ``signoff sim signoff/winlux.toml psrr --corner CORNER``).
+The figure rose with frequency above 100 MHz. At tt, tiaout carried 0.12 V
+per volt of vdda ripple at 1 MHz and 0.55 V/V at 250 MHz, and the stage's
+gate followed it through the coupling capacitor. The load resistor RL
+injects the ripple into tiaout, and the TIA's loop gain, whose crossover is
+120 to 210 MHz, no longer holds tiaout down there. The TIA now runs from
+vfe, which winlux_fesupply filters from vdda with 50 ohm and 20 pF (pole
+near 160 MHz, 25 mV drop at tt). The same run then gave 0.042 uA per mV at
+ss_hot.
+
+20 Eye closing at 25 Mb/s
+-------------------------
+The chain at 25 Mb/s, where seven equal bits last 280 ns, gave zero errors
+but only 38.7 mV of eye at ff_hot with the 0.5 us low-pass reference
+(schematic, the chain_low bench run at 25 Mb/s before it was committed at
+that rate). The reference drooped about 40% over such a run. With the
+reference resistor raised from 250 kohm to 1 Mohm (2 us) the same run gave
+70.1 mV at ff_hot and 70.6 mV at ff_cold, and the slower DC loop of note 16
+adds to it. With the extracted core the worst eye at 25 Mb/s is now 88.4 mV
+at ff_cold (run ``signoff run signoff/winlux.toml`` of the README). The slowest time constant of the chain is now the DC loop's,
+3.9 us at ss_cold without light (crossover 41 kHz, extracted core), so the
+test logic's settling wait rose from 512 to 4608 cycles (23 us), which
+covers five of them.
+
+21 Loop replica unlike the drawn TIA core
+-----------------------------------------
+With the extracted core in the sink bench, the standing sink current at tt
+rose from 8.4 to 16.9 uA. The TIA core is drawn as six fingers of 2 um,
+while the loop's replica, which is not drawn, was one device of 6 um. The
+narrow fingers carry more current at the same VGS, so the replica's level
+sat lower than the core's and the loop added the difference to its skew.
+The replica is now three separate devices of 2 um, and the standing current
+at tt is back to 9.1 uA (extracted core,
+``signoff sim signoff/winlux.toml sink --corner tt``).
+

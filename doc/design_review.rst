@@ -5,16 +5,36 @@
 Winlux design review
 ====================
 
-1 Findings
+1 Design
+--------
+
+Winlux turns an on-chip photodiode's current into bits at up to 200 Mb/s.
+A shunt-feedback TIA, held at its operating point by a DC-compensation loop
+that sinks the ambient light, drives a common-source stage through a
+coupling capacitor. That stage's source degeneration is bypassed by a
+switched MIM array, so a 3-bit code moves a zero onto the TIA's pole and
+sets the bandwidth for the data rate. A single-to-differential amplifier
+compares the stage's output with its own RC low-pass average, and a
+limiter with hysteresis makes rx_data. A switched test current and a PRBS7
+checker in SystemVerilog let a tester run the chain without light. The
+core (TIA, degenerated stage with its array, low-pass reference and s2d)
+is drawn by layout/winlux_core.py and simulated from its extracted netlist
+in every bench.
+
+2 Findings
 ----------
 
-The plan was reviewed before any circuit was designed, and again later by
-reading the plan and the specification. Each finding below was worked as a
-concrete case. The table gives the case, its severity, the fix taken in the
-design and the run or test that covers it. Bench names refer to
-``signoff/winlux.toml``; rows marked pending stand in ``signoff/pending``. Measured figures
-in the table are from the schematic, in the run ``signoff run
-signoff/winlux.toml``. The 18 mV skew is the design value, n kT/q ln 1.7.
+The plan was reviewed before any circuit was designed, and again by
+reading the plan and the specification (rows R and S). The first build was
+then reviewed by reading its netlists, benches and documents and by short
+reruns at single corners and over further mismatch draws (rows D). Each
+finding was worked as a concrete case. The table gives the case, its
+severity, the fix taken in the design and the run or test that covers it.
+Bench and row names refer to ``signoff/winlux.toml`` and
+``signoff/winlux_core.toml``, and rows marked pending stand in
+``signoff/pending``. Measured figures name their run. They come from the
+extracted core with the other blocks as schematics, unless the row says
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +68,9 @@ signoff/winlux.toml``. The 18 mV skew is the design value, n kT/q ln 1.7.
        loop offset sigma of 4 to 6 mV, so some parts lose regulation at
        zero ambient.
      - high
-     - The skew is made in the OTA pair (1.7 to 1 in weak inversion, about
-       18 mV at 27 C), the sense input sits behind 100 kohm, and the
-       degenerated stage is AC-coupled with a replica gate bias.
+     - The skew is made in the OTA pair (2 to 1 in weak inversion, about
+       23 mV at 27 C, since D4), the sense input sits behind 100 kohm, and
+       the degenerated stage is AC-coupled with a replica gate bias.
      - Row ambient_mismatch; bench sink (rows sink_standing at every
        corner and sink_mismatch over 10 samples).
    * - R4
@@ -66,10 +86,12 @@ signoff/winlux.toml``. The 18 mV skew is the design value, n kT/q ln 1.7.
      - The test current tracks the bias, so low-gain parts see the largest
        test current and pass the screen.
      - medium
-     - The test source takes its current from a separate reference, the
-       VGS of an lvt device over a res_high_po, not from the constant-gm
-       loop.
-     - Bench bias (row test_current, every corner).
+     - The test source takes its current from winlux_testref, the VGS of
+       eight lvt sense devices over a res_high_po, not from the
+       constant-gm loop. The sense devices take only their drain current
+       from the constant-gm core, through winlux_bias.
+     - Bench bias (rows test_current at every corner and
+       test_current_mismatch at the fast corners).
    * - R6
      - Bias currents fall up to 45% at ss_cold and rise up to 75% at
        ff_hot, which breaks headroom assumptions.
@@ -80,10 +102,10 @@ signoff/winlux.toml``. The 18 mV skew is the design value, n kT/q ln 1.7.
    * - R7
      - The droop budget left out the s2d reference and the loop.
      - low
-     - Reference 250 kohm with 2 pF (0.5 us); loop crossover 100 to 170
-       kHz at tt.
-     - Rows prbs_corners (ff_cold included); the chain bench prints the
-       eye; the stability bench prints the loop crossover.
+     - Reference 1 Mohm with 2 pF (2 us) since D9; loop integrator 8.2 pF.
+     - Rows prbs_corners and prbs_low_rate (ff_cold included); the chain
+       benches print the eye; the stability bench prints the loop
+       crossover.
    * - R8
      - From an empty integrator the loop needs about 20 us to reach the
        sink's turn-on level at zero ambient.
@@ -101,7 +123,8 @@ signoff/winlux.toml``. The 18 mV skew is the design value, n kT/q ln 1.7.
      - A 5 x 5 um MIM unit is 53 fF, not 50 fF.
      - low
      - Units drawn 4.85 x 4.85 um.
-     - Pending (degen_caps): no block run prints the code capacitance yet.
+     - Bench degen_caps on the extracted array prints the degeneration-node
+       capacitance at each code (rows array_unit and array_rise).
    * - R11
      - Planted faults aimed at long benches would blow the CI time.
      - low
@@ -119,16 +142,15 @@ signoff/winlux.toml``. The 18 mV skew is the design value, n kT/q ln 1.7.
      - A test current biased from the constant-gm loop reaches about 30 uA
        at ff_hot and 9 uA at ss_cold.
      - high
-     - As R5. Measured 16.5 to 19.1 uA over the five corners.
-     - Bench bias (row test_current).
+     - As R5.
+     - Bench bias (rows test_current and test_current_mismatch).
    * - S3
      - Droop is budgeted at 200 Mb/s only. At lower rates seven equal bits
        last longer and the eye can close.
      - medium
-     - The lowest rate is not agreed, so no time constant was changed. A
-       chain run at 50 Mb/s was added.
-     - Bench chain_low (row prbs_low_rate, every corner); the rate itself
-       stands open in signoff/pending (lowest_rate).
+     - The lowest rate is 25 Mb/s (D9).
+     - Bench chain_low at 25 Mb/s (rows prbs_low_rate and low_rate_eye,
+       every corner).
    * - S4
      - A 1 us supply ramp can start a bias whose start-up circuit is weak
        or missing, so the startup row proves nothing for a slow supply.
@@ -137,3 +159,80 @@ signoff/winlux.toml``. The 18 mV skew is the design value, n kT/q ln 1.7.
        worse settling time, and fails when the ramps end in different
        states.
      - Row startup (both ramps, every corner, both ambients).
+   * - D1
+     - The test current's nominal maximum was 19.1 uA at ff_hot with a
+       mismatch sigma of 0.5 to 0.8 uA, so samples at the fast corners
+       reached 20.0 to 20.8 uA, above the optical case.
+     - high
+     - The reference moved to its own block, winlux_testref, with eight
+       separate lvt sense devices, 32/8 PMOS mirrors and a lower nominal.
+       Over 40 samples the mean plus three sigma is 19.53 uA at ff_cold and
+       18.90 uA at ff_hot (schematic).
+     - Bench bias (rows test_current at every corner and
+       test_current_mismatch at both fast corners, 40 samples).
+   * - D2
+     - 1 V of vdda ripple reached the s2d output as 0.99 V/V at 10 MHz,
+       because dgout follows vdda through RD while the reference capacitor
+       held dgavg to vss.
+     - high
+     - The reference capacitor returns to vdda, and the TIA runs from vfe,
+       filtered from vdda by winlux_fesupply (50 ohm, 20 pF). The worst
+       figure is 0.054 uA of input current per mV at ff_hot.
+     - Bench psrr (row psrr, every corner and both ambients, ripple on
+       vdda and on vddd, 1 to 300 MHz).
+   * - D3
+     - Every bench held the photodiode cathode at 3.3 V, which the IP's
+       supply range does not offer.
+     - medium
+     - Every bench holds the cathode at the corner's vdda. The reverse bias
+       is 0.72 V at ss_cold, and the README says what the cathode must be
+       tied to.
+     - Every bench; the ambient bench prints the reverse bias at both ends
+       of its sweep.
+   * - D4
+     - At ss_cold the DC loop's standing current had a mean of 6.8 uA and a
+       sigma of 2.0 to 2.4 uA, only about 3 sigma from zero.
+     - medium
+     - Skew ln 2 in the OTA pair, a 16/4 mirror, and a replica drawn in the
+       TIA core's 2 um fingers. Over 40 samples at ss_cold the mean is
+       8.47 uA and the sigma 1.71 uA (5.0 sigma from zero).
+     - Bench sink (row sink_cold_mismatch) and bench ambient (row
+       ambient_cold_mismatch), ss_cold, 40 samples.
+   * - D5
+     - The bottom plate of Cc added about 18 fF of plate capacitance to
+       tiaout.
+     - low
+     - Cc's bottom plate is on the stage's gate, and every other MIM has its
+       bottom plate on the quieter or lower-impedance side. The extracted
+       wiring on tiaout is 13 fF, beside the 85 fF that runs across Cc to
+       the gate in parallel with it.
+     - signoff/winlux_core.toml (LVS and extraction); every bench of the
+       extracted core.
+   * - D6
+     - The start-up of the test-current reference was never simulated.
+     - medium
+     - The startup bench ramps both supplies again with test_en high and
+       records the test reference and its loop gate.
+     - Row startup (four records, every corner, both ambients).
+   * - D7
+     - The p1db sine dipped below the ambient, which light cannot do.
+     - low
+     - The sine rides on top of the 50 uA ambient.
+     - Row p1db.
+   * - D8
+     - The chain bench took the best of many sampling phases and never
+       printed how wide the error-free window was.
+     - low
+     - The chain bench prints window_ui, the width of the error-free
+       sampling window in unit intervals.
+     - Row sampling_window (at least 0.5 UI, every corner);
+       tests/test_measure.py.
+   * - D9
+     - At 25 Mb/s seven equal bits last 280 ns, and the eye at the fast
+       corners fell under 40 mV.
+     - medium
+     - The lowest rate is 25 Mb/s. The reference is 1 Mohm with 2 pF
+       (2 us), the loop integrator 8.2 pF, and the test logic waits 4608
+       cycles, five times the loop's 3.9 us at ss_cold.
+     - Bench chain_low at 25 Mb/s (rows prbs_low_rate and low_rate_eye,
+       every corner); row testmode.

@@ -176,9 +176,9 @@ endmodule
 // winlux_test    test-mode controller
 // ---------------------------------------------------------------------------
 // SETTLE covers five times the chain's slowest time constant at its slowest
-// corner (the 2.6 us low-pass reference and coupling at ss_hot) in 5 ns cycles.
+// corner, the DC loop's 3.9 us at ss_cold without light, in 5 ns cycles.
 module winlux_test #(
-  parameter int SETTLE     = 3072,
+  parameter int SETTLE     = 4608,
   parameter int LOCK_RUN   = 16,
   parameter int LOCK_LIMIT = 381
 ) (
