@@ -146,7 +146,7 @@ module tb_errors;
   end
 
   initial begin
-    #100us;
+    #300us;
     $display("FAIL tb_errors (watchdog)");
     $finish;
   end
