@@ -80,7 +80,7 @@ crx    rx    0     20f
 set wr_singlescale
 set wr_vecnames
 save v(tclk) v(done) v(sdo)
-tran 50p 25u
+tran 50p 22.5u
 wrdata testmode.txt v(tclk) v(done) v(sdo)
 .endc
 .end

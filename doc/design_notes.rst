@@ -260,10 +260,11 @@ that rate). The reference drooped about 40% over such a run. With the
 reference resistor raised from 250 kohm to 1 Mohm (2 us) the same run gave
 70.1 mV at ff_hot and 70.6 mV at ff_cold, and the slower DC loop of note 16
 adds to it. With the extracted core the worst eye at 25 Mb/s is now 88.4 mV
-at ff_cold (run ``signoff run signoff/winlux.toml`` of the README). The slowest time constant of the chain is now the DC loop's,
-3.9 us at ss_cold without light (crossover 41 kHz, extracted core), so the
-test logic's settling wait rose from 512 to 4608 cycles (23 us), which
-covers five of them.
+at ff_cold (run ``signoff run signoff/winlux.toml`` of the README). The
+slowest time constant of the chain is now the DC loop's, 3.9 us at ss_cold
+without light (crossover 41 kHz, extracted core), so the test logic's
+settling wait rose from 512 to 4096 cycles (20.5 us), which covers five of
+them.
 
 21 Loop replica unlike the drawn TIA core
 -----------------------------------------

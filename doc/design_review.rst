@@ -232,7 +232,7 @@ schematic.
        corners fell under 40 mV.
      - medium
      - The lowest rate is 25 Mb/s. The reference is 1 Mohm with 2 pF
-       (2 us), the loop integrator 8.2 pF, and the test logic waits 4608
+       (2 us), the loop integrator 8.2 pF, and the test logic waits 4096
        cycles, five times the loop's 3.9 us at ss_cold.
      - Bench chain_low at 25 Mb/s (rows prbs_low_rate and low_rate_eye,
        every corner); row testmode.

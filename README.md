@@ -56,8 +56,8 @@ this README (table in build/signoff/winlux/spec/table.md).
 | power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.99 mW | tt | extracted core |
 | tia_stability: TIA loop phase margin | at least 45 deg | 88.4 deg | ff_cold, 0 uA | extracted core |
 | dcloop_stability: DC loop phase margin | at least 60 deg | 89.3 deg | ff_hot, 50 uA | extracted core |
-| startup: 1 us and 10 ms ramps, test_en low and high | at most 20 us | STARTUP_WORST | STARTUP_WHERE | extracted core |
-| testmode: test-mode errors at code 4 | 0 | TESTMODE_ERRORS | tt | extracted core |
+| startup: 1 us and 10 ms ramps, test_en low and high | at most 20 us | 15.1 us | ss_cold, 50 uA, 1 us ramp | extracted core |
+| testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
 | logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | as locked | not built | | pending |
 | model_agreement: model against transistors, top-code bandwidth | at most 10% | not built | | pending |
 | sensitivity (stretch, gates nothing) | at most 2.5 uA pp | not measured | | model not built |
@@ -177,7 +177,7 @@ make chain
 
 The tests run the unit tests of the measurement code and the logic, then
 the whole sign-off of both configurations, signoff/winlux.toml and
-signoff/winlux_core.toml, in about RUN_MINUTES minutes on 8 cores:
+signoff/winlux_core.toml, in about 25 minutes on 8 cores (the test-mode transient alone takes about 22):
 
 ```
 make test
@@ -197,7 +197,7 @@ every other tool is there, and then runs `make test`.
 With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
 tester's 200 MHz clock, and the test source steers its current into pd for
 each one (section 2 gives its range). A start pulse samples the code pins,
-waits 4608 cycles (23 us) for the chain to settle, then checks rx_data.
+waits 4096 cycles (20.5 us) for the chain to settle, then checks rx_data.
 The wait covers five times the slowest time constant of the chain at its
 slowest corner, the DC loop's 3.9 us at ss_cold without light. Two
 checkers run, one on samples taken at each clock edge, and the code reports
