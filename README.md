@@ -177,7 +177,8 @@ make chain
 
 The tests run the unit tests of the measurement code and the logic, then
 the whole sign-off of both configurations, signoff/winlux.toml and
-signoff/winlux_core.toml, in about 25 minutes on 8 cores (the test-mode transient alone takes about 22):
+signoff/winlux_core.toml. This takes about 25 minutes on 8 cores, of which
+the test-mode transient alone takes about 22:
 
 ```
 make test
