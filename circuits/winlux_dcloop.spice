@@ -35,7 +35,7 @@ xmin1  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=2    ad=5.8   as
 xmin2  int   vref  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ sigma 0.7 mV
 xmld1  mir   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ mirror load, large for matching
 xmld2  int   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58
-xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=64    l=64                                     $ 8.2 pF, crossover under 120 kHz
+xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53                                     $ 5.6 pF, time constant 2.7 us at ss_cold
 
 * ---------------------------------------------------------------------------
 * Start-up preset

@@ -259,12 +259,21 @@ but only 38.7 mV of eye at ff_hot with the 0.5 us low-pass reference
 that rate). The reference drooped about 40% over such a run. With the
 reference resistor raised from 250 kohm to 1 Mohm (2 us) the same run gave
 70.1 mV at ff_hot and 70.6 mV at ff_cold, and the slower DC loop of note 16
-adds to it. With the extracted core the worst eye at 25 Mb/s is now 88.4 mV
-at ff_cold (run ``signoff run signoff/winlux.toml`` of the README). The
-slowest time constant of the chain is now the DC loop's, 3.9 us at ss_cold
-without light (crossover 41 kHz, extracted core), so the test logic's
-settling wait rose from 512 to 4096 cycles (20.5 us), which covers five of
-them.
+adds to it.
+
+The 8.2 pF integrator of note 16 left the DC loop with a crossover of only
+41 kHz at ss_cold without light (extracted core, stability bench), a time
+constant of 3.9 us. Five of them would have stretched the test logic's
+settling wait to 20 us, and the test-mode transient, the longest run of
+the sign-off, to about 28 minutes. The integrator is now 5.6 pF. The loop
+then crosses over at 59.7 kHz at ss_cold (2.67 us) and at up to 201 kHz at
+ff_hot with 50 uA, with a phase margin of 88 deg or more. The slowest time
+constant of the chain is now the low-pass reference's, 2.77 us at ss_hot
+(2.74 us for the coupling capacitor, both from a scratch AC run of the
+extracted core), so the settling wait rose from 512 to 3072 cycles
+(15.4 us), which covers five of them. At 25 Mb/s the worst eye is then
+81.6 mV at ff_cold (``signoff sim signoff/winlux.toml chain_low --corner
+ff_cold``, extracted core).
 
 21 Loop replica unlike the drawn TIA core
 -----------------------------------------

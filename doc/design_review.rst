@@ -102,7 +102,7 @@ schematic.
    * - R7
      - The droop budget left out the s2d reference and the loop.
      - low
-     - Reference 1 Mohm with 2 pF (2 us) since D9; loop integrator 8.2 pF.
+     - Reference 1 Mohm with 2 pF (2 us) since D9; loop integrator 5.6 pF.
      - Rows prbs_corners and prbs_low_rate (ff_cold included); the chain
        benches print the eye; the stability bench prints the loop
        crossover.
@@ -166,8 +166,8 @@ schematic.
      - high
      - The reference moved to its own block, winlux_testref, with eight
        separate lvt sense devices, 32/8 PMOS mirrors and a lower nominal.
-       Over 40 samples the mean plus three sigma is 19.53 uA at ff_cold and
-       18.90 uA at ff_hot (schematic).
+       Over 40 samples the mean plus three sigma is 19.54 uA at ff_cold and
+       18.91 uA at ff_hot (schematic).
      - Bench bias (rows test_current at every corner and
        test_current_mismatch at both fast corners, 40 samples).
    * - D2
@@ -195,7 +195,7 @@ schematic.
      - medium
      - Skew ln 2 in the OTA pair, a 16/4 mirror, and a replica drawn in the
        TIA core's 2 um fingers. Over 40 samples at ss_cold the mean is
-       8.47 uA and the sigma 1.71 uA (5.0 sigma from zero).
+       8.47 uA and the sigma 1.73 uA (4.9 sigma from zero).
      - Bench sink (row sink_cold_mismatch) and bench ambient (row
        ambient_cold_mismatch), ss_cold, 40 samples.
    * - D5
@@ -232,7 +232,7 @@ schematic.
        corners fell under 40 mV.
      - medium
      - The lowest rate is 25 Mb/s. The reference is 1 Mohm with 2 pF
-       (2 us), the loop integrator 8.2 pF, and the test logic waits 4096
-       cycles, five times the loop's 3.9 us at ss_cold.
+       (2 us), the loop integrator 5.6 pF, and the test logic waits 3072
+       cycles, five times the reference's 2.77 us at ss_hot.
      - Bench chain_low at 25 Mb/s (rows prbs_low_rate and low_rate_eye,
        every corner); row testmode.

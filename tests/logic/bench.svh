@@ -6,7 +6,7 @@
 
 localparam realtime PERIOD       = 5.0;
 localparam int      FRAME_BITS   = 67;
-// A run takes the settling wait (4096 cycles by default), the lock search
+// A run takes the settling wait (3072 cycles by default), the lock search
 // (up to 381) and the 127-bit window, so done must rise within 6000 cycles.
 localparam int      DONE_TIMEOUT = 6000;
 

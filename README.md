@@ -38,7 +38,11 @@ each row of the specification over the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot), both ambients where the row asks for them, and 10
 mismatch samples where the row has samples. Every figure is from the run
 `signoff run signoff/winlux.toml` of `make test` on the commit that carries
-this README (table in build/signoff/winlux/spec/table.md).
+this README (table in build/signoff/winlux/spec/table.md). The Source
+column says which netlist of the core the row's bench simulated. The
+sign-off's own table calls a row "met on the schematic" whenever any block
+of its bench is a schematic, which is true of every whole-receiver bench,
+so there the column below is the one to read.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -98,16 +102,16 @@ The same run judges the project's own rows from the design review
 | s2d_linear: s2d input range within 1 dB | at least 0.45 V pp | 0.684 V pp | ff_cold | schematic (block run) |
 | sink_standing: DC-loop sink current at zero ambient | at least 2 uA | 8.56 uA | ss_cold | extracted core |
 | sink_mismatch: the same over 10 samples | at least 2 uA | 8.38 uA | tt | extracted core |
-| sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 3.35 uA | ss_cold | extracted core |
-| ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 4.98 mV | ss_cold | extracted core |
+| sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 3.28 uA | ss_cold | extracted core |
+| ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 5.01 mV | ss_cold | extracted core |
 | test_current: test-current amplitude | at most 20 uA | 18.65 uA | ff_cold | schematic |
-| test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 19.53 uA | ff_cold | schematic |
+| test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 19.54 uA | ff_cold | schematic |
 | psrr: input current per mV of vdda or vddd ripple, 1 to 300 MHz | at most 0.1 uA | 0.054 uA | ff_hot | extracted core |
 | array_unit: capacitance per 50 fF of code | 40 to 60 fF | 40.8 fF | ff_hot | extracted core |
 | array_rise: smallest capacitance step between codes | at least 0 | 38.8 fF | ff_hot | extracted core |
 
 Over 40 samples at ss_cold the standing sink current has a mean of 8.47 uA
-and a sigma of 1.71 uA, so it lies 5.0 sigma from zero. The chain prints the
+and a sigma of 1.73 uA, so it lies 4.9 sigma from zero. The chain prints the
 s2d eye at the sampling point, 135 to 168 mV at 200 Mb/s over the corners
 and 149 to 155 mV over the mismatch samples, with a latency from
 photocurrent to rx_data of 0.9 to 1.3 ns. The degeneration-node
@@ -198,9 +202,9 @@ every other tool is there, and then runs `make test`.
 With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
 tester's 200 MHz clock, and the test source steers its current into pd for
 each one (section 2 gives its range). A start pulse samples the code pins,
-waits 4096 cycles (20.5 us) for the chain to settle, then checks rx_data.
+waits 3072 cycles (15.4 us) for the chain to settle, then checks rx_data.
 The wait covers five times the slowest time constant of the chain at its
-slowest corner, the DC loop's 3.9 us at ss_cold without light. Two
+slowest corner, the low-pass reference's 2.77 us at ss_hot. Two
 checkers run, one on samples taken at each clock edge, and the code reports
 the smaller count. Each checker locks after 16 bits that follow the PRBS7 recurrence from a register that is
 not all zero, then counts mismatches against a free-running PRBS7 generator
