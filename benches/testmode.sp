@@ -76,8 +76,8 @@ cdone  done     0     20f
 xdut   vdda  vddd  0     pd    code0r code1r code2r test_en txb rx  winlux_analog
 crx    rx    0     20f
 
-* KLU and steps of up to 100 ps shorten this run, the longest of all, by a
-* sixth.
+* KLU and steps of up to 100 ps keep this run, the longest of all, near
+* 15 minutes.
 .options klu
 
 .control

@@ -263,9 +263,10 @@ adds to it.
 
 The 8.2 pF integrator of note 16 left the DC loop with a crossover of only
 41 kHz at ss_cold without light (extracted core, stability bench), a time
-constant of 3.9 us. Five of them would have stretched the test logic's
-settling wait to 20 us, and the test-mode transient, the longest run of
-the sign-off, to about 28 minutes. The integrator is now 5.6 pF. The loop
+constant of 3.9 us. Five of them stretched the test logic's settling wait
+to 4096 cycles (20.5 us), and the test-mode transient, the longest run of
+the sign-off, then ran past the sign-off's 30-minute limit for one run
+(a whole ``.ci/run`` with 50 ps steps). The integrator is now 5.6 pF. The loop
 then crosses over at 59.7 kHz at ss_cold (2.67 us) and at up to 201 kHz at
 ff_hot with 50 uA, with a phase margin of 88 deg or more. The slowest time
 constant of the chain is now the low-pass reference's, 2.77 us at ss_hot

@@ -49,18 +49,18 @@ so there the column below is the one to read.
 | prbs_typical: bit errors, 20 uA pp on 50 uA, 200 Mb/s | 0 | 0 | tt | extracted core |
 | prbs_corners: the same at every corner | 0 | 0 | all five | extracted core |
 | prbs_mismatch: the same over 10 samples | 0 | 0 | tt | extracted core |
-| bw_top: bandwidth at code 7 | at least 250 MHz | 449.6 MHz | ss_hot, 0 uA | extracted core |
-| bw_rise: smallest rise from one code to the next | at least 0 | 14.1 MHz | ff_hot, 0 uA | extracted core |
+| bw_top: bandwidth at code 7 | at least 250 MHz | 449.3 MHz | ss_hot, 0 uA | extracted core |
+| bw_rise: smallest rise from one code to the next | at least 0 | 14.0 MHz | ff_hot, 0 uA | extracted core |
 | bw_ratio: code 7 over code 0 | at least 1.5 | 2.14 | ff_hot, 0 uA | extracted core |
 | zt_min: differential transimpedance at 10 MHz | at least 66 dBohm | 77.2 dBohm | ff_cold, 0 uA | extracted core |
-| noise: input-referred, code 7, to 375 MHz | at most 120 nA | 83.0 nA | ff_hot, 50 uA | extracted core |
+| noise: input-referred, code 7, to 375 MHz | at most 120 nA | 84.1 nA | ff_hot, 50 uA | extracted core |
 | ambient_shift: TIA input, 0 to 50 uA | at most 10 mV | 3.17 mV | ss_hot | extracted core |
 | ambient_mismatch: the same over 10 samples | at most 10 mV | 3.29 mV | tt | extracted core |
-| p1db: input 1-dB compression, sine on top of 50 uA | at least 40 uA pp | 54.1 uA pp | ss_cold | extracted core |
+| p1db: input 1-dB compression, sine on top of 50 uA | at least 40 uA pp | 54.0 uA pp | ss_cold | extracted core |
 | power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.99 mW | tt | extracted core |
 | tia_stability: TIA loop phase margin | at least 45 deg | 88.4 deg | ff_cold, 0 uA | extracted core |
-| dcloop_stability: DC loop phase margin | at least 60 deg | 89.3 deg | ff_hot, 50 uA | extracted core |
-| startup: 1 us and 10 ms ramps, test_en low and high | at most 20 us | 15.1 us | ss_cold, 50 uA, 1 us ramp | extracted core |
+| dcloop_stability: DC loop phase margin | at least 60 deg | 88.5 deg | ff_hot, 50 uA | extracted core |
+| startup: 1 us and 10 ms ramps, test_en low and high | at most 20 us | 14.3 us | ff_hot, 0 uA, 10 ms ramp | extracted core |
 | testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
 | logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | as locked | not built | | pending |
 | model_agreement: model against transistors, top-code bandwidth | at most 10% | not built | | pending |
@@ -80,13 +80,14 @@ same core circuits before the layout key was set.
 | Row | Schematic | Extracted core |
 |---|---|---|
 | core_bw_top: core alone, code 7 | 633.9 MHz | 451.1 MHz |
-| bw_top: receiver, code 7 | 593.9 MHz | 449.6 MHz |
+| bw_top: receiver, code 7 | 593.9 MHz | 449.3 MHz |
 | bw_ratio | 2.85 | 2.47 |
 | zt_min | 78.9 dBohm | 79.0 dBohm |
 | psrr | 0.042 uA/mV | 0.043 uA/mV |
 
 The extraction adds 31 fF on the degeneration node, 13 fF of wiring on
-tiaout and 23 fF on dgout, and the long resistors are drawn as straight
+tiaout and 23 fF on dgout (summed from `signoff extract
+signoff/winlux_core.toml`), and the long resistors are drawn as straight
 segments, each with its own head resistance. The code-7 bandwidth falls by
 about a quarter, and every row keeps its margin.
 
@@ -96,9 +97,9 @@ The same run judges the project's own rows from the design review
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | prbs_low_rate: bit errors at 25 Mb/s | 0 | 0 | all five | extracted core |
-| low_rate_eye: s2d eye at 25 Mb/s | at least 60 mV | 88.4 mV | ff_cold | extracted core |
+| low_rate_eye: s2d eye at 25 Mb/s | at least 60 mV | 81.6 mV | ff_cold | extracted core |
 | sampling_window: error-free window at 200 Mb/s | at least 0.5 UI | 0.96 UI | tt, ff_cold, ff_hot | extracted core |
-| tia_damping: Q of the TIA pole pair | at most 0.5 | 0.445 | ff_cold | extracted core |
+| tia_damping: Q of the TIA pole pair | at most 0.5 | 0.444 | ff_cold | extracted core |
 | s2d_linear: s2d input range within 1 dB | at least 0.45 V pp | 0.684 V pp | ff_cold | schematic (block run) |
 | sink_standing: DC-loop sink current at zero ambient | at least 2 uA | 8.56 uA | ss_cold | extracted core |
 | sink_mismatch: the same over 10 samples | at least 2 uA | 8.38 uA | tt | extracted core |
@@ -112,12 +113,13 @@ The same run judges the project's own rows from the design review
 
 Over 40 samples at ss_cold the standing sink current has a mean of 8.47 uA
 and a sigma of 1.73 uA, so it lies 4.9 sigma from zero. The chain prints the
-s2d eye at the sampling point, 135 to 168 mV at 200 Mb/s over the corners
-and 149 to 155 mV over the mismatch samples, with a latency from
+s2d eye at the sampling point, 134 to 167 mV at 200 Mb/s over the corners
+and 148 to 155 mV over the mismatch samples, with a latency from
 photocurrent to rx_data of 0.9 to 1.3 ns. The degeneration-node
 capacitance runs from 161 fF at code 0 to 495 fF at code 7 at tt. The
-p1db figure is the compression point itself at every corner (98.6 uA pp at
-ff_hot).
+p1db figure is the compression point itself at every corner (98.4 uA pp at
+ff_hot). The DC loop crosses over at 59.7 kHz (ss_cold, no light) to
+201 kHz (ff_hot, 50 uA).
 
 Two planted faults show that the checks catch a slip. In
 signoff/winlux_core.toml, array_unit_off leaves one unit of bit 2 off its
@@ -181,8 +183,9 @@ make chain
 
 The tests run the unit tests of the measurement code and the logic, then
 the whole sign-off of both configurations, signoff/winlux.toml and
-signoff/winlux_core.toml. This takes about 25 minutes on 8 cores, of which
-the test-mode transient alone takes about 22:
+signoff/winlux_core.toml. This took 24 minutes on 8 cores (1437 s, the
+last run of `.ci/run` on a clean clone), of which the test-mode transient
+alone took about 15:
 
 ```
 make test
