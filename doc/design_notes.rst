@@ -10,7 +10,7 @@ ngspice simulations at the corner named, of the schematic unless a note
 says the extracted core. Notes 1 to 10 were found in block runs while
 designing, before the committed benches existed; notes 11 to 13 came from
 the committed benches and tests, notes 14 to 20 from the design review
-(doc/design_review.rst) and note 21 from the drawn core.
+(doc/design_review.rst) and notes 21 and 22 from the drawn core.
 
 1 TIA faster than the zero it must meet
 ---------------------------------------
@@ -286,4 +286,23 @@ sat lower than the core's and the loop added the difference to its skew.
 The replica is now three separate devices of 2 um, and the standing current
 at tt is back to 9.1 uA (extracted core,
 ``signoff sim signoff/winlux.toml sink --corner tt``).
+
+22 Layout rule failures while drawing the core
+----------------------------------------------
+The first drawings of the core failed DRC in five places, each found by
+``signoff run signoff/winlux_core.toml --only drc,lvs`` on a block alone
+and fixed in layout/winlux_core.py. Gate contacts 0.19 um from p+
+diffusion broke Magic's 0.235 um rule for PMOS, so every MOSFET now keeps
+0.235 um. Power bands that merged with the block rails into met1 wider than
+3 um fell under the wide-metal spacing rule (met1.3b), so the rails join
+the bands through 2 um fingers. NPC and PSDM drawn over each resistor
+segment at a 0.6 um pitch broke their spacing rules, so they are drawn once
+over each resistor. A via pad standing out from a 0.3 um met1 bar left a
+notch, so bars are 0.4 um and pads 0.37 um. Met3 that is not a unit's own
+plate must stay 1.34 um from every capm under Magic's rules, which sets the
+2.15 um gap between array units. When the drawing functions of the blocks
+were merged into one set, a wider implant border came 0.365 um from a tap's
+implant (rule 0.38 um) and a shorter tap strap left a 0.135 um notch. The
+resistor moved up 20 nm and the straps stop at the tap's centre line. The
+extracted capacitance of every net moved by under 0.04 fF.
 

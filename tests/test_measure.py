@@ -167,12 +167,13 @@ def test_chain_short_record_fails():
         measure.chain_errors(time[keep], rx[keep], bits, START, BIT, VDDD)
 
 
-def test_chain_nan_fails():
+@pytest.mark.parametrize("measurement", [measure.chain_errors, measure.sampling_window])
+def test_chain_nan_fails(measurement):
     bits = stimulus.chain_bits()
     time, rx = bit_wave(bits, 1e-9, 0.0, VDDD)
     rx[500] = np.nan
     with pytest.raises(MeasureError):
-        measure.chain_errors(time, rx, bits, START, BIT, VDDD)
+        measurement(time, rx, bits, START, BIT, VDDD)
 
 
 def test_chain_short_pattern_fails():
@@ -223,14 +224,6 @@ def test_window_beyond_the_grid_fails():
     bits = stimulus.chain_bits()
     time, rx = bit_wave(bits, -0.8 * BIT, 0.0, VDDD)
     with pytest.raises(MeasureError, match="end of the latency grid"):
-        measure.sampling_window(time, rx, bits, START, BIT, VDDD)
-
-
-def test_window_nan_fails():
-    bits = stimulus.chain_bits()
-    time, rx = bit_wave(bits, 1e-9, 0.0, VDDD)
-    rx[300] = np.nan
-    with pytest.raises(MeasureError):
         measure.sampling_window(time, rx, bits, START, BIT, VDDD)
 
 

@@ -12,6 +12,7 @@ import subprocess
 import sys
 
 from winlux.measure import MeasureError
+from winlux.post import environment, supply
 
 CELL       = "winlux_core"
 STAGE      = "winlux_degen"
@@ -149,18 +150,11 @@ def code_figures(capacitances):
     return figures
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def main():
     folder = environment("SIGNOFF_DIR")
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    vdd = float(environment("SIGNOFF_VDD"))
+    vdd = supply("SIGNOFF_VDD")
     with open(netlist) as stream:
         exposed = expose_source(stream.read())
 

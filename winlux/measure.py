@@ -84,12 +84,16 @@ def counted_bits(bits, preamble, counted):
     return sent
 
 
-def widest_run_centre(grid, selected):
+def widest_run(selected):
     chosen = np.flatnonzero(selected)
     if len(chosen) == 0:
         raise MeasureError("no grid point selected")
     runs = np.split(chosen, np.flatnonzero(np.diff(chosen) > 1) + 1)
-    widest = max(runs, key=len)
+    return max(runs, key=len)
+
+
+def widest_run_centre(grid, selected):
+    widest = widest_run(selected)
     return float((grid[widest[0]] + grid[widest[-1]]) / 2)
 
 
@@ -121,11 +125,9 @@ def chain_errors(time, rx, bits, start, bit, vddd, preamble=PREAMBLE, counted=CO
 # enclosed, so its width is unknown.
 def sampling_window(time, rx, bits, start, bit, vddd, preamble=PREAMBLE, counted=COUNTED):
     grid, mismatches = latency_mismatches(time, rx, bits, start, bit, vddd, preamble, counted)
-    clean = np.flatnonzero(mismatches == 0)
-    if len(clean) == 0:
+    if not np.any(mismatches == 0):
         return 0.0
-    runs = np.split(clean, np.flatnonzero(np.diff(clean) > 1) + 1)
-    widest = max(runs, key=len)
+    widest = widest_run(mismatches == 0)
     if widest[0] == 0 or widest[-1] == len(grid) - 1:
         raise MeasureError("the error-free window reaches an end of the latency grid")
     return float((grid[widest[-1]] - grid[widest[0]]) / bit)

@@ -136,23 +136,26 @@ the second channel and the planted model and logic faults.
 
 The photodiode's cathode must be tied to vdda, the highest supply that the
 IP can count on, or to a quieter supply at least as high. With the cathode
-at vdda the reverse bias is vdda less pd. The ambient bench prints it,
-0.72 V at ss_cold and 0.91 V at tt at zero ambient, and 1.09 V at ff_hot.
+at vdda the reverse bias is vdda less pd. The ambient bench prints it, and
+the run of section 1 gives 0.72 V at ss_cold, 0.91 V at tt and 1.09 V at
+ff_hot at zero ambient (extracted core).
 A real junction has more capacitance at 0.72 V than the bench's fixed
 300 fF.
 
 The cathode's own capacitance couples any ripple on it straight into pd,
-as C times omega: 300 fF gives 0.019 uA per mV at 10 MHz, 0.19 uA per mV at
-100 MHz and 0.57 uA per mV at 300 MHz. That path belongs to the
+as C times omega, computed for the bench's 300 fF: 0.019 uA per mV at
+10 MHz, 0.19 uA per mV at 100 MHz and 0.57 uA per mV at 300 MHz. That path belongs to the
 integrator, who must keep the cathode supply that quiet. The IP's own
 supply rejection, with the cathode held still, is at most 0.054 uA of
 equivalent input current per mV of ripple on vdda, and under 0.001 uA per
-mV on vddd, from 1 to 300 MHz (row psrr). The TIA runs from vfe, which
+mV on vddd, from 1 to 300 MHz (row psrr in the run of section 1, extracted
+core). The TIA runs from vfe, which
 winlux_fesupply filters from vdda with 50 ohm and 20 pF.
 
 The test current ranges from 16.24 uA (ss_hot) to 18.65 uA (ff_cold) over
 the corners, 16.82 uA at ss_cold and 17.07 uA at tt (schematic, bench
-bias), and stays under the optical case's 20 uA pp over mismatch.
+bias in the run of section 1), and stays under the optical case's 20 uA pp
+over mismatch.
 
 ## 3 Layout
 
