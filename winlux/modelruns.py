@@ -1,0 +1,162 @@
+# ---------------------------------------------------------------------------
+# modelruns.py    Block runs behind the behavioural model
+# ---------------------------------------------------------------------------
+# One ngspice run at the corner that signoff sets: the whole receiver is
+# built from $SIGNOFF_NETLIST (the extracted core wherever it is drawn) and
+# the schematic top level, and each block's response is read at its own
+# ports, so every block sees its real neighbours as source and load.
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+from winlux.measure import MeasureError
+from winlux.post import environment, read_table, supply
+
+AMBIENTS   = (0.0, 50e-6)
+CODES      = range(8)
+USE_CODE   = 4
+AC_START   = 1e3
+AC_STOP    = 5e9
+PER_DECADE = 40
+TIME_LIMIT = 1800
+
+CELLS = ["winlux_core", "winlux_limiter", "winlux_bias", "winlux_testref",
+         "winlux_fesupply", "winlux_dcloop", "winlux_testsrc"]
+
+# Probed nets, as the whole receiver names them
+NODES = {"tia": "v(xdut.tiaout)",
+         "dg":  "v(xdut.xcore.dgout)",
+         "avg": "v(xdut.xcore.dgavg)",
+         "out": "v(xdut.s2dp) - v(xdut.s2dn)",
+         "l1":  "v(xdut.xlim.s1p) - v(xdut.xlim.s1m)",
+         "lim": "v(xdut.xlim.s2p) - v(xdut.xlim.s2m)"}
+
+# Noise outputs: TIA, s2d and the limiter's second stage
+NOISE_OUTPUTS = {"tia": "v(xdut.tiaout)",
+                 "out": "v(xdut.s2dp, xdut.s2dn)",
+                 "lim": "v(xdut.xlim.s2p, xdut.xlim.s2m)"}
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+def tag(ambient, code):
+    return f"a{round(ambient * 1e6):02d}_c{code}"
+
+
+def deck(header, netlist, top, vdd, vddd):
+    lines = [
+        "model: block runs of the Winlux behavioural model",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        "",
+        f"vdda   vdda  0     {vdd}",
+        f"vddd   vddd  0     {vddd}",
+        f"vpd    vpd   0     {vdd}",
+        "cpd    vpd   pd    300f",
+        "idark  vpd   pd    1n",
+        "iamb   vpd   pd    0     ac 1",
+        "",
+        "vk0    k0    0     0",
+        "vk1    k1    0     0",
+        "vk2    k2    0     0",
+        "ven    en    0     0",
+        "vtx    tx    0     0",
+        "rk0    k0    code0 1k",
+        "rk1    k1    code1 1k",
+        "rk2    k2    code2 1k",
+        "ren    en    ten   1k",
+        "rtx    tx    txb   1k",
+        "xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog",
+        "crx    rx    0     20f",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    # Each noise run leaves its spectrum in plot noise(2k - 1)
+    runs = 0
+    for ambient in AMBIENTS:
+        lines.append(f"alter iamb dc = {ambient:g}")
+        lines += [f"alter vk{bit} dc = {vddd if USE_CODE >> bit & 1 else 0}" for bit in range(3)]
+        lines += ["dc idark 1n 1.1n 0.1n",
+                  f"let offset = {NODES['lim']}",
+                  f"wrdata dc_{tag(ambient, USE_CODE)}.txt offset"]
+        for code in CODES:
+            name = tag(ambient, code)
+            lines += [f"alter vk{bit} dc = {vddd if code >> bit & 1 else 0}" for bit in range(3)]
+            lines.append(f"ac dec {PER_DECADE} {AC_START:g} {AC_STOP:g}")
+            vectors = []
+            for key, expression in NODES.items():
+                lines.append(f"let {key} = {expression}")
+                vectors.append(key)
+            lines.append(f"wrdata ac_{name}.txt {' '.join(vectors)}")
+            for key, output in NOISE_OUTPUTS.items():
+                runs += 1
+                lines += [f"noise {output} iamb dec {PER_DECADE} {AC_START:g} {AC_STOP:g}",
+                          f"setplot noise{2 * runs - 1}",
+                          f"wrdata noise_{key}_{name}.txt onoise_spectrum"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Run and read
+# ---------------------------------------------------------------------------
+def simulate(workdir, root="."):
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path} is missing")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise MeasureError("ngspice is not on PATH")
+
+    top = os.path.abspath(os.path.join(root, "circuits", "winlux_analog.spice"))
+    text = deck(header, netlist, top, supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDD"))
+    path = os.path.join(workdir, "model.sp")
+    with open(path, "w") as stream:
+        stream.write(text)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as stream:
+        stream.write("set num_threads=1\n")
+
+    ran = subprocess.run([ngspice, "-b", "model.sp"], cwd=workdir, capture_output=True,
+                         text=True, timeout=TIME_LIMIT)
+    with open(os.path.join(workdir, "model.log"), "w") as stream:
+        stream.write(ran.stdout + ran.stderr)
+    failed = re.search(r"^\s*(error|fatal)\b.*$", ran.stdout + ran.stderr,
+                       re.IGNORECASE | re.MULTILINE)
+    if ran.returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit status {ran.returncode}"
+        raise MeasureError(f"the block runs failed: {reason} (model.log)")
+
+
+def read_ac(workdir, ambient, code):
+    columns = read_table(os.path.join(workdir, f"ac_{tag(ambient, code)}.txt"),
+                         1 + 2 * len(NODES)).T
+    freq = columns[0]
+    return freq, {key: columns[1 + 2 * k] + 1j * columns[2 + 2 * k] for k, key in enumerate(NODES)}
+
+
+# Standing voltage at the decision node, the systematic offset carried there
+def read_offset(workdir, ambient):
+    _, offset = read_table(os.path.join(workdir, f"dc_{tag(ambient, USE_CODE)}.txt"), 2).T
+    return float(offset[0])
+
+
+def read_noise(workdir, ambient, code):
+    densities = {}
+    freq = None
+    for key in NOISE_OUTPUTS:
+        f, density = read_table(os.path.join(workdir, f"noise_{key}_{tag(ambient, code)}.txt"), 2).T
+        if freq is None:
+            freq = f
+        elif len(f) != len(freq) or not np.allclose(f, freq, rtol=1e-9):
+            raise MeasureError(f"noise runs at {tag(ambient, code)} differ in frequency")
+        densities[key] = density
+    return freq, densities
