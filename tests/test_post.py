@@ -14,7 +14,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from winlux import stimulus                                # noqa: E402
+from winlux import post, stimulus                          # noqa: E402
+from winlux.measure import MeasureError                    # noqa: E402
 
 BIT   = stimulus.BIT_NS * 1e-9
 START = stimulus.START_NS * 1e-9
@@ -182,6 +183,31 @@ def test_core_ac_complex_column_fails(tmp_path):
     freq = np.logspace(5, 10, 251)
     write_table(tmp_path / "ac_code2.txt", ["frequency", "zt", "zt"], freq, np.ones_like(freq), np.zeros_like(freq))
     assert_fails(run_post(tmp_path, "core_ac"), "ac_code2.txt has 3 columns")
+
+
+def test_code_response_single_pole(tmp_path):
+    write_core_ac(tmp_path)
+    bandwidth, zt_ref = post.code_response(tmp_path / "ac_code4.txt")
+    assert bandwidth == pytest.approx(300e6 * math.sqrt(1 + 2 * (10e6 / 300e6) ** 2), rel=2e-3)
+    assert zt_ref == pytest.approx(2100 / math.sqrt(1 + (10e6 / 300e6) ** 2), rel=1e-4)
+
+
+def test_code_response_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="ac_code0.txt is missing"):
+        post.code_response(tmp_path / "ac_code0.txt")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("1.00000000e+07", "1.0e+07x"), "not a number"),
+    (lambda text: "\n".join(text.splitlines()[:1]), "holds 0 rows"),
+    (lambda text: text.replace("frequency", "0.0"), "header line"),
+])
+def test_code_response_garbled_file_fails(tmp_path, damage, message):
+    write_core_ac(tmp_path)
+    path = tmp_path / "ac_code1.txt"
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(MeasureError, match=message):
+        post.code_response(path)
 
 
 def test_core_noise_figures(tmp_path):

@@ -96,12 +96,17 @@ def chain(arguments):
             ("eye_mv", eye_opening * 1e3)]
 
 
+def code_response(path):
+    freq, zt = read_table(path, 2).T
+    return measure.bandwidth(freq, zt), measure.reference_zt(freq, zt)
+
+
 def core_ac(arguments):
     bandwidths, zt_refs, figures = [], [], []
     for code in range(8):
-        freq, zt = read_table(run_file(f"ac_code{code}.txt"), 2).T
-        bandwidths.append(measure.bandwidth(freq, zt))
-        zt_refs.append(measure.reference_zt(freq, zt))
+        bandwidth, zt_ref = code_response(run_file(f"ac_code{code}.txt"))
+        bandwidths.append(bandwidth)
+        zt_refs.append(zt_ref)
     figures += [(f"bw_code{code}_mhz", bw / 1e6) for code, bw in enumerate(bandwidths)]
     figures += [(f"zt_code{code}_dbohm", measure.zt_dbohm(zt)) for code, zt in enumerate(zt_refs)]
 
