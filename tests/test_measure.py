@@ -251,6 +251,19 @@ def test_eye_inverted_is_negative():
     assert measure.eye_opening(time, eye, bits, START, BIT) == pytest.approx(-0.15, abs=1e-9)
 
 
+@pytest.mark.parametrize("delay", [2.3e-9, 6e-9])
+def test_eye_centre_of_flat_eye(delay):
+    bits = stimulus.chain_bits()
+    time, eye = bit_wave(bits, delay, -0.05, 0.10, edge=2e-9)
+    assert measure.eye_centre(time, eye, bits, START, BIT) == pytest.approx(delay, abs=0.03e-9)
+
+
+def test_eye_centre_of_pointed_eye():
+    bits = stimulus.chain_bits()
+    time, eye = bit_wave(bits, 3.1e-9, -0.05, 0.10, edge=BIT)
+    assert measure.eye_centre(time, eye, bits, START, BIT) == pytest.approx(3.1e-9, abs=0.03e-9)
+
+
 # ---------------------------------------------------------------------------
 # Bandwidth and code figures
 # ---------------------------------------------------------------------------

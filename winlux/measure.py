@@ -133,14 +133,25 @@ def sampling_window(time, rx, bits, start, bit, vddd, preamble=PREAMBLE, counted
     return float((grid[widest[-1]] - grid[widest[0]]) / bit)
 
 
-def eye_opening(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED):
+def eye_openings(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED):
     time, eye = checked_scale(time, eye)
     sent = counted_bits(bits, preamble, counted)
     if sent.all() or not sent.any():
         raise MeasureError("counted bits hold only one value")
     samples = sample_counted(time, eye, start, bit, preamble, counted)
-    opening = samples[:, sent == 1].min(axis=1) - samples[:, sent == 0].max(axis=1)
+    return latency_grid(bit), samples[:, sent == 1].min(axis=1) - samples[:, sent == 0].max(axis=1)
+
+
+def eye_opening(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED):
+    grid, opening = eye_openings(time, eye, bits, start, bit, preamble, counted)
     return float(opening.max())
+
+
+# Delay from each bit's centre to the widest opening, the middle of the
+# widest run where a flat eye ties
+def eye_centre(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED):
+    grid, opening = eye_openings(time, eye, bits, start, bit, preamble, counted)
+    return widest_run_centre(grid, opening == opening.max())
 
 
 # ---------------------------------------------------------------------------
