@@ -264,6 +264,21 @@ def test_eye_centre_of_pointed_eye():
     assert measure.eye_centre(time, eye, bits, START, BIT) == pytest.approx(3.1e-9, abs=0.03e-9)
 
 
+def test_eye_centre_ignores_a_peak_by_an_edge():
+    bits = stimulus.chain_bits()
+    time, eye = bit_wave(bits, 2e-9, -0.05, 0.10, edge=1e-9)
+    phase = (time - START - 2e-9) % BIT
+    eye[phase > 4.3e-9] *= 1.05
+    assert measure.eye_centre(time, eye, bits, START, BIT) == pytest.approx(2e-9, abs=0.1e-9)
+
+
+def test_eye_centre_of_closed_eye_fails():
+    bits = stimulus.chain_bits()
+    time, eye = bit_wave(bits, 2e-9, 0.10, -0.05)
+    with pytest.raises(MeasureError, match="closed"):
+        measure.eye_centre(time, eye, bits, START, BIT)
+
+
 # ---------------------------------------------------------------------------
 # Bandwidth and code figures
 # ---------------------------------------------------------------------------

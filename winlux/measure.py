@@ -147,11 +147,15 @@ def eye_opening(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED)
     return float(opening.max())
 
 
-# Delay from each bit's centre to the widest opening, the middle of the
-# widest run where a flat eye ties
-def eye_centre(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED):
+# Delay from each bit's centre to the middle of the eye
+# The middle is taken across the widest run within 10 % of the largest
+# opening rather than at the largest, because a limited eye is flat on top
+# and its largest opening can lie next to an edge.
+def eye_centre(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED, share=0.9):
     grid, opening = eye_openings(time, eye, bits, start, bit, preamble, counted)
-    return widest_run_centre(grid, opening == opening.max())
+    if opening.max() <= 0:
+        raise MeasureError("the eye is closed at every sampling delay")
+    return widest_run_centre(grid, opening >= share * opening.max())
 
 
 # ---------------------------------------------------------------------------
