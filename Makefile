@@ -8,7 +8,7 @@ CONFIG  := signoff/winlux.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all rtl gds plots stimulus test chain signoff pending clean
+.PHONY: all rtl gds plots datasheet-plots stimulus test chain signoff pending clean
 
 all: rtl gds
 
@@ -28,6 +28,10 @@ $(BUILD)/gds/winlux_core.gds: layout/winlux_core.py
 
 plots: gds
 	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/gds/winlux_core.gds doc/plots/layout.png
+
+# Reads the run folders of the last whole run of signoff/winlux.toml
+datasheet-plots:
+	$(PYTHON) doc/plots/make_plots.py $(BUILD)/signoff/winlux doc/plots
 
 stimulus:
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_25m.inc 40
