@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# make_plots.py    Datasheet plots from sign-off run folders
+# ---------------------------------------------------------------------------
+# Run from the project's root over one or more run roots, the folders that
+# hold spec/BENCH/RUN (build/signoff/winlux after a whole run):
+#   python3 doc/plots/make_plots.py build/signoff/winlux doc/plots
+# It writes bandwidth.png, transimpedance.png, eye_200.png and eye_25.png,
+# which are committed and must be regenerated rather than edited.
+import glob
+import os
+import pathlib
+import re
+import sys
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt                           # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from winlux import measure, post, stimulus                 # noqa: E402
+from winlux.measure import MeasureError                    # noqa: E402
+
+CORNERS   = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+COLOURS   = ["black", "tab:blue", "tab:purple", "tab:orange", "tab:red"]
+CODES     = range(8)
+AMBIENT   = 0.0
+EYE_POINTS = 400
+FIGURE    = (6.0, 4.0)
+DPI       = 100
+SCALES    = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+GENERATOR = "doc/plots/make_plots.py"
+
+
+class PlotError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Run folders
+# ---------------------------------------------------------------------------
+def shown(path):
+    path = os.path.abspath(path)
+    relative = os.path.relpath(path, os.getcwd())
+    return path if relative.startswith("..") else relative
+
+
+def spice_number(word):
+    found = re.fullmatch(r"([-+]?[.0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", word.lower())
+    if not found:
+        raise PlotError(f"{word} is not a number")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
+# The corner is read from the run folder's name, the first line of run.sp
+# naming only the process. Every .param keeps its first assignment, because
+# signoff puts its own values ahead of the deck's.
+def read_run(root, folder):
+    base = os.path.basename(folder)
+    corner = [name for name in CORNERS if base == name or base.startswith(name + "_")]
+    if len(corner) != 1:
+        raise PlotError(f"run folder {shown(folder)} does not start with a corner name")
+    deck = os.path.join(folder, "run.sp")
+    with open(deck) as stream:
+        lines = stream.read().splitlines()
+
+    params = {}
+    for line in lines:
+        found = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)\s*", line)
+        if found and found.group(1).lower() not in params:
+            params[found.group(1).lower()] = found.group(2)
+    code = sum(1 << int(bit) for bit, level in re.findall(r"^vk([0-2])\s+\S+\s+0\s+(\S+)", "\n".join(lines), re.M)
+               if level != "0")
+
+    return {"root": root, "folder": folder, "corner": corner[0], "params": params, "code": code,
+            "mismatch": params.get("mc_mm_switch", "0") != "0", "netlist": netlist(folder)}
+
+
+def netlist(folder):
+    cells = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(cells):
+        raise PlotError(f"{shown(cells)} is missing")
+    with open(cells) as stream:
+        text = stream.read()
+    if re.search(r"^\* winlux_core, extracted", text, re.M):
+        return "extracted layout"
+    if re.search(r"^\* winlux_core\s*$", text, re.M):
+        return "schematic"
+    raise PlotError(f"{shown(cells)} does not say how winlux_core was netlisted")
+
+
+def bench_runs(roots, bench):
+    runs = []
+    for root in roots:
+        for deck in sorted(glob.glob(os.path.join(root, "spec", bench, "*", "run.sp"))):
+            runs.append(read_run(root, os.path.dirname(deck)))
+    if not runs:
+        raise PlotError(f"no {bench} run folder under {', '.join(shown(root) for root in roots)}")
+    return runs
+
+
+def only_run(runs, bench, corner, **params):
+    chosen = [run for run in runs if run["corner"] == corner and not run["mismatch"]
+              and all(name in run["params"] and spice_number(run["params"][name]) == value
+                      for name, value in params.items())]
+    where = " ".join([corner] + [f"{name}={value:g}" for name, value in params.items()])
+    if not chosen:
+        raise PlotError(f"no {bench} run at {where}")
+    if len(chosen) > 1:
+        raise PlotError(f"{len(chosen)} {bench} runs at {where}: "
+                        f"{', '.join(shown(run['folder']) for run in chosen)}")
+    return chosen[0]
+
+
+def source(runs):
+    kinds = {run["netlist"] for run in runs}
+    if len(kinds) != 1:
+        raise PlotError("the runs mix the extracted layout and the schematic of winlux_core")
+    kind = kinds.pop()
+    roots = sorted({shown(run["root"]) for run in runs})
+    caption = f"winlux_core {kind}, other cells schematic, run {', '.join(roots)}"
+    folders = ", ".join(shown(run["folder"]) for run in runs)
+    return caption, f"{folders} (winlux_core {kind}, other cells schematic)"
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+def save(figure, path, title, caption, folders):
+    figure.text(0.01, 0.01, caption, fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    metadata = {"Title":       title,
+                "Source":      folders,
+                "Description": f"{title}; {caption}",
+                "Software":    f"{GENERATOR} with matplotlib {matplotlib.__version__}",
+                "Comment":     f"Generated by {GENERATOR}, do not edit"}
+    figure.savefig(path, dpi=DPI, metadata=metadata)
+    plt.close(figure)
+
+
+def code_plots(roots, outdir):
+    runs = bench_runs(roots, "core_ac")
+    chosen, bandwidths, transimpedances = [], {}, {}
+    for corner in CORNERS:
+        run = only_run(runs, "core_ac", corner, iamb=AMBIENT)
+        responses = np.array([post.code_response(os.path.join(run["folder"], f"ac_code{code}.txt"))
+                              for code in CODES])
+        bandwidths[corner] = responses[:, 0] / 1e6
+        transimpedances[corner] = [measure.zt_dbohm(zt) for zt in responses[:, 1]]
+        chosen.append(run)
+    caption, folders = source(chosen)
+    caption = f"Dark (iamb = 0), {caption}"
+
+    for name, title, unit, values in (
+            ("bandwidth.png", "3-dB bandwidth against code", "Bandwidth (MHz)", bandwidths),
+            ("transimpedance.png", "Differential transimpedance at 10 MHz", "Transimpedance (dBohm)",
+             transimpedances)):
+        figure, axes = plt.subplots(figsize=FIGURE)
+        for corner, colour in zip(CORNERS, COLOURS):
+            axes.plot(list(CODES), values[corner], marker="o", markersize=3, color=colour, label=corner)
+        axes.set_xlabel("Code")
+        axes.set_ylabel(unit)
+        axes.set_xticks(list(CODES))
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=8)
+        axes.set_title(title, fontsize=10)
+        save(figure, os.path.join(outdir, name), title, caption, folders)
+
+
+# Each pair of counted bits becomes one trace, placed so that the middle of
+# the eye falls at 0.5 and 1.5 UI. The opening printed is the largest.
+def eye_plot(roots, outdir, bench, bit_ns, name):
+    run = only_run(bench_runs(roots, bench), bench, "tt")
+    table = os.path.join(run["folder"], "chain.txt")
+    time, sent, rx, eye = post.read_table(table, 4).T
+    bits = stimulus.chain_bits()
+    bit = bit_ns * 1e-9
+    start = stimulus.START_NS * 1e-9
+    if not measure.pattern_matches(time, sent, bits, start, bit, 0.5):
+        raise PlotError(f"v(bits) in {shown(table)} is not the chain pattern at {bit_ns:g} ns a bit")
+
+    delay = measure.eye_centre(time, eye, bits, start, bit)
+    opening = measure.eye_opening(time, eye, bits, start, bit)
+    origin = start + delay + stimulus.PREAMBLE * bit
+    phase = np.linspace(0, 2 * bit, EYE_POINTS + 1)
+    pairs = stimulus.COUNTED // 2
+    if origin + 2 * pairs * bit > time[-1]:
+        raise PlotError(f"{shown(table)} ends before the last counted bit")
+
+    rate = 1e3 / bit_ns
+    title = f"s2d output eye, PRBS7 at {rate:g} Mb/s, code {run['code']}"
+    figure, axes = plt.subplots(figsize=FIGURE)
+    for pair in range(pairs):
+        trace = np.interp(origin + 2 * pair * bit + phase, time, eye)
+        axes.plot(phase / bit, trace * 1e3, color="tab:blue", linewidth=0.5, alpha=0.35)
+    for centre in (0.5, 1.5):
+        axes.axvline(centre, color="gray", linewidth=0.5, linestyle="--")
+    axes.text(0.5, 0.5, f"{opening * 1e3:.0f} mV", transform=axes.get_xaxis_transform(), fontsize=8,
+              ha="center", va="center", backgroundcolor="white")
+    axes.set_xlim(0, 2)
+    axes.set_xlabel("Time (UI)")
+    axes.set_ylabel("s2dp - s2dn (mV)")
+    axes.grid(True, linewidth=0.3)
+    axes.set_title(title, fontsize=10)
+
+    params = run["params"]
+    light = (f"{spice_number(params['ipp']) * 1e6:g} uA pp on {spice_number(params['iamb']) * 1e6:g} uA ambient"
+             if "ipp" in params and "iamb" in params else "light as in the bench")
+    caption, folders = source([run])
+    save(figure, os.path.join(outdir, name), title, f"tt, {light}, {caption}", folders)
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+def main(argv):
+    if len(argv) < 2:
+        raise PlotError("usage: python3 doc/plots/make_plots.py RUNROOT [RUNROOT ...] OUTDIR")
+    *roots, outdir = argv
+    for root in roots:
+        if not os.path.isdir(os.path.join(root, "spec")):
+            raise PlotError(f"{root} holds no spec folder of runs")
+    if not os.path.isdir(outdir):
+        raise PlotError(f"{outdir} is not a folder")
+
+    code_plots(roots, outdir)
+    eye_plot(roots, outdir, "chain", stimulus.BIT_NS, "eye_200.png")
+    eye_plot(roots, outdir, "chain_low", 40.0, "eye_25.png")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (ValueError, ArithmeticError, OSError, KeyError) as error:
+        sys.exit(f"make_plots: {error}")

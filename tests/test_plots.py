@@ -1,0 +1,171 @@
+# ---------------------------------------------------------------------------
+# test_plots.py    Datasheet plot generator on small written runs
+# ---------------------------------------------------------------------------
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from winlux import stimulus                                # noqa: E402
+
+GENERATOR = ROOT / "doc" / "plots" / "make_plots.py"
+CORNERS   = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+PLOTS     = ["bandwidth.png", "transimpedance.png", "eye_200.png", "eye_25.png"]
+
+
+# ---------------------------------------------------------------------------
+# Written runs
+# ---------------------------------------------------------------------------
+def write_table(path, names, *columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_folder(root, bench, name, header="", deck="", netlist="* winlux_core, extracted by Magic"):
+    folder = root / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"* run at tt, 1.8 V, 27 C\n.param MC_MM_SWITCH=0\n{header}"
+                                   f".include cells.spice\n{deck}.end\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{netlist}\n.subckt winlux_core\n")
+    return folder
+
+
+def write_core_ac(root, netlist="* winlux_core, extracted by Magic"):
+    freq = np.logspace(6, np.log10(3e9), 200)
+    for number, corner in enumerate(CORNERS):
+        for ambient in ("0.0", "5e-05"):
+            folder = run_folder(root, "core_ac", f"{corner}_iamb_{ambient}", f".param iamb={ambient}\n",
+                                ".param iamb = 0\n", netlist)
+            for code in range(8):
+                pole = (200 + 40 * code + 10 * number) * 1e6
+                write_table(folder / f"ac_code{code}.txt", ["frequency", "zt"], freq,
+                            6000 / np.sqrt(1 + (freq / pole) ** 2))
+
+
+def write_chain(root, bench, bit_ns):
+    folder = run_folder(root, bench, "tt", deck=".param iamb = 50u\n.param ipp  = 20u\nvk2 k2 0 {vddd}\n")
+    bits = stimulus.chain_bits()
+    bit = bit_ns * 1e-9
+    start = stimulus.START_NS * 1e-9
+    time = np.linspace(0, start + (len(bits) + 1) * bit, 20 * len(bits))
+    knots, sent, eye = [0.0], [0.5], [0.0]
+    for k, value in enumerate(bits):
+        boundary = start + k * bit
+        knots += [boundary - bit / 10, boundary + bit / 10]
+        sent += [sent[-1], float(value)]
+        eye += [eye[-1], 0.08 if value else -0.08]
+    sent = np.interp(time, knots, sent)
+    eye = np.interp(time + bit / 4, knots, eye)
+    write_table(folder / "chain.txt", ["time", "v(bits)", "v(rx)", "eye"], time, sent, sent * 1.8, eye)
+
+
+def write_run(root):
+    write_core_ac(root)
+    write_chain(root, "chain", stimulus.BIT_NS)
+    write_chain(root, "chain_low", 40.0)
+
+
+def make_plots(*arguments):
+    return subprocess.run([sys.executable, str(GENERATOR), *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert result.stderr.startswith("make_plots: ")
+    assert message in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Plots
+# ---------------------------------------------------------------------------
+def test_plots_are_small_and_name_their_runs(tmp_path):
+    from PIL import Image
+
+    write_run(tmp_path / "run")
+    (tmp_path / "out").mkdir()
+    result = make_plots(tmp_path / "run", tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    for name in PLOTS:
+        path = tmp_path / "out" / name
+        assert path.stat().st_size < 100_000
+        with Image.open(path) as image:
+            assert image.size == (600, 400)
+            assert "extracted layout" in image.text["Source"]
+            assert "extracted layout" in image.text["Description"]
+            assert "make_plots.py" in image.text["Comment"]
+    with Image.open(tmp_path / "out" / "bandwidth.png") as image:
+        assert image.text["Source"].count("_iamb_0.0") == 5
+        assert "ff_hot_iamb_0.0" in image.text["Source"]
+    with Image.open(tmp_path / "out" / "eye_25.png") as image:
+        assert "spec/chain_low/tt" in image.text["Source"]
+        assert "25 Mb/s" in image.text["Title"]
+        assert "code 4" in image.text["Title"]
+        assert "20 uA pp on 50 uA ambient" in image.text["Description"]
+
+
+def test_schematic_run_says_so(tmp_path):
+    from PIL import Image
+
+    write_core_ac(tmp_path / "run", netlist="* winlux_core")
+    write_chain(tmp_path / "run", "chain", stimulus.BIT_NS)
+    write_chain(tmp_path / "run", "chain_low", 40.0)
+    result = make_plots(tmp_path / "run", tmp_path)
+    assert result.returncode == 0, result.stderr
+    with Image.open(tmp_path / "bandwidth.png") as image:
+        assert "winlux_core schematic" in image.text["Source"]
+        assert "extracted" not in image.text["Source"]
+
+
+# ---------------------------------------------------------------------------
+# Missing or garbled runs
+# ---------------------------------------------------------------------------
+def test_missing_run_root_fails(tmp_path):
+    assert_fails(make_plots(tmp_path / "absent", tmp_path), "holds no spec folder")
+
+
+def test_missing_corner_fails(tmp_path):
+    write_run(tmp_path)
+    for path in (tmp_path / "spec" / "core_ac" / "ss_hot_iamb_0.0").iterdir():
+        path.unlink()
+    (tmp_path / "spec" / "core_ac" / "ss_hot_iamb_0.0").rmdir()
+    assert_fails(make_plots(tmp_path, tmp_path), "no core_ac run at ss_hot iamb=0")
+
+
+def test_missing_code_file_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "spec" / "core_ac" / "ff_cold_iamb_0.0" / "ac_code6.txt").unlink()
+    assert_fails(make_plots(tmp_path, tmp_path), "ac_code6.txt is missing")
+
+
+def test_missing_chain_low_fails(tmp_path):
+    write_core_ac(tmp_path)
+    write_chain(tmp_path, "chain", stimulus.BIT_NS)
+    assert_fails(make_plots(tmp_path, tmp_path), "no chain_low run folder")
+
+
+def test_swapped_chain_rates_fail(tmp_path):
+    write_core_ac(tmp_path)
+    write_chain(tmp_path, "chain", 40.0)
+    write_chain(tmp_path, "chain_low", stimulus.BIT_NS)
+    assert_fails(make_plots(tmp_path, tmp_path), "is not the chain pattern at 5 ns a bit")
+
+
+def test_same_run_in_two_roots_fails(tmp_path):
+    write_run(tmp_path / "first")
+    write_core_ac(tmp_path / "second")
+    assert_fails(make_plots(tmp_path / "first", tmp_path / "second", tmp_path), "2 core_ac runs at tt")
+
+
+@pytest.mark.parametrize("netlist", ["", "* winlux_core, drawn somewhere"])
+def test_unknown_netlist_fails(tmp_path, netlist):
+    write_core_ac(tmp_path, netlist=netlist)
+    assert_fails(make_plots(tmp_path, tmp_path), "does not say how winlux_core was netlisted")
