@@ -146,10 +146,13 @@ def test_missing_code_file_fails(tmp_path):
     assert_fails(make_plots(tmp_path, tmp_path), "ac_code6.txt is missing")
 
 
-def test_missing_chain_low_fails(tmp_path):
+def test_missing_chain_low_fails_before_writing(tmp_path):
     write_core_ac(tmp_path)
     write_chain(tmp_path, "chain", stimulus.BIT_NS)
+    (tmp_path / "bandwidth.png").write_text("earlier plot")
     assert_fails(make_plots(tmp_path, tmp_path), "no chain_low run folder")
+    assert (tmp_path / "bandwidth.png").read_text() == "earlier plot"
+    assert not (tmp_path / "eye_200.png").exists()
 
 
 def test_swapped_chain_rates_fail(tmp_path):

@@ -23,17 +23,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from winlux import measure, post, stimulus                 # noqa: E402
-from winlux.measure import MeasureError                    # noqa: E402
 
-CORNERS   = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-COLOURS   = ["black", "tab:blue", "tab:purple", "tab:orange", "tab:red"]
-CODES     = range(8)
-AMBIENT   = 0.0
+CORNERS    = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+COLOURS    = ["black", "tab:blue", "tab:purple", "tab:orange", "tab:red"]
+CODES      = range(8)
+AMBIENT    = 0.0
+LOW_BIT_NS = 40.0
 EYE_POINTS = 400
-FIGURE    = (6.0, 4.0)
-DPI       = 100
-SCALES    = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-GENERATOR = "doc/plots/make_plots.py"
+FIGURE     = (6.0, 4.0)
+DPI        = 100
+SCALES     = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+GENERATOR  = "doc/plots/make_plots.py"
 
 
 class PlotError(ValueError):
@@ -142,40 +142,53 @@ def save(figure, path, title, caption, folders):
     plt.close(figure)
 
 
-def code_plots(roots, outdir):
+def run_file(run, name):
+    path = os.path.join(run["folder"], name)
+    if not os.path.isfile(path):
+        raise PlotError(f"{shown(path)} is missing")
+    return path
+
+
+def param(run, name):
+    if name not in run["params"]:
+        raise PlotError(f"{shown(run['folder'])}/run.sp sets no {name}")
+    return spice_number(run["params"][name])
+
+
+def code_figures(roots):
     runs = bench_runs(roots, "core_ac")
     chosen, bandwidths, transimpedances = [], {}, {}
     for corner in CORNERS:
         run = only_run(runs, "core_ac", corner, iamb=AMBIENT)
-        responses = np.array([post.code_response(os.path.join(run["folder"], f"ac_code{code}.txt"))
-                              for code in CODES])
+        responses = np.array([post.code_response(run_file(run, f"ac_code{code}.txt")) for code in CODES])
         bandwidths[corner] = responses[:, 0] / 1e6
         transimpedances[corner] = [measure.zt_dbohm(zt) for zt in responses[:, 1]]
         chosen.append(run)
     caption, folders = source(chosen)
     caption = f"Dark (iamb = 0), {caption}"
-
-    for name, title, unit, values in (
-            ("bandwidth.png", "3-dB bandwidth against code", "Bandwidth (MHz)", bandwidths),
+    return [("bandwidth.png", "3-dB bandwidth against code", "Bandwidth (MHz)", bandwidths, caption, folders),
             ("transimpedance.png", "Differential transimpedance at 10 MHz", "Transimpedance (dBohm)",
-             transimpedances)):
-        figure, axes = plt.subplots(figsize=FIGURE)
-        for corner, colour in zip(CORNERS, COLOURS):
-            axes.plot(list(CODES), values[corner], marker="o", markersize=3, color=colour, label=corner)
-        axes.set_xlabel("Code")
-        axes.set_ylabel(unit)
-        axes.set_xticks(list(CODES))
-        axes.grid(True, linewidth=0.3)
-        axes.legend(fontsize=8)
-        axes.set_title(title, fontsize=10)
-        save(figure, os.path.join(outdir, name), title, caption, folders)
+             transimpedances, caption, folders)]
+
+
+def draw_codes(path, title, unit, values, caption, folders):
+    figure, axes = plt.subplots(figsize=FIGURE)
+    for corner, colour in zip(CORNERS, COLOURS):
+        axes.plot(list(CODES), values[corner], marker="o", markersize=3, color=colour, label=corner)
+    axes.set_xlabel("Code")
+    axes.set_ylabel(unit)
+    axes.set_xticks(list(CODES))
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
+    axes.set_title(title, fontsize=10)
+    save(figure, path, title, caption, folders)
 
 
 # Each pair of counted bits becomes one trace, placed so that the middle of
 # the eye falls at 0.5 and 1.5 UI. The opening printed is the largest.
-def eye_plot(roots, outdir, bench, bit_ns, name):
+def eye_figure(roots, bench, bit_ns):
     run = only_run(bench_runs(roots, bench), bench, "tt")
-    table = os.path.join(run["folder"], "chain.txt")
+    table = run_file(run, "chain.txt")
     time, sent, rx, eye = post.read_table(table, 4).T
     bits = stimulus.chain_bits()
     bit = bit_ns * 1e-9
@@ -190,13 +203,18 @@ def eye_plot(roots, outdir, bench, bit_ns, name):
     pairs = stimulus.COUNTED // 2
     if origin + 2 * pairs * bit > time[-1]:
         raise PlotError(f"{shown(table)} ends before the last counted bit")
+    traces = [np.interp(origin + 2 * pair * bit + phase, time, eye) for pair in range(pairs)]
 
-    rate = 1e3 / bit_ns
-    title = f"s2d output eye, PRBS7 at {rate:g} Mb/s, code {run['code']}"
+    title = f"s2d output eye, PRBS7 at {1e3 / bit_ns:g} Mb/s, code {run['code']}"
+    light = f"{param(run, 'ipp') * 1e6:g} uA pp on {param(run, 'iamb') * 1e6:g} uA ambient"
+    caption, folders = source([run])
+    return phase / bit, traces, opening, title, f"tt, {light}, {caption}", folders
+
+
+def draw_eye(path, phase, traces, opening, title, caption, folders):
     figure, axes = plt.subplots(figsize=FIGURE)
-    for pair in range(pairs):
-        trace = np.interp(origin + 2 * pair * bit + phase, time, eye)
-        axes.plot(phase / bit, trace * 1e3, color="tab:blue", linewidth=0.5, alpha=0.35)
+    for trace in traces:
+        axes.plot(phase, trace * 1e3, color="tab:blue", linewidth=0.5, alpha=0.35)
     for centre in (0.5, 1.5):
         axes.axvline(centre, color="gray", linewidth=0.5, linestyle="--")
     axes.text(0.5, 0.5, f"{opening * 1e3:.0f} mV", transform=axes.get_xaxis_transform(), fontsize=8,
@@ -206,17 +224,14 @@ def eye_plot(roots, outdir, bench, bit_ns, name):
     axes.set_ylabel("s2dp - s2dn (mV)")
     axes.grid(True, linewidth=0.3)
     axes.set_title(title, fontsize=10)
-
-    params = run["params"]
-    light = (f"{spice_number(params['ipp']) * 1e6:g} uA pp on {spice_number(params['iamb']) * 1e6:g} uA ambient"
-             if "ipp" in params and "iamb" in params else "light as in the bench")
-    caption, folders = source([run])
-    save(figure, os.path.join(outdir, name), title, f"tt, {light}, {caption}", folders)
+    save(figure, path, title, caption, folders)
 
 
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
+# Every run is read before the first PNG is written, so that a missing run
+# leaves the committed plots as they were.
 def main(argv):
     if len(argv) < 2:
         raise PlotError("usage: python3 doc/plots/make_plots.py RUNROOT [RUNROOT ...] OUTDIR")
@@ -227,13 +242,18 @@ def main(argv):
     if not os.path.isdir(outdir):
         raise PlotError(f"{outdir} is not a folder")
 
-    code_plots(roots, outdir)
-    eye_plot(roots, outdir, "chain", stimulus.BIT_NS, "eye_200.png")
-    eye_plot(roots, outdir, "chain_low", 40.0, "eye_25.png")
+    codes = code_figures(roots)
+    eyes = [("eye_200.png", eye_figure(roots, "chain", stimulus.BIT_NS)),
+            ("eye_25.png",  eye_figure(roots, "chain_low", LOW_BIT_NS))]
+
+    for name, *figure in codes:
+        draw_codes(os.path.join(outdir, name), *figure)
+    for name, figure in eyes:
+        draw_eye(os.path.join(outdir, name), *figure)
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (ValueError, ArithmeticError, OSError, KeyError) as error:
+    except (ValueError, ArithmeticError, OSError) as error:
         sys.exit(f"make_plots: {error}")
