@@ -28,10 +28,10 @@ def write_table(path, names, *columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_folder(root, bench, name, header="", deck="", netlist="* winlux_core, extracted by Magic"):
+def run_folder(root, bench, name, header="", deck="", netlist="* winlux_core, extracted by Magic", mismatch=0):
     folder = root / "spec" / bench / name
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(f"* run at tt, 1.8 V, 27 C\n.param MC_MM_SWITCH=0\n{header}"
+    (folder / "run.sp").write_text(f"* run at tt, 1.8 V, 27 C\n.param MC_MM_SWITCH={mismatch}\n{header}"
                                    f".include cells.spice\n{deck}.end\n")
     (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{netlist}\n.subckt winlux_core\n")
     return folder
@@ -49,8 +49,9 @@ def write_core_ac(root, netlist="* winlux_core, extracted by Magic"):
                             6000 / np.sqrt(1 + (freq / pole) ** 2))
 
 
-def write_chain(root, bench, bit_ns):
-    folder = run_folder(root, bench, "tt", deck=".param iamb = 50u\n.param ipp  = 20u\nvk2 k2 0 {vddd}\n")
+def write_chain(root, bench, bit_ns, name="tt", mismatch=0):
+    folder = run_folder(root, bench, name, deck=".param iamb = 50u\n.param ipp  = 20u\nvk2 k2 0 {vddd}\n",
+                        mismatch=mismatch)
     bits = stimulus.chain_bits()
     bit = bit_ns * 1e-9
     start = stimulus.START_NS * 1e-9
@@ -110,6 +111,17 @@ def test_plots_are_small_and_name_their_runs(tmp_path):
         assert "25 Mb/s" in image.text["Title"]
         assert "code 4" in image.text["Title"]
         assert "20 uA pp on 50 uA ambient" in image.text["Description"]
+
+
+def test_mismatch_samples_are_left_out(tmp_path):
+    from PIL import Image
+
+    write_run(tmp_path)
+    write_chain(tmp_path, "chain", stimulus.BIT_NS, name="tt_sample_1", mismatch=1)
+    result = make_plots(tmp_path, tmp_path)
+    assert result.returncode == 0, result.stderr
+    with Image.open(tmp_path / "eye_200.png") as image:
+        assert image.text["Source"].startswith(f"{tmp_path}/spec/chain/tt (")
 
 
 def test_schematic_run_says_so(tmp_path):
