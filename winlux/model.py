@@ -42,6 +42,7 @@ RATES       = (25e6, 50e6, 100e6, 150e6, 200e6)
 SPAN_BITS   = 8
 MIN_SAMPLES = 32
 SIGMAS      = 3
+SHOWN_PP    = 3e-6
 AMPLITUDE   = (1e-9, 1e-3)
 
 # Threshold-voltage mismatch of one device, mV um, from the kit's models
@@ -442,8 +443,8 @@ def chains(workdir):
     return built, measured, standing
 
 
-def sensitivity_table(built):
-    return {(ambient, code, rate): Link(built[ambient, code], rate, ambient).sensitivity()
+def link_table(built, figure):
+    return {(ambient, code, rate): figure(Link(built[ambient, code], rate, ambient))
             for ambient in modelruns.AMBIENTS for code in modelruns.CODES for rate in RATES}
 
 
@@ -457,7 +458,7 @@ def figures(built, measured, standing, sigmas):
         tag = f"{round(ambient * 1e6)}ua"
         lines += [(f"bw_top_{tag}_mhz", model / 1e6), (f"bw_meas_{tag}_mhz", transistors / 1e6)]
 
-    table = sensitivity_table(built)
+    table = link_table(built, lambda link: link.sensitivity())
     dark, lit = modelruns.AMBIENTS[0], modelruns.AMBIENTS[-1]
     best = min(modelruns.CODES, key=lambda code: table[lit, code, FULL_RATE])
 
@@ -479,11 +480,11 @@ def figures(built, measured, standing, sigmas):
     return lines, table
 
 
-def write_table(path, table):
+def write_table(path, table, heading):
     with open(path, "w") as stream:
-        stream.write("ambient_ua code rate_mbps sensitivity_uapp\n")
+        stream.write(f"ambient_ua code rate_mbps {heading}\n")
         for (ambient, code, rate), value in sorted(table.items()):
-            stream.write(f"{ambient * 1e6:g} {code} {rate / 1e6:g} {value * 1e6:.6g}\n")
+            stream.write(f"{ambient * 1e6:g} {code} {rate / 1e6:g} {value:.6g}\n")
 
 
 def main():
@@ -493,7 +494,10 @@ def main():
         sigmas = pair_sigmas(stream.read())
     built, measured, standing = chains(workdir)
     lines, table = figures(built, measured, standing, sigmas)
-    write_table(os.path.join(workdir, "sensitivity.txt"), table)
+    write_table(os.path.join(workdir, "sensitivity.txt"),
+                {key: value * 1e6 for key, value in table.items()}, "sensitivity_uapp")
+    write_table(os.path.join(workdir, "ber.txt"),
+                link_table(built, lambda link: link.ber(SHOWN_PP)), f"ber_at_{SHOWN_PP * 1e6:g}uapp")
     for name, value in lines:
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
