@@ -15,7 +15,7 @@ from winlux import stimulus                                # noqa: E402
 
 GENERATOR = ROOT / "doc" / "plots" / "make_plots.py"
 CORNERS   = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-PLOTS     = ["bandwidth.png", "transimpedance.png", "eye_200.png", "eye_25.png"]
+PLOTS     = ["bandwidth.png", "transimpedance.png", "eye_200.png", "eye_25.png", "ber.png"]
 
 
 # ---------------------------------------------------------------------------
@@ -67,10 +67,22 @@ def write_chain(root, bench, bit_ns, name="tt", mismatch=0):
     write_table(folder / "chain.txt", ["time", "v(bits)", "v(rx)", "eye"], time, sent, sent * 1.8, eye)
 
 
+def write_model(root, rates=(25, 50, 100, 150, 200)):
+    folder = root / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench model\n* winlux_core, extracted by Magic\n")
+    lines = ["ambient_ua code rate_mbps ber_at_3uapp"]
+    for ambient in (0, 50):
+        for code in range(8):
+            lines += [f"{ambient} {code} {rate} {10.0 ** -(code + rate / 100)}" for rate in rates]
+    (folder / "ber.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_run(root):
     write_core_ac(root)
     write_chain(root, "chain", stimulus.BIT_NS)
     write_chain(root, "chain_low", 40.0)
+    write_model(root)
 
 
 def make_plots(*arguments):
@@ -130,6 +142,7 @@ def test_schematic_run_says_so(tmp_path):
     write_core_ac(tmp_path / "run", netlist="* winlux_core")
     write_chain(tmp_path / "run", "chain", stimulus.BIT_NS)
     write_chain(tmp_path / "run", "chain_low", 40.0)
+    write_model(tmp_path / "run")
     result = make_plots(tmp_path / "run", tmp_path)
     assert result.returncode == 0, result.stderr
     with Image.open(tmp_path / "bandwidth.png") as image:
@@ -184,3 +197,35 @@ def test_same_run_in_two_roots_fails(tmp_path):
 def test_unknown_netlist_fails(tmp_path, netlist):
     write_core_ac(tmp_path, netlist=netlist)
     assert_fails(make_plots(tmp_path, tmp_path), "does not say how winlux_core was netlisted")
+
+
+def test_ber_plot_names_the_model(tmp_path):
+    from PIL import Image
+
+    write_run(tmp_path / "run")
+    (tmp_path / "out").mkdir()
+    result = make_plots(tmp_path / "run", tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    with Image.open(tmp_path / "out" / "ber.png") as image:
+        assert "spec/model/tt" in image.text["Source"]
+        assert "behavioural model" in image.text["Description"]
+        assert "3 uA pp on 50 uA" in image.text["Title"]
+
+
+def test_missing_model_table_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "spec" / "model" / "tt" / "ber.txt").unlink()
+    (tmp_path / "out").mkdir()
+    assert_fails(make_plots(tmp_path, tmp_path / "out"), "ber.txt is missing")
+
+
+def test_model_table_missing_a_rate_fails(tmp_path):
+    write_core_ac(tmp_path)
+    write_chain(tmp_path, "chain", stimulus.BIT_NS)
+    write_chain(tmp_path, "chain_low", 40.0)
+    write_model(tmp_path)
+    table = tmp_path / "spec" / "model" / "tt" / "ber.txt"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(line for line in lines if not line.startswith("50 3 100 ")) + "\n")
+    (tmp_path / "out").mkdir()
+    assert_fails(make_plots(tmp_path, tmp_path / "out"), "lacks a rate of code 3")

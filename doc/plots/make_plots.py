@@ -5,7 +5,8 @@
 # Run from the project's root over one or more run roots, the folders that
 # hold spec/BENCH/RUN (build/signoff/winlux after a whole run):
 #   python3 doc/plots/make_plots.py build/signoff/winlux doc/plots
-# It writes bandwidth.png, transimpedance.png, eye_200.png and eye_25.png,
+# It writes bandwidth.png, transimpedance.png, eye_200.png, eye_25.png and
+# ber.png,
 # which are committed and must be regenerated rather than edited.
 import glob
 import os
@@ -29,6 +30,8 @@ COLOURS    = ["black", "tab:blue", "tab:purple", "tab:orange", "tab:red"]
 CODES      = range(8)
 AMBIENT    = 0.0
 LOW_BIT_NS = 40.0
+LIT        = 50.0
+BER_FLOOR  = 1e-30
 EYE_POINTS = 400
 FIGURE     = (6.0, 4.0)
 DPI        = 100
@@ -227,6 +230,52 @@ def draw_eye(path, phase, traces, opening, title, caption, folders):
     save(figure, path, title, caption, folders)
 
 
+# The model bench is a command with no deck, so its folder is found by the
+# corner alone and its netlist is read from cells.spice as for the others.
+def ber_figure(roots):
+    folders = sorted(folder for root in roots for folder in glob.glob(os.path.join(root, "spec", "model", "tt")))
+    if len(folders) != 1:
+        raise PlotError(f"{len(folders)} model runs at tt under {', '.join(shown(root) for root in roots)}")
+    folder = folders[0]
+    path = os.path.join(folder, "ber.txt")
+    if not os.path.isfile(path):
+        raise PlotError(f"{shown(path)} is missing")
+    table = post.read_table(path, 4)
+    heading = open(path).readline().split()[-1]
+    found = re.fullmatch(r"ber_at_([.0-9]+)uapp", heading)
+    if not found:
+        raise PlotError(f"{shown(path)} does not name its amplitude")
+
+    lit = table[table[:, 0] == LIT]
+    rates = np.unique(lit[:, 2])
+    curves = {}
+    for code in CODES:
+        rows = lit[lit[:, 1] == code]
+        if len(rows) != len(rates) or not np.array_equal(rows[:, 2], rates):
+            raise PlotError(f"{shown(path)} lacks a rate of code {code} at {LIT:g} uA")
+        curves[code] = np.maximum(rows[:, 3], BER_FLOOR)
+
+    run = {"root": os.path.dirname(os.path.dirname(os.path.dirname(folder))), "folder": folder,
+           "netlist": netlist(folder)}
+    caption, sources = source([run])
+    title = f"Model BER against rate and code, {found.group(1)} uA pp on {LIT:g} uA"
+    return rates, curves, title, f"tt, behavioural model from block runs, {caption}", sources
+
+
+def draw_ber(path, rates, curves, title, caption, folders):
+    figure, axes = plt.subplots(figsize=FIGURE)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(curves)))
+    for (code, values), colour in zip(curves.items(), colours):
+        axes.semilogy(rates, values, marker="o", markersize=3, color=colour, label=f"code {code}")
+    axes.axhline(1e-12, color="gray", linewidth=0.5, linestyle="--")
+    axes.set_xlabel("Data rate (Mb/s)")
+    axes.set_ylabel("Bit error rate")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
+    axes.set_title(title, fontsize=10)
+    save(figure, path, title, caption, folders)
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -245,11 +294,13 @@ def main(argv):
     codes = code_figures(roots)
     eyes = [("eye_200.png", eye_figure(roots, "chain", stimulus.BIT_NS)),
             ("eye_25.png",  eye_figure(roots, "chain_low", LOW_BIT_NS))]
+    ber = ber_figure(roots)
 
     for name, *figure in codes:
         draw_codes(os.path.join(outdir, name), *figure)
     for name, figure in eyes:
         draw_eye(os.path.join(outdir, name), *figure)
+    draw_ber(os.path.join(outdir, "ber.png"), *ber)
 
 
 if __name__ == "__main__":
