@@ -227,3 +227,69 @@ def test_block_runs_need_the_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     with pytest.raises(MeasureError):
         modelruns.simulate(str(tmp_path))
+
+
+def write_sweep(path, vin, out):
+    path.write_text("v-sweep v(out)\n" + "".join(f"{x:.6e} {y:.6e}\n" for x, y in zip(vin, out)))
+
+
+def test_thresholds_of_a_known_limiter(tmp_path):
+    up = np.linspace(-0.02, 0.02, 401)
+    down = up[::-1]
+    write_sweep(tmp_path / "hysteresis_up.txt", up, np.where(up > 1.5e-3, 1.8, 0.0))
+    write_sweep(tmp_path / "hysteresis_down.txt", down, np.where(down > -0.5e-3, 1.8, 0.0))
+    rising, falling = modelruns.read_thresholds(str(tmp_path), 1.8)
+    assert rising == pytest.approx(1.5e-3, abs=1e-4)
+    assert falling == pytest.approx(-0.5e-3, abs=1e-4)
+
+    # An inverting limiter gives the same thresholds
+    write_sweep(tmp_path / "hysteresis_up.txt", up, np.where(up > 1.5e-3, 0.0, 1.8))
+    write_sweep(tmp_path / "hysteresis_down.txt", down, np.where(down > -0.5e-3, 0.0, 1.8))
+    assert modelruns.read_thresholds(str(tmp_path), 1.8)[1] == pytest.approx(-0.5e-3, abs=1e-4)
+
+
+def test_limiter_that_never_switches_fails(tmp_path):
+    up = np.linspace(-0.02, 0.02, 401)
+    write_sweep(tmp_path / "hysteresis_up.txt", up, np.zeros_like(up))
+    write_sweep(tmp_path / "hysteresis_down.txt", up[::-1], np.zeros_like(up))
+    with pytest.raises(MeasureError):
+        modelruns.read_thresholds(str(tmp_path), 1.8)
+
+
+# ---------------------------------------------------------------------------
+# Whole link
+# ---------------------------------------------------------------------------
+def flat_chain(density, hysteresis=0.0):
+    unity = model.Transfer(np.array([1.0]), np.array([1.0]))
+    freq = np.logspace(3, 10, 2000)
+    return model.Chain(tia=single_pole(1e9, 1e4), loop_hz=1e3, degen=unity, lpf_hz=1e3, s2d=unity,
+                       limiter=unity, stage1=1.0, noise={"tia": np.full_like(freq, density)},
+                       noise_hz=freq, hysteresis=hysteresis)
+
+
+# PRBS7 holds 64 ones and 63 zeros, and the rate is the mean over both
+# levels, which moves the answer by under 2%.
+def test_sensitivity_of_a_wide_chain_is_two_q_sigma():
+    chain = flat_chain(1e-20)
+    link = model.Link(chain, 200e6, 0.0)
+    sigma = model.circuit_noise(chain) / 1e4
+    assert link.sensitivity() == pytest.approx(2 * 7.034 * sigma, rel=2e-2)
+
+
+def test_offset_and_hysteresis_cost_amplitude():
+    chain = flat_chain(1e-20)
+    plain = model.Link(chain, 200e6, 0.0).sensitivity()
+    # 10 mV at 10 kohm is 1 uA, so 2 uA more peak to peak
+    assert model.Link(chain, 200e6, 0.0).sensitivity(0.01) == pytest.approx(plain + 2e-6, rel=2e-2)
+    # Half the hysteresis acts against the changing bits only
+    hysteretic = model.Link(flat_chain(1e-20, hysteresis=0.02), 200e6, 0.0).sensitivity()
+    assert hysteretic == pytest.approx(plain + 2e-6, rel=2e-2)
+
+
+def test_channel_of_a_wide_chain_is_fast_and_clean():
+    link = model.Link(flat_chain(1e-20), 200e6, 0.0)
+    delay, flips = link.channel(10e-6)
+    assert 0 <= delay < 0.2e-9
+    assert not flips.any()
+    _, closed = link.channel(1e-6, offset=0.01)
+    assert closed.sum() in (63, 64)

@@ -25,7 +25,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from winlux import measure, modelruns
+from winlux import measure, modelruns, post
 from winlux.measure import MeasureError
 
 Q_ELECTRON  = 1.602176634e-19
@@ -135,6 +135,7 @@ class Chain:
     stage1:   float            # limiter's first-stage gain at F_REF
     noise:    dict             # input-referred block densities, A^2/Hz
     noise_hz: np.ndarray
+    hysteresis: float = 0.0    # limiter's, at its input, V
 
     def to_s2d(self, freq):
         return (self.tia(freq) * highpass(self.loop_hz)(freq) * self.degen(freq)
@@ -382,6 +383,11 @@ class Link:
         starts = np.arange(127) * self.per_bit
         # Unit margins: one row a decision instant, one column a bit
         self.margins = self.sign[None, :] * wave[(starts[None, :] + phases[:, None]) % len(wave)]
+        # The last decision moves the threshold by half the hysteresis, against
+        # a bit that changes and in favour of one that repeats
+        changes = self.bits != np.roll(self.bits, 1)
+        half = self.chain.hysteresis / 2 * abs(self.chain.limiter(F_REF))
+        self.threshold = np.where(changes, -half, half)
         self.circuit = circuit_noise(self.chain)
         self.shot = shot_gain(self.chain)
 
@@ -393,7 +399,7 @@ class Link:
     # decision instant is the one whose worst bit has the largest Q.
     def decide(self, amplitude, offset=0.0):
         sigma = self.sigma(amplitude)
-        margins = amplitude * self.margins + polarity(self.chain) * offset * self.sign
+        margins = amplitude * self.margins + polarity(self.chain) * offset * self.sign + self.threshold
         phase = int(np.argmax((margins / sigma).min(axis=1)))
         return phase, margins[phase], sigma
 
@@ -424,14 +430,16 @@ class Link:
     def channel(self, amplitude, offset=0.0):
         delay = self.latency()
         phase = round((delay + 0.5 / self.rate) * self.per_bit * self.rate)
-        margins = amplitude * self.margins[phase] + polarity(self.chain) * offset * self.sign
+        margins = (amplitude * self.margins[phase] + polarity(self.chain) * offset * self.sign
+                   + self.threshold)
         return delay, margins < 0
 
 
 # ---------------------------------------------------------------------------
 # Figures at one corner
 # ---------------------------------------------------------------------------
-def chains(workdir):
+def chains(workdir, vddd):
+    rising, falling = modelruns.read_thresholds(workdir, vddd)
     built, measured, standing = {}, {}, {}
     for ambient in modelruns.AMBIENTS:
         standing[ambient] = modelruns.read_offset(workdir, ambient)
@@ -439,6 +447,7 @@ def chains(workdir):
             ac_freq, nodes = modelruns.read_ac(workdir, ambient, code)
             noise_freq, noise = modelruns.read_noise(workdir, ambient, code)
             built[ambient, code] = build_chain(ac_freq, nodes, noise_freq, noise)
+            built[ambient, code].hysteresis = abs(rising - falling)
             measured[ambient, code] = (ac_freq, nodes["out"])
     return built, measured, standing
 
@@ -473,6 +482,7 @@ def figures(built, measured, standing, sigmas):
               ("sensitivity_0ua_uapp",    min(table[dark, code, FULL_RATE] for code in modelruns.CODES) * 1e6),
               ("sensitivity_code",        best),
               ("offset_sigma_mv",         random_input * 1e3),
+              ("hysteresis_mv",           use.hysteresis * 1e3),
               ("standing_offset_mv",      round(standing[lit] / abs(use.limiter(F_REF)) * 1e3, 4) + 0.0),
               ("sensitivity_offset_uapp", with_offset * 1e6),
               ("noise_na",                noise * 1e9),
@@ -492,7 +502,7 @@ def main():
     modelruns.simulate(workdir)
     with open(os.environ["SIGNOFF_NETLIST"]) as stream:
         sigmas = pair_sigmas(stream.read())
-    built, measured, standing = chains(workdir)
+    built, measured, standing = chains(workdir, post.supply("SIGNOFF_VDDD"))
     lines, table = figures(built, measured, standing, sigmas)
     write_table(os.path.join(workdir, "sensitivity.txt"),
                 {key: value * 1e6 for key, value in table.items()}, "sensitivity_uapp")

@@ -12,7 +12,7 @@ import subprocess
 
 import numpy as np
 
-from winlux.measure import MeasureError
+from winlux.measure import MeasureError, crossings
 from winlux.post import environment, read_table, supply
 
 AMBIENTS   = (0.0, 50e-6)
@@ -22,6 +22,7 @@ AC_START   = 1e3
 AC_STOP    = 5e9
 PER_DECADE = 40
 TIME_LIMIT = 1800
+HYSTERESIS_SPAN = 20e-3
 
 CELLS = ["winlux_core", "winlux_limiter", "winlux_bias", "winlux_testref",
          "winlux_fesupply", "winlux_dcloop", "winlux_testsrc"]
@@ -85,7 +86,8 @@ def deck(header, netlist, top, vdd, vddd):
         lines += [f"alter vk{bit} dc = {vddd if USE_CODE >> bit & 1 else 0}" for bit in range(3)]
         lines += ["dc idark 1n 1.1n 0.1n",
                   f"let offset = {NODES['lim']}",
-                  f"wrdata dc_{tag(ambient, USE_CODE)}.txt offset"]
+                  "let common = (v(xdut.s2dp) + v(xdut.s2dn)) / 2",
+                  f"wrdata dc_{tag(ambient, USE_CODE)}.txt offset common"]
         for code in CODES:
             name = tag(ambient, code)
             lines += [f"alter vk{bit} dc = {vddd if code >> bit & 1 else 0}" for bit in range(3)]
@@ -104,36 +106,72 @@ def deck(header, netlist, top, vdd, vddd):
     return "\n".join(lines)
 
 
+# The limiter alone, on its own bias cell and at the s2d's output common
+# mode, swept up and then down in differential input. A DC sweep starts each
+# point from the last, so the two sweeps switch at the two thresholds.
+def hysteresis_deck(header, netlist, vdd, vddd, common):
+    step = HYSTERESIS_SPAN / 400
+    return "\n".join([
+        "hysteresis: limiter thresholds for the Winlux behavioural model",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vdda   vdda  0     {vdd}",
+        f"vddd   vddd  0     {vddd}",
+        f"vcm    cm    0     {common:.6g}",
+        "vdiff  dp    cm    0",
+        "ediff  dm    cm    dp    cm   -1",
+        "xbias  vdda  0     nc1   nc2   nc3   nc4   ib    nc5   winlux_bias",
+        "xlim   vdda  vddd  0     dp    dm    out   ib          winlux_limiter",
+        "clim   out   0     20f",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vdiff {-HYSTERESIS_SPAN:g} {HYSTERESIS_SPAN:g} {step:g}",
+        "wrdata hysteresis_up.txt v(out)",
+        f"dc vdiff {HYSTERESIS_SPAN:g} {-HYSTERESIS_SPAN:g} {-step:g}",
+        "wrdata hysteresis_down.txt v(out)",
+        ".endc",
+        ".end",
+        ""])
+
+
 # ---------------------------------------------------------------------------
 # Run and read
 # ---------------------------------------------------------------------------
+def run_deck(workdir, name, text):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise MeasureError("ngspice is not on PATH")
+    with open(os.path.join(workdir, f"{name}.sp"), "w") as stream:
+        stream.write(text)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as stream:
+        stream.write("set num_threads=1\n")
+
+    ran = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
+                         text=True, timeout=TIME_LIMIT)
+    with open(os.path.join(workdir, f"{name}.log"), "w") as stream:
+        stream.write(ran.stdout + ran.stderr)
+    failed = re.search(r"^\s*(error|fatal)\b.*$", ran.stdout + ran.stderr,
+                       re.IGNORECASE | re.MULTILINE)
+    if ran.returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit status {ran.returncode}"
+        raise MeasureError(f"the block runs failed: {reason} ({name}.log)")
+
+
 def simulate(workdir, root="."):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise MeasureError(f"{path} is missing")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise MeasureError("ngspice is not on PATH")
+    vdd, vddd = supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDD")
 
     top = os.path.abspath(os.path.join(root, "circuits", "winlux_analog.spice"))
-    text = deck(header, netlist, top, supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDD"))
-    path = os.path.join(workdir, "model.sp")
-    with open(path, "w") as stream:
-        stream.write(text)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as stream:
-        stream.write("set num_threads=1\n")
-
-    ran = subprocess.run([ngspice, "-b", "model.sp"], cwd=workdir, capture_output=True,
-                         text=True, timeout=TIME_LIMIT)
-    with open(os.path.join(workdir, "model.log"), "w") as stream:
-        stream.write(ran.stdout + ran.stderr)
-    failed = re.search(r"^\s*(error|fatal)\b.*$", ran.stdout + ran.stderr,
-                       re.IGNORECASE | re.MULTILINE)
-    if ran.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit status {ran.returncode}"
-        raise MeasureError(f"the block runs failed: {reason} (model.log)")
+    run_deck(workdir, "model", deck(header, netlist, top, vdd, vddd))
+    common = read_common(workdir, AMBIENTS[-1])
+    run_deck(workdir, "hysteresis", hysteresis_deck(header, netlist, vdd, vddd, common))
 
 
 def read_ac(workdir, ambient, code):
@@ -145,8 +183,26 @@ def read_ac(workdir, ambient, code):
 
 # Standing voltage at the decision node, the systematic offset carried there
 def read_offset(workdir, ambient):
-    _, offset = read_table(os.path.join(workdir, f"dc_{tag(ambient, USE_CODE)}.txt"), 2).T
+    _, offset, _ = read_table(os.path.join(workdir, f"dc_{tag(ambient, USE_CODE)}.txt"), 3).T
     return float(offset[0])
+
+
+def read_common(workdir, ambient):
+    _, _, common = read_table(os.path.join(workdir, f"dc_{tag(ambient, USE_CODE)}.txt"), 3).T
+    return float(common[0])
+
+
+# Inputs where the output crosses half its supply in the rising and in the
+# falling sweep of the input
+def read_thresholds(workdir, vddd):
+    thresholds = []
+    for name in ("up", "down"):
+        vin, out = read_table(os.path.join(workdir, f"hysteresis_{name}.txt"), 2).T
+        found = np.concatenate([crossings(vin, out, vddd / 2, True), crossings(vin, out, vddd / 2, False)])
+        if len(found) != 1:
+            raise MeasureError(f"the limiter switches {len(found)} times in its {name} sweep")
+        thresholds.append(float(found[0]))
+    return tuple(thresholds)
 
 
 def read_noise(workdir, ambient, code):
