@@ -4,81 +4,61 @@
 `timescale 1ns/1ps
 
 // ---------------------------------------------------------------------------
-// winlux_test_checker    PRBS7 lock and error count
+// winlux_test_checker    PRBS7 lock and local reference
 // ---------------------------------------------------------------------------
 module winlux_test_checker #(
-  parameter int LOCK_RUN   = 16,
-  parameter int LOCK_LIMIT = 381
+  parameter int LOCK_RUN = 16
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       run,
   input  logic       data,
-  output logic       finished,
-  output logic [7:0] errors
+  output logic       locked,
+  output logic [6:0] reference,
+  output logic       miss
 );
 
-  localparam int WINDOW        = 127;
-  localparam int RUN_WIDTH     = $clog2(LOCK_RUN + 1);
-  localparam int SEARCH_WIDTH  = $clog2(LOCK_LIMIT + 1);
+  localparam int RUN_WIDTH = $clog2(LOCK_RUN + 1);
 
-  logic [6:0]              history;
-  logic [6:0]              reference;
-  logic [RUN_WIDTH-1:0]    streak;
-  logic [SEARCH_WIDTH-1:0] searched;
-  logic [6:0]              counted;
-  logic                    locked;
+  logic [6:0]           history;
+  logic [2:0]           filled;
+  logic [RUN_WIDTH-1:0] streak;
 
   wire predicted = history[5] ^ history[6];
   wire expected  = reference[5] ^ reference[6];
 
-  // A zero history predicts zero, so a stuck-low input would match forever.
-  wire agrees    = (history != 7'd0) && (data == predicted);
+  // Only bits taken in this run are judged, and a zero history predicts
+  // zero, so a stuck-low input would match forever.
+  wire agrees    = (filled == 3'd7) && (history != 7'd0) && (data == predicted);
   wire lock_now  = agrees && (streak == RUN_WIDTH'(LOCK_RUN - 1));
 
-  // Received history
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      history <= 7'd0;
-    else
-      history <= {history[5:0], data};
+  assign miss = (data != expected);
 
-  // Lock search and counted window
+  // History and reference hold still between runs
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      reference <= 7'd0;
+      history   <= 7'd0;
+      filled    <= 3'd0;
       streak    <= '0;
-      searched  <= '0;
-      counted   <= 7'd0;
       locked    <= 1'b0;
-      finished  <= 1'b0;
-      errors    <= 8'd0;
+      reference <= 7'd0;
     end else if (!run) begin
-      reference <= 7'd0;
-      streak    <= '0;
-      searched  <= '0;
-      counted   <= 7'd0;
-      locked    <= 1'b0;
-      finished  <= 1'b0;
-      errors    <= 8'd0;
-    end else if (!finished) begin
+      filled <= 3'd0;
+      streak <= '0;
+      locked <= 1'b0;
+    end else begin
+      history <= {history[5:0], data};
+      if (filled != 3'd7)
+        filled <= filled + 3'd1;
+
       if (!locked) begin
-        streak   <= agrees ? streak + 1'b1 : '0;
-        searched <= searched + 1'b1;
+        streak <= agrees ? streak + 1'b1 : '0;
         if (lock_now) begin
           locked    <= 1'b1;
           reference <= {history[5:0], data};
-        end else if (searched == SEARCH_WIDTH'(LOCK_LIMIT - 1)) begin
-          finished <= 1'b1;
-          errors   <= 8'd255;
         end
       end else begin
         reference <= {reference[5:0], expected};
-        counted   <= counted + 1'b1;
-        if (data != expected && errors != 8'd255)
-          errors <= errors + 1'b1;
-        if (counted == 7'(WINDOW - 1))
-          finished <= 1'b1;
       end
     end
 
@@ -195,24 +175,27 @@ module winlux_test #(
   output logic       done
 );
 
-  localparam int FRAME        = 67;
-  localparam int SETTLE_WIDTH = $clog2(SETTLE + 1);
+  localparam int FRAME       = 67;
+  localparam int WINDOW      = 127;
+  localparam int LONGEST     = (SETTLE > LOCK_LIMIT) ? SETTLE : LOCK_LIMIT;
+  localparam int TIMER_WIDTH = $clog2(((LONGEST > WINDOW) ? LONGEST : WINDOW) + 1);
 
   typedef enum logic [2:0] {
     IDLE,
     SETTLING,
-    MEASURING,
+    SEARCHING,
+    COUNTING,
     LAUNCHING,
     RANKING,
     SENDING,
     FINISHED
   } state_t;
 
-  state_t                  state;
-  logic [SETTLE_WIDTH-1:0] timer;
-  logic [2:0]              code_under_test;
-  logic [7:0]              counts [8];
-  logic [6:0]              position;
+  state_t                 state;
+  logic [TIMER_WIDTH-1:0] timer;
+  logic [2:0]             code_under_test;
+  logic                   sweeping;
+  logic [FRAME-1:0]       frame;
 
   // -------------------------------------------------------------------------
   // Reset
@@ -231,6 +214,30 @@ module winlux_test #(
     end
 
   // -------------------------------------------------------------------------
+  // Pin synchronisers
+  // -------------------------------------------------------------------------
+  logic test_early, test_mode;
+  logic start_early, start_seen, start_last;
+
+  always_ff @(posedge tclk or negedge reset_n)
+    if (!reset_n) begin
+      test_early  <= 1'b0;
+      test_mode   <= 1'b0;
+      start_early <= 1'b0;
+      start_seen  <= 1'b0;
+      start_last  <= 1'b0;
+    end else begin
+      test_early  <= test_en;
+      test_mode   <= test_early;
+      start_early <= start;
+      start_seen  <= start_early;
+      start_last  <= start_seen;
+    end
+
+  // A run begins on a rising edge of start, so a long pulse gives one run
+  wire begin_run = test_mode && start_seen && !start_last;
+
+  // -------------------------------------------------------------------------
   // PRBS7 transmitter
   // -------------------------------------------------------------------------
   logic [6:0] pattern;
@@ -240,7 +247,7 @@ module winlux_test #(
     if (!reset_n) begin
       pattern <= 7'h7f;
       tx_bit  <= 1'b0;
-    end else if (!test_en) begin
+    end else if (!test_mode) begin
       pattern <= 7'h7f;
       tx_bit  <= 1'b0;
     end else begin
@@ -262,7 +269,7 @@ module winlux_test #(
       rise_early  <= 1'b0;
       rise_sample <= 1'b0;
       fall_sample <= 1'b0;
-    end else begin
+    end else if (test_mode) begin
       rise_early  <= rx_data;
       rise_sample <= rise_early;
       fall_sample <= fall_early;
@@ -271,46 +278,78 @@ module winlux_test #(
   always_ff @(negedge tclk or negedge reset_n)
     if (!reset_n)
       fall_early <= 1'b0;
-    else
+    else if (test_mode)
       fall_early <= rx_data;
 
   // -------------------------------------------------------------------------
   // Checkers
   // -------------------------------------------------------------------------
-  wire        measuring = (state == MEASURING);
-  logic       rise_finished, fall_finished;
-  logic [7:0] rise_errors, fall_errors;
+  wire        checking = (state == SEARCHING) || (state == COUNTING);
+  logic       rise_locked, fall_locked;
+  logic [6:0] rise_reference, fall_reference;
+  logic       rise_miss, fall_miss;
 
-  winlux_test_checker #(.LOCK_RUN(LOCK_RUN), .LOCK_LIMIT(LOCK_LIMIT)) rise_checker (
-    .clk      (tclk),
-    .rst_n    (reset_n),
-    .run      (measuring),
-    .data     (rise_sample),
-    .finished (rise_finished),
-    .errors   (rise_errors)
+  winlux_test_checker #(.LOCK_RUN(LOCK_RUN)) rise_checker (
+    .clk       (tclk),
+    .rst_n     (reset_n),
+    .run       (checking),
+    .data      (rise_sample),
+    .locked    (rise_locked),
+    .reference (rise_reference),
+    .miss      (rise_miss)
   );
 
-  winlux_test_checker #(.LOCK_RUN(LOCK_RUN), .LOCK_LIMIT(LOCK_LIMIT)) fall_checker (
-    .clk      (tclk),
-    .rst_n    (reset_n),
-    .run      (measuring),
-    .data     (fall_sample),
-    .finished (fall_finished),
-    .errors   (fall_errors)
+  winlux_test_checker #(.LOCK_RUN(LOCK_RUN)) fall_checker (
+    .clk       (tclk),
+    .rst_n     (reset_n),
+    .run       (checking),
+    .data      (fall_sample),
+    .locked    (fall_locked),
+    .reference (fall_reference),
+    .miss      (fall_miss)
   );
 
-  wire [7:0] fewer = (fall_errors < rise_errors) ? fall_errors : rise_errors;
+  // -------------------------------------------------------------------------
+  // Error counts
+  // -------------------------------------------------------------------------
+  // The falling-edge sample is taken half a cycle after the rising one, so
+  // it holds the same transmitted bit or the next. In the second case its
+  // reference is one step ahead, and its misses are delayed by one cycle so
+  // that both counts cover the same 127 transmitted bits.
+  logic       rise_used, fall_used, fall_ahead;
+  logic       fall_miss_late;
+  logic [6:0] rise_errors, fall_errors;
+
+  wire fall_counted = fall_ahead ? fall_miss_late : fall_miss;
+
+  always_ff @(posedge tclk or negedge reset_n)
+    if (!reset_n)
+      fall_miss_late <= 1'b0;
+    else if (checking)
+      fall_miss_late <= fall_miss;
+
+  logic [7:0] result;
+
+  always_comb
+    if (rise_used && fall_used)
+      result = {1'b0, (fall_errors < rise_errors) ? fall_errors : rise_errors};
+    else if (rise_used)
+      result = {1'b0, rise_errors};
+    else
+      result = {1'b0, fall_errors};
 
   // -------------------------------------------------------------------------
-  // Ranking and frame
+  // Ranking
   // -------------------------------------------------------------------------
+  // The frame register holds the eight counts, code 0 first, above the best
+  // code, and shifts out through sdo.
   logic [63:0] count_table;
   logic        ranking;
   logic [2:0]  best;
 
   always_comb
     for (int i = 0; i < 8; i++)
-      count_table[8*i +: 8] = counts[i];
+      count_table[8*i +: 8] = frame[FRAME-1-8*i -: 8];
 
   winlux_test_rank rank (
     .clk    (tclk),
@@ -321,70 +360,116 @@ module winlux_test #(
     .best   (best)
   );
 
-  wire [FRAME-1:0] frame = {counts[0], counts[1], counts[2], counts[3],
-                            counts[4], counts[5], counts[6], counts[7], best};
-
   // -------------------------------------------------------------------------
   // Run control
   // -------------------------------------------------------------------------
-  // The sweep pin is sampled by nothing yet, so a sweep run measures the
-  // code pins alone.
+  // A code that never locks keeps the 255 preset in its slot
+  wire last_code = !sweeping || code_under_test == 3'd7;
+
   always_ff @(posedge tclk or negedge reset_n)
     if (!reset_n) begin
       state           <= IDLE;
       timer           <= '0;
       code_under_test <= 3'd0;
-      for (int i = 0; i < 8; i++)
-        counts[i] <= 8'd255;
-      position        <= 7'd0;
+      sweeping        <= 1'b0;
+      rise_used       <= 1'b0;
+      fall_used       <= 1'b0;
+      fall_ahead      <= 1'b0;
+      rise_errors     <= 7'd0;
+      fall_errors     <= 7'd0;
+      frame           <= '1;
       sdo             <= 1'b0;
       done            <= 1'b0;
-    end else if (!test_en) begin
-      state    <= IDLE;
-      position <= 7'd0;
-      sdo      <= 1'b0;
-      done     <= 1'b0;
-    end else if (start) begin
-      state           <= SETTLING;
+    end else if (!test_mode) begin
+      state           <= IDLE;
       timer           <= '0;
       code_under_test <= code;
-      for (int i = 0; i < 8; i++)
-        counts[i] <= 8'd255;
-      position        <= 7'd0;
+      sdo             <= 1'b0;
+      done            <= 1'b0;
+    end else if (begin_run) begin
+      state           <= SETTLING;
+      timer           <= '0;
+      code_under_test <= sweep ? 3'd0 : code;
+      sweeping        <= sweep;
+      frame           <= '1;
       sdo             <= 1'b0;
       done            <= 1'b0;
     end else begin
       case (state)
-        SETTLING:
-          if (timer == SETTLE_WIDTH'(SETTLE - 1))
-            state <= MEASURING;
-          else
-            timer <= timer + 1'b1;
+        // Idle code select follows the pins, one cycle late
+        IDLE:
+          code_under_test <= code;
 
-        MEASURING:
-          if (rise_finished && fall_finished) begin
-            counts[code_under_test] <= fewer;
-            state                   <= LAUNCHING;
+        // The first sample a checker takes is SETTLE cycles after the code
+        // change, two edges before the first search step.
+        SETTLING:
+          if (timer == TIMER_WIDTH'(SETTLE)) begin
+            state <= SEARCHING;
+            timer <= '0;
+          end else begin
+            timer <= timer + 1'b1;
+          end
+
+        // Lock search, LOCK_LIMIT bits including the seven that fill each
+        // history. A checker that locks only on the last of them is not used.
+        SEARCHING:
+          if ((rise_locked && fall_locked) || timer == TIMER_WIDTH'(LOCK_LIMIT)) begin
+            if (rise_locked || fall_locked) begin
+              state       <= COUNTING;
+              rise_used   <= rise_locked;
+              fall_used   <= fall_locked;
+              fall_ahead  <= (fall_reference != rise_reference);
+              rise_errors <= 7'd0;
+              fall_errors <= 7'd0;
+            end else if (last_code) begin
+              state <= LAUNCHING;
+            end else begin
+              state           <= SETTLING;
+              code_under_test <= code_under_test + 3'd1;
+            end
+            timer <= '0;
+          end else begin
+            timer <= timer + 1'b1;
+          end
+
+        // One PRBS7 period, then the count is stored and the next code set
+        COUNTING:
+          if (timer == TIMER_WIDTH'(WINDOW)) begin
+            frame[FRAME-1-8*code_under_test -: 8] <= result;
+            timer <= '0;
+            if (last_code) begin
+              state <= LAUNCHING;
+            end else begin
+              state           <= SETTLING;
+              code_under_test <= code_under_test + 3'd1;
+            end
+          end else begin
+            timer       <= timer + 1'b1;
+            rise_errors <= rise_errors + 7'(rise_miss);
+            fall_errors <= fall_errors + 7'(fall_counted);
           end
 
         LAUNCHING:
           state <= RANKING;
 
+        // The frame's first bit leaves with done
         RANKING:
           if (!ranking) begin
-            sdo      <= frame[FRAME-1];
-            position <= 7'd1;
-            done     <= 1'b1;
-            state    <= SENDING;
+            sdo   <= frame[FRAME-1];
+            frame <= {frame[FRAME-2:3], best, 1'b0};
+            timer <= TIMER_WIDTH'(1);
+            done  <= 1'b1;
+            state <= SENDING;
           end
 
         SENDING:
-          if (position == 7'(FRAME)) begin
+          if (timer == TIMER_WIDTH'(FRAME)) begin
             sdo   <= 1'b0;
             state <= FINISHED;
           end else begin
-            sdo      <= frame[FRAME - 1 - position];
-            position <= position + 1'b1;
+            sdo   <= frame[FRAME-1];
+            frame <= {frame[FRAME-2:0], 1'b0};
+            timer <= timer + 1'b1;
           end
 
         default: ;
@@ -394,7 +479,11 @@ module winlux_test #(
   // -------------------------------------------------------------------------
   // Code select
   // -------------------------------------------------------------------------
-  // Normal mode passes the pins straight through because tclk may be stopped.
-  assign code_sel = (test_en && state != IDLE) ? code_under_test : code;
+  // The select is the synchronised mode gated by the pin itself. Leaving test
+  // mode reaches code_sel at once, so normal mode follows the pins with tclk
+  // stopped, and entering it waits for the synchroniser, by which time
+  // code_under_test already holds the pins. In test mode code_sel changes
+  // only with that register.
+  assign code_sel = (test_en && test_mode) ? code_under_test : code;
 
 endmodule

@@ -6,8 +6,9 @@
 
 localparam realtime PERIOD       = 5.0;
 localparam int      FRAME_BITS   = 67;
-// A run takes the settling wait (3072 cycles by default), the lock search
-// (up to 381) and the 127-bit window, so done must rise within 6000 cycles.
+// A code takes the settling wait (3072 cycles by default), the lock search
+// (up to 381) and the 127-bit window, so done must rise within 6000 cycles
+// of a single-code start and eight times that of a sweep.
 localparam int      DONE_TIMEOUT = 6000;
 
 int failures = 0;
@@ -44,7 +45,11 @@ task automatic reset_dut();
   repeat (4) @(negedge tclk);
 endtask
 
-// Inputs change on the falling edge, away from the sampling edge
+// Inputs change on the falling edge, away from the sampling edge. start is
+// seen through two synchroniser flops, so the run begins on the third rising
+// edge that finds it high, and the task returns just after that edge.
+localparam int SYNC_EDGES = 2;
+
 task automatic pulse_start(input logic [2:0] value, input logic sweep_value);
   @(negedge tclk);
   code  = value;
@@ -52,6 +57,7 @@ task automatic pulse_start(input logic [2:0] value, input logic sweep_value);
   start = 1'b1;
   @(negedge tclk);
   start = 1'b0;
+  repeat (SYNC_EDGES) @(negedge tclk);
 endtask
 
 // ---------------------------------------------------------------------------
@@ -64,11 +70,13 @@ task automatic read_frame(output logic [7:0][7:0] counts, output logic [2:0] bes
                           output int latency);
   logic [FRAME_BITS-1:0] frame;
   int                    cycles;
+  int                    timeout;
 
   latency = -1;
   frame   = '0;
   cycles  = 0;
-  while (cycles < DONE_TIMEOUT && done !== 1'b1) begin
+  timeout = (sweep === 1'b1) ? 8 * DONE_TIMEOUT : DONE_TIMEOUT;
+  while (cycles < timeout && done !== 1'b1) begin
     @(posedge tclk);
     #0.1;
     cycles++;

@@ -85,15 +85,14 @@ module tb_errors;
             end
           end
           1: begin
-            wait (dut.state == dut.MEASURING);
+            wait (dut.state == dut.SEARCHING);
             repeat (5) @(posedge tclk);
             invert_bit();
 
-            // A clean search locks after exactly LOCK_RUN bits
+            // A clean search locks after the 7 history bits and LOCK_RUN more
             wait_locked(0);
-            expect_true(dut.rise_checker.searched > 16 && dut.fall_checker.searched > 16,
-                        $sformatf("%s: lock not delayed (%0d and %0d bits)", label,
-                                  dut.rise_checker.searched, dut.fall_checker.searched));
+            expect_true(dut.timer > 7 + 16,
+                        $sformatf("%s: lock not delayed (%0d bits)", label, dut.timer));
           end
           default: begin
             wait_locked(10);
@@ -110,7 +109,7 @@ module tb_errors;
       end
 
       begin
-        wait (dut.rise_finished === 1'b1 && dut.fall_finished === 1'b1);
+        wait (dut.state == dut.COUNTING && dut.timer == 127);
         #0.1;
         rise_errors = dut.rise_errors;
         fall_errors = dut.fall_errors;

@@ -26,15 +26,13 @@ module tb_loopback;
   // ---------------------------------------------------------------------------
   // Window length, counted from inside the checkers
   // ---------------------------------------------------------------------------
-  int compared_rise = 0;
-  int compared_fall = 0;
+  localparam int FILL = 7;
 
-  always @(posedge tclk) begin
-    if (dut.rise_checker.run && dut.rise_checker.locked && !dut.rise_checker.finished)
-      compared_rise++;
-    if (dut.fall_checker.run && dut.fall_checker.locked && !dut.fall_checker.finished)
-      compared_fall++;
-  end
+  int compared = 0;
+
+  always @(posedge tclk)
+    if (dut.state == dut.COUNTING && dut.timer != 127)
+      compared++;
 
   // ---------------------------------------------------------------------------
   // One single-code run
@@ -47,34 +45,42 @@ module tb_loopback;
 
     delay = loop_delay;
     repeat (20) @(negedge tclk);
-    compared_rise = 0;
-    compared_fall = 0;
+    compared = 0;
     pulse_start(tested, sweep_value);
 
     // code_sel holds the sampled code while the pins move
     code = ~tested;
     @(negedge tclk);
-    expect_true(code_sel == tested, "code_sel holds the code under test");
+    expect_true(code_sel == (sweep_value ? 3'd0 : tested), "code_sel holds the code under test");
     expect_true(done === 1'b0, "done cleared by start");
 
     fork
       read_frame(counts, best, latency);
 
-      // A clean stream locks on exactly LOCK_RUN bits
+      // A clean stream locks on exactly LOCK_RUN bits after the history fills
       begin
         wait (dut.rise_checker.locked === 1'b1 && dut.fall_checker.locked === 1'b1);
-        expect_true(dut.rise_checker.searched == 16 && dut.fall_checker.searched == 16,
-                    $sformatf("lock after %0d and %0d bits, expected 16",
-                              dut.rise_checker.searched, dut.fall_checker.searched));
+        expect_true(dut.state == dut.SEARCHING && dut.timer == FILL + 16,
+                    $sformatf("lock after %0d bits, expected %0d", dut.timer, FILL + 16));
       end
     join
-    expect_single(counts, best, tested, 8'd0, tested);
-    expect_true(compared_rise == 127 && compared_fall == 127,
-                $sformatf("windows of %0d and %0d bits, expected 127",
-                          compared_rise, compared_fall));
-    expect_true(code_sel == tested, "code_sel after the run");
-    expect_true(latency > SETTLE + 16 + 127 && latency < SETTLE + 381 + 127 + 30,
-                $sformatf("run took %0d cycles", latency));
+    if (sweep_value) begin
+      // Eight clean codes tie, so the centre of 0 to 7 rounds up to 4
+      for (int i = 0; i < 8; i++)
+        expect_true(counts[i] == 8'd0, $sformatf("count[%0d] is %0d", i, counts[i]));
+      expect_true(best == 3'd4, $sformatf("best code is %0d, expected 4", best));
+      expect_true(compared == 8 * 127,
+                  $sformatf("windows of %0d bits, expected %0d", compared, 8 * 127));
+      expect_true(code_sel == 3'd7, "code_sel holds the last code after a sweep");
+      expect_true(latency > 8 * (SETTLE + 16 + 127) && latency < 8 * (SETTLE + 381 + 127 + 30),
+                  $sformatf("sweep took %0d cycles", latency));
+    end else begin
+      expect_single(counts, best, tested, 8'd0, tested);
+      expect_true(compared == 127, $sformatf("window of %0d bits, expected 127", compared));
+      expect_true(code_sel == tested, "code_sel after the run");
+      expect_true(latency > SETTLE + 16 + 127 && latency < SETTLE + 381 + 127 + 30,
+                  $sformatf("run took %0d cycles", latency));
+    end
     $display("  code %0d sweep %0b delay %.1f ns: count %0d, best %0d, %0d cycles",
              tested, sweep_value, loop_delay, counts[tested], best, latency);
   endtask

@@ -32,11 +32,11 @@ module tb_modes;
   // ---------------------------------------------------------------------------
   // Transmitter capture
   // ---------------------------------------------------------------------------
-  // Bit n is taken in the n-th cycle after test_en is first seen high.
+  // Bit n is taken in the n-th cycle after test_en leaves its synchroniser.
   task automatic capture(output logic [SENT-1:0] bits);
     @(negedge tclk);
     test_en = 1'b1;
-    @(posedge tclk);
+    repeat (1 + SYNC_EDGES) @(posedge tclk);
     for (int n = 0; n < SENT; n++) begin
       @(negedge tclk);
       bits[n] = tx_bit;
@@ -104,6 +104,9 @@ module tb_modes;
     capture(first_bits);
     check_prbs(first_bits);
     code = 3'd6;
+    #0.2;
+    expect_true(code_sel !== 3'd6, "code_sel registered in test mode");
+    @(posedge tclk);
     #0.2;
     expect_true(code_sel === 3'd6, "code_sel follows code in test mode before a run");
     @(negedge tclk);

@@ -114,7 +114,7 @@ module tb_reset;
     repeat (2) @(negedge tclk);
 
     // A run after the abort completes
-    pulse_start(3'd4, 1'b1);
+    pulse_start(3'd4, 1'b0);
     read_frame(counts, best, latency);
     expect_single(counts, best, 3'd4, 8'd0, 3'd4);
 
