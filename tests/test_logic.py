@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "winlux_test.sv"
 BENCH_DIR = ROOT / "tests" / "logic"
 
-BENCHES = ["tb_loopback", "tb_stuck", "tb_errors", "tb_rank", "tb_reset", "tb_modes"]
+BENCHES = ["tb_loopback", "tb_stuck", "tb_errors", "tb_rank", "tb_reset", "tb_modes",
+           "tb_window", "tb_settle", "tb_sync", "tb_select"]
 
 
 def require(tool):
@@ -64,6 +65,23 @@ def test_synthesis_has_no_latches(tmp_path):
 
     flops = re.findall(r"^\s+(\d+)\s+\$_DFF\w*$", ran.stdout, re.MULTILINE)
     assert flops, "no flip-flops in the yosys report"
+
+
+# In test mode code_sel must come from the code register alone, never from a
+# decode of the run state, which can pass through other codes between states.
+def test_code_sel_cone(tmp_path):
+    yosys = require("yosys")
+    stops = ":".join(["-$adff[D,ARST,CLK]", "-$adffe[D,EN,ARST,CLK]", "-$dff[D,CLK]",
+                      "-$dffe[D,EN,CLK]"])
+    script = (f"read_slang {RTL}; hierarchy -top winlux_test; proc; flatten; opt; "
+              f"select -list w:code_sel %ci*:{stops}")
+    ran = subprocess.run([yosys, "-p", script], capture_output=True, text=True,
+                         timeout=300, cwd=tmp_path)
+    assert ran.returncode == 0, ran.stdout[-4000:] + ran.stderr
+
+    named = set(re.findall(r"^winlux_test/([A-Za-z]\w*)$", ran.stdout, re.MULTILINE))
+    assert "code_sel" in named and "code" in named, ran.stdout[-4000:]
+    assert named <= {"code_sel", "code", "test_en", "test_mode", "code_under_test"}, named
 
 
 # ---------------------------------------------------------------------------

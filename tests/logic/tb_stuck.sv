@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// tb_stuck.sv    Stuck receiver output never passes
+// tb_stuck.sv    Stuck, inverted or noisy receiver output never passes
 // ---------------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -21,14 +21,39 @@ module tb_stuck;
   always #(PERIOD / 2) tclk = ~tclk;
 
   // ---------------------------------------------------------------------------
+  // Receiver output: a level, the loop-back inverted, or the loop-back with
+  // every ERROR_SPACING-th bit inverted
+  // ---------------------------------------------------------------------------
+  localparam int ERROR_SPACING = 12;
+
+  typedef enum {LEVEL, INVERTED, NOISY} source_t;
+
+  source_t source = LEVEL;
+  logic    level  = 1'b0;
+  logic    delayed = 1'b0;
+  int      sent   = 0;
+
+  always @(tx_bit) delayed <= #(16.7) tx_bit;
+  always @(posedge tclk) sent <= sent + 1;
+
+  always @*
+    case (source)
+      LEVEL:    rx_data = level;
+      INVERTED: rx_data = ~delayed;
+      default:  rx_data = delayed ^ (sent % ERROR_SPACING == 0);
+    endcase
+
+  // ---------------------------------------------------------------------------
   // One run with rx_data held at a level
   // ---------------------------------------------------------------------------
-  task automatic stuck_run(input logic level, input logic [2:0] tested);
+  task automatic stuck_run(input source_t kind, input logic value, input logic [2:0] tested);
     logic [7:0][7:0] counts;
     logic [2:0]      best;
     int              latency;
+    string           label;
 
-    rx_data = level;
+    source = kind;
+    level  = value;
     pulse_start(tested, 1'b0);
     read_frame(counts, best, latency);
 
@@ -38,18 +63,29 @@ module tb_stuck;
     expect_true(dut.fall_checker.locked === 1'b0, "falling checker never locked");
     expect_true(latency >= SETTLE + LOCK_LIMIT,
                 $sformatf("run took %0d cycles, less than the lock limit", latency));
-    $display("  rx_data at %0b, code %0d: count %0d, best %0d, %0d cycles",
-             level, tested, counts[tested], best, latency);
+    if (kind == LEVEL)
+      label = $sformatf("rx_data at %0b", value);
+    else if (kind == INVERTED)
+      label = "inverted loop-back";
+    else
+      label = $sformatf("one error in %0d bits", ERROR_SPACING);
+    $display("  %s, code %0d: count %0d, best %0d, %0d cycles",
+             label, tested, counts[tested], best, latency);
   endtask
 
   initial begin
-    rx_data = 1'b0;
     reset_dut();
     test_en = 1'b1;
 
-    stuck_run(1'b0, 3'd6);
-    stuck_run(1'b1, 3'd1);
-    stuck_run(1'b0, 3'd4);
+    stuck_run(LEVEL, 1'b0, 3'd6);
+    stuck_run(LEVEL, 1'b1, 3'd1);
+    stuck_run(LEVEL, 1'b0, 3'd4);
+
+    // Every prediction of an inverted PRBS7 fails, since an even number of
+    // inverted taps predicts the true bit. An error every 12 bits breaks
+    // the prediction 0, 6 and 7 bits after it, so no 16 agree in a row.
+    stuck_run(INVERTED, 1'b0, 3'd2);
+    stuck_run(NOISY, 1'b0, 3'd7);
 
     finish_bench("tb_stuck");
   end
