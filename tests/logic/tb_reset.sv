@@ -30,21 +30,28 @@ module tb_reset;
   // Loop-back
   // ---------------------------------------------------------------------------
   logic delayed = 1'b0;
+  logic floating = 1'b0;
   always @(tx_bit) delayed <= #(13.3) tx_bit;
-  assign rx_data = delayed;
+  assign rx_data = floating ? 1'bx : delayed;
 
   // ---------------------------------------------------------------------------
   // Unknown-output monitor
   // ---------------------------------------------------------------------------
-  logic watching = 1'b0;
-  int   samples  = 0;
+  // Each of the six output bits that is ever seen x or z is counted once.
+  localparam int OUTPUTS = 6;
 
-  // Icarus 13 reports $isunknown of a concatenation as 1, so the reduction
-  // XOR, which turns any x or z into x, does the test.
+  logic               watching = 1'b0;
+  int                 samples  = 0;
+  logic [OUTPUTS-1:0] unknown  = '0;
+  wire  [OUTPUTS-1:0] outputs  = {tx_bit, code_sel, sdo, done};
+
   always @(tx_bit, code_sel, sdo, done, tclk)
     if (watching) begin
       #0.01;
       samples++;
+      for (int i = 0; i < OUTPUTS; i++)
+        if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+          unknown[i] = 1'b1;
       expect_true((^{tx_bit, code_sel, sdo, done}) !== 1'bx,
                   $sformatf("output unknown: tx_bit %b code_sel %b sdo %b done %b",
                             tx_bit, code_sel, sdo, done));
@@ -61,12 +68,14 @@ module tb_reset;
     logic [2:0]      best;
     int              latency;
 
-    // Known inputs, clock held low
-    rst_n   = 1'b1;
-    test_en = 1'b1;
-    start   = 1'b0;
-    sweep   = 1'b1;
-    code    = 3'd5;
+    // Unknown inputs, clock held low. code_sel follows the code pins
+    // outside a run, so only they are known.
+    rst_n    = 1'b1;
+    test_en  = 1'bx;
+    start    = 1'bz;
+    sweep    = 1'bx;
+    floating = 1'b1;
+    code     = 3'd5;
     #1;
     rst_n = 1'b0;
     #1;
@@ -78,10 +87,16 @@ module tb_reset;
     repeat (10) @(negedge tclk);
     expect_reset_values("reset with clock");
 
-    // Normal mode after release
+    // Normal mode after release, the other pins still unknown
     test_en = 1'b0;
-    sweep   = 1'b0;
     rst_n   = 1'b1;
+    repeat (50) @(negedge tclk);
+    expect_reset_values("normal mode, unknown pins");
+
+    // Normal mode, every pin known
+    start    = 1'b0;
+    sweep    = 1'b0;
+    floating = 1'b0;
     repeat (50) @(negedge tclk);
     expect_reset_values("normal mode");
 
@@ -128,6 +143,7 @@ module tb_reset;
 
     watching = 1'b0;
     expect_true(samples > 1000, $sformatf("monitor saw only %0d samples", samples));
+    $display("unknown_outputs = %0d", $countones(unknown));
     finish_bench("tb_reset");
   end
 
