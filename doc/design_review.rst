@@ -27,7 +27,8 @@ in every bench.
 The plan was reviewed before any circuit was designed, and again by
 reading the plan and the specification (rows R and S). The first build was
 then reviewed by reading its netlists, benches and documents and by short
-reruns at single corners and over further mismatch draws (rows D). Each
+reruns at single corners and over further mismatch draws (rows D). The
+test logic was reviewed by reading its RTL and benches (rows L). Each
 finding was worked as a concrete case. The table gives the case, its
 severity, the fix taken in the design and the run or test that covers it.
 Bench and row names refer to ``signoff/winlux.toml`` and
@@ -236,3 +237,41 @@ schematic.
        cycles, five times the reference's 2.77 us at ss_hot.
      - Bench chain_low at 25 Mb/s (rows prbs_low_rate and low_rate_eye,
        every corner); row testmode.
+   * - L1
+     - No bench put a single error on the first or the last bit of the
+       counted window, so a window one bit short would have passed.
+     - medium
+     - Cases with one error on each end of the window and one just after
+       it. A copy that skips the first bit, and one that skips the last,
+       each fail them.
+     - tests/logic/tb_window.sv, at two loop delays.
+   * - L2
+     - Each edge checker counted the 127 bits after its own lock and the
+       code took the smaller count, so an error inside one checker's window
+       but in the other's lock search read 0, at about 2 of 128 positions.
+     - high
+     - The window opens once both checkers have locked and covers the same
+       127 transmitted bits for both. The falling-edge misses are delayed
+       by one cycle when that checker's reference is one step ahead.
+     - tests/logic/tb_window.sv (one error at each of the 127 positions
+       counts exactly 1, with the falling-edge sample on the same bit and
+       on the next).
+   * - L3
+     - code_sel was decoded from the binary state, so it could pass through
+       the pins' code between states while the pins differed from the code
+       under test.
+     - medium
+     - In test mode code_sel comes from the code register. Its select is
+       the synchronised test_en gated by the pin, so normal mode still
+       follows the pins at once with tclk stopped.
+     - tests/logic/tb_select.sv (pins scrambled every 1.3 ns through a
+       single-code run and a sweep); tests/test_logic.py
+       (test_code_sel_cone, no state flop in the cone of code_sel).
+   * - L4
+     - test_en and start reached about 100 flops with no synchroniser.
+     - high
+     - Both pass two flops, a run begins on a rising edge of the
+       synchronised start, and the sampling flops, checkers and counters
+       hold still while test_en is low.
+     - tests/logic/tb_sync.sv; tests/logic/tb_reset.sv with unknown pins
+       (row logic_reset).

@@ -62,7 +62,8 @@ so there the column below is the one to read.
 | dcloop_stability: DC loop phase margin | at least 60 deg | 88.5 deg | ff_hot, 50 uA | extracted core |
 | startup: 1 us and 10 ms ramps, test_en low and high | at most 20 us | 14.3 us | ff_hot, 0 uA, 10 ms ramp | extracted core |
 | testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
-| logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | as locked | not built | | pending |
+| logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL in Icarus (`signoff sim ... logic_reset --corner tt`) |
+| logic_bench, logic_routing, logic_setup, logic_hold | as locked | not built | | pending |
 | model_agreement: model against transistors, top-code bandwidth | at most 10% | not built | | pending |
 | sensitivity (stretch, gates nothing) | at most 2.5 uA pp | not measured | | model not built |
 
@@ -128,9 +129,9 @@ swaps the gates of the bit-1 and bit-2 switches in the schematic and the
 layout alike, so LVS still matches, and bw_rise fails.
 
 Rows not yet met, and parts of the specification not yet built, stand in
-`signoff/pending`: the logic bench, the logic reset row, the logic flow, the
-behavioural model and its agreement, the datasheet, the eight-code sweep,
-the second channel and the planted model and logic faults.
+`signoff/pending`: the logic bench, the logic flow, the behavioural model
+and its agreement, the datasheet, the second channel and the planted model
+and logic faults.
 
 ## 2 Integration
 
@@ -207,22 +208,83 @@ every other tool is there, and then runs `make test`.
 
 With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
 tester's 200 MHz clock, and the test source steers its current into pd for
-each one (section 2 gives its range). A start pulse samples the code pins,
-waits 3072 cycles (15.4 us) for the chain to settle, then checks rx_data.
-The wait covers five times the slowest time constant of the chain at its
-slowest corner, the low-pass reference's 2.77 us at ss_hot. Two
-checkers run, one on samples taken at each clock edge, and the code reports
-the smaller count. Each checker locks after 16 bits that follow the PRBS7 recurrence from a register that is
-not all zero, then counts mismatches against a free-running PRBS7 generator
-over exactly 127 bits. A checker that does not lock within 381 bits reports
-255, so an output stuck low or high never passes. Unmeasured codes read 255.
+each one (section 2 gives its range). A start pulse with sweep high
+measures codes 0 to 7 in turn. With sweep low it measures the code on the
+code pins alone, and the other codes read 255. For each code, code_sel
+takes the code and the logic waits 3072 cycles (15.4 us) before it takes
+its first sample of rx_data. The wait covers five times the slowest time
+constant of the chain at its slowest corner, the low-pass reference's
+2.77 us at ss_hot.
 
-When the run ends, done rises and the 67-bit frame leaves on sdo, MSB first,
-one bit per cycle from the edge on which done rose: the eight 8-bit counts,
-code 0 first, then the 3-bit best code. The best code is the centre of the
-widest run of codes that share the fewest errors, the higher run among
-equals, with a half-integer centre rounded up. The eight-code sweep is not
-built yet, so sweep high behaves as sweep low.
+rx_data is sampled on both clock edges, each stream through two flops, and
+each stream has its own checker. A checker fills its 7-bit history from the
+run's own samples, then locks after 16 bits in a row that follow the PRBS7
+recurrence from a history that is not all zero. Once both have locked, each
+compares its stream with a PRBS7 generator that runs on from its locked
+state, over the same 127 transmitted bits, one full period, which starts on
+the second bit after the later lock. The falling-edge sample is taken half
+a cycle after the rising one and may hold the next bit, so its comparisons
+are delayed by one cycle whenever its generator is one step ahead. The code
+reports the smaller of the two counts. A checker that has not locked within
+381 bits (history included) is left out, and a code on which neither locks
+reads 255. An output stuck low or high, or inverted, therefore reads 255,
+since every prediction on an inverted PRBS7 fails (the two inverted taps
+predict the true bit), and so does an output whose errors come too often
+for 16 bits in a row to agree.
+
+The best code is the centre of the widest run of codes that share the
+fewest errors, the higher run among equals, with a half-integer centre
+rounded up. When the last code has been measured, done rises and the
+67-bit frame leaves on sdo, MSB first, one bit per cycle. Bit k is on sdo
+from the rising edge k cycles after the edge on which done rose, and is
+read on the falling edge inside that cycle. sdo returns low after bit 66,
+and done stays high until the next run begins or test_en falls. The frame
+is listed in the table below.
+
+| Frame bits, in order sent | Contents |
+|---|---|
+| 0 to 7 | errors at code 0, MSB first |
+| 8 to 15 | errors at code 1 |
+| 16 to 23 | errors at code 2 |
+| 24 to 31 | errors at code 3 |
+| 32 to 39 | errors at code 4 |
+| 40 to 47 | errors at code 5 |
+| 48 to 55 | errors at code 6 |
+| 56 to 63 | errors at code 7 |
+| 64 to 66 | best code, MSB first |
+
+A count of 0 to 127 is the number of errors in the 127-bit window. A count
+of 255 means that the code was not measured or never locked.
+
+### 5.1 Tester timing
+
+Every pin except rst_n and rx_data is sampled on the rising edge of tclk,
+and the tester should change them near the falling edge. test_en and start
+each pass a two-flop synchroniser. Edge 0 below is the rising edge that
+first samples the pin high (or low), and edge n the n-th after it. The
+table below gives the rules.
+
+| Pin | Sampled | Rule |
+|---|---|---|
+| rst_n | asynchronously | Assertion clears every flop at once; release is re-timed by two rising edges. |
+| test_en | rising edge, two flops | code_sel takes its register from edge 1, and tx_bit sends PRBS7 position 0 from edge 2. When test_en falls, code_sel returns to the code pins at once, even with tclk stopped, and the logic goes idle on edge 2. |
+| start | rising edge, two flops | A run begins on edge 2 after a rising edge of start in test mode. start must be high across at least one rising edge: one full cycle when it changes on the falling edge, two cycles when it is asynchronous. A start held high gives one run, a new rising edge during a run restarts it, and a start already high when test mode begins is ignored until it falls and rises again. |
+| sweep, code[2:0] | rising edge | Both are sampled on edge 2 of start, so they must be steady from one cycle before start rises until three cycles after. They may change at any other time, and during a run they are ignored. |
+| rx_data | both edges | Asynchronous; each edge's sample passes two flops before its checker. |
+
+In test mode code_sel is driven by a register. Between runs it follows the
+code pins one cycle late, during a run it holds the code under test, and
+after a run it keeps the last code measured (code 7 after a sweep). While
+test_en is low, the sampling flops, the checkers and the counters hold
+still.
+
+A code whose checkers lock cleanly takes 3225 cycles: the 3072-cycle wait
+and one more cycle, 24 cycles of lock search and 128 of counting. A code on
+which neither checker locks takes 3455. After the last code, ranking takes
+10 cycles. Counted from edge 0 of start, done rises on edge 3237 of a
+clean single-code run (16.2 us) and on edge 25812 of a clean sweep
+(129.1 us), at most on edge 27652 (138.3 us) when no code locks, and the
+frame takes 67 cycles more.
 
 ## 6 Contents
 
