@@ -410,8 +410,8 @@ module winlux_test #(
             timer <= timer + 1'b1;
           end
 
-        // Lock search, LOCK_LIMIT bits including the seven that fill each
-        // history. A checker that locks only on the last of them is not used.
+        // Lock search over LOCK_LIMIT bits, the seven that fill each history
+        // included. A lock on the bit after them comes too late to be used.
         SEARCHING:
           if ((rise_locked && fall_locked) || timer == TIMER_WIDTH'(LOCK_LIMIT)) begin
             if (rise_locked || fall_locked) begin

@@ -296,9 +296,9 @@ The repository is organised by view. The table below gives the folders.
 | layout/ | winlux_core.py, the drawn core, and the picture generator |
 | rtl/ | winlux_test.sv, the test logic |
 | benches/ | ngspice decks, one per bench, and generated stimulus in benches/stimulus |
-| winlux/ | Python: stimulus generator and the measurements that the benches call |
+| winlux/ | Python: stimulus generator, the measurements that the benches call, and the logic's command benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, Icarus benches of the logic, a d_cosim smoke deck, planted faults in tests/faults |
+| tests/ | pytest tests, Icarus benches of the logic, a d_cosim smoke deck, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review table, design notes and plots |
 
 The blocks and their ports are listed in the table below.
