@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# test_logicmodel.py    Channel plans from the behavioural model
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from winlux import logicbench, logicmodel, model
+from winlux.measure import MeasureError
+
+
+def wide_link(hysteresis=0.0):
+    unity = model.Transfer(np.array([1.0]), np.array([1.0]))
+    freq = np.logspace(3, 10, 2000)
+    pole = model.Transfer(np.array([1e4]), np.array([1.0, 1.0]), 2 * math.pi * 1e9)
+    chain = model.Chain(tia=pole, loop_hz=1e3, degen=unity, lpf_hz=1e3, s2d=unity, limiter=unity,
+                        stage1=1.0, noise={"tia": np.full_like(freq, 1e-24)}, noise_hz=freq,
+                        hysteresis=hysteresis)
+    return model.Link(chain, 200e6, 0.0)
+
+
+def test_model_and_logic_send_the_same_pattern():
+    assert list(model.prbs7()) == logicbench.transmitted(127)
+
+
+def test_flip_mask_sets_the_flipped_positions():
+    flips = np.zeros(127, dtype=bool)
+    flips[[0, 5, 126]] = True
+    assert logicmodel.flip_mask(flips) == (1 << 0) | (1 << 5) | (1 << 126)
+
+
+def test_opening_amplitude_of_a_wide_chain():
+    # 10 mV of offset against about 5 mV per uA of swing on each side of the
+    # threshold: the weaker level opens at 2 uA pp
+    link = wide_link()
+    opening = logicmodel.opening_amplitude(link, 0.01)
+    assert opening == pytest.approx(2e-6, rel=3e-2)
+    _, below = link.channel(0.95 * opening, 0.01)
+    _, above = link.channel(1.05 * opening, 0.01)
+    assert below.any() and not above.any()
+
+
+def test_opening_amplitude_adds_half_the_hysteresis():
+    plain = logicmodel.opening_amplitude(wide_link(), 0.01)
+    hysteretic = logicmodel.opening_amplitude(wide_link(0.02), 0.01)
+    assert hysteretic == pytest.approx(plain + 2e-6, rel=3e-2)
+
+
+def test_eye_closed_at_any_amplitude_fails():
+    link = wide_link()
+    link.margins = -link.margins
+    with pytest.raises(MeasureError):
+        logicmodel.opening_amplitude(link, 0.01)

@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# logicmodel.py    Logic bench of the full sweep around the model
+# ---------------------------------------------------------------------------
+# The behavioural model is built from its block runs at the corner signoff
+# sets, and each code's channel (latency and the bits that its noiseless
+# eye closes) drives tb_channel through one sweep. Three amplitudes around
+# the one at which code 4 opens give three different sets of counts.
+import os
+import sys
+import tempfile
+
+from winlux import logicbench, model, modelruns, post
+from winlux.measure import MeasureError
+
+RATE     = model.FULL_RATE
+AMBIENT  = modelruns.AMBIENTS[-1]
+FACTORS  = (0.9, 0.97, 1.01, 1.03)
+
+
+# Amplitude at which every bit of the code's eye is open, with its offset
+def opening_amplitude(link, offset):
+    delay, _ = link.channel(1.0, offset)
+    phase = round((delay + 0.5 / link.rate) * link.per_bit * link.rate)
+    unit = link.margins[phase]
+    fixed = model.polarity(link.chain) * offset * link.sign + link.threshold
+    if (unit <= 0).any():
+        raise MeasureError("the noiseless eye of the code stays closed at any amplitude")
+    return float(max(0.0, (-fixed / unit).max()))
+
+
+def flip_mask(flips):
+    return sum(1 << position for position, flipped in enumerate(flips) if flipped)
+
+
+def plans(built, offset):
+    links = [model.Link(built[AMBIENT, code], RATE, AMBIENT) for code in modelruns.CODES]
+    opening = opening_amplitude(links[model.USE_CODE], offset)
+    for factor in FACTORS:
+        channels = [link.channel(factor * opening, offset) for link in links]
+        yield (factor * opening, [delay * 1e12 for delay, _ in channels],
+               [flip_mask(flips) for _, flips in channels])
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logicmodel_")
+    modelruns.simulate(workdir)
+    with open(post.environment("SIGNOFF_NETLIST")) as stream:
+        sigmas = model.pair_sigmas(stream.read())
+    built, _, standing = model.chains(workdir, post.supply("SIGNOFF_VDDD"))
+    _, random_decision = model.decision_offset(built[AMBIENT, model.USE_CODE], sigmas)
+    offset = abs(standing[AMBIENT]) + model.SIGMAS * random_decision
+
+    failures = 0
+    for number, (amplitude, latencies, masks) in enumerate(plans(built, offset)):
+        folder = os.path.join(workdir, f"sweep{number}")
+        os.makedirs(folder, exist_ok=True)
+        failures += logicbench.run_plan(latencies, masks, folder)
+        print(f"amplitude{number}_uapp = {amplitude * 1e6:.6g}")
+    print(f"failures = {failures}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, ArithmeticError, OSError, KeyError) as error:
+        sys.exit(f"winlux.logicmodel: {error}")
