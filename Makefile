@@ -8,7 +8,7 @@ CONFIG  := signoff/winlux.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all rtl gds plots datasheet-plots stimulus test chain signoff pending clean
+.PHONY: all rtl gds plots datasheet-plots datasheet crossed stimulus test chain signoff pending clean
 
 all: rtl gds
 
@@ -33,6 +33,11 @@ plots: gds
 datasheet-plots:
 	$(PYTHON) doc/plots/make_plots.py $(BUILD)/signoff/winlux doc/plots
 
+# After make test: the datasheet's tables from the same run, named by RUN
+RUN ?= signoff run of make test
+datasheet:
+	$(PYTHON) doc/make_datasheet.py "$(RUN)" doc
+
 stimulus:
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_25m.inc 40
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits.inc
@@ -49,6 +54,12 @@ test: rtl gds
 	status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	exit $$status
+
+# Crossed corners, by hand and outside CI: each block's shortest bench
+CROSSED := ff_hot_low,ff_hot_low_rchigh,ff_cold_rchigh,ss_cold_high,ss_cold_rclow,ss_hot_rclow,sf_cold,fs_hot
+crossed: rtl gds
+	$(SIGNOFF) sim corners/crossed.toml tia_poles stability sink s2d_gain degen_caps core_ac bias psrr \
+	  ambient chain startup --corner $(CROSSED) --samples 0 -j 3 --out $(BUILD)/crossed
 
 pending:
 	@cat signoff/pending

@@ -37,7 +37,7 @@ xc1   vtest   tdrv   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                       
 * ---------------------------------------------------------------------------
 * output sink
 * ---------------------------------------------------------------------------
-xpo   tsink   tgate  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=32   l=8    ad=9.28 as=9.28 pd=64.58 ps=64.58      $ copy of xpa
+xpo   tsink   tgate  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=24   l=8    ad=6.96 as=6.96 pd=48.58 ps=48.58      $ 3/4 of xpa, under 20 uA with the passives crossed
 xmnd  tsink   tsink  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58        $ diode
 xmno  out     tsink  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58        $ sinks from winlux_testsrc
 

@@ -71,3 +71,14 @@ def test_values_without_columns_fail(tmp_path):
     path.write_text("power;tt;2.99\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(str(tmp_path))
+
+
+def test_printed_figures_are_read(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("bw_error_pct = 2.42\nnoise_na = 194.05\nsome other line\n")
+    assert datasheet.printed_figures(str(path)) == {"bw_error_pct": 2.42, "noise_na": 194.05}
+
+
+def test_missing_model_log_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed_figures(str(tmp_path / "command.log"))

@@ -1,0 +1,328 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    Winlux optical receiver datasheet
+.. ---------------------------------------------------------------------------
+
+Winlux optical receiver
+=======================
+
+1 Description
+-------------
+
+Winlux is a SKY130 hard IP block that turns the current of an on-chip
+photodiode into CMOS bits at 25 to 200 Mb/s, while up to 50 uA of ambient
+light flows into the same node. A shunt-feedback TIA is held at its
+operating point by a DC-compensation loop that sinks the ambient current.
+It drives a common-source stage whose source degeneration is bypassed by a
+switched MIM array, so a 3-bit code sets the receiver's bandwidth. A
+single-to-differential amplifier compares that stage's output with its own
+RC low-pass average, and a limiter with hysteresis makes rx_data. In test
+mode a switched current source and the SystemVerilog block winlux_test
+check the whole chain without light.
+
+::
+
+                vpd (photodiode cathode, tied to vdda)
+                  |
+             photodiode (300 fF, dark current)
+                  | pd
+      +-----------+---------------------------------------------+
+      |           |                                             |
+    testsrc      tia --Cc--> degen --------> s2d --------> limiter --> rx_data
+    (steered)    (RF 12k,    (RS || Ceq,     (+ lpf          (hysteresis)
+      ^           on vfe)     code_sel[2:0])   reference)         |
+      |         dcloop (OTA integrator, NMOS sink on pd)          |
+      |                                                           v
+      +---- tx_bit, code_sel[2:0] ---- winlux_test (SystemVerilog, tclk 200 MHz)
+
+The analog top level is winlux_analog (circuits/winlux_analog.spice). Its
+core, winlux_core (TIA, degenerated stage with its array, low-pass
+reference and s2d), is drawn, 181.7 x 74.1 um. The test logic is
+rtl/winlux_test.sv and is placed with the chip's digital logic.
+
+2 Pins
+------
+
+The pins of the two top-level cells are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdda
+     - supply
+     - Analog supply, 1.62 to 1.98 V.
+   * - vddd
+     - supply
+     - Supply of the limiter's output stage and the test source's switches,
+       equal to the digital supply.
+   * - vss
+     - supply
+     - Ground.
+   * - pd
+     - analog
+     - Photodiode anode. The cathode (vpd) must be tied to vdda.
+   * - code_sel0 to code_sel2
+     - input
+     - Bandwidth code, 0 (100 fF) to 7 (450 fF), from winlux_test.
+   * - test_en, tx_bit
+     - input
+     - Test-source enable and data bit, from winlux_test.
+   * - rx_data
+     - output
+     - Received bit, CMOS on vddd.
+   * - tclk
+     - input
+     - Tester clock, up to 200 MHz.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low.
+   * - test_en, start, sweep
+     - input
+     - Test mode, run start and eight-code sweep.
+   * - code[2:0]
+     - input
+     - Code pins. In normal mode code_sel follows them.
+   * - sdo, done
+     - output
+     - Result frame and its strobe.
+
+3 Operating conditions
+----------------------
+
+The receiver is specified over the conditions in the table below. The
+five sign-off corners combine them as tt (1.80 V, 27 C), ss_cold and
+ss_hot (slow devices and passives, 1.62 V, -40 and 85 C) and ff_cold and
+ff_hot (fast devices and passives, 1.98 V, -40 and 85 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - Supply vdda and vddd
+     - 1.62
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 85
+     - C
+   * - Ambient photocurrent
+     - 0
+     - 50
+     - uA
+   * - Data rate
+     - 25
+     - 200
+     - Mb/s
+   * - Photodiode capacitance (bench model)
+     - 300
+     - 300
+     - fF
+
+4 Characteristics
+-----------------
+
+Every row of the specification and of the project is listed in the table
+below with its limit, its worst value over the five corners (both
+ambients where the row asks, mismatch samples where it has them), where
+that value occurs and the netlist that made it. "Extracted core" means
+the drawn core's extracted netlist (capacitance only) with the other
+blocks as schematics. Model rows come from the behavioural model of
+section 7, whose parameters come from block runs on the same netlists.
+The run is named in the table's first line.
+
+.. include:: datasheet_rows.rst
+
+The sensitivity row is a stretch goal and gates nothing. The model puts it
+at 2.4 to 3.2 uA pp over the corners on 50 uA of ambient, above its
+2.5 uA pp limit except at ss_cold, because the limiter's noise over its own
+bandwidth adds to that of the front end (section 7).
+
+5 Supplies, test current and photodiode
+---------------------------------------
+
+The receiver draws under 3 mW from vdda and vddd while receiving at
+200 Mb/s (row power). The photodiode's cathode must be tied to vdda, or to
+a quieter supply at least as high. The reverse bias is then vdda less pd,
+0.72 V at ss_cold, 0.91 V at tt and 1.09 V at ff_hot with no ambient light
+(bench ambient, extracted core). A real junction has more capacitance at
+0.72 V than the bench's fixed 300 fF.
+
+Ripple on the cathode reaches pd through the diode's own capacitance, as C
+times omega (0.019 uA per mV at 10 MHz and 0.57 uA per mV at 300 MHz for
+300 fF), and must be kept off by the integrator. With the cathode held
+still, ripple on vdda gives at most 0.054 uA of equivalent input current
+per mV and ripple on vddd under 0.001 uA per mV, from 1 to 300 MHz (row
+psrr). The TIA runs from vfe, which winlux_fesupply filters from vdda
+with 50 ohm and 20 pF.
+
+The test current runs from 16.24 uA (ss_hot) to 18.65 uA (ff_cold) over
+the corners, and its mean plus three sigma over 40 samples stays under the
+20 uA pp of the receiving case (rows test_current and
+test_current_mismatch).
+
+6 Choosing a code
+-----------------
+
+Each code adds 50 fF across the degeneration resistor, from 100 fF at
+code 0 to 450 fF at code 7, and raises the bandwidth from about 230 MHz to
+about 550 MHz at tt (figure 1). The transimpedance at 10 MHz stays within
+2 dB over the codes (figure 2).
+
+The table below gives the model's sensitivity at a bit error rate of
+1e-12, in uA pp, with no ambient light and with 50 uA of it (the two
+figures of each cell), at tt, with offsets at zero. Every code gives
+bandwidth to spare at every rate, so the lowest code, with the least
+noise, is the most sensitive at every rate. At the lower rates the two
+low-frequency corners of the chain (the DC loop and the low-pass reference,
+together about 0.2 MHz) let the level wander over PRBS7's runs of seven
+bits, which costs more than the lower noise bandwidth would gain, since
+the code does not narrow the chain below about 230 MHz. Code 0 is
+therefore the code to use at every rate, and code 4 (300 fF) is the code
+of the specification's receiving case, whose bit errors are counted on
+the transistors at every corner.
+
+.. include:: datasheet_codes.rst
+
+Figure 5 plots the model's bit error rate at 3 uA pp on 50 uA against rate
+and code.
+
+7 Behavioural model
+-------------------
+
+winlux/model.py builds the chain from photocurrent to the limiter's
+decision node as a product of block responses, each fitted to that block's
+own response in the whole receiver at the corner (bench model): the TIA's
+pole pair, the DC loop as a high-pass corner, the degenerated stage's zero
+and two poles, the low-pass reference as a high-pass corner, and two poles
+each for the s2d and the limiter's first two stages. The noise density of
+each block is taken from .noise at three outputs, the offsets of the s2d
+and limiter pairs from the kit's mismatch coefficients and the drawn pair
+areas, the standing offset from the operating point, and the limiter's
+hysteresis from a DC sweep of the limiter on its own bias cell. Shot noise
+of the ambient and the signal is added. The bit error rate follows from
+the periodic response to PRBS7, bit by bit, at the best decision instant,
+with the noise integrated over the chain's own bandwidth.
+
+The model is compared with the transistors on the code-7 bandwidth, which
+the same bench measures on the whole receiver (row model_agreement, at
+most 10%). The table below gives its figures at each corner. The
+sensitivity with offsets is that of code 4 on 50 uA with the standing
+offset and three sigma of random offset, against the worse sign (row
+model_sensitivity_offsets, at most 10 uA pp, half the receiving case's
+20 uA pp).
+
+.. include:: datasheet_model.rst
+
+8 Test mode
+-----------
+
+The tester runs the chain without light. It sets test_en high and clocks
+tclk at 200 MHz. winlux_test then sends PRBS7 (x^7 + x^6 + 1) on tx_bit,
+and the test source steers its current into pd for each one. The
+procedure is as follows.
+
+1. Hold rst_n low for at least one cycle, then release it.
+2. Set test_en high. Set sweep high to measure all eight codes, or low to
+   measure the code on code[2:0] alone.
+3. Raise start for at least one full cycle. sweep and code[2:0] are
+   sampled on the second rising edge after start is seen, so they must be
+   steady from one cycle before start rises until three cycles after.
+4. Wait for done. A clean sweep raises it 25,812 cycles (129.1 us) after
+   start is seen, and at most 27,652 cycles (138.3 us) when no code locks.
+   A single code takes 3237 cycles.
+5. Read the 67-bit frame on sdo, one bit per cycle from the rising edge on
+   which done rose, on the falling edge inside each cycle.
+
+For each code, code_sel takes the code and the logic waits 3072 cycles
+(15.4 us) for the chain to settle, five times the slowest time constant of
+the chain at its slowest corner. rx_data is sampled on both clock edges,
+and each stream has its own PRBS7 checker. Once both have locked, both
+count the same 127 transmitted bits, and the code reports the smaller
+count. The frame is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Frame bits, in order sent
+     - Contents
+   * - 0 to 7
+     - Errors at code 0, MSB first
+   * - 8 to 15
+     - Errors at code 1
+   * - 16 to 23
+     - Errors at code 2
+   * - 24 to 31
+     - Errors at code 3
+   * - 32 to 39
+     - Errors at code 4
+   * - 40 to 47
+     - Errors at code 5
+   * - 48 to 55
+     - Errors at code 6
+   * - 56 to 63
+     - Errors at code 7
+   * - 64 to 66
+     - Best code, MSB first
+
+A count of 0 to 127 is the number of bit errors in the 127-bit window. A
+count of 255 means that the code was not measured, or that neither checker
+locked within 381 bits. An output stuck low or high, an inverted output and
+one whose errors come too often for 16 bits in a row to agree all read
+255. The best code is the centre of the widest run of codes that share the
+fewest errors, the higher run among equals, with a half-integer centre
+rounded up. A part passes when code 4 reads 0. The full pin timing is in
+section 5.1 of the README.
+
+9 Curves
+--------
+
+The figures below are made by doc/plots/make_plots.py from the runs named
+in each caption.
+
+.. figure:: plots/bandwidth.png
+
+   Figure 1. 3-dB bandwidth against code at the five corners, no ambient
+   light (extracted core).
+
+.. figure:: plots/transimpedance.png
+
+   Figure 2. Differential transimpedance at 10 MHz against code (extracted
+   core).
+
+.. figure:: plots/eye_200.png
+
+   Figure 3. s2d output eye at 200 Mb/s, code 4, 20 uA pp on 50 uA, tt
+   (extracted core).
+
+.. figure:: plots/eye_25.png
+
+   Figure 4. s2d output eye at 25 Mb/s, code 4, 20 uA pp on 50 uA, tt
+   (extracted core).
+
+.. figure:: plots/ber.png
+
+   Figure 5. Bit error rate against rate and code at 3 uA pp on 50 uA, tt
+   (behavioural model).
+
+10 Layout
+---------
+
+The core is drawn by layout/winlux_core.py with klayout.db, 181.7 x
+74.1 um. The nine 50 fF units of the array sit in a 3 x 3 common centroid
+inside a ring of 16 dummies, the s2d pair and its split tails are drawn in
+A B B A order, and every MIM has its bottom plate on the quieter or
+lower-impedance side. DRC is clean in the kit's KLayout deck and in
+Magic's full rules, and LVS matches (signoff/winlux_core.toml).
+
+.. figure:: plots/layout.png
+
+   Figure 6. Layout of winlux_core (layout/plot_layout.py).

@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# crossed.py    Test current with passives and supply crossed
+# ---------------------------------------------------------------------------
+# The locked corners tie the resistors and capacitors, and the supply, to
+# the transistors. The test reference divides a VGS by a resistor, so its
+# worst case is slow devices on low resistors. This bench runs benches/bias.sp
+# at the corner's devices and temperature with both passive corners and
+# both ends of the supply, from a copy of the corner's header with its own
+# supply parameters taken out.
+import os
+import re
+import subprocess
+import shutil
+import sys
+
+from winlux.measure import MeasureError
+from winlux.post import environment, supply
+
+DECK     = "benches/bias.sp"
+PASSIVES = ("high", "low")
+SUPPLIES = (1.62, 1.98)
+TIME_LIMIT = 600
+
+PATTERNS = [(r"parameters_res_(high|low|nom)\.spice", "parameters_res_{0}.spice"),
+            (r"parameters_cap_(high|low|nom)\.spice", "parameters_cap_{0}.spice"),
+            (r"rescap/res_(high|low|typical)__cap_(high|low|typical)(__lin)?\.spice",
+             "rescap/res_{0}__cap_{0}{1}.spice")]
+
+
+# ---------------------------------------------------------------------------
+# Header and deck
+# ---------------------------------------------------------------------------
+def crossed_header(text, passive):
+    text = re.sub(r"^\.param\s+vddd?\s*=.*$\n?", "", text, flags=re.MULTILINE | re.IGNORECASE)
+    for pattern, replacement in PATTERNS:
+        found = re.findall(pattern, text)
+        if not found:
+            raise MeasureError(f"the header names no file matching {pattern}")
+        if "rescap" in pattern:
+            text = re.sub(pattern, lambda match: replacement.format(passive, match.group(3) or ""), text)
+        else:
+            text = re.sub(pattern, replacement.format(passive), text)
+    return text
+
+
+def deck_body(text):
+    lines = text.splitlines()
+    if not lines or lines[0].startswith(("*", ".")):
+        raise MeasureError(f"{DECK} has no title line")
+    return "\n".join(lines[1:])
+
+
+def deck(header, netlist, body, vdd):
+    return "\n".join([f"bias_crossed: bias at {vdd:g} V", f".include {header}", f".include {netlist}",
+                      f".param vdd = {vdd:g}", f".param vddd = {vdd:g}", body, ""])
+
+
+def read_current(output):
+    found = re.findall(r"^itest_ua\s*=\s*(\S+)", output, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the run printed {len(found)} values of itest_ua")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"itest_ua = {found[0]} is not a number") from None
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+def main():
+    workdir = environment("SIGNOFF_DIR")
+    with open(environment("SIGNOFF_HEADER")) as stream:
+        header = stream.read()
+    netlist = environment("SIGNOFF_NETLIST")
+    if not os.path.isfile(netlist):
+        raise MeasureError(f"{netlist} is missing")
+    supply("SIGNOFF_VDD")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise MeasureError("ngspice is not on PATH")
+    with open(DECK) as stream:
+        body = deck_body(stream.read())
+    with open(os.path.join(workdir, ".spiceinit"), "w") as stream:
+        stream.write("set num_threads=1\n")
+
+    currents = {}
+    for passive in PASSIVES:
+        header_path = os.path.join(workdir, f"header_{passive}.spice")
+        with open(header_path, "w") as stream:
+            stream.write(crossed_header(header, passive))
+        for vdd in SUPPLIES:
+            name = f"bias_{passive}_{vdd:g}"
+            with open(os.path.join(workdir, f"{name}.sp"), "w") as stream:
+                stream.write(deck(header_path, netlist, body, vdd))
+            ran = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
+                                 text=True, timeout=TIME_LIMIT)
+            output = ran.stdout + ran.stderr
+            with open(os.path.join(workdir, f"{name}.log"), "w") as stream:
+                stream.write(output)
+            if ran.returncode != 0 or re.search(r"^\s*error\b", output, re.IGNORECASE | re.MULTILINE):
+                raise MeasureError(f"{name} failed, see {name}.log")
+            currents[passive, vdd] = read_current(output)
+
+    for (passive, vdd), current in currents.items():
+        print(f"itest_{passive}_{str(vdd).replace('.', 'v')}_ua = {current:.6g}")
+    print(f"itest_max_ua = {max(currents.values()):.6g}")
+    print(f"itest_min_ua = {min(currents.values()):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"winlux.crossed: {error}")
