@@ -306,3 +306,31 @@ implant (rule 0.38 um) and a shorter tap strap left a 0.135 um notch. The
 resistor moved up 20 nm and the straps stop at the tap's centre line. The
 extracted capacitance of every net moved by under 0.04 fF.
 
+
+23 Test current above 20 uA with the passives crossed
+-----------------------------------------------------
+The test reference divides the VGS of lvt devices by a res_high_po. At the
+locked corners slow devices come with high resistors and fast ones with
+low, and the two cancel, so the test current stayed between 16.24 and
+18.65 uA. Run at crossed corners (``make crossed``, corners/crossed.toml),
+slow devices on low resistors gave 23.5 uA at ss and -40 C, and fast
+devices on high resistors 12.4 uA, because the VGS and the resistance no
+longer move together. The reference has no trim, so the spread of about
+1.9 to 1 is kept and the output mirror now copies 3/4 of the resistor leg
+(xpo 24 um against xpa 32 um). The command bench bias_crossed runs the bias
+deck with both passive corners and both ends of the supply on each locked
+corner's devices, and rows test_current_crossed and
+test_current_crossed_mismatch hold it under 20 uA: 18.31 uA at ss_cold, and
+19.39 uA as mean plus three sigma over 40 samples there
+(``signoff sim signoff/winlux.toml bias bias_crossed``, schematic). At the
+locked corners the test current is now 12.23 to 14.07 uA.
+
+24 Start-up at slow devices with low passives
+---------------------------------------------
+The same crossed run gave a start-up time of 20.33 us at slow devices,
+low passives, 1.62 V and 85 C on the 10 ms ramp, against 20 us. The time
+is counted from 99% of the supply, and the last 1% of a 10 ms ramp lasts
+100 us, over which vdda still rises 16 mV. pd follows vdda at about
+0.16 V/V, so it stays more than 2 mV from its final value for 20 us after
+the 99% point, although every loop has settled. The case lies outside the
+locked corners, and it is listed in signoff/pending rather than mended.
