@@ -195,6 +195,12 @@ alone took about 15:
 make test
 ```
 
+After `make test`, `make datasheet RUN="..."` writes the datasheet's
+tables (doc/datasheet_rows.rst, datasheet_codes.rst, datasheet_model.rst)
+from the same run and names it, and `make datasheet-plots` redraws its
+curves. `make crossed` runs each block's shortest bench at eight crossed
+corners outside CI (corners/crossed.toml, about 25 minutes).
+
 The project needs `signoff`, the installed sign-off command, on the PATH.
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is listed in
@@ -296,10 +302,11 @@ The repository is organised by view. The table below gives the folders.
 | layout/ | winlux_core.py, the drawn core, and the picture generator |
 | rtl/ | winlux_test.sv, the test logic |
 | benches/ | ngspice decks, one per bench, and generated stimulus in benches/stimulus |
-| winlux/ | Python: stimulus generator, the measurements that the benches call, and the logic's command benches |
+| winlux/ | Python: stimulus generator, the measurements that the benches call, the behavioural model (model.py, its block runs in modelruns.py) and the command benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, Icarus benches of the logic, a d_cosim smoke deck, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, design notes and plots |
+| doc/ | datasheet, design review table, design notes, the generators of the datasheet's tables and plots |
+| corners/ | crossed corners, run by hand with `make crossed` |
 
 The blocks and their ports are listed in the table below.
 
