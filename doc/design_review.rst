@@ -29,6 +29,8 @@ reading the plan and the specification (rows R and S). The first build was
 then reviewed by reading its netlists, benches and documents and by short
 reruns at single corners and over further mismatch draws (rows D). The
 test logic was reviewed by reading its RTL and benches (rows L). Each
+block's shortest bench was then run at eight corners that cross the
+passives and the supply against the devices (rows C, ``make crossed``). Each
 finding was worked as a concrete case. The table gives the case, its
 severity, the fix taken in the design and the run or test that covers it.
 Bench and row names refer to ``signoff/winlux.toml`` and
@@ -275,3 +277,20 @@ schematic.
        hold still while test_en is low.
      - tests/logic/tb_sync.sv; tests/logic/tb_reset.sv with unknown pins
        (row logic_reset).
+   * - C1
+     - Slow devices on low resistors gave a test current of 23.5 uA at ss
+       and -40 C, above the 20 uA pp of the receiving case, because the
+       VGS over R reference no longer has its resistor move with its
+       devices.
+     - high
+     - The output mirror copies 3/4 of the resistor leg (design note 23).
+     - Rows test_current_crossed (every corner, both passive corners and
+       both supplies, 18.31 uA) and test_current_crossed_mismatch (ss, 40
+       samples, 19.39 uA), bench bias_crossed.
+   * - C2
+     - Start-up at slow devices, low passives, 1.62 V and 85 C took
+       20.33 us on the 10 ms ramp, against 20 us, because pd follows vdda
+       while the ramp's last 1% lasts 100 us.
+     - low
+     - Not mended (design note 24).
+     - Listed in signoff/pending as crossed_startup_ramp.
