@@ -8,7 +8,7 @@ CONFIG  := signoff/winlux.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all rtl gds plots stimulus test chain signoff pending clean
+.PHONY: all rtl gds plots stimulus test chain flow signoff pending clean
 
 all: rtl gds
 
@@ -38,6 +38,9 @@ stimulus:
 # ---------------------------------------------------------------------------
 chain: rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+
+flow:
+	$(PYTHON) -m winlux.logicflow $(BUILD)/flow
 
 # Every configuration is run whole, and a failed one fails the target at the end.
 test: rtl gds
