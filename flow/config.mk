@@ -24,6 +24,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.55
 
+# Routing
+export FASTROUTE_TCL = $(FLOW_DESIGN_DIR)/fastroute.tcl
+
 # Timing repair
 # Hold is repaired 50 ps past zero, so that the final extraction and the
 # per-corner check after it keep a positive hold slack.

@@ -16,8 +16,8 @@ from winlux.measure import MeasureError
 
 ROOT        = pathlib.Path(__file__).resolve().parents[1]
 DESIGN      = "winlux_test"
-SOURCES     = ["flow/config.mk", "flow/constraint.sdc", "flow/corner_slack.tcl",
-               "rtl/winlux_test.sv"]
+SOURCES     = ["flow/config.mk", "flow/constraint.sdc", "flow/fastroute.tcl",
+               "flow/corner_slack.tcl", "rtl/winlux_test.sv"]
 THREADS     = 2
 FLOW_LIMIT  = 3600
 STA_LIMIT   = 600
