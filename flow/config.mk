@@ -19,10 +19,10 @@ export SLOW_LIB_FILES = $(WINLUX_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(WINLUX_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-export CORE_UTILIZATION  = 35
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
-export PLACE_DENSITY     = 0.55
+export PLACE_DENSITY     = 0.50
 
 # Routing
 export FASTROUTE_TCL = $(FLOW_DESIGN_DIR)/fastroute.tcl

@@ -62,7 +62,10 @@ so there the column below is the one to read.
 | dcloop_stability: DC loop phase margin | at least 60 deg | 88.5 deg | ff_hot, 50 uA | extracted core |
 | startup: 1 us and 10 ms ramps, test_en low and high | at most 20 us | 14.3 us | ff_hot, 0 uA, 10 ms ramp | extracted core |
 | testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
-| logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | as locked | not built | | pending |
+| logic_bench, logic_reset | as locked | not built | | pending |
+| logic_routing: routing violations, OpenROAD flow | 0 | 0 | | routed layout, section 4 |
+| logic_setup: worst setup slack, 5% derate | at least 0 ns | -2.596 ns | slow | routed layout, section 4 |
+| logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.156 ns | fast | routed layout, section 4 |
 | model_agreement: model against transistors, top-code bandwidth | at most 10% | not built | | pending |
 | sensitivity (stretch, gates nothing) | at most 2.5 uA pp | not measured | | model not built |
 
@@ -128,7 +131,7 @@ swaps the gates of the bit-1 and bit-2 switches in the schematic and the
 layout alike, so LVS still matches, and bw_rise fails.
 
 Rows not yet met, and parts of the specification not yet built, stand in
-`signoff/pending`: the logic bench, the logic reset row, the logic flow, the
+`signoff/pending`: the logic bench, the logic reset row, the logic setup slack, the
 behavioural model and its agreement, the datasheet, the eight-code sweep,
 the second channel and the planted model and logic faults.
 
@@ -203,6 +206,45 @@ naming a Python with the klayout module. `.ci/run` installs numpy and
 pytest with pip and make with apt where they are missing, checks that
 every other tool is there, and then runs `make test`.
 
+The test logic is placed and routed by the kit's stock OpenROAD flow
+(ORFS in $FLOW_HOME, platform sky130hd). `make flow` runs the driver,
+winlux/logicflow.py, into build/flow, and the bench logic_flow of
+signoff/winlux.toml runs the same driver in its own folder. The driver
+copies flow/ and rtl/winlux_test.sv into the run folder, runs the flow
+(Yosys with its slang frontend, 30% core utilisation, two threads), and
+then times the final database once at each corner with the parasitics
+that OpenRCX extracted at the end of the flow (one nominal RC set for both
+corners). It prints the routing violations (the detailed
+router's DRC markers and the antenna nets) and the worst setup and hold
+slack over both corners, and fails when the flow fails or a report is
+missing or unreadable. The flow repairs timing at both corners together.
+
+| Corner | Liberty |
+|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 |
+
+flow/constraint.sdc puts a 5 ns clock on tclk and derates every cell and
+net delay by 5% (0.95 early, 1.05 late). The tester changes test_en,
+start, sweep and code within 0.5 ns of the falling edge (input delay 2.0
+to 3.0 ns) and samples the outputs with 1 ns of setup. rst_n and rx_data
+are asynchronous, so each has a bound from its pin (2.5 ns and 1.0 ns) and
+no hold check. The figures below are from the run `signoff sim
+signoff/winlux.toml logic_flow --corner tt --out build/hf_flow3`
+(routed layout), which took 11 minutes on two threads (663 s of flow).
+
+| Figure | Limit | slow | fast | Worst |
+|---|---|---|---|---|
+| violations | 0 | | | 0 |
+| setup_slack_ns | at least 0 | -2.596 | 0.560 | -2.596 |
+| hold_slack_ns | at least 0 | 0.340 | 0.156 | 0.156 |
+
+Setup is missed at the slow corner, so logic_setup stands in
+`signoff/pending`. The ranking scan selects a count, compares it and updates
+the run lengths and the centre in one cycle, which takes about 7 ns at
+ss_100C_1v60. The error-count compare into the count table and the path
+from the code pins to code_sel miss by 0.3 to 0.4 ns.
+
 ## 5 Test mode
 
 With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
@@ -234,7 +276,8 @@ The repository is organised by view. The table below gives the folders.
 | layout/ | winlux_core.py, the drawn core, and the picture generator |
 | rtl/ | winlux_test.sv, the test logic |
 | benches/ | ngspice decks, one per bench, and generated stimulus in benches/stimulus |
-| winlux/ | Python: stimulus generator and the measurements that the benches call |
+| winlux/ | Python: stimulus generator and the measurements that the benches call, and the flow driver |
+| flow/ | ORFS configuration, constraints, routing layers and the per-corner timing script of winlux_test |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, Icarus benches of the logic, a d_cosim smoke deck, planted faults in tests/faults |
 | doc/ | design review table, design notes and plots |
