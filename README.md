@@ -206,18 +206,18 @@ naming a Python with the klayout module. `.ci/run` installs numpy and
 pytest with pip and make with apt where they are missing, checks that
 every other tool is there, and then runs `make test`.
 
-The test logic is placed and routed by the kit's stock OpenROAD flow
-(ORFS in $FLOW_HOME, platform sky130hd). `make flow` runs the driver,
+The test logic is placed and routed by the kit's stock OpenROAD flow (ORFS
+in $FLOW_HOME, platform sky130hd). `make flow` runs the driver,
 winlux/logicflow.py, into build/flow, and the bench logic_flow of
 signoff/winlux.toml runs the same driver in its own folder. The driver
 copies flow/ and rtl/winlux_test.sv into the run folder, runs the flow
 (Yosys with its slang frontend, 30% core utilisation, two threads), and
-then times the final database once at each corner with the parasitics
-that OpenRCX extracted at the end of the flow (one nominal RC set for both
-corners). It prints the routing violations (the detailed
-router's DRC markers and the antenna nets) and the worst setup and hold
-slack over both corners, and fails when the flow fails or a report is
-missing or unreadable. The flow repairs timing at both corners together.
+then times the final database once at each corner with the parasitics that
+OpenRCX extracted at the end of the flow (one nominal RC set for both
+corners). It prints the routing violations (the detailed router's DRC
+markers and the antenna nets) and the worst setup and hold slack over both
+corners, and fails when the flow fails or a report is missing or
+unreadable. The flow repairs timing at both corners together.
 
 | Corner | Liberty |
 |---|---|
