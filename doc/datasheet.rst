@@ -235,9 +235,9 @@ procedure is as follows.
 3. Raise start for at least one full cycle. sweep and code[2:0] are
    sampled on the second rising edge after start is seen, so they must be
    steady from one cycle before start rises until three cycles after.
-4. Wait for done. A clean sweep raises it 25,812 cycles (129.1 us) after
-   start is seen, and at most 27,652 cycles (138.3 us) when no code locks.
-   A single code takes 3237 cycles.
+4. Wait for done. A clean sweep raises it 25,822 cycles (129.1 us) after
+   start is seen, and at most 27,654 cycles (138.3 us) when no code locks.
+   A single code takes 3240 cycles.
 5. Read the 67-bit frame on sdo, one bit per cycle from the rising edge on
    which done rose, on the falling edge inside each cycle.
 

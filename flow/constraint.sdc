@@ -15,6 +15,16 @@ set_input_delay  -clock tclk -min 2.0 $tester_inputs
 set_output_delay -clock tclk -max 1.0 [all_outputs]
 set_output_delay -clock tclk -min 0.0 [all_outputs]
 
+# Analog pins
+# code_sel sets the degeneration array, which the logic gives 3072 cycles to
+# settle before its first sample, and in normal mode it passes the code pins
+# through with tclk stopped. tx_bit steers the test source, whose timing only
+# moves the latency that the checkers find. The tester samples neither, so
+# both need only leave their flops within the cycle.
+set analog_outputs [get_ports {code_sel[*] tx_bit}]
+set_output_delay -clock tclk -max 0.0 $analog_outputs
+set_false_path -from [get_ports {code[*]}] -to [get_ports {code_sel[*]}]
+
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 

@@ -79,23 +79,30 @@ module winlux_test_rank (
   // The codes are scanned one a cycle, so the eight-way compare costs one
   // comparator. A lower count restarts the run statistics, and every run at
   // the final minimum lies after its first occurrence, so one pass is enough.
+  // The count is selected a cycle ahead of its compare, and the centre is
+  // added a cycle after the last one, to keep each step short.
+  logic [2:0] fetch;
+  logic       fetching;
   logic [2:0] index;
+  logic       scanning;
+  logic       centring;
+  logic [7:0] value;
   logic [7:0] lowest;
   logic [3:0] length;
   logic [2:0] first;
   logic [3:0] widest;
   logic [2:0] widest_first;
 
-  logic [7:0] value;
   logic [7:0] lowest_next;
   logic [3:0] length_next;
   logic [2:0] first_next;
   logic [3:0] widest_next;
   logic [2:0] widest_first_next;
 
-  assign value = counts[8*index +: 8];
-
   // Scan step
+  wire [3:0] longer = length + 4'd1;
+  wire       grows  = longer >= widest;
+
   always_comb begin
     lowest_next       = lowest;
     length_next       = length;
@@ -110,11 +117,11 @@ module winlux_test_rank (
       widest_next       = 4'd1;
       widest_first_next = index;
     end else if (value == lowest) begin
-      length_next = length + 4'd1;
+      length_next = longer;
       if (length == 4'd0)
         first_next = index;
-      if (length_next >= widest) begin
-        widest_next       = length_next;
+      if (grows) begin
+        widest_next       = longer;
         widest_first_next = (length == 4'd0) ? index : first;
       end
     end else begin
@@ -122,11 +129,15 @@ module winlux_test_rank (
     end
   end
 
-  // Scan registers
+  // Fetch, scan and centre registers
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      busy         <= 1'b0;
+      fetch        <= 3'd0;
+      fetching     <= 1'b0;
       index        <= 3'd0;
+      scanning     <= 1'b0;
+      centring     <= 1'b0;
+      value        <= 8'd0;
       lowest       <= 8'd0;
       length       <= 4'd0;
       first        <= 3'd0;
@@ -134,21 +145,32 @@ module winlux_test_rank (
       widest_first <= 3'd0;
       best         <= 3'd0;
     end else if (launch) begin
-      busy  <= 1'b1;
-      index <= 3'd0;
-    end else if (busy) begin
-      lowest       <= lowest_next;
-      length       <= length_next;
-      first        <= first_next;
-      widest       <= widest_next;
-      widest_first <= widest_first_next;
-      index        <= index + 3'd1;
-      if (index == 3'd7) begin
-        busy <= 1'b0;
-        // Half-integer centre rounds up
-        best <= 3'(widest_first_next + (widest_next >> 1));
+      fetch    <= 3'd0;
+      fetching <= 1'b1;
+      scanning <= 1'b0;
+      centring <= 1'b0;
+    end else begin
+      if (fetching) begin
+        value    <= counts[8*fetch +: 8];
+        index    <= fetch;
+        fetch    <= fetch + 3'd1;
+        fetching <= fetch != 3'd7;
       end
+      scanning <= fetching;
+      if (scanning) begin
+        lowest       <= lowest_next;
+        length       <= length_next;
+        first        <= first_next;
+        widest       <= widest_next;
+        widest_first <= widest_first_next;
+      end
+      centring <= scanning && index == 3'd7;
+      // Half-integer centre rounds up
+      if (centring)
+        best <= 3'(widest_first + (widest >> 1));
     end
+
+  assign busy = launch || fetching || scanning || centring;
 
 endmodule
 
@@ -329,6 +351,9 @@ module winlux_test #(
       fall_miss_late <= fall_miss;
 
   logic [7:0] result;
+  logic [7:0] result_held;
+  logic       window_full;
+  logic       window_done;
 
   always_comb
     if (rise_used && fall_used)
@@ -337,6 +362,20 @@ module winlux_test #(
       result = {1'b0, rise_errors};
     else
       result = {1'b0, fall_errors};
+
+  // The counts stop on the cycle the window fills, and the smaller one is
+  // registered there and written into the frame on the next cycle, so that
+  // neither the compare nor the slot decode sits behind the timer's compare.
+  assign window_full = (state == COUNTING) && (timer == TIMER_WIDTH'(WINDOW));
+
+  always_ff @(posedge tclk or negedge reset_n)
+    if (!reset_n) begin
+      result_held <= 8'd0;
+      window_done <= 1'b0;
+    end else begin
+      result_held <= result;
+      window_done <= window_full && test_mode && !begin_run;
+    end
 
   // -------------------------------------------------------------------------
   // Ranking
@@ -434,8 +473,8 @@ module winlux_test #(
 
         // One PRBS7 period, then the count is stored and the next code set
         COUNTING:
-          if (timer == TIMER_WIDTH'(WINDOW)) begin
-            frame[FRAME-1-8*code_under_test -: 8] <= result;
+          if (window_done) begin
+            frame[FRAME-1-8*code_under_test -: 8] <= result_held;
             timer <= '0;
             if (last_code) begin
               state <= LAUNCHING;
@@ -443,7 +482,7 @@ module winlux_test #(
               state           <= SETTLING;
               code_under_test <= code_under_test + 3'd1;
             end
-          end else begin
+          end else if (!window_full) begin
             timer       <= timer + 1'b1;
             rise_errors <= rise_errors + 7'(rise_miss);
             fall_errors <= fall_errors + 7'(fall_counted);

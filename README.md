@@ -325,13 +325,13 @@ after a run it keeps the last code measured (code 7 after a sweep). While
 test_en is low, the sampling flops, the checkers and the counters hold
 still.
 
-A code whose checkers lock cleanly takes 3225 cycles: the 3072-cycle wait
-and one more cycle, 24 cycles of lock search and 128 of counting. A code on
-which neither checker locks takes 3455. After the last code, ranking takes
-10 cycles. Counted from edge 0 of start, done rises on edge 3237 of a
-clean single-code run (16.2 us) and on edge 25812 of a clean sweep
-(129.1 us), at most on edge 27652 (138.3 us) when no code locks, and the
-frame takes 67 cycles more.
+A code whose checkers lock cleanly takes 3226 cycles: the 3072-cycle wait
+and one more cycle, 24 cycles of lock search, 128 of counting and one to
+write the count. A code on which neither checker locks takes 3455. After
+the last code, ranking takes 12 cycles. Counted from edge 0 of start, done
+rises on edge 3240 of a clean single-code run (16.2 us) and on edge 25822
+of a clean sweep (129.1 us), at most on edge 27654 (138.3 us) when no code
+locks, and the frame takes 67 cycles more.
 
 ## 6 Contents
 
