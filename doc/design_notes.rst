@@ -334,3 +334,20 @@ is counted from 99% of the supply, and the last 1% of a 10 ms ramp lasts
 0.16 V/V, so it stays more than 2 mV from its final value for 20 us after
 the 99% point, although every loop has settled. The case lies outside the
 locked corners, and it is listed in signoff/pending rather than mended.
+
+25 Setup missed by the ranking scan
+-----------------------------------
+The first routed test logic missed setup by 2.60 ns at the slow corner
+(ss_100C_1v60, 5% derate, ``signoff sim signoff/winlux.toml logic_flow
+--corner tt``). The ranking scan selected one of the eight counts, compared
+it with the lowest so far, updated the run lengths and added the centre in
+one cycle, about 7 ns of logic. The error-count compare into the frame and
+the normal-mode path from the code pins to code_sel missed by 0.3 to
+0.4 ns. The scan now registers the selected count a cycle ahead of its
+compare and adds the centre a cycle after its last step, and the smaller
+count is registered on the cycle the window fills and written into the
+frame on the next. code_sel and tx_bit drive the analog blocks rather than
+the tester, so their output delay is zero and the pin-to-code_sel path in
+normal mode, where tclk may be stopped, is not timed. The worst setup slack
+is now 0.129 ns (``python3 -m winlux.logicflow build/flow_a``). A sweep
+takes 10 cycles longer.
