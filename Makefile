@@ -52,10 +52,13 @@ flow:
 	$(PYTHON) -m winlux.logicflow $(BUILD)/flow
 
 # Every configuration is run whole, and a failed one fails the target at the end.
+# The unit tests run beside the sign-off, and their report follows it.
 test: rtl gds
-	$(PYTHON) -m pytest -q tests
 	status=0; \
+	$(PYTHON) -m pytest -q tests > $(BUILD)/pytest.log 2>&1 & tests=$$!; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	wait $$tests || status=1; \
+	echo; echo "pytest:"; cat $(BUILD)/pytest.log; \
 	exit $$status
 
 # Crossed corners, by hand and outside CI: each block's shortest bench

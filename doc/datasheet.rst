@@ -141,9 +141,10 @@ The run is named in the table's first line.
 .. include:: datasheet_rows.rst
 
 The sensitivity row is a stretch goal and gates nothing. The model puts it
-at 2.4 to 3.2 uA pp over the corners on 50 uA of ambient, above its
-2.5 uA pp limit except at ss_cold, because the limiter's noise over its own
-bandwidth adds to that of the front end (section 7).
+at 2.55 to 3.19 uA pp over the corners on 50 uA of ambient (2.01 to
+2.56 uA pp with no ambient light), above its 2.5 uA pp limit, because the
+limiter's noise over its own bandwidth adds to that of the front end
+(section 7).
 
 5 Supplies, test current and photodiode
 ---------------------------------------
@@ -163,10 +164,14 @@ per mV and ripple on vddd under 0.001 uA per mV, from 1 to 300 MHz (row
 psrr). The TIA runs from vfe, which winlux_fesupply filters from vdda
 with 50 ohm and 20 pF.
 
-The test current runs from 16.24 uA (ss_hot) to 18.65 uA (ff_cold) over
-the corners, and its mean plus three sigma over 40 samples stays under the
-20 uA pp of the receiving case (rows test_current and
-test_current_mismatch).
+The test current runs from 12.23 uA (ss_hot) to 14.07 uA (ff_cold) over
+the corners (row test_current), and its mean plus three sigma over 40
+samples stays under the 20 uA pp of the receiving case (row
+test_current_mismatch). The reference divides a VGS by a resistor and has
+no trim, so it moves with the passives. With the passives and the supply
+crossed against each corner's devices, it reaches 18.31 uA on slow devices
+with low resistors, and 19.39 uA as mean plus three sigma there (rows
+test_current_crossed and test_current_crossed_mismatch).
 
 6 Choosing a code
 -----------------
@@ -279,8 +284,46 @@ locked within 381 bits. An output stuck low or high, an inverted output and
 one whose errors come too often for 16 bits in a row to agree all read
 255. The best code is the centre of the widest run of codes that share the
 fewest errors, the higher run among equals, with a half-integer centre
-rounded up. A part passes when code 4 reads 0. The full pin timing is in
-section 5.1 of the README.
+rounded up. A part passes when code 4 reads 0.
+
+The pins are timed as in the table below. Every pin except rst_n and
+rx_data is sampled on the rising edge of tclk, and the tester should change
+them near the falling edge. Edge 0 is the first rising edge that samples a
+pin's new level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 62
+
+   * - Pin
+     - Sampled
+     - Rule
+   * - rst_n
+     - asynchronously
+     - Assertion clears every flop at once. Release is re-timed by two
+       rising edges.
+   * - test_en
+     - rising edge, two flops
+     - code_sel takes its register from edge 1, and tx_bit sends the first
+       PRBS7 bit from edge 2. When test_en falls, code_sel returns to the
+       code pins at once, even with tclk stopped.
+   * - start
+     - rising edge, two flops
+     - A run begins on edge 2 after a rising edge of start. start must be
+       high across at least one rising edge, two cycles when it is driven
+       asynchronously. A start held high gives one run, and a new rising
+       edge during a run restarts it.
+   * - sweep, code[2:0]
+     - rising edge
+     - Sampled on edge 2 of start. Steady from one cycle before start
+       rises until three cycles after.
+   * - rx_data
+     - both edges
+     - Asynchronous. Each edge's sample passes two flops before its
+       checker.
+   * - sdo, done
+     - driven on the rising edge
+     - Read on the falling edge inside the cycle.
 
 9 Curves
 --------

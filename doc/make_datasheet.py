@@ -49,6 +49,8 @@ def load(path):
     base = load(included)
     for key in ("spec", "bench", "cell"):
         config[key] = base.get(key, []) + config.get(key, [])
+    for key in ("library",):
+        config.setdefault(key, base.get(key, {}))
     return config
 
 
@@ -61,13 +63,15 @@ def source(config, bench_name):
     if bench_name.startswith("logic"):
         return "logic, Icarus"
     drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    if "layout" in config.get("library", {}):
+        drawn |= set(config["library"].get("cells", []))
     bench = next((bench for bench in config["bench"] if bench["name"] == bench_name), None)
     if bench is None:
         raise DatasheetError(f"no bench {bench_name}")
     if "deck" in bench:
         with open(bench["deck"]) as stream:
             text = stream.read()
-        cells = set(re.findall(r"^\.include\s+\S*?(winlux_\w+)\.spice", text, re.M | re.I))
+        cells = {cell for cell in drawn if re.search(rf"\b{cell}\b", text)}
     else:
         cells = set(bench.get("cell", []) if isinstance(bench.get("cell"), list) else [bench.get("cell")])
     return "extracted core" if cells & drawn else "schematic"
@@ -155,6 +159,10 @@ def row_table(run):
                 raise DatasheetError(f"row {name} has no value in {root} and no pending entry")
             bench = spec["figure"].split(".")[0]
             kind = "layout" if bench.endswith("area_um2") else source(config, bench)
+            if bench == "logic_flow":
+                where = "slow and fast Liberty"
+            elif bench.startswith("logic"):
+                where = "RTL, model at tt" if bench == "logic_bench" else "RTL"
             lines += [f"   * - {label}", f"     - {limit_text(spec)}", f"     - {value}",
                       f"     - {where}", f"     - {kind}"]
     return "\n".join(lines) + "\n"

@@ -36,13 +36,13 @@ simulates its extracted netlist (capacitance only). The other blocks are
 simulated from their schematics. The table below gives the worst value of
 each row of the specification over the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot), both ambients where the row asks for them, and 10
-mismatch samples where the row has samples. Every figure is from the run
-`signoff run signoff/winlux.toml` of `make test` on the commit that carries
-this README (table in build/signoff/winlux/spec/table.md). The Source
-column says which netlist of the core the row's bench simulated. The
-sign-off's own table calls a row "met on the schematic" whenever any block
-of its bench is a schematic, which is true of every whole-receiver bench,
-so there the column below is the one to read.
+mismatch samples where the row has samples. Every figure is from the whole
+run `signoff run` of both configurations on commit 006a63a, the run that
+doc/datasheet.rst names (tables in build/signoff/winlux/spec/table.md and
+values.csv). The Source column says which netlist of the core the row's
+bench simulated. The sign-off's own table calls a row "met on the
+schematic" whenever any block of its bench is a schematic, which is true of
+every whole-receiver bench, so there the column below is the one to read.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -67,8 +67,8 @@ so there the column below is the one to read.
 | logic_routing: routing violations, OpenROAD flow | 0 | 0 | | routed layout, section 4 |
 | logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.129 ns | slow | routed layout, section 4 |
 | logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.161 ns | fast | routed layout, section 4 |
-| model_agreement: model against transistors, top-code bandwidth | at most 10% | not built | | pending |
-| sensitivity (stretch, gates nothing) | at most 2.5 uA pp | not measured | | model not built |
+| model_agreement: model against transistors, top-code bandwidth | at most 10% | 3.36% | ff_hot | model from block runs (extracted core) |
+| sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 3.19 uA pp, missed | ff_hot | model from block runs (extracted core) |
 
 The drawn core is also signed off alone by `signoff run
 signoff/winlux_core.toml`: zero DRC errors in the kit's KLayout deck and
@@ -76,14 +76,16 @@ in Magic's full rules, an LVS match, and its one row, core_bw_top, the
 bandwidth at code 7 of the core driven by the photodiode model with bench
 bias currents, at least 250 MHz. The table below compares the drawn core
 with its schematic at ss_hot, the corner of the lowest bandwidth, with no
-ambient light. The schematic figures are from `signoff sim
-signoff/winlux.toml BENCH --corner ss_hot` (and `signoff sim
-signoff/winlux_core.toml core_block --corner ss_hot --schematic`) on the
-same core circuits before the layout key was set.
+ambient light. The core_bw_top figures are from `signoff sim
+signoff/winlux_core.toml core_block --corner ss_hot`, with and without
+`--schematic`, on commit 006a63a. The other schematic figures are from
+`signoff sim signoff/winlux.toml BENCH --corner ss_hot` on the same core
+circuits before the layout key was set, when the core schematic still
+carried estimated wire loads.
 
 | Row | Schematic | Extracted core |
 |---|---|---|
-| core_bw_top: core alone, code 7 | 633.9 MHz | 451.1 MHz |
+| core_bw_top: core alone, code 7 | 651.7 MHz | 484.0 MHz |
 | bw_top: receiver, code 7 | 593.9 MHz | 449.3 MHz |
 | bw_ratio | 2.85 | 2.47 |
 | zt_min | 78.9 dBohm | 79.0 dBohm |
@@ -109,11 +111,14 @@ The same run judges the project's own rows from the design review
 | sink_mismatch: the same over 10 samples | at least 2 uA | 8.38 uA | tt | extracted core |
 | sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 3.28 uA | ss_cold | extracted core |
 | ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 5.01 mV | ss_cold | extracted core |
-| test_current: test-current amplitude | at most 20 uA | 18.65 uA | ff_cold | schematic |
-| test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 19.54 uA | ff_cold | schematic |
+| test_current: test-current amplitude | at most 20 uA | 14.07 uA | ff_cold | schematic |
+| test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 14.79 uA | ff_cold | schematic |
+| test_current_crossed: passives high and low, 1.62 and 1.98 V, on each corner's devices | at most 20 uA | 18.31 uA | ss_cold, low passives, 1.98 V | schematic |
+| test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 20 uA | 19.39 uA | ss_cold | schematic |
 | psrr: input current per mV of vdda or vddd ripple, 1 to 300 MHz | at most 0.1 uA | 0.054 uA | ff_hot | extracted core |
 | array_unit: capacitance per 50 fF of code | 40 to 60 fF | 40.8 fF | ff_hot | extracted core |
 | array_rise: smallest capacitance step between codes | at least 0 | 38.8 fF | ff_hot | extracted core |
+| model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 7.34 uA pp | ff_hot | model from block runs (extracted core) |
 
 Over 40 samples at ss_cold the standing sink current has a mean of 8.47 uA
 and a sigma of 1.73 uA, so it lies 4.9 sigma from zero. The chain prints the
@@ -125,15 +130,30 @@ p1db figure is the compression point itself at every corner (98.4 uA pp at
 ff_hot). The DC loop crosses over at 59.7 kHz (ss_cold, no light) to
 201 kHz (ff_hot, 50 uA).
 
-Two planted faults show that the checks catch a slip. In
+Four planted faults show that the checks catch a slip. In
 signoff/winlux_core.toml, array_unit_off leaves one unit of bit 2 off its
 plate wire, and LVS fails. In signoff/winlux.toml, switch_bits_swapped
 swaps the gates of the bit-1 and bit-2 switches in the schematic and the
-layout alike, so LVS still matches, and bw_rise fails.
+layout alike, so LVS still matches, and bw_rise fails. limiter_pair_width
+drops a digit from the width of the limiter's first input pair (0.6 um for
+6 um), which the transistor rows do not see, and the model's offset sigma
+rises from 4.4 to 12.6 mV, so model_sensitivity_offsets fails (16.0 uA pp
+at tt, `signoff sim signoff/winlux.toml model --corner tt` on a patched
+copy). best_code_rounds_down rounds a half-integer best code down, and
+logic_bench fails.
 
-Rows not yet met, and parts of the specification not yet built, stand in
-`signoff/pending`: the logic setup slack, the second channel and the
-start-up case of the crossed corners.
+Each block's shortest bench was also run outside CI at eight corners that
+cross the passives and the supply against the devices (`make crossed`,
+corners/crossed.toml, runs build/crossed and, after the test-current fix,
+build/crossed2 for bias and startup). Every row held there except two. The
+test current reached 23.5 uA on slow devices with low resistors, which the
+3/4 output mirror and the rows test_current_crossed and
+test_current_crossed_mismatch now cover (design note 23). Start-up took
+20.33 us against 20 us at slow devices, low passives, 1.62 V and 85 C on
+the 10 ms ramp (design note 24).
+
+Parts of the specification not yet built, and the crossed start-up case,
+stand in `signoff/pending`: the second channel and crossed_startup_ramp.
 
 ## 2 Integration
 
@@ -155,10 +175,16 @@ mV on vddd, from 1 to 300 MHz (row psrr in the run of section 1, extracted
 core). The TIA runs from vfe, which
 winlux_fesupply filters from vdda with 50 ohm and 20 pF.
 
-The test current ranges from 16.24 uA (ss_hot) to 18.65 uA (ff_cold) over
-the corners, 16.82 uA at ss_cold and 17.07 uA at tt (schematic, bench
-bias in the run of section 1), and stays under the optical case's 20 uA pp
-over mismatch.
+The test current ranges from 12.23 uA (ss_hot) to 14.07 uA (ff_cold) over
+the corners (schematic, bench bias in the run of section 1), and stays
+under the optical case's 20 uA pp over mismatch. Its reference divides a
+VGS by a resistor with no trim, so with the passives crossed against the
+devices it spreads further, up to 18.31 uA on slow devices with low
+resistors (row test_current_crossed, design note 23).
+
+The datasheet, doc/datasheet.rst, gives every row with its source and run,
+the behavioural model's sensitivity per code and rate, and the tester's
+procedure.
 
 ## 3 Layout
 
