@@ -277,6 +277,25 @@ schematic.
        hold still while test_en is low.
      - tests/logic/tb_sync.sv; tests/logic/tb_reset.sv with unknown pins
        (row logic_reset).
+   * - L5
+     - No bench showed that the settling wait is long enough, so a wait one
+       cycle short would have passed.
+     - medium
+     - The first sample of any checker is taken exactly SETTLE cycles after
+       code_sel changes. SETTLE stays 3072, five times the low-pass
+       reference's 2.77 us at ss_hot.
+     - tests/logic/tb_settle.sv (SETTLE 40, rx_data unknown until 1 ns
+       before the edge SETTLE cycles later). A copy with SETTLE - 1 reads
+       255 at every code.
+   * - L6
+     - No case covered an inverted rx_data, an error rate that prevents
+       lock or a start held high, and the count kept a guard against 255
+       that could never be false.
+     - low
+     - Counts are 7 bits wide and the guard is gone. An inverted stream
+       and one error in every 12 bits both read 255. A start held high
+       gives one run.
+     - tests/logic/tb_stuck.sv; tests/logic/tb_sync.sv.
    * - C1
      - Slow devices on low resistors gave a test current of 23.5 uA at ss
        and -40 C, above the 20 uA pp of the receiving case, because the
