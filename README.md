@@ -213,11 +213,12 @@ errors, latency, sampling window and eye opening, in about a minute:
 make chain
 ```
 
-The tests run the unit tests of the measurement code and the logic, then
-the whole sign-off of both configurations, signoff/winlux.toml and
-signoff/winlux_core.toml. This took 24 minutes on 8 cores (1437 s, the
-last run of `.ci/run` on a clean clone), of which the test-mode transient
-alone took about 15:
+The tests run the unit tests of the measurement code, the model and the
+logic beside the whole sign-off of both configurations,
+signoff/winlux.toml and signoff/winlux_core.toml. This took 22 minutes on
+8 cores (1320 s, `.ci/run` on a clean clone of commit 835d3d0), of which
+the test-mode transient took 13.5 minutes and the OpenROAD flow about 12,
+side by side. Its values.csv equals that of the run of section 1:
 
 ```
 make test
@@ -233,10 +234,11 @@ The project needs `signoff`, the installed sign-off command, on the PATH.
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. It also needs ngspice 45, Icarus Verilog 13, Yosys,
-Magic, Netgen, KLayout, Python 3 with numpy and pytest, and $PYTHON_EXE
-naming a Python with the klayout module. `.ci/run` installs numpy and
-pytest with pip and make with apt where they are missing, checks that
-every other tool is there, and then runs `make test`.
+OpenROAD with its flow in $FLOW_HOME, Magic, Netgen, KLayout, Python 3
+with numpy, pytest and matplotlib, and $PYTHON_EXE naming a Python with
+the klayout module. `.ci/run` installs numpy, pytest and matplotlib with
+pip and make with apt where they are missing, checks that every other tool
+is there, and then runs `make test`.
 
 The test logic is placed and routed by the kit's stock OpenROAD flow (ORFS
 in $FLOW_HOME, platform sky130hd). `make flow` runs the driver,
