@@ -136,11 +136,11 @@ plate wire, and LVS fails. In signoff/winlux.toml, switch_bits_swapped
 swaps the gates of the bit-1 and bit-2 switches in the schematic and the
 layout alike, so LVS still matches, and bw_rise fails. limiter_pair_width
 drops a digit from the width of the limiter's first input pair (0.6 um for
-6 um), which the transistor rows do not see, and the model's offset sigma
-rises from 4.4 to 12.6 mV, so model_sensitivity_offsets fails (16.0 uA pp
-at tt, `signoff sim signoff/winlux.toml model --corner tt` on a patched
-copy). best_code_rounds_down rounds a half-integer best code down, and
-logic_bench fails.
+6 um), which the transistor rows do not see, and the model's offset sigma at tt
+rises from 4.4 to 12.6 mV, so model_sensitivity_offsets fails (14.7 to
+18.8 uA pp over the corners, 16.7 at tt, in the fault run of `.ci/run` on
+commit 835d3d0). best_code_rounds_down rounds a half-integer best code
+down, and logic_bench fails (6 failures in the same run).
 
 Each block's shortest bench was also run outside CI at eight corners that
 cross the passives and the supply against the devices (`make crossed`,
