@@ -151,8 +151,10 @@ limiter's noise over its own bandwidth adds to that of the front end
 5 Supplies, test current and photodiode
 ---------------------------------------
 
-The receiver draws under 3 mW from vdda and vddd while receiving at
-200 Mb/s (row power). The photodiode's cathode must be tied to vdda, or to
+The figures of this section come from the run named in section 4, with
+the core extracted and the bias and test blocks as schematics. The
+receiver draws under 3 mW from vdda and vddd while receiving at 200 Mb/s
+(row power). The photodiode's cathode must be tied to vdda, or to
 a quieter supply at least as high. The reverse bias is then vdda less pd,
 0.72 V at ss_cold, 0.91 V at tt and 1.09 V at ff_hot with no ambient light
 (bench ambient, extracted core). A real junction has more capacitance at
@@ -244,7 +246,7 @@ procedure is as follows.
    steady from one cycle before start rises until three cycles after.
 4. Wait for done. A clean sweep raises it 25,822 cycles (129.1 us) after
    start is seen, and at most 27,654 cycles (138.3 us) when no code locks.
-   A single code takes 3240 cycles.
+   A single code takes 3240 cycles (tests/logic/tb_timing.sv, Icarus).
 5. Read the 67-bit frame on sdo, one bit per cycle from the rising edge on
    which done rose, on the falling edge inside each cycle.
 

@@ -351,3 +351,16 @@ the tester, so their output delay is zero and the pin-to-code_sel path in
 normal mode, where tclk may be stopped, is not timed. The worst setup slack
 is now 0.129 ns (``python3 -m winlux.logicflow build/flow_a``). A sweep
 takes 10 cycles longer.
+
+26 Stretch sensitivity missed
+-----------------------------
+The behavioural model gives a sensitivity of 2.55 to 3.19 uA pp at BER
+1e-12 and 200 Mb/s on 50 uA of ambient over the corners, against the
+stretch row's 2.5 uA pp (row sensitivity, model from block runs on the
+extracted core, run named in the datasheet). The noise is integrated over
+the chain's own bandwidth up to the limiter's second stage, 194 nA at
+code 4 and tt (figure noise_na of the model bench), to which the TIA, the
+s2d and the limiter densities all contribute, and the shot noise of 50 uA
+adds to it. Narrowing the limiter or the s2d below the chain's bandwidth would
+cut both, but the row gates nothing and no circuit was changed for it. It
+stands in signoff/pending as sensitivity_stretch.

@@ -13,7 +13,7 @@ RTL = ROOT / "rtl" / "winlux_test.sv"
 BENCH_DIR = ROOT / "tests" / "logic"
 
 BENCHES = ["tb_loopback", "tb_stuck", "tb_errors", "tb_rank", "tb_reset", "tb_modes",
-           "tb_window", "tb_settle", "tb_sync", "tb_select"]
+           "tb_window", "tb_settle", "tb_sync", "tb_select", "tb_timing"]
 
 
 def require(tool):

@@ -10,16 +10,15 @@
 import os
 import re
 import subprocess
-import shutil
 import sys
 
 from winlux.measure import MeasureError
+from winlux.modelruns import run_deck
 from winlux.post import environment, supply
 
 DECK     = "benches/bias.sp"
 PASSIVES = ("high", "low")
 SUPPLIES = (1.62, 1.98)
-TIME_LIMIT = 600
 
 PATTERNS = [(r"parameters_res_(high|low|nom)\.spice", "parameters_res_{0}.spice"),
             (r"parameters_cap_(high|low|nom)\.spice", "parameters_cap_{0}.spice"),
@@ -76,13 +75,8 @@ def main():
     if not os.path.isfile(netlist):
         raise MeasureError(f"{netlist} is missing")
     supply("SIGNOFF_VDD")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise MeasureError("ngspice is not on PATH")
     with open(DECK) as stream:
         body = deck_body(stream.read())
-    with open(os.path.join(workdir, ".spiceinit"), "w") as stream:
-        stream.write("set num_threads=1\n")
 
     currents = {}
     for passive in PASSIVES:
@@ -90,16 +84,7 @@ def main():
         with open(header_path, "w") as stream:
             stream.write(crossed_header(header, passive))
         for vdd in SUPPLIES:
-            name = f"bias_{passive}_{vdd:g}"
-            with open(os.path.join(workdir, f"{name}.sp"), "w") as stream:
-                stream.write(deck(header_path, netlist, body, vdd))
-            ran = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                                 text=True, timeout=TIME_LIMIT)
-            output = ran.stdout + ran.stderr
-            with open(os.path.join(workdir, f"{name}.log"), "w") as stream:
-                stream.write(output)
-            if ran.returncode != 0 or re.search(r"^\s*error\b", output, re.IGNORECASE | re.MULTILINE):
-                raise MeasureError(f"{name} failed, see {name}.log")
+            output = run_deck(workdir, f"bias_{passive}_{vdd:g}", deck(header_path, netlist, body, vdd))
             currents[passive, vdd] = read_current(output)
 
     for (passive, vdd), current in currents.items():

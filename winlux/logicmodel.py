@@ -6,6 +6,7 @@
 # eye closes) drives tb_channel through one sweep. Three amplitudes around
 # the one at which code 4 opens give three different sets of counts.
 import os
+import subprocess
 import sys
 import tempfile
 
@@ -47,8 +48,7 @@ def main():
     with open(post.environment("SIGNOFF_NETLIST")) as stream:
         sigmas = model.pair_sigmas(stream.read())
     built, _, standing = model.chains(workdir, post.supply("SIGNOFF_VDDD"))
-    _, random_decision = model.decision_offset(built[AMBIENT, model.USE_CODE], sigmas)
-    offset = abs(standing[AMBIENT]) + model.SIGMAS * random_decision
+    offset, _ = model.case_offset(built, standing, sigmas)
 
     failures = 0
     for number, (amplitude, latencies, masks) in enumerate(plans(built, offset)):
@@ -62,5 +62,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ValueError, ArithmeticError, OSError, KeyError) as error:
+    except (ValueError, ArithmeticError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         sys.exit(f"winlux.logicmodel: {error}")

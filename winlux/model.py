@@ -20,12 +20,13 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from winlux import measure, modelruns, post
+from winlux import arraycap, measure, modelruns, post
 from winlux.measure import MeasureError
 
 Q_ELECTRON  = 1.602176634e-19
@@ -212,26 +213,11 @@ def shot_noise(current, gain_power):
 # ---------------------------------------------------------------------------
 # Offsets
 # ---------------------------------------------------------------------------
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subckt_body(text, name):
-    lines = logical_lines(text)
-    start = next((k for k, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{name}\s", line, re.IGNORECASE)), None)
-    if start is None:
+    lines = arraycap.logical_lines(text)
+    if not any(re.match(rf"\.subckt\s+{name}\s", line, re.IGNORECASE) for line in lines):
         return None
-    end = next((k for k in range(start + 1, len(lines))
-                if re.match(r"\.ends\b", lines[k], re.IGNORECASE)), None)
-    if end is None:
-        raise MeasureError(f"subcircuit {name} has no .ends")
+    start, end = arraycap.subckt_span(lines, name)
     return lines[start + 1:end]
 
 
@@ -294,6 +280,14 @@ def pair_sigmas(text):
     return {"s2d":    pair_sigma(*s2d),
             "stage1": pair_sigma(*pair_area(limiter, ("inp", "inm"))),
             "stage2": pair_sigma(*pair_area(limiter, ("s1p", "s1m")))}
+
+
+# Offset of the receiving case at the decision node, the standing one and
+# SIGMAS of the random one, with the random sigma at the limiter's input
+def case_offset(built, standing, sigmas):
+    ambient = modelruns.AMBIENTS[-1]
+    random_input, random_decision = decision_offset(built[ambient, USE_CODE], sigmas)
+    return abs(standing[ambient]) + SIGMAS * random_decision, random_input
 
 
 # Sigma at the decision node: the s2d pair through the s2d, the limiter's
@@ -473,8 +467,7 @@ def figures(built, measured, standing, sigmas):
 
     # The specification's receiving case, code 4 on 50 uA, with offsets
     use = built[lit, USE_CODE]
-    random_input, random_decision = decision_offset(use, sigmas)
-    offset = abs(standing[lit]) + SIGMAS * random_decision
+    offset, random_input = case_offset(built, standing, sigmas)
     with_offset = Link(use, FULL_RATE, lit).sensitivity(offset)
     noise = circuit_noise(use) / abs(use.to_decision(F_REF))
 
@@ -517,5 +510,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ValueError, ArithmeticError, OSError, KeyError) as error:
+    except (ValueError, ArithmeticError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         sys.exit(f"winlux.model: {error}")

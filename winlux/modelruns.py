@@ -157,7 +157,8 @@ def run_deck(workdir, name, text):
                        re.IGNORECASE | re.MULTILINE)
     if ran.returncode != 0 or failed:
         reason = failed.group(0).strip() if failed else f"exit status {ran.returncode}"
-        raise MeasureError(f"the block runs failed: {reason} ({name}.log)")
+        raise MeasureError(f"ngspice run {name} failed: {reason} ({name}.log)")
+    return ran.stdout + ran.stderr
 
 
 def simulate(workdir, root="."):

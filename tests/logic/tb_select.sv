@@ -65,6 +65,26 @@ module tb_select;
     end
   endtask
 
+  // One run with code_sel watched and the pins scrambled from the start
+  // until 200 cycles after done
+  task automatic scrambled_run(input logic [2:0] value, input logic sweep_value,
+                               output logic [7:0][7:0] counts, output logic [2:0] best,
+                               output int latency);
+    moves    = 0;
+    watching = 1'b1;
+    pulse_start(value, sweep_value);
+    scrambling = 1'b1;
+    fork
+      read_frame(counts, best, latency);
+      begin
+        wait (done === 1'b1);
+        repeat (200) @(negedge tclk);
+      end
+    join
+    scrambling = 1'b0;
+    watching   = 1'b0;
+  endtask
+
   initial begin
     logic [7:0][7:0] counts;
     logic [2:0]      best;
@@ -89,19 +109,7 @@ module tb_select;
     expect_moves("idle", 6, 2);
 
     // Single-code run with the pins scrambled after the start
-    moves    = 0;
-    watching = 1'b1;
-    pulse_start(3'd5, 1'b0);
-    scrambling = 1'b1;
-    fork
-      read_frame(counts, best, latency);
-      begin
-        wait (done === 1'b1);
-        repeat (200) @(negedge tclk);
-      end
-    join
-    scrambling = 1'b0;
-    watching   = 1'b0;
+    scrambled_run(3'd5, 1'b0, counts, best, latency);
     expect_single(counts, best, 3'd5, 8'd0, 3'd5);
     expect_moves("single code", 1, 5);
     expect_true(code_sel === 3'd5, "code_sel holds the code under test after the run");
@@ -109,19 +117,7 @@ module tb_select;
     // Sweep with the pins scrambled throughout
     code = 3'd6;
     repeat (3) @(negedge tclk);
-    moves    = 0;
-    watching = 1'b1;
-    pulse_start(3'd6, 1'b1);
-    scrambling = 1'b1;
-    fork
-      read_frame(counts, best, latency);
-      begin
-        wait (done === 1'b1);
-        repeat (200) @(negedge tclk);
-      end
-    join
-    scrambling = 1'b0;
-    watching   = 1'b0;
+    scrambled_run(3'd6, 1'b1, counts, best, latency);
     expect_moves("sweep", 8, 0);
     expect_true(best == 3'd4, $sformatf("best code %0d after a clean sweep", best));
 

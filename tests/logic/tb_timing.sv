@@ -1,0 +1,58 @@
+// ---------------------------------------------------------------------------
+// tb_timing.sv    Cycles from start to done at the product's SETTLE
+// ---------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module tb_timing;
+
+  logic       tclk = 1'b0;
+  logic       rst_n, test_en, start, sweep, rx_data;
+  logic [2:0] code;
+  wire        tx_bit, sdo, done;
+  wire  [2:0] code_sel;
+
+  `include "bench.svh"
+
+  winlux_test dut (.*);
+
+  always #(PERIOD / 2) tclk = ~tclk;
+
+  // rx_data follows tx_bit, or stays low so that no code locks
+  logic stuck   = 1'b0;
+  logic delayed = 1'b0;
+  always @(tx_bit) delayed <= #(1.3) tx_bit;
+  assign rx_data = stuck ? 1'b0 : delayed;
+
+  // Edge 0 is the rising edge that first samples start high, and the count
+  // ends on the edge on which done rises.
+  task automatic expect_done_edge(input string label, input logic sweep_value,
+                                  input int expected);
+    int edges = 0;
+    reset_dut();
+    test_en = 1'b1;
+    repeat (10) @(negedge tclk);
+    sweep = sweep_value;
+    code  = 3'd4;
+    start = 1'b1;
+    @(posedge tclk);
+    @(negedge tclk);
+    start = 1'b0;
+    while (done !== 1'b1 && edges <= 8 * DONE_TIMEOUT) begin
+      @(posedge tclk);
+      edges++;
+      #0.1;
+    end
+    expect_true(edges == expected, $sformatf("%s: done rose on edge %0d, expected %0d",
+                                             label, edges, expected));
+    test_en = 1'b0;
+  endtask
+
+  initial begin
+    expect_done_edge("single code", 1'b0, 3240);
+    expect_done_edge("clean sweep", 1'b1, 25822);
+    stuck = 1'b1;
+    expect_done_edge("sweep with no lock", 1'b1, 27654);
+    finish_bench("tb_timing");
+  end
+
+endmodule

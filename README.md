@@ -152,8 +152,9 @@ test_current_crossed_mismatch now cover (design note 23). Start-up took
 20.33 us against 20 us at slow devices, low passives, 1.62 V and 85 C on
 the 10 ms ramp (design note 24).
 
-Parts of the specification not yet built, and the crossed start-up case,
-stand in `signoff/pending`: the second channel and crossed_startup_ramp.
+Parts of the specification not yet built, the stretch row and the crossed
+start-up case stand in `signoff/pending`: second_channel,
+sensitivity_stretch and crossed_startup_ramp.
 
 ## 2 Integration
 
@@ -362,7 +363,8 @@ write the count. A code on which neither checker locks takes 3455. After
 the last code, ranking takes 12 cycles. Counted from edge 0 of start, done
 rises on edge 3240 of a clean single-code run (16.2 us) and on edge 25822
 of a clean sweep (129.1 us), at most on edge 27654 (138.3 us) when no code
-locks, and the frame takes 67 cycles more.
+locks, and the frame takes 67 cycles more (tests/logic/tb_timing.sv in
+Icarus, at the product's SETTLE).
 
 ## 6 Contents
 
