@@ -1,0 +1,40 @@
+* ---------------------------------------------------------------------------
+* winlux_pairbias.spice    constant-gm bias for the photodiode pair
+* ---------------------------------------------------------------------------
+.subckt winlux_pairbias vdda vss ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn
++ ib_s2d ib_lim ib_testref ib_cm
+
+* ---------------------------------------------------------------------------
+* constant-gm core
+* ---------------------------------------------------------------------------
+xmn1  n1      n1     vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ unit
+xmn2  p1      n1     deg   vss  sky130_fd_pr__nfet_01v8     w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ 4x unit
+xr1   deg     vss    vss        sky130_fd_pr__res_high_po   w=0.35 l=8.6                                       $ 10 uA at tt
+xmp1  p1      p1     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ lvt for headroom at 1.62 V
+xmp2  n1      p1     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ matches xmp1
+
+* ---------------------------------------------------------------------------
+* outputs, 10 uA each
+* ---------------------------------------------------------------------------
+xmp3  ib_tiap   p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ long l, saturated to vdda-0.4
+xmp4  ib_tian   p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp5  ib_loopp  p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp6  ib_loopn  p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp7  ib_degenp p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp8  ib_degenn p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp9  ib_s2d    p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp10 ib_lim    p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* sinks
+xmn3a ib_testref n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ unit, 20 uA to winlux_testref
+xmn3b ib_testref n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn4  ib_cm      n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ unit, s2d input level
+
+* start-up
+* The kick device joins p1 to n1 only while n1 is low, so it works at any
+* supply ramp rate and carries no current once the core runs.
+xms1  kick1   vss    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak pull-up, under 1 uA
+xms2  kick1   n1     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ senses core current
+xms3  p1      kick1  n1    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ kick
+
+.ends winlux_pairbias
