@@ -29,9 +29,10 @@ xnn2n nandn   en     vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2
 * ---------------------------------------------------------------------------
 * cascoded current source, 3/4 of ib
 * ---------------------------------------------------------------------------
-* The reference's 6.1 to 7.0 uA over the corners gives 4.6 to 5.3 uA, and
-* 6.9 uA at its crossed-passive peak. Each branch has its own enable switch,
-* sized in the branch's ratio, so en low also removes the current drawn from ib.
+* The ratio is set by slow devices on low resistors, where the reference
+* peaks and 3/4 of it gives 6.9 uA against 7 uA. The locked corners then give
+* 4.6 to 5.3 uA. Each branch has its own enable switch, sized in the branch's
+* ratio, so en low also removes the current drawn from ib.
 xsd   sd      enb    vdda  vdda sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ switch, 4/3 of xss
 xmd1a md      ib     sd    vdda sky130_fd_pr__pfet_01v8_lvt w=8    l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit, four for the diode
 xmd1b md      ib     sd    vdda sky130_fd_pr__pfet_01v8_lvt w=8    l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit

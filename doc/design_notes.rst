@@ -364,3 +364,17 @@ s2d and the limiter densities all contribute, and the shot noise of 50 uA
 adds to it. Narrowing the limiter or the s2d below the chain's bandwidth would
 cut both, but the row gates nothing and no circuit was changed for it. It
 stands in signoff/pending as sensitivity_stretch.
+
+27 Pair test source's steering devices in the linear region
+-----------------------------------------------------------
+The steering devices of winlux_pairsrc were to stay saturated at ss_cold
+with 1.62 V and at ff_hot with 1.98 V. With its gate driven to vss and its
+drain held at the TIA input level of 0.88 V, a PMOS saturates only if its
+threshold exceeds 0.88 V. The lvt threshold is 0.68 V at ss_cold and 0.26 V
+at ff_hot, so the conducting device works as a switch in the linear region,
+with 56 mV across it at ss_cold and 33 mV at ff_hot. The output resistance
+comes from the self-cascoded source behind it, whose upper devices keep
+0.58 V across them against a saturation voltage of 0.07 V at ss_cold, and
+0.91 V against 0.11 V at ff_hot. Moving outn from 0.78 to 0.98 V at ss_cold
+changes the steered current by 0.7%. The steering devices are kept as in
+winlux_testsrc.

@@ -53,6 +53,28 @@ def test_current_is_read_once():
 
 
 def test_deck_needs_its_title():
-    assert crossed.deck_body("bias: title\nvdda vdda 0 1.8\n") == "vdda vdda 0 1.8"
+    assert crossed.deck_body("bias: title\nvdda vdda 0 1.8\n", "bias.sp") == "vdda vdda 0 1.8"
+    with pytest.raises(MeasureError, match="pair_bias.sp"):
+        crossed.deck_body("* no title\nvdda vdda 0 1.8\n", "pair_bias.sp")
+
+
+def test_both_benches_are_crossed():
+    assert set(crossed.DECKS) == set(crossed.PREFIXES) == {"bias", "pair_bias"}
+    assert crossed.PREFIXES["pair_bias"] == "pair_"
+    text = crossed.deck("header.spice", "cells.spice", "xtest", 1.62, "pair_bias")
+    assert text.startswith("bias_crossed: pair_bias at 1.62 V\n")
+    assert ".param vdd = 1.62" in text and ".param vddd = 1.62" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_name_the_extremes(order):
+    items = [(("high", 1.62), 5.1), (("low", 1.98), 6.9), (("low", 1.62), 4.2)][::order]
+    lines = crossed.figures("pair_", dict(items))
+    assert "pair_itest_low_1v98_ua = 6.9" in lines
+    assert lines[-2:] == ["pair_itest_max_ua = 6.9", "pair_itest_min_ua = 4.2"]
+    assert crossed.figures("", dict(items))[-2] == "itest_max_ua = 6.9"
+
+
+def test_figures_need_currents():
     with pytest.raises(MeasureError):
-        crossed.deck_body("* no title\nvdda vdda 0 1.8\n")
+        crossed.figures("pair_", {})

@@ -4,9 +4,9 @@
 # The locked corners tie the resistors and capacitors, and the supply, to
 # the transistors. The test reference divides a VGS by a resistor, so its
 # worst case is slow devices on low resistors. This bench runs benches/bias.sp
-# at the corner's devices and temperature with both passive corners and
-# both ends of the supply, from a copy of the corner's header with its own
-# supply parameters taken out.
+# and benches/pair_bias.sp at the corner's devices and temperature with both
+# passive corners and both ends of the supply, from a copy of the corner's
+# header with its own supply parameters taken out.
 import os
 import re
 import subprocess
@@ -16,7 +16,8 @@ from winlux.measure import MeasureError
 from winlux.modelruns import run_deck
 from winlux.post import environment, supply
 
-DECK     = "benches/bias.sp"
+DECKS    = {"bias": "benches/bias.sp", "pair_bias": "benches/pair_bias.sp"}
+PREFIXES = {"bias": "", "pair_bias": "pair_"}
 PASSIVES = ("high", "low")
 SUPPLIES = (1.62, 1.98)
 
@@ -42,15 +43,15 @@ def crossed_header(text, passive):
     return text
 
 
-def deck_body(text):
+def deck_body(text, path):
     lines = text.splitlines()
     if not lines or lines[0].startswith(("*", ".")):
-        raise MeasureError(f"{DECK} has no title line")
+        raise MeasureError(f"{path} has no title line")
     return "\n".join(lines[1:])
 
 
-def deck(header, netlist, body, vdd):
-    return "\n".join([f"bias_crossed: bias at {vdd:g} V", f".include {header}", f".include {netlist}",
+def deck(header, netlist, body, vdd, bench="bias"):
+    return "\n".join([f"bias_crossed: {bench} at {vdd:g} V", f".include {header}", f".include {netlist}",
                       f".param vdd = {vdd:g}", f".param vddd = {vdd:g}", body, ""])
 
 
@@ -64,6 +65,16 @@ def read_current(output):
         raise MeasureError(f"itest_ua = {found[0]} is not a number") from None
 
 
+def figures(prefix, currents):
+    if not currents:
+        raise MeasureError(f"no {prefix}itest values to report")
+    lines = [f"{prefix}itest_{passive}_{str(vdd).replace('.', 'v')}_ua = {current:.6g}"
+             for (passive, vdd), current in currents.items()]
+    lines.append(f"{prefix}itest_max_ua = {max(currents.values()):.6g}")
+    lines.append(f"{prefix}itest_min_ua = {min(currents.values()):.6g}")
+    return lines
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -75,22 +86,24 @@ def main():
     if not os.path.isfile(netlist):
         raise MeasureError(f"{netlist} is missing")
     supply("SIGNOFF_VDD")
-    with open(DECK) as stream:
-        body = deck_body(stream.read())
+    bodies = {}
+    for bench, path in DECKS.items():
+        with open(path) as stream:
+            bodies[bench] = deck_body(stream.read(), path)
 
-    currents = {}
+    currents = {bench: {} for bench in DECKS}
     for passive in PASSIVES:
         header_path = os.path.join(workdir, f"header_{passive}.spice")
         with open(header_path, "w") as stream:
             stream.write(crossed_header(header, passive))
         for vdd in SUPPLIES:
-            output = run_deck(workdir, f"bias_{passive}_{vdd:g}", deck(header_path, netlist, body, vdd))
-            currents[passive, vdd] = read_current(output)
+            for bench, body in bodies.items():
+                output = run_deck(workdir, f"{bench}_{passive}_{vdd:g}",
+                                  deck(header_path, netlist, body, vdd, bench))
+                currents[bench][passive, vdd] = read_current(output)
 
-    for (passive, vdd), current in currents.items():
-        print(f"itest_{passive}_{str(vdd).replace('.', 'v')}_ua = {current:.6g}")
-    print(f"itest_max_ua = {max(currents.values()):.6g}")
-    print(f"itest_min_ua = {min(currents.values()):.6g}")
+    for bench in DECKS:
+        print("\n".join(figures(PREFIXES[bench], currents[bench])))
 
 
 if __name__ == "__main__":
