@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * winlux_dcloop with a quieter sink. Every source of the pair's front end
 * appears twice at the s2d, so the sink's degeneration is doubled to 8 kohm,
-* which halves its noise power, and the sink is made wider to keep its
-* headroom at 60 uA.
+* which halves its noise power. The pair's TIA has a larger RF, so the
+* OTA's skew is raised to ln 3 to keep the sink's standing current.
 
 .subckt winlux_pairloop vdda vss sense sink ib
 
@@ -30,7 +30,7 @@ xmrcc  vref  vref  vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as
 * OTA integrator
 * ---------------------------------------------------------------------------
 xrsns  sense senf  vss         sky130_fd_pr__res_high_po w=0.35 l=99.5                                     $ 100 kohm isolates pd
-xmin1  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=2    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 2 x wide, skew 18 mV when cold
+xmin1  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=30   l=2    ad=8.7   as=8.7   pd=60.58 ps=60.58  $ 3 x wide, skew 29 mV when cold
 xmin2  int   vref  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ sigma 0.7 mV
 xmld1  mir   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ mirror load, large for matching
 xmld2  int   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58
@@ -41,7 +41,7 @@ xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53          
 * ---------------------------------------------------------------------------
 * The clamp holds int near the sink's turn-on level, so the integrator never
 * has to charge up from 0 V with only the skew as its input.
-xmpa   pa    pa    ra    vss   sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1/10 sink replica
+xmpa   pa    pa    ra    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1/10 sink replica
 xrpa   ra    vss   vss         sky130_fd_pr__res_high_po w=0.35 l=78.7                                     $ 10 x the sink's RS
 xmpb   ptop  ptop  pa    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ level shift
 xmcl   vdda  ptop  int   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ clamp follower
@@ -49,7 +49,7 @@ xmcl   vdda  ptop  int   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as
 * ---------------------------------------------------------------------------
 * Sink
 * ---------------------------------------------------------------------------
-xmsk   sink  int   rs    vss   sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6  as=11.6  pd=80.58 ps=80.58  $ 60 uA at 0.5 V drop
+xmsk   sink  int   rs    vss   sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ narrow, small Cgs across RS
 xrsk   rs    vss   vss         sky130_fd_pr__res_high_po w=1 l=23.41                                       $ RS 8 kohm, half the first channel's noise power
 
 .ends winlux_pairloop

@@ -1,0 +1,58 @@
+pair_power: photodiode pair, supply power while receiving PRBS7 at 200 Mb/s
+* ---------------------------------------------------------------------------
+* pair_power.sp    Pair supply power from a transient
+* ---------------------------------------------------------------------------
+* vpd biases the photodiodes and belongs to the bench, so it is not counted.
+.include ../circuits/winlux_pair.spice
+.include stimulus/chain_bits.inc
+
+.param iamb = 50u
+.param ipp  = 20u
+.csparam supply_a = {vdd}
+.csparam supply_d = {vddd}
+
+* ---------------------------------------------------------------------------
+* Supplies and photodiode pair
+* ---------------------------------------------------------------------------
+vdda   vdda  0     {vdd}
+vddd   vddd  0     {vddd}
+vpd    vpd   0     {vdd}
+cpdp   vpd   pdp   300f
+cpdn   vpd   pdn   300f
+idarkp vpd   pdp   1n
+idarkn vpd   pdn   1n
+iambp  vpd   pdp   {iamb}
+iambn  vpd   pdn   {iamb}
+
+glag   0     lag   bits  lag   0.2m
+clag   lag   0     1p
+gfast  vpd   pdp   bits  0     {0.7 * ipp}
+glagp  vpd   pdp   lag   0     {0.3 * ipp}
+glagn  vpd   pdn   lag   0     {0.3 * ipp}
+
+* ---------------------------------------------------------------------------
+* Digital pins through driver resistance, code 4
+* ---------------------------------------------------------------------------
+vk0    k0    0     0
+vk1    k1    0     0
+vk2    k2    0     {vddd}
+ven    en    0     0
+vtx    tx    0     0
+rk0    k0    code0 1k
+rk1    k1    code1 1k
+rk2    k2    code2 1k
+ren    en    ten   1k
+rtx    tx    txb   1k
+
+xdut   vdda  vddd  0     pdp   pdn   code0 code1 code2 ten txb rx  winlux_pair
+crx    rx    0     20f
+
+.control
+save vdda#branch vddd#branch
+tran 20p 500n
+meas tran ia avg vdda#branch from=180n to=500n
+meas tran id avg vddd#branch from=180n to=500n
+let power_mw = -(ia * supply_a + id * supply_d) * 1000
+print power_mw
+.endc
+.end
