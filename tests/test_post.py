@@ -328,6 +328,42 @@ def test_stability_short_row_fails(tmp_path):
     assert_fails(run_post(tmp_path, "stability"), "7 values")
 
 
+def write_paths(folder, lit_gain, masked_gain):
+    for path, gain in (("lit", lit_gain), ("masked", masked_gain)):
+        run_tian_deck(folder, gain, f"tian_tia_{path}.txt")
+        run_tian_deck(folder, gain, f"tian_dcloop_{path}.txt")
+
+
+@pytest.mark.parametrize("lit_gain, masked_gain", [(100, 30), (30, 100)])
+def test_stability_takes_worse_path(tmp_path, lit_gain, masked_gain):
+    write_paths(tmp_path, lit_gain, masked_gain)
+    printed = figures(run_post(tmp_path, "stability", "lit", "masked"))
+    assert list(printed)[:6] == ["tia_pm_lit_deg", "tia_fc_lit_mhz", "tia_pm_masked_deg",
+                                 "tia_fc_masked_mhz", "tia_pm_deg", "tia_fc_mhz"]
+    worse = "lit" if lit_gain > masked_gain else "masked"
+    better = "masked" if worse == "lit" else "lit"
+    for loop, unit in (("tia", "mhz"), ("dcloop", "khz")):
+        assert printed[f"{loop}_pm_deg"] == pytest.approx(53.0, abs=1.0)
+        assert printed[f"{loop}_pm_deg"] == printed[f"{loop}_pm_{worse}_deg"]
+        assert printed[f"{loop}_fc_{unit}"] == printed[f"{loop}_fc_{worse}_{unit}"]
+        assert printed[f"{loop}_pm_{better}_deg"] > printed[f"{loop}_pm_deg"] + 10
+    assert printed["tia_fc_mhz"] == pytest.approx(12.45, rel=0.01)
+    assert printed["dcloop_fc_khz"] == pytest.approx(12.45e3, rel=0.01)
+
+
+def test_stability_missing_path_fails(tmp_path):
+    write_paths(tmp_path, 100, 30)
+    (tmp_path / "tian_dcloop_masked.txt").unlink()
+    assert_fails(run_post(tmp_path, "stability", "lit", "masked"), "tian_dcloop_masked.txt is missing")
+    assert_fails(run_post(tmp_path, "stability", "lit", "dark"), "tian_tia_dark.txt is missing")
+
+
+def test_stability_bad_path_name_fails(tmp_path):
+    write_paths(tmp_path, 100, 30)
+    assert_fails(run_post(tmp_path, "stability", "lit", "Masked"), "does not make a figure name")
+    assert_fails(run_post(tmp_path, "stability", "lit", "lit"), "named twice")
+
+
 # ---------------------------------------------------------------------------
 # startup
 # ---------------------------------------------------------------------------

@@ -156,13 +156,34 @@ def p1db(arguments):
     return [("p1db_uapp", compression * 1e6), ("p1db_bound", int(bound)), ("gain_dbohm", measure.zt_dbohm(gains[0]))]
 
 
+def loop_margin(path):
+    columns = read_table(path, 9).T
+    freq = columns[0]
+    v1, i1, v2, i2 = (columns[k] + 1j * columns[k + 1] for k in (1, 3, 5, 7))
+    return measure.phase_margin(freq, measure.tian_loop_gain(v1, i1, v2, i2))
+
+
+# With path names as arguments, each path has its own tian_LOOP_PATH.txt, and
+# the plain figures are those of the path with the smaller margin.
 def stability(arguments):
+    for path in arguments:
+        if not re.fullmatch(r"[a-z0-9]+", path):
+            raise MeasureError(f"path name {path!r} does not make a figure name")
+    if len(set(arguments)) != len(arguments):
+        raise MeasureError("a path is named twice")
+
     figures = []
     for loop, unit, scale in (("tia", "mhz", 1e6), ("dcloop", "khz", 1e3)):
-        columns = read_table(run_file(f"tian_{loop}.txt"), 9).T
-        freq = columns[0]
-        v1, i1, v2, i2 = (columns[k] + 1j * columns[k + 1] for k in (1, 3, 5, 7))
-        margin, crossover = measure.phase_margin(freq, measure.tian_loop_gain(v1, i1, v2, i2))
+        if not arguments:
+            margin, crossover = loop_margin(run_file(f"tian_{loop}.txt"))
+            figures += [(f"{loop}_pm_deg", margin), (f"{loop}_fc_{unit}", crossover / scale)]
+            continue
+        margins = []
+        for path in arguments:
+            margin, crossover = loop_margin(run_file(f"tian_{loop}_{path}.txt"))
+            figures += [(f"{loop}_pm_{path}_deg", margin), (f"{loop}_fc_{path}_{unit}", crossover / scale)]
+            margins.append((margin, crossover))
+        margin, crossover = min(margins)
         figures += [(f"{loop}_pm_deg", margin), (f"{loop}_fc_{unit}", crossover / scale)]
     return figures
 
@@ -230,7 +251,7 @@ def formatted(value):
 def main(argv):
     if len(argv) < 1 or argv[0] not in BENCHES:
         raise MeasureError(f"usage: python3 -m winlux.post {{{'|'.join(BENCHES)}}} [arguments]")
-    if argv[0] not in ("startup", "chain") and len(argv) > 1:
+    if argv[0] not in ("startup", "chain", "stability") and len(argv) > 1:
         raise MeasureError(f"{argv[0]} takes no arguments")
     figures = BENCHES[argv[0]](argv[1:])
     lines = [f"{name} = {formatted(value)}" for name, value in figures]
