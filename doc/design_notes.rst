@@ -378,3 +378,36 @@ comes from the self-cascoded source behind it, whose upper devices keep
 0.91 V against 0.11 V at ff_hot. Moving outn from 0.78 to 0.98 V at ss_cold
 changes the steered current by 0.7%. The steering devices are kept as in
 winlux_testsrc.
+
+28 Pair's DC loop resting on its start-up clamp
+-----------------------------------------------
+At zero ambient the pair's DC loop gain never reaches 1 at four of the five
+corners, so the pair_stability bench gives no phase margin there and rows
+pair_dcloop_stability and pair_tia_stability have no value at zero ambient
+(``signoff sim signoff/winlux.toml pair_stability --corner CORNER``,
+schematic). The gain stays flat from 1 Hz up to the integrator's corner, at
+the level given below. The integrator rests on its start-up clamp, whose
+follower carries 39 to 113 nA, and the sink draws only the clamp's 1.4 to
+4.4 uA. At 50 uA the loop regulates at every corner with 89.9 to 90.8 deg,
+and the TIA loops keep 94.3 deg or more at either ambient.
+
+The table below gives the loop gain at zero ambient.
+
+=========  =========  =========  =========  =========
+ss_cold    ss_hot     tt         ff_cold    ff_hot
+=========  =========  =========  =========  =========
+0.21       0.29       0.47       0.90       1.32
+=========  =========  =========  =========  =========
+
+At ff_hot the loop crosses at 39.7 kHz with 138.9 deg, still partly held by
+the clamp. The replica in winlux_pairloop is the first channel's, a
+half-scale copy of its 12 um core at 380 uA in three fingers of 2 um. The
+pair's core is one 24 um device at about 650 uA, which runs at about 10%
+lower current density than the replica and has a lower threshold than the
+narrow fingers (0.665 against 0.682 V at tt). With the sink disconnected,
+pdp sits 24 to 42 mV below vref over the corners (31.7 mV at tt, against
+5.2 mV for the first channel's pd), which uses up the OTA's skew, and the
+loop would need a negative sink current to balance. No circuit was changed.
+The replica must be matched to the pair's core, either as a scaled copy of
+the single wide device or with the core split into 2 um fingers as in the
+first channel, and the standing sink current then checked over the corners.
