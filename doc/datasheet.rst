@@ -360,6 +360,11 @@ in each caption.
    Figure 5. Bit error rate against rate and code at 3 uA pp on 50 uA, tt
    (behavioural model).
 
+.. figure:: plots/eye_pair.png
+
+   Figure 6. s2d output eye of the photodiode pair at 200 Mb/s, code 4,
+   20 uA pp on pdp, 50 uA on pdp and on pdn, tt (schematic).
+
 10 Layout
 ---------
 
@@ -372,4 +377,4 @@ Magic's full rules, and LVS matches (signoff/winlux_core.toml).
 
 .. figure:: plots/layout.png
 
-   Figure 6. Layout of winlux_core (layout/plot_layout.py).
+   Figure 7. Layout of winlux_core (layout/plot_layout.py).

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_plots.py    Datasheet plot generator on small written runs
 # ---------------------------------------------------------------------------
+import importlib.util
 import pathlib
 import subprocess
 import sys
@@ -16,6 +17,7 @@ from winlux import stimulus                                # noqa: E402
 GENERATOR = ROOT / "doc" / "plots" / "make_plots.py"
 CORNERS   = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PLOTS     = ["bandwidth.png", "transimpedance.png", "eye_200.png", "eye_25.png", "ber.png"]
+PAIR      = "* winlux_pairbias\n.subckt winlux_pairbias\n.ends\n* winlux_pairtia"
 
 
 # ---------------------------------------------------------------------------
@@ -28,12 +30,13 @@ def write_table(path, names, *columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_folder(root, bench, name, header="", deck="", netlist="* winlux_core, extracted by Magic", mismatch=0):
+def run_folder(root, bench, name, header="", deck="", netlist="* winlux_core, extracted by Magic", mismatch=0,
+               top="winlux_core"):
     folder = root / "spec" / bench / name
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f"* run at tt, 1.8 V, 27 C\n.param MC_MM_SWITCH={mismatch}\n{header}"
                                    f".include cells.spice\n{deck}.end\n")
-    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{netlist}\n.subckt winlux_core\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{netlist}\n.subckt {top}\n")
     return folder
 
 
@@ -49,9 +52,9 @@ def write_core_ac(root, netlist="* winlux_core, extracted by Magic"):
                             6000 / np.sqrt(1 + (freq / pole) ** 2))
 
 
-def write_chain(root, bench, bit_ns, name="tt", mismatch=0):
-    folder = run_folder(root, bench, name, deck=".param iamb = 50u\n.param ipp  = 20u\nvk2 k2 0 {vddd}\n",
-                        mismatch=mismatch)
+# The eye swings between +swing and -swing, with edges of a fifth of a bit
+# and a quarter bit ahead of v(bits).
+def write_eye(folder, bit_ns, swing):
     bits = stimulus.chain_bits()
     bit = bit_ns * 1e-9
     start = stimulus.START_NS * 1e-9
@@ -61,10 +64,28 @@ def write_chain(root, bench, bit_ns, name="tt", mismatch=0):
         boundary = start + k * bit
         knots += [boundary - bit / 10, boundary + bit / 10]
         sent += [sent[-1], float(value)]
-        eye += [eye[-1], 0.08 if value else -0.08]
+        eye += [eye[-1], swing if value else -swing]
     sent = np.interp(time, knots, sent)
     eye = np.interp(time + bit / 4, knots, eye)
     write_table(folder / "chain.txt", ["time", "v(bits)", "v(rx)", "eye"], time, sent, sent * 1.8, eye)
+
+
+def write_chain(root, bench, bit_ns, name="tt", mismatch=0):
+    folder = run_folder(root, bench, name, deck=".param iamb = 50u\n.param ipp  = 20u\nvk2 k2 0 {vddd}\n",
+                        mismatch=mismatch)
+    write_eye(folder, bit_ns, 0.08)
+
+
+def write_pair_chain(root, iambn="5e-05", swing=0.07, name=None, mismatch=0, netlist=PAIR):
+    folder = run_folder(root, "pair_chain", name or f"tt_iambn_{iambn}", f".param iambn={iambn}\n",
+                        ".param iambp = 50u\n.param iambn = 50u\n.param ipp   = 20u\nvk2 k2 0 {vddd}\n",
+                        netlist, mismatch, top="winlux_pairtia")
+    write_eye(folder, stimulus.BIT_NS, swing)
+
+
+def write_pairs(root):
+    write_pair_chain(root, "0.0", 0.03)
+    write_pair_chain(root, "5e-05", 0.07)
 
 
 def write_model(root, rates=(25, 50, 100, 150, 200)):
@@ -82,7 +103,15 @@ def write_run(root):
     write_core_ac(root)
     write_chain(root, "chain", stimulus.BIT_NS)
     write_chain(root, "chain_low", 40.0)
+    write_pairs(root)
     write_model(root)
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("make_plots", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def make_plots(*arguments):
@@ -107,13 +136,14 @@ def test_plots_are_small_and_name_their_runs(tmp_path):
     (tmp_path / "out").mkdir()
     result = make_plots(tmp_path / "run", tmp_path / "out")
     assert result.returncode == 0, result.stderr
-    for name in PLOTS:
+    for name in PLOTS + ["eye_pair.png"]:
         path = tmp_path / "out" / name
+        kind = "every cell schematic" if name == "eye_pair.png" else "winlux_core extracted layout"
         assert path.stat().st_size < 100_000
         with Image.open(path) as image:
             assert image.size == (600, 400)
-            assert "extracted layout" in image.text["Source"]
-            assert "extracted layout" in image.text["Description"]
+            assert kind in image.text["Source"]
+            assert kind in image.text["Description"]
             assert "make_plots.py" in image.text["Comment"]
     with Image.open(tmp_path / "out" / "bandwidth.png") as image:
         assert image.text["Source"].count("_iamb_0.0") == 5
@@ -142,12 +172,101 @@ def test_schematic_run_says_so(tmp_path):
     write_core_ac(tmp_path / "run", netlist="* winlux_core")
     write_chain(tmp_path / "run", "chain", stimulus.BIT_NS)
     write_chain(tmp_path / "run", "chain_low", 40.0)
+    write_pairs(tmp_path / "run")
     write_model(tmp_path / "run")
     result = make_plots(tmp_path / "run", tmp_path)
     assert result.returncode == 0, result.stderr
     with Image.open(tmp_path / "bandwidth.png") as image:
         assert "winlux_core schematic" in image.text["Source"]
         assert "extracted" not in image.text["Source"]
+
+
+# ---------------------------------------------------------------------------
+# Photodiode pair
+# ---------------------------------------------------------------------------
+def test_pair_eye_is_the_run_at_50_ua_on_pdn(tmp_path):
+    write_pairs(tmp_path)
+    write_pair_chain(tmp_path, "5e-05", 0.01, name="tt_iambn_5e-05_sample_1", mismatch=1)
+    plots = load_generator()
+    phase, traces, opening, title, caption, folders = plots.eye_figure(
+        [tmp_path], "pair_chain", stimulus.BIT_NS, plots.pair_light, "Pair s2d output eye", iambn=50e-6)
+
+    assert opening == pytest.approx(0.14, rel=1e-3)
+    counted = stimulus.chain_bits()[stimulus.PREAMBLE:]
+    for pair, trace in enumerate(traces):
+        for centre in (0.5, 1.5):
+            sent = counted[2 * pair + int(centre)]
+            assert np.interp(centre, phase, trace) == pytest.approx(0.07 if sent else -0.07, rel=1e-3)
+    assert title == "Pair s2d output eye, PRBS7 at 200 Mb/s, code 4"
+    assert caption.startswith("tt, 20 uA pp on pdp, 50 uA on pdp and on pdn, every cell schematic, run ")
+    assert folders == f"{tmp_path}/spec/pair_chain/tt_iambn_5e-05 (every cell schematic)"
+
+
+def test_pair_eye_names_unequal_ambient(tmp_path):
+    write_pairs(tmp_path)
+    plots = load_generator()
+    *_, opening, title, caption, folders = plots.eye_figure(
+        [tmp_path], "pair_chain", stimulus.BIT_NS, plots.pair_light, iambn=0.0)
+    assert opening == pytest.approx(0.06, rel=1e-3)
+    assert "20 uA pp on pdp, 50 uA on pdp and 0 uA on pdn, every cell schematic" in caption
+
+
+def test_pair_plot_says_schematic(tmp_path):
+    from PIL import Image
+
+    write_run(tmp_path / "run")
+    (tmp_path / "out").mkdir()
+    result = make_plots(tmp_path / "run", tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    with Image.open(tmp_path / "out" / "eye_pair.png") as image:
+        assert image.text["Title"] == "Pair s2d output eye, PRBS7 at 200 Mb/s, code 4"
+        assert image.text["Source"] == f"{tmp_path}/run/spec/pair_chain/tt_iambn_5e-05 (every cell schematic)"
+        assert "50 uA on pdp and on pdn, every cell schematic" in image.text["Description"]
+        assert "winlux_core" not in image.text["Description"]
+
+
+def test_missing_pair_run_fails(tmp_path):
+    write_core_ac(tmp_path)
+    write_chain(tmp_path, "chain", stimulus.BIT_NS)
+    write_chain(tmp_path, "chain_low", 40.0)
+    write_model(tmp_path)
+    assert_fails(make_plots(tmp_path, tmp_path), "no pair_chain run folder")
+    assert not (tmp_path / "eye_200.png").exists()
+
+
+def test_missing_pair_ambient_fails(tmp_path):
+    write_core_ac(tmp_path)
+    write_chain(tmp_path, "chain", stimulus.BIT_NS)
+    write_chain(tmp_path, "chain_low", 40.0)
+    write_pair_chain(tmp_path, "0.0")
+    write_model(tmp_path)
+    assert_fails(make_plots(tmp_path, tmp_path), "no pair_chain run at tt iambn=5e-05")
+
+
+def test_two_pair_runs_at_one_ambient_fail(tmp_path):
+    write_run(tmp_path / "first")
+    write_pair_chain(tmp_path / "second", "5e-05")
+    assert_fails(make_plots(tmp_path / "first", tmp_path / "second", tmp_path),
+                 "2 pair_chain runs at tt iambn=5e-05")
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("", "names no cell"),
+    ("* winlux_pairtia, extracted by Magic", "holds winlux_pairtia extracted"),
+    ('.include "/elsewhere/winlux_pairtia.spice"', "does not say how it was netlisted"),
+    ("* winlux_core, drawn somewhere", "does not say how winlux_core was netlisted")])
+def test_undecided_pair_netlist_fails(tmp_path, netlist, message):
+    write_pair_chain(tmp_path, netlist=netlist)
+    plots = load_generator()
+    with pytest.raises(plots.PlotError, match=message):
+        plots.eye_figure([tmp_path], "pair_chain", stimulus.BIT_NS, plots.pair_light, iambn=50e-6)
+
+
+def test_extraction_by_the_project_is_extracted(tmp_path):
+    write_pair_chain(tmp_path, netlist="* winlux_core, extracted by the project\n* winlux_core\n* winlux_pairtia")
+    plots = load_generator()
+    assert plots.netlist(tmp_path / "spec" / "pair_chain" / "tt_iambn_5e-05") == \
+        "winlux_core extracted layout, other cells schematic"
 
 
 # ---------------------------------------------------------------------------
@@ -223,6 +342,7 @@ def test_model_table_missing_a_rate_fails(tmp_path):
     write_core_ac(tmp_path)
     write_chain(tmp_path, "chain", stimulus.BIT_NS)
     write_chain(tmp_path, "chain_low", 40.0)
+    write_pairs(tmp_path)
     write_model(tmp_path)
     table = tmp_path / "spec" / "model" / "tt" / "ber.txt"
     lines = table.read_text().splitlines()

@@ -5,10 +5,11 @@
 # Run from the project's root over one or more run roots, the folders that
 # hold spec/BENCH/RUN (build/signoff/winlux after a whole run):
 #   python3 doc/plots/make_plots.py build/signoff/winlux doc/plots
-# It writes bandwidth.png, transimpedance.png, eye_200.png, eye_25.png and
-# ber.png,
-# which are committed and must be regenerated rather than edited.
+# It writes bandwidth.png, transimpedance.png, eye_200.png, eye_25.png,
+# eye_pair.png and ber.png, which are committed and must be regenerated
+# rather than edited.
 import glob
+import math
 import os
 import pathlib
 import re
@@ -31,6 +32,7 @@ CODES      = range(8)
 AMBIENT    = 0.0
 LOW_BIT_NS = 40.0
 LIT        = 50.0
+PAIR_IAMBN = 50e-6
 BER_FLOOR  = 1e-30
 EYE_POINTS = 400
 FIGURE     = (6.0, 4.0)
@@ -83,17 +85,36 @@ def read_run(root, folder):
             "mismatch": params.get("mc_mm_switch", "0") != "0", "netlist": netlist(folder)}
 
 
+# cells.spice opens each cell with a line naming it, and an extracted one
+# adds ", extracted by" and its tool. A project's extraction repeats the
+# plain name under that line, so extracted wins. A cell given by its own
+# netlist is only an .include, which says nothing of how it was made.
 def netlist(folder):
     cells = os.path.join(folder, "cells.spice")
     if not os.path.isfile(cells):
         raise PlotError(f"{shown(cells)} is missing")
     with open(cells) as stream:
         text = stream.read()
-    if re.search(r"^\* winlux_core, extracted", text, re.M):
-        return "extracted layout"
-    if re.search(r"^\* winlux_core\s*$", text, re.M):
-        return "schematic"
-    raise PlotError(f"{shown(cells)} does not say how winlux_core was netlisted")
+    included = re.search(r"^\.include\s+(\S+)", text, re.M | re.I)
+    if included:
+        raise PlotError(f"{shown(cells)} includes {included.group(1)} and does not say how it was netlisted")
+
+    kinds = {}
+    for name, extracted in re.findall(r"^\* (\w+)(, extracted\b.*)?\s*$", text, re.M):
+        if extracted or kinds.get(name.lower()) == "extracted layout":
+            kinds[name.lower()] = "extracted layout"
+        else:
+            kinds[name.lower()] = "schematic"
+
+    core = kinds.pop("winlux_core", None)
+    if core is None and re.search(r"\bwinlux_core\b", text, re.I):
+        raise PlotError(f"{shown(cells)} does not say how winlux_core was netlisted")
+    if core is None and not kinds:
+        raise PlotError(f"{shown(cells)} names no cell")
+    others = sorted(name for name, kind in kinds.items() if kind != "schematic")
+    if others:
+        raise PlotError(f"{shown(cells)} holds {', '.join(others)} extracted, and only winlux_core's layout is named")
+    return f"winlux_core {core}, other cells schematic" if core else "every cell schematic"
 
 
 def bench_runs(roots, bench):
@@ -108,7 +129,7 @@ def bench_runs(roots, bench):
 
 def only_run(runs, bench, corner, **params):
     chosen = [run for run in runs if run["corner"] == corner and not run["mismatch"]
-              and all(name in run["params"] and spice_number(run["params"][name]) == value
+              and all(name in run["params"] and math.isclose(spice_number(run["params"][name]), value, rel_tol=1e-9)
                       for name, value in params.items())]
     where = " ".join([corner] + [f"{name}={value:g}" for name, value in params.items()])
     if not chosen:
@@ -122,12 +143,12 @@ def only_run(runs, bench, corner, **params):
 def source(runs):
     kinds = {run["netlist"] for run in runs}
     if len(kinds) != 1:
-        raise PlotError("the runs mix the extracted layout and the schematic of winlux_core")
+        raise PlotError(f"the runs mix netlists ({'; '.join(sorted(kinds))})")
     kind = kinds.pop()
     roots = sorted({shown(run["root"]) for run in runs})
-    caption = f"winlux_core {kind}, other cells schematic, run {', '.join(roots)}"
+    caption = f"{kind}, run {', '.join(roots)}"
     folders = ", ".join(shown(run["folder"]) for run in runs)
-    return caption, f"{folders} (winlux_core {kind}, other cells schematic)"
+    return caption, f"{folders} ({kind})"
 
 
 # ---------------------------------------------------------------------------
@@ -187,10 +208,20 @@ def draw_codes(path, title, unit, values, caption, folders):
     save(figure, path, title, caption, folders)
 
 
+def chain_light(run):
+    return f"{param(run, 'ipp') * 1e6:g} uA pp on {param(run, 'iamb') * 1e6:g} uA ambient"
+
+
+def pair_light(run):
+    lit, masked = (f"{param(run, name) * 1e6:g}" for name in ("iambp", "iambn"))
+    ambient = f"{lit} uA on pdp and on pdn" if lit == masked else f"{lit} uA on pdp and {masked} uA on pdn"
+    return f"{param(run, 'ipp') * 1e6:g} uA pp on pdp, {ambient}"
+
+
 # Each pair of counted bits becomes one trace, placed so that the middle of
 # the eye falls at 0.5 and 1.5 UI. The opening printed is the largest.
-def eye_figure(roots, bench, bit_ns):
-    run = only_run(bench_runs(roots, bench), bench, "tt")
+def eye_figure(roots, bench, bit_ns, light, subject="s2d output eye", **params):
+    run = only_run(bench_runs(roots, bench), bench, "tt", **params)
     table = run_file(run, "chain.txt")
     time, sent, rx, eye = post.read_table(table, 4).T
     bits = stimulus.chain_bits()
@@ -208,10 +239,9 @@ def eye_figure(roots, bench, bit_ns):
         raise PlotError(f"{shown(table)} ends before the last counted bit")
     traces = [np.interp(origin + 2 * pair * bit + phase, time, eye) for pair in range(pairs)]
 
-    title = f"s2d output eye, PRBS7 at {1e3 / bit_ns:g} Mb/s, code {run['code']}"
-    light = f"{param(run, 'ipp') * 1e6:g} uA pp on {param(run, 'iamb') * 1e6:g} uA ambient"
+    title = f"{subject}, PRBS7 at {1e3 / bit_ns:g} Mb/s, code {run['code']}"
     caption, folders = source([run])
-    return phase / bit, traces, opening, title, f"tt, {light}, {caption}", folders
+    return phase / bit, traces, opening, title, f"tt, {light(run)}, {caption}", folders
 
 
 def draw_eye(path, phase, traces, opening, title, caption, folders):
@@ -292,8 +322,10 @@ def main(argv):
         raise PlotError(f"{outdir} is not a folder")
 
     codes = code_figures(roots)
-    eyes = [("eye_200.png", eye_figure(roots, "chain", stimulus.BIT_NS)),
-            ("eye_25.png",  eye_figure(roots, "chain_low", LOW_BIT_NS))]
+    eyes = [("eye_200.png",  eye_figure(roots, "chain", stimulus.BIT_NS, chain_light)),
+            ("eye_25.png",   eye_figure(roots, "chain_low", LOW_BIT_NS, chain_light)),
+            ("eye_pair.png", eye_figure(roots, "pair_chain", stimulus.BIT_NS, pair_light,
+                                        "Pair s2d output eye", iambn=PAIR_IAMBN))]
     ber = ber_figure(roots)
 
     for name, *figure in codes:
