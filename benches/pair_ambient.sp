@@ -4,6 +4,7 @@ pair_ambient: photodiode pair, input movement for 0 to 50 uA on each input
 * ---------------------------------------------------------------------------
 * Each input is swept with the other input's ambient at the far end of its
 * range, 0 on pdn while pdp is swept and 50 uA on pdp while pdn is swept.
+* The sinks' standing currents are read at the start of each sweep.
 .include ../circuits/winlux_pair.spice
 
 * ---------------------------------------------------------------------------
@@ -37,17 +38,22 @@ xdut   vdda  vddd  0     pdp   pdn   code0 code1 code2 ten txb rx  winlux_pair
 crx    rx    0     20f
 
 .control
+save all @m.xdut.xloopp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xloopn.xmsk.msky130_fd_pr__nfet_01v8[id]
 dc iambp 0 50u 5u
 let shiftp_mv = abs(v(pdp)[10] - v(pdp)[0]) * 1000
 let pdp_mv    = v(pdp)[0] * 1000
+let sinkp_ua  = @m.xdut.xloopp.xmsk.msky130_fd_pr__nfet_01v8[id][0] * 1e6
 set first = $curplot
 alter iambp dc = 50u
 dc iambn 0 50u 5u
 let shiftn_mv = abs(v(pdn)[10] - v(pdn)[0]) * 1000
 let pdn_mv    = v(pdn)[0] * 1000
+let sinkn_ua  = @m.xdut.xloopn.xmsk.msky130_fd_pr__nfet_01v8[id][0] * 1e6
+let sinkp_ua  = {$first}.sinkp_ua
+let sink_ua   = min(sinkp_ua, sinkn_ua)
 let shiftp_mv = {$first}.shiftp_mv
 let pdp_mv    = {$first}.pdp_mv
 let shift_mv  = max(shiftp_mv, shiftn_mv)
-print shiftp_mv shiftn_mv shift_mv pdp_mv pdn_mv
+print shiftp_mv shiftn_mv shift_mv pdp_mv pdn_mv sinkp_ua sinkn_ua sink_ua
 .endc
 .end

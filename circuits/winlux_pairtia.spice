@@ -21,7 +21,7 @@ xcflt  pgate vdda              sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2         
 * ---------------------------------------------------------------------------
 * Core
 * ---------------------------------------------------------------------------
-xmcore out   in    vss   vss   sky130_fd_pr__nfet_01v8 w=24   l=0.25 ad=6.96   as=6.96   pd=48.58 ps=48.58  $ about 700 uA
+xmcore out   in    vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 12 fingers of the dcloop replica's 2 um, about 700 uA
 xrl    vdda  out   vss         sky130_fd_pr__res_high_po w=1 l=3.47  $ RL 1.5 kohm
 xrf    fb    in    vss         sky130_fd_pr__res_high_po w=1 l=54.09 $ RF 18 kohm
 
