@@ -65,7 +65,8 @@ test: rtl gds
 CROSSED := ff_hot_low,ff_hot_low_rchigh,ff_cold_rchigh,ss_cold_high,ss_cold_rclow,ss_hot_rclow,sf_cold,fs_hot
 crossed: rtl gds
 	$(SIGNOFF) sim corners/crossed.toml tia_poles stability sink s2d_gain degen_caps core_ac bias psrr \
-	  ambient chain startup --corner $(CROSSED) --samples 0 -j 3 --out $(BUILD)/crossed
+	  ambient chain startup pair_bias pair_ambient pair_stability pair_startup pair_chain pair_noise \
+	  --corner $(CROSSED) --samples 0 -j 3 --out $(BUILD)/crossed
 
 pending:
 	@cat signoff/pending

@@ -377,37 +377,51 @@ comes from the self-cascoded source behind it, whose upper devices keep
 0.58 V across them against a saturation voltage of 0.07 V at ss_cold, and
 0.91 V against 0.11 V at ff_hot. Moving outn from 0.78 to 0.98 V at ss_cold
 changes the steered current by 0.7%. The steering devices are kept as in
-winlux_testsrc.
+winlux_testsrc. These figures were taken with the source at 3/4 of its
+reference, before the change of note 29.
 
 28 Pair's DC loop resting on its start-up clamp
 -----------------------------------------------
-At zero ambient the pair's DC loop gain never reaches 1 at four of the five
-corners, so the pair_stability bench gives no phase margin there and rows
-pair_dcloop_stability and pair_tia_stability have no value at zero ambient
-(``signoff sim signoff/winlux.toml pair_stability --corner CORNER``,
-schematic). The gain stays flat from 1 Hz up to the integrator's corner, at
-the level given below. The integrator rests on its start-up clamp, whose
-follower carries 39 to 113 nA, and the sink draws only the clamp's 1.4 to
-4.4 uA. At 50 uA the loop regulates at every corner with 89.9 to 90.8 deg,
-and the TIA loops keep 94.3 deg or more at either ambient.
+The first cut of the pair's DC loop was winlux_dcloop with its sink's
+degeneration doubled to 8 kohm on a 40 um sink, and the pair's TIA core was
+one 24 um device. At zero ambient the loop's gain never reached 1 at four
+of the five corners (``signoff sim signoff/winlux.toml pair_stability
+--corner CORNER``, schematic), flat at 0.21 (ss_cold), 0.29 (ss_hot), 0.47
+(tt) and 0.90 (ff_cold), so the stability rows had no value there. The
+integrator rested on its start-up clamp and the sink drew only 1.4 to
+4.4 uA, and the ambient bench gave a shift of 10.7 mV at tt, since the OTA's
+output sat too low for its own pair to stay saturated.
 
-The table below gives the loop gain at zero ambient.
+The replica in the loop is a quarter-scale copy of the pair's TIA, 40 uA of
+PMOS source and 6 kohm from vdda into three 2 um fingers. The single wide
+core ran at a lower current density than the replica, because the pair's
+two TIAs drop 70 mV across winlux_fesupply, and had a lower threshold than
+the narrow fingers (0.665 against 0.682 V at tt). With the sink
+disconnected, pdp sat 24 to 42 mV below vref, more than the OTA's ln 2
+skew, so the loop would have needed a negative sink current.
 
-=========  =========  =========  =========  =========
-ss_cold    ss_hot     tt         ff_cold    ff_hot
-=========  =========  =========  =========  =========
-0.21       0.29       0.47       0.90       1.32
-=========  =========  =========  =========  =========
+The skew of winlux_pairloop was raised to ln 3 and its sink narrowed to
+10 um, whose gate sits higher at a few uA. That held tt and ff_hot, with a
+standing current of 6.3 uA at tt and a shift of 4.7 mV, but ss_cold still
+rested on the clamp. The TIA core was then split into 12 fingers of 2 um,
+the replica's own device. The loop now regulates at every corner with
+89.5 deg or more, the standing current is 9.4 uA at ss_cold and 2.99 uA as
+mean less three sigma over 40 samples there, and the shift is at most
+5.2 mV (rows pair_dcloop_stability, pair_sink_standing,
+pair_sink_cold_mismatch and pair_ambient_shift, runs named in the
+datasheet).
 
-At ff_hot the loop crosses at 39.7 kHz with 138.9 deg, still partly held by
-the clamp. The replica in winlux_pairloop is the first channel's, a
-half-scale copy of its 12 um core at 380 uA in three fingers of 2 um. The
-pair's core is one 24 um device at about 650 uA, which runs at about 10%
-lower current density than the replica and has a lower threshold than the
-narrow fingers (0.665 against 0.682 V at tt). With the sink disconnected,
-pdp sits 24 to 42 mV below vref over the corners (31.7 mV at tt, against
-5.2 mV for the first channel's pd), which uses up the OTA's skew, and the
-loop would need a negative sink current to balance. No circuit was changed.
-The replica must be matched to the pair's core, either as a scaled copy of
-the single wide device or with the core split into 2 um fingers as in the
-first channel, and the standing sink current then checked over the corners.
+29 Pair test current over 7 uA with crossed passives and mismatch
+-----------------------------------------------------------------
+The pair's test source first steered 3/4 of winlux_testref's output, 4.9 uA
+at tt and 5.6 uA as mean plus three sigma at ff_cold over 40 samples. With
+the passives and the supply crossed against the devices (bench
+bias_crossed), slow devices on low resistors at 1.98 V gave 6.92 uA, and
+7.30 uA as mean plus three sigma over 40 samples at ss_cold, above the
+7 uA that keeps the differential test swing below the optical case's fast
+14 uA pp. The reference peaks there because it divides a VGS by a
+resistor. The source now steers 2/3 of the reference, 4.32 uA at tt, and
+the crossed case gives 6.13 uA, 6.44 uA as mean plus three sigma (rows
+pair_test_current_crossed and pair_test_current_crossed_mismatch,
+``signoff sim signoff/winlux.toml bias_crossed --corner ss_cold --samples
+40``, schematic).

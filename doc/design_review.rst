@@ -21,6 +21,14 @@ core (TIA, degenerated stage with its array, low-pass reference and s2d)
 is drawn by layout/winlux_core.py and simulated from its extracted netlist
 in every bench.
 
+A second channel, winlux_pair, receives from a pair of photodiodes, pdp
+lit by the data and pdn a masked twin, and amplifies the difference of
+their currents, so the slow tail of carriers that diffuse back into both
+diodes cancels. Each input has its own TIA and DC loop, both degenerated
+stages take the same code, and their outputs are coupled into the first
+channel's s2d and limiter through capacitors. The pair is simulated from
+its schematics.
+
 2 Findings
 ----------
 
@@ -30,7 +38,9 @@ then reviewed by reading its netlists, benches and documents and by short
 reruns at single corners and over further mismatch draws (rows D). The
 test logic was reviewed by reading its RTL and benches (rows L). Each
 block's shortest bench was then run at eight corners that cross the
-passives and the supply against the devices (rows C, ``make crossed``). Each
+passives and the supply against the devices (rows C, ``make crossed``).
+The plan of the second channel was reviewed before its circuits were
+designed (rows P). Each
 finding was worked as a concrete case. The table gives the case, its
 severity, the fix taken in the design and the run or test that covers it.
 Bench and row names refer to ``signoff/winlux.toml`` and
@@ -313,3 +323,35 @@ schematic.
      - low
      - Not mended (design note 24).
      - Listed in signoff/pending as crossed_startup_ramp.
+   * - P1
+     - A steered test current of up to 10 uA swings 17 to 20 uA pp across
+       the pair, while light of 20 uA pp leaves only its fast 14 uA pp once
+       the lagged 30% cancels. A part that needs 15 uA pp would pass the
+       screen and fail in light.
+     - high
+     - winlux_pairsrc steers 2/3 of the test reference, 4.32 uA at tt, so
+       the differential swing is 8.6 uA pp (design note 29).
+     - Rows pair_test_current (ff_cold and ff_hot, 40 samples, mean plus
+       three sigma), pair_test_current_crossed and
+       pair_test_current_crossed_mismatch, benches pair_bias and
+       bias_crossed, schematic.
+   * - P2
+     - Only 70% of the light reaches the s2d and every front-end source
+       appears twice, so the first channel's front end would give 122 to
+       175 nA referred to the light, over the 120 nA limit.
+     - medium
+     - winlux_pairtia runs twice the first channel's core current in twice
+       its width with RF 18 kohm, and winlux_pairloop's sink has 8 kohm of
+       degeneration.
+     - Row pair_noise, code 7, every corner, 0 and 50 uA on both inputs,
+       bench pair_noise, schematic.
+   * - P3
+     - With en low the dump device of the first channel's test source is
+       on and joins pdn to the source's inner nodes, up to about 170 fF at
+       ff_hot, so pdn's pole moves and the tail no longer cancels.
+     - low
+     - Both steering gates of winlux_pairsrc are held at vdda while en is
+       low, the source itself is switched off, and both steering devices
+       are drawn alike.
+     - Row pair_input_match (bench pair_input, AC run of the capacitance at
+       pdp and at pdn), rows pair_prbs_corners at ff_hot, schematic.

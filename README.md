@@ -9,7 +9,8 @@ light flows into the same node. A 3-bit code switches the capacitance that
 bypasses the degeneration resistor of one gain stage, which sets the
 receiver's bandwidth for the data rate. A test mode lets a production tester
 check the whole chain without light, through a switched test current and a
-PRBS7 checker in SystemVerilog.
+PRBS7 checker in SystemVerilog. A second channel, winlux_pair, receives from
+a differential pair of photodiodes (section 6).
 
 ```
              vpd (photodiode cathode, tied to vdda)
@@ -366,13 +367,13 @@ of a clean sweep (129.1 us), at most on edge 27654 (138.3 us) when no code
 locks, and the frame takes 67 cycles more (tests/logic/tb_timing.sv in
 Icarus, at the product's SETTLE).
 
-## 6 Contents
+## 7 Contents
 
 The repository is organised by view. The table below gives the folders.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit per block, plus winlux_core and winlux_analog |
+| circuits/ | one hand-written SPICE subcircuit per block, plus winlux_core, winlux_analog and winlux_pair |
 | layout/ | winlux_core.py, the drawn core, and the picture generator |
 | rtl/ | winlux_test.sv, the test logic |
 | benches/ | ngspice decks, one per bench, and generated stimulus in benches/stimulus |
@@ -399,9 +400,16 @@ The blocks and their ports are listed in the table below.
 | winlux_fesupply | vdda vss vfe |
 | winlux_core | vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d |
 | winlux_analog | vdda vddd vss pd code_sel0 code_sel1 code_sel2 test_en tx_bit rx_data |
+| winlux_pairtia | vdda vss in out fb ib |
+| winlux_pairloop | vdda vss sense sink ib |
+| winlux_pairac | vdda vss inp inn outp outn cm |
+| winlux_pairsrc | vdda vddd vss outp outn en bit ib |
+| winlux_pairbias | vdda vss ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim ib_testref ib_cm |
+| winlux_pair | vdda vddd vss pdp pdn code_sel0 code_sel1 code_sel2 test_en tx_bit rx_data |
 | winlux_test | tclk rst_n test_en start sweep code[2:0] rx_data tx_bit code_sel[2:0] sdo done |
 
 Each ib input takes 10 uA (at tt) from winlux_bias into an NMOS diode. The
 exceptions are winlux_testref, whose ib pin gives 20 uA into a sink of
-winlux_bias, and the test source, whose ib pin is a sink of about 8.5 uA
-into winlux_testref.
+winlux_bias, and the test sources, whose ib pin is a sink of about 8.5 uA
+into winlux_testref. winlux_pairbias feeds the pair in the same way, and
+its ib_cm output sinks 10 uA from the s2d bias node of winlux_pairac.
