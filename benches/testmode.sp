@@ -20,7 +20,7 @@ cpd    vpd   pd    300f
 idark  vpd   pd    1n
 
 * ---------------------------------------------------------------------------
-* Tester pins: 200 MHz clock, single-code run at code 4
+* Tester pins: 200 MHz clock, single-code run at code 4, first channel
 * ---------------------------------------------------------------------------
 * Inputs change near the falling edge of tclk; start covers one rising edge.
 vtclk  tclk_s  0   pulse(0 {vddd} 1n {edge} {edge} {period/2 - edge} {period})
@@ -31,6 +31,7 @@ vsweep sweep_s 0   0
 vcode2 code2_s 0   {vddd}
 vcode1 code1_s 0   0
 vcode0 code0_s 0   0
+vchan  chan_s  0   0
 rtclk  tclk_s  tclk    50
 rrst   rst_s   rst_n   50
 rtest  test_s  test_en 50
@@ -39,6 +40,7 @@ rsweep sweep_s sweep   50
 rcode2 code2_s code2   50
 rcode1 code1_s code1   50
 rcode0 code0_s code0   50
+rchan  chan_s  channel 50
 ctclk  tclk    0       20f
 crst   rst_n   0       20f
 ctest  test_en 0       20f
@@ -47,33 +49,43 @@ csweep sweep   0       20f
 ccode2 code2   0       20f
 ccode1 code1   0       20f
 ccode0 code0   0       20f
+cchan  channel 0       20f
 
 * ---------------------------------------------------------------------------
 * Test logic, vectors in port order, buses MSB first
 * ---------------------------------------------------------------------------
-ain    [tclk rst_n test_en start sweep code2 code1 code0 rx]
-+      [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_rx]  to_logic
-alogic [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_rx]
-+      [d_tx_bit d_sel2 d_sel1 d_sel0 d_sdo d_done]                             winlux_test
-aout   [d_tx_bit d_sel2 d_sel1 d_sel0 d_sdo d_done]
-+      [tx_drv sel2_drv sel1_drv sel0_drv sdo done]                             to_analog
+ain    [tclk rst_n test_en start sweep code2 code1 code0 channel rx rx_pair]
++      [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_channel d_rx
++       d_rx_pair]                                                                    to_logic
+alogic [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_channel d_rx
++       d_rx_pair]
++      [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_sdo d_done]               winlux_test
+aout   [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_sdo d_done]
++      [tx_drv source1_drv source0_drv sel2_drv sel1_drv sel0_drv sdo done]           to_analog
 
 .model to_logic    adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 .model winlux_test d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/winlux_test.vvp"] delay=10p
 .model to_analog   dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 
 * Logic outputs reach the receiver through a driver's resistance
-rtx    tx_drv   txb   200
-rsel2  sel2_drv code2r 200
-rsel1  sel1_drv code1r 200
-rsel0  sel0_drv code0r 200
-csdo   sdo      0     20f
-cdone  done     0     20f
+rtx      tx_drv      txb    200
+rsource0 source0_drv srcen  200
+rsel2    sel2_drv    code2r 200
+rsel1    sel1_drv    code1r 200
+rsel0    sel0_drv    code0r 200
+csource1 source1_drv 0      20f
+csdo     sdo         0      20f
+cdone    done        0      20f
+
+* The pair's receiver input is held low, so a logic that read it in place of
+* rx would find no lock and report 255.
+rrxpair  rx_pair     0      1k
+crxpair  rx_pair     0      20f
 
 * ---------------------------------------------------------------------------
 * Receiver
 * ---------------------------------------------------------------------------
-xdut   vdda  vddd  0     pd    code0r code1r code2r test_en txb rx  winlux_analog
+xdut   vdda  vddd  0     pd    code0r code1r code2r srcen txb rx  winlux_analog
 crx    rx    0     20f
 
 * KLU and steps of up to 100 ps keep this run, the longest of all, near

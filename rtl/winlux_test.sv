@@ -190,8 +190,11 @@ module winlux_test #(
   input  logic       start,
   input  logic       sweep,
   input  logic [2:0] code,
+  input  logic       channel,
   input  logic       rx_data,
+  input  logic       rx_pair,
   output logic       tx_bit,
+  output logic [1:0] source_en,
   output logic [2:0] code_sel,
   output logic       sdo,
   output logic       done
@@ -216,6 +219,7 @@ module winlux_test #(
   state_t                 state;
   logic [TIMER_WIDTH-1:0] timer;
   logic [2:0]             code_under_test;
+  logic                   pair_under_test;
   logic                   sweeping;
   logic [FRAME-1:0]       frame;
 
@@ -280,11 +284,14 @@ module winlux_test #(
   // -------------------------------------------------------------------------
   // Receive sampling
   // -------------------------------------------------------------------------
-  // rx_data is asynchronous to tclk, so each stream gets a resolution stage
-  // before its checker. The falling-edge sample resolves for half a cycle and
-  // is then re-timed to the rising edge.
+  // Both receiver outputs are asynchronous to tclk, so each stream gets a
+  // resolution stage before its checker. The falling-edge sample resolves for
+  // half a cycle and is then re-timed to the rising edge. The channel register
+  // picks the input ahead of the first flops and holds still during a run.
   logic rise_early, rise_sample;
   logic fall_early, fall_sample;
+
+  wire received = pair_under_test ? rx_pair : rx_data;
 
   always_ff @(posedge tclk or negedge reset_n)
     if (!reset_n) begin
@@ -292,7 +299,7 @@ module winlux_test #(
       rise_sample <= 1'b0;
       fall_sample <= 1'b0;
     end else if (test_mode) begin
-      rise_early  <= rx_data;
+      rise_early  <= received;
       rise_sample <= rise_early;
       fall_sample <= fall_early;
     end
@@ -301,7 +308,7 @@ module winlux_test #(
     if (!reset_n)
       fall_early <= 1'b0;
     else if (test_mode)
-      fall_early <= rx_data;
+      fall_early <= received;
 
   // -------------------------------------------------------------------------
   // Checkers
@@ -410,6 +417,7 @@ module winlux_test #(
       state           <= IDLE;
       timer           <= '0;
       code_under_test <= 3'd0;
+      pair_under_test <= 1'b0;
       sweeping        <= 1'b0;
       rise_used       <= 1'b0;
       fall_used       <= 1'b0;
@@ -423,21 +431,25 @@ module winlux_test #(
       state           <= IDLE;
       timer           <= '0;
       code_under_test <= code;
+      pair_under_test <= channel;
       sdo             <= 1'b0;
       done            <= 1'b0;
     end else if (begin_run) begin
       state           <= SETTLING;
       timer           <= '0;
       code_under_test <= sweep ? 3'd0 : code;
+      pair_under_test <= channel;
       sweeping        <= sweep;
       frame           <= '1;
       sdo             <= 1'b0;
       done            <= 1'b0;
     end else begin
       case (state)
-        // Idle code select follows the pins, one cycle late
-        IDLE:
+        // Idle code and channel follow the pins, one cycle late
+        IDLE: begin
           code_under_test <= code;
+          pair_under_test <= channel;
+        end
 
         // The first sample a checker takes is SETTLE cycles after the code
         // change, two edges before the first search step.
@@ -524,5 +536,25 @@ module winlux_test #(
   // code_under_test already holds the pins. In test mode code_sel changes
   // only with that register.
   assign code_sel = (test_en && test_mode) ? code_under_test : code;
+
+  // -------------------------------------------------------------------------
+  // Source enables
+  // -------------------------------------------------------------------------
+  // Each enable is a flop of its own gated by the pin. The flop moves only
+  // while test_en is high, or clears after it has fallen, so an enable never
+  // sees both change together and never glitches. Leaving test mode turns the
+  // source off at once, even with tclk stopped, to keep test current out of
+  // the photodiodes in normal mode.
+  logic [1:0] source_on;
+
+  always_ff @(posedge tclk or negedge reset_n)
+    if (!reset_n)
+      source_on <= 2'b00;
+    else if (!test_mode)
+      source_on <= 2'b00;
+    else
+      source_on <= pair_under_test ? 2'b10 : 2'b01;
+
+  assign source_en = test_en ? source_on : 2'b00;
 
 endmodule

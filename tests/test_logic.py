@@ -84,6 +84,23 @@ def test_code_sel_cone(tmp_path):
     assert named <= {"code_sel", "code", "test_en", "test_mode", "code_under_test"}, named
 
 
+# Each source enable must come from its own flop and the test_en pin alone,
+# so that it cannot glitch when the channel or the run state moves.
+def test_source_en_cone(tmp_path):
+    yosys = require("yosys")
+    stops = ":".join(["-$adff[D,ARST,CLK]", "-$adffe[D,EN,ARST,CLK]", "-$dff[D,CLK]",
+                      "-$dffe[D,EN,CLK]"])
+    script = (f"read_slang {RTL}; hierarchy -top winlux_test; proc; flatten; opt; "
+              f"select -list w:source_en %ci*:{stops}")
+    ran = subprocess.run([yosys, "-p", script], capture_output=True, text=True,
+                         timeout=300, cwd=tmp_path)
+    assert ran.returncode == 0, ran.stdout[-4000:] + ran.stderr
+
+    named = set(re.findall(r"^winlux_test/([A-Za-z]\w*)$", ran.stdout, re.MULTILINE))
+    assert {"source_en", "test_en", "source_on"} <= named, ran.stdout[-4000:]
+    assert named <= {"source_en", "test_en", "source_on"}, named
+
+
 # ---------------------------------------------------------------------------
 # d_cosim smoke run
 # ---------------------------------------------------------------------------

@@ -189,10 +189,19 @@ def test_read_failures():
 # ---------------------------------------------------------------------------
 # Bench runs
 # ---------------------------------------------------------------------------
-def test_committed_plan_passes(tmp_path):
+@pytest.mark.parametrize("channel", [0, 1])
+def test_committed_plan_passes(channel, tmp_path):
     latencies, masks = lb.read_channel_plan(lb.PLAN.read_text())
-    assert lb.run_plan(latencies, masks, tmp_path) == 0
-    assert "failures = 0" in (tmp_path / "tb_channel.log").read_text()
+    assert lb.run_plan(latencies, masks, tmp_path, channel) == 0
+    log = (tmp_path / f"tb_channel{channel}.log").read_text()
+    assert "failures = 0" in log
+    assert f"sweep on channel {channel} in" in log
+
+
+@pytest.mark.parametrize("channel", [2, -1, True, "1", None])
+def test_garbled_channel_fails(channel, tmp_path):
+    with pytest.raises(MeasureError):
+        lb.run_plan([800] * 8, [0] * 8, tmp_path, channel)
 
 
 def test_planted_rounding_fault_is_caught(tmp_path, monkeypatch):
@@ -206,3 +215,29 @@ def test_planted_rounding_fault_is_caught(tmp_path, monkeypatch):
     monkeypatch.setattr(lb, "RTL", copy / "rtl" / "winlux_test.sv")
     latencies, masks = lb.read_channel_plan(lb.PLAN.read_text())
     assert lb.run_plan(latencies, masks, tmp_path) > 0
+
+
+# Planted channel faults: the selected input or source ignored, or swapped.
+# Each fails on the channels given and passes on the other.
+SELECT = "wire received = pair_under_test ? rx_pair : rx_data;"
+ENABLE = "source_on <= pair_under_test ? 2'b10 : 2'b01;"
+
+
+@pytest.mark.parametrize("old, new, failing", [
+    (SELECT, "wire received = rx_data;", {1}),
+    (SELECT, "wire received = rx_pair;", {0}),
+    (SELECT, "wire received = pair_under_test ? rx_data : rx_pair;", {0, 1}),
+    (ENABLE, "source_on <= 2'b01;", {1}),
+    (ENABLE, "source_on <= pair_under_test ? 2'b01 : 2'b10;", {0, 1}),
+    (ENABLE, "source_on <= 2'b11;", {0, 1})])
+def test_planted_channel_faults_are_caught(old, new, failing, tmp_path, monkeypatch):
+    text = lb.RTL.read_text()
+    assert text.count(old) == 1
+    planted = tmp_path / "winlux_test.sv"
+    planted.write_text(text.replace(old, new))
+    monkeypatch.setattr(lb, "RTL", planted)
+    latencies, masks = lb.read_channel_plan(lb.PLAN.read_text())
+    for channel in lb.CHANNELS:
+        failures = lb.run_plan(latencies, masks, tmp_path, channel)
+        assert (failures > 0) == (channel in failing), (channel, failures)
+    assert lb.run_channels(latencies, masks, tmp_path) > 0

@@ -52,3 +52,19 @@ def test_eye_closed_at_any_amplitude_fails():
     link.margins = -link.margins
     with pytest.raises(MeasureError):
         logicmodel.opening_amplitude(link, 0.01)
+
+
+# The pair has no model of its own, so the same model channel drives each
+# input in turn. Codes 0 to 2 below the opening never lock.
+def test_model_plan_runs_on_both_channels(tmp_path):
+    link = wide_link()
+    opening = logicmodel.opening_amplitude(link, 0.01)
+    channels = [link.channel(factor * opening, 0.01) for factor in [0.9] * 3 + [1.05] * 5]
+    latencies = [delay * 1e12 for delay, _ in channels]
+    masks = [logicmodel.flip_mask(flips) for _, flips in channels]
+    counts, best = logicbench.write_plan(tmp_path / "plan", latencies, masks)
+    assert (counts, best) == ([255] * 3 + [0] * 5, 5)
+    assert logicbench.run_channels(latencies, masks, tmp_path) == 0
+    for channel in logicbench.CHANNELS:
+        log = (tmp_path / f"tb_channel{channel}.log").read_text()
+        assert f"sweep on channel {channel} in" in log and "failures = 0" in log

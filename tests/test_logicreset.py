@@ -36,7 +36,7 @@ def test_reads_unknown_outputs_and_mismatches():
     "unknown_outputs = 0\nunknown_outputs = 0\nPASS tb_reset\n",
     "unknown_outputs = x\nPASS tb_reset\n",
     "unknown_outputs = -1\nPASS tb_reset\n",
-    "unknown_outputs = 7\nPASS tb_reset\n",
+    "unknown_outputs = 9\nPASS tb_reset\n",
     "unknown_outputs = 0\nPASS tb_reset\nFAIL tb_reset (1 mismatches)\n",
     "unknown_outputs = 0\nFAIL tb_reset (0 mismatches)\n",
     "unknown_outputs = 0\nFAIL tb_reset (watchdog)\n",
@@ -62,6 +62,32 @@ def test_crashed_simulator_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tools))
     with pytest.raises(MeasureError):
         logicreset.simulate(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Planted faults on the channel ports
+# ---------------------------------------------------------------------------
+# An enable flop left out of reset, or enables decoded from the channel pin,
+# are unknown while the pins are, so both bits of source_en are counted.
+SOURCE_RESET = """  always_ff @(posedge tclk or negedge reset_n)
+    if (!reset_n)
+      source_on <= 2'b00;
+    else if (!test_mode)"""
+
+
+@pytest.mark.parametrize("old, new", [
+    (SOURCE_RESET, "  always_ff @(posedge tclk)\n    if (!test_mode)"),
+    ("assign source_en = test_en ? source_on : 2'b00;",
+     "assign source_en = test_en ? {channel, !channel} : 2'b00;")])
+def test_unknown_source_enables_are_counted(old, new, monkeypatch, tmp_path):
+    text = logicreset.RTL.read_text()
+    assert text.count(old) == 1
+    planted = tmp_path / "winlux_test.sv"
+    planted.write_text(text.replace(old, new))
+    monkeypatch.setattr(logicreset, "RTL", planted)
+    unknown, mismatches = logicreset.read_result(logicreset.simulate(tmp_path))
+    assert unknown == 2
+    assert mismatches > 0
 
 
 # ---------------------------------------------------------------------------

@@ -17,6 +17,7 @@ BENCH = ROOT / "tests" / "logic" / "tb_channel.sv"
 PLAN  = ROOT / "tests" / "cases" / "channel_plan.txt"
 
 CODES      = 8
+CHANNELS   = (0, 1)
 PERIOD     = 127
 LOCK_RUN   = 16
 LOCK_LIMIT = 381
@@ -209,10 +210,15 @@ def tool(name):
     return path
 
 
-def run_plan(latencies_ps, flip_masks, workdir):
+# The planned channel reaches the input that channel selects, and the other
+# input carries it inverted, so a logic that read the wrong one finds no lock.
+def run_plan(latencies_ps, flip_masks, workdir, channel=0):
+    if channel not in CHANNELS or isinstance(channel, bool):
+        raise MeasureError(f"channel {channel!r} is not 0 or 1")
     folder = Path(workdir)
     plan = folder / "channel.plan"
     image = folder / "tb_channel.vvp"
+    log = f"tb_channel{channel}.log"
     write_plan(plan, latencies_ps, flip_masks)
 
     iverilog = tool("iverilog")
@@ -222,13 +228,17 @@ def run_plan(latencies_ps, flip_masks, workdir):
                               capture_output=True, text=True, timeout=300)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed: {compiled.stdout + compiled.stderr}")
-    ran = subprocess.run([vvp, "-n", str(image), f"+plan={plan}"], capture_output=True,
-                         text=True, timeout=900, cwd=folder)
+    ran = subprocess.run([vvp, "-n", str(image), f"+plan={plan}", f"+channel={channel}"],
+                         capture_output=True, text=True, timeout=900, cwd=folder)
     output = ran.stdout + ran.stderr
-    (folder / "tb_channel.log").write_text(output)
+    (folder / log).write_text(output)
     if ran.returncode != 0:
-        raise MeasureError(f"vvp exited with {ran.returncode}, see tb_channel.log")
+        raise MeasureError(f"vvp exited with {ran.returncode}, see {log}")
     return read_failures(output)
+
+
+def run_channels(latencies_ps, flip_masks, workdir):
+    return sum(run_plan(latencies_ps, flip_masks, workdir, channel) for channel in CHANNELS)
 
 
 def main(argv):
@@ -238,10 +248,10 @@ def main(argv):
     latencies, masks = read_channel_plan(path.read_text())
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
-        failures = run_plan(latencies, masks, folder)
+        failures = run_channels(latencies, masks, folder)
     else:
         with tempfile.TemporaryDirectory() as scratch:
-            failures = run_plan(latencies, masks, scratch)
+            failures = run_channels(latencies, masks, scratch)
     print(f"failures = {failures}")
 
 

@@ -5,6 +5,10 @@
 # sets, and each code's channel (latency and the bits that its noiseless
 # eye closes) drives tb_channel through one sweep. Three amplitudes around
 # the one at which code 4 opens give three different sets of counts.
+#
+# The photodiode pair has no model of its own. Each plan is run a second
+# time with channel high, and the same model channel then drives rx_pair in
+# place of rx_data, which checks that the logic reads the selected input.
 import os
 import subprocess
 import sys
@@ -54,7 +58,7 @@ def main():
     for number, (amplitude, latencies, masks) in enumerate(plans(built, offset)):
         folder = os.path.join(workdir, f"sweep{number}")
         os.makedirs(folder, exist_ok=True)
-        failures += logicbench.run_plan(latencies, masks, folder)
+        failures += logicbench.run_channels(latencies, masks, folder)
         print(f"amplitude{number}_uapp = {amplitude * 1e6:.6g}")
     print(f"failures = {failures}")
 

@@ -24,6 +24,7 @@ vsweep  sweep_s   0 0
 vcode2  code2_s   0 {vddd}
 vcode1  code1_s   0 {vddd}
 vcode0  code0_s   0 0
+vchan   chan_s    0 0
 
 * Source impedance and pin load
 rtclk   tclk_s    tclk    50
@@ -34,6 +35,7 @@ rsweep  sweep_s   sweep   50
 rcode2  code2_s   code2   50
 rcode1  code1_s   code1   50
 rcode0  code0_s   code0   50
+rchan   chan_s    channel 50
 ctclk   tclk      0       20f
 crst    rst_n     0       20f
 ctest   test_en   0       20f
@@ -42,6 +44,7 @@ csweep  sweep     0       20f
 ccode2  code2     0       20f
 ccode1  code1     0       20f
 ccode0  code0     0       20f
+cchan   channel   0       20f
 
 * ---------------------------------------------------------------------------
 * Loop-back
@@ -49,19 +52,25 @@ ccode0  code0     0       20f
 rloop   tx_bit    rx_data 1k
 cloop   rx_data   0       100f
 
+* The pair's input is held low, so reading it would lock on no code
+rpair   rx_pair   0       1k
+cpair   rx_pair   0       20f
+
 * ---------------------------------------------------------------------------
 * Logic
 * ---------------------------------------------------------------------------
 * Vector order follows the module ports, inputs then outputs, and a bus
 * enters MSB first.
-ain  [tclk rst_n test_en start sweep code2 code1 code0 rx_data]
-+    [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_rx_data]
+ain  [tclk rst_n test_en start sweep code2 code1 code0 channel rx_data rx_pair]
++    [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_channel d_rx_data
++     d_rx_pair]
 +    to_logic
-alogic [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_rx_data]
-+      [d_tx_bit d_sel2 d_sel1 d_sel0 d_sdo d_done]
+alogic [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_channel d_rx_data
++       d_rx_pair]
++      [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_sdo d_done]
 +      winlux_test
-aout [d_tx_bit d_sel2 d_sel1 d_sel0 d_sdo d_done]
-+    [tx_bit sel2 sel1 sel0 sdo done]
+aout [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_sdo d_done]
++    [tx_bit source1 source0 sel2 sel1 sel0 sdo done]
 +    to_analog
 
 .model to_logic    adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
@@ -70,6 +79,8 @@ aout [d_tx_bit d_sel2 d_sel1 d_sel0 d_sdo d_done]
 
 cdone   done      0       20f
 csdo    sdo       0       20f
+csrc1   source1   0       20f
+csrc0   source0   0       20f
 
 * ---------------------------------------------------------------------------
 * Run and frame read-out
@@ -130,6 +141,11 @@ meas tran sel2 find v(sel2) at=2u
 meas tran sel1 find v(sel1) at=2u
 meas tran sel0 find v(sel0) at=2u
 if sel2 < 0.9 | sel1 < 0.9 | sel0 > 0.9
+  let bad = bad + 1
+end
+meas tran source1 find v(source1) at=2u
+meas tran source0 find v(source0) at=2u
+if source1 > 0.9 | source0 < 0.9
   let bad = bad + 1
 end
 

@@ -40,6 +40,7 @@ task automatic reset_dut();
   start   = 1'b0;
   sweep   = 1'b0;
   code    = 3'd0;
+  channel = 1'b0;
   repeat (3) @(negedge tclk);
   rst_n = 1'b1;
   repeat (4) @(negedge tclk);

@@ -11,10 +11,11 @@ module tb_channel;
   localparam int      TIMEOUT    = 60000;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep;
-  logic       rx_data = 1'b0;
+  logic       rst_n, test_en, start, sweep, channel;
+  logic       rx_data, rx_pair;
   logic [2:0] code;
   wire        tx_bit, sdo, done;
+  wire  [1:0] source_en;
   wire  [2:0] code_sel;
 
   winlux_test dut (.*);
@@ -31,6 +32,7 @@ module tb_channel;
   logic [127:0] mask       [8];
   int           expected   [8];
   int           expected_best;
+  logic         selected = 1'b0;
   int           failures = 0;
 
   task automatic fail(input string what);
@@ -42,6 +44,10 @@ module tb_channel;
     string path;
     int    file, parsed;
 
+    if (!$value$plusargs("channel=%b", selected) || selected === 1'bx) begin
+      fail("no +channel= argument of 0 or 1");
+      return;
+    end
     if (!$value$plusargs("plan=%s", path)) begin
       fail("no +plan= argument");
       return;
@@ -68,11 +74,16 @@ module tb_channel;
   // Position 0 is the first bit of tx_bit after test_en, which leaves on the
   // third rising edge after test_en rises. Each bit is checked against a
   // local PRBS7, flipped by the mask of the code on code_sel and delayed by
-  // that code's latency.
+  // that code's latency. The planned channel reaches the selected input, and
+  // the other input carries it inverted, which never locks.
   logic       sending  = 1'b0;
   int         position = -1;
   logic [6:0] local_pattern = 7'h7f;
   int         tx_errors = 0;
+  logic       received = 1'b0;
+
+  assign rx_data = selected ? ~received : received;
+  assign rx_pair = selected ? received : ~received;
 
   always @(posedge tclk) begin
     #0.001;
@@ -84,7 +95,7 @@ module tb_channel;
       local_pattern = {local_pattern[5:0], local_pattern[5] ^ local_pattern[6]};
       if (tx_bit !== local_pattern[0])
         tx_errors++;
-      rx_data <= #(latency_ps[code_sel] / 1000.0 - 0.001) tx_bit ^ mask[code_sel][position];
+      received <= #(latency_ps[code_sel] / 1000.0 - 0.001) tx_bit ^ mask[code_sel][position];
     end
   end
 
@@ -95,6 +106,7 @@ module tb_channel;
     logic [FRAME_BITS-1:0] frame, frame_expected;
     int                    cycles;
     int                    count;
+    int                    wrong;
 
     read_plan();
     rst_n   = 1'b0;
@@ -102,6 +114,7 @@ module tb_channel;
     start   = 1'b0;
     sweep   = 1'b0;
     code    = 3'd0;
+    channel = selected;
     repeat (3) @(negedge tclk);
     rst_n = 1'b1;
     repeat (4) @(negedge tclk);
@@ -117,12 +130,17 @@ module tb_channel;
     @(negedge tclk);
     start = 1'b0;
 
+    // Only the selected source is enabled throughout the sweep
     cycles = 0;
+    wrong  = 0;
     while (done !== 1'b1 && cycles < TIMEOUT) begin
       @(posedge tclk);
       #0.1;
       cycles++;
+      wrong += (source_en !== (selected ? 2'b10 : 2'b01));
     end
+    if (wrong != 0)
+      fail($sformatf("source_en off the selected channel %0b in %0d cycles", selected, wrong));
     if (done !== 1'b1) begin
       fail($sformatf("done not risen after %0d cycles", TIMEOUT));
     end else begin
@@ -147,7 +165,7 @@ module tb_channel;
         fail($sformatf("best code is %0d, expected %0d", frame[2:0], expected_best));
       if (frame !== frame_expected)
         fail($sformatf("frame %h, expected %h", frame, frame_expected));
-      $display("  sweep in %0d cycles, frame %h", cycles, frame);
+      $display("  sweep on channel %0b in %0d cycles, frame %h", selected, cycles, frame);
     end
 
     if (tx_errors != 0)

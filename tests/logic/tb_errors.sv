@@ -6,9 +6,10 @@
 module tb_errors;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, rx_data;
+  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
   logic [2:0] code;
   wire        tx_bit, sdo, done;
+  wire  [1:0] source_en;
   wire  [2:0] code_sel;
 
   `include "bench.svh"
@@ -26,8 +27,10 @@ module tb_errors;
   logic flip    = 1'b0;
   logic glitch  = 1'b0;
 
+  // Errors reach the selected input alone, the other stays clean
   always @(tx_bit) delayed <= #(DELAY) tx_bit;
-  assign rx_data = delayed ^ flip ^ glitch;
+  assign rx_data = delayed ^ ((flip ^ glitch) & !channel);
+  assign rx_pair = delayed ^ ((flip ^ glitch) & channel);
 
   // Inverts one whole received bit, seen by both streams
   event invert_request;
@@ -64,13 +67,15 @@ module tb_errors;
   task automatic error_run(input string label, input int kind, input int inverted,
                            input int rising_glitches, input int falling_glitches,
                            input logic [7:0] rise_expected, input logic [7:0] fall_expected,
-                           input logic [2:0] tested);
+                           input logic [2:0] tested, input logic channel_value);
     logic [7:0][7:0] counts;
     logic [2:0]      best;
     int              latency;
     logic [7:0]      rise_errors, fall_errors;
     logic [7:0]      reported;
 
+    @(negedge tclk);
+    channel = channel_value;
     pulse_start(tested, 1'b0);
     fork
       read_frame(counts, best, latency);
@@ -124,8 +129,8 @@ module tb_errors;
                 $sformatf("%s: falling stream counted %0d, expected %0d",
                           label, fall_errors, fall_expected));
     expect_single(counts, best, tested, reported, tested);
-    $display("  %s: rising %0d, falling %0d, reported %0d, best %0d",
-             label, rise_errors, fall_errors, counts[tested], best);
+    $display("  channel %0b, %s: rising %0d, falling %0d, reported %0d, best %0d",
+             channel_value, label, rise_errors, fall_errors, counts[tested], best);
     repeat (10) @(negedge tclk);
   endtask
 
@@ -134,12 +139,16 @@ module tb_errors;
     test_en = 1'b1;
     repeat (20) @(negedge tclk);
 
-    error_run("one error in window",  0, 1, 0, 0, 8'd1, 8'd1, 3'd3);
-    error_run("two errors in window", 0, 2, 0, 0, 8'd2, 8'd2, 3'd6);
-    error_run("one error before lock", 1, 1, 0, 0, 8'd0, 8'd0, 3'd1);
-    error_run("rising edge glitches",  2, 0, 3, 0, 8'd3, 8'd0, 3'd2);
-    error_run("both edges, falling fewer", 2, 0, 3, 2, 8'd3, 8'd2, 3'd5);
-    error_run("both edges, rising fewer",  2, 0, 1, 4, 8'd1, 8'd4, 3'd0);
+    error_run("one error in window",  0, 1, 0, 0, 8'd1, 8'd1, 3'd3, 1'b0);
+    error_run("two errors in window", 0, 2, 0, 0, 8'd2, 8'd2, 3'd6, 1'b0);
+    error_run("one error before lock", 1, 1, 0, 0, 8'd0, 8'd0, 3'd1, 1'b0);
+    error_run("rising edge glitches",  2, 0, 3, 0, 8'd3, 8'd0, 3'd2, 1'b0);
+    error_run("both edges, falling fewer", 2, 0, 3, 2, 8'd3, 8'd2, 3'd5, 1'b0);
+    error_run("both edges, rising fewer",  2, 0, 1, 4, 8'd1, 8'd4, 3'd0, 1'b0);
+    error_run("two errors in window", 0, 2, 0, 0, 8'd2, 8'd2, 3'd4, 1'b1);
+    error_run("one error before lock", 1, 1, 0, 0, 8'd0, 8'd0, 3'd7, 1'b1);
+    error_run("both edges, falling fewer", 2, 0, 2, 1, 8'd2, 8'd1, 3'd1, 1'b1);
+    error_run("both edges, rising fewer",  2, 0, 1, 3, 8'd1, 8'd3, 3'd6, 1'b1);
 
     finish_bench("tb_errors");
   end

@@ -6,9 +6,10 @@
 module tb_loopback;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, rx_data;
+  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
   logic [2:0] code;
   wire        tx_bit, sdo, done;
+  wire  [1:0] source_en;
   wire  [2:0] code_sel;
 
   `include "bench.svh"
@@ -19,9 +20,14 @@ module tb_loopback;
 
   always #(PERIOD / 2) tclk = ~tclk;
 
-  // Transport delay, so no bit is swallowed by an inertial delay
-  realtime delay = 16.7;
-  always @(tx_bit) rx_data <= #(delay) tx_bit;
+  // Transport delay, so no bit is swallowed by an inertial delay. The
+  // unselected input carries the loop-back inverted, which never locks.
+  realtime delay     = 16.7;
+  logic    looped    = 1'b0;
+  logic    pair_fed  = 1'b0;
+  always @(tx_bit) looped <= #(delay) tx_bit;
+  assign rx_data = pair_fed ? ~looped : looped;
+  assign rx_pair = pair_fed ? looped : ~looped;
 
   // ---------------------------------------------------------------------------
   // Window length, counted from inside the checkers
@@ -38,20 +44,25 @@ module tb_loopback;
   // One single-code run
   // ---------------------------------------------------------------------------
   task automatic loop_run(input logic [2:0] tested, input logic sweep_value,
-                          input realtime loop_delay);
+                          input realtime loop_delay, input logic channel_value);
     logic [7:0][7:0] counts;
     logic [2:0] best;
     int         latency;
 
-    delay = loop_delay;
+    delay    = loop_delay;
+    channel  = channel_value;
+    pair_fed = channel_value;
     repeat (20) @(negedge tclk);
     compared = 0;
     pulse_start(tested, sweep_value);
 
-    // code_sel holds the sampled code while the pins move
-    code = ~tested;
+    // code_sel and the channel hold what was sampled while the pins move
+    code    = ~tested;
+    channel = ~channel_value;
     @(negedge tclk);
     expect_true(code_sel == (sweep_value ? 3'd0 : tested), "code_sel holds the code under test");
+    expect_true(source_en === (channel_value ? 2'b10 : 2'b01),
+                $sformatf("source_en %b on channel %0b", source_en, channel_value));
     expect_true(done === 1'b0, "done cleared by start");
 
     fork
@@ -64,6 +75,8 @@ module tb_loopback;
                     $sformatf("lock after %0d bits, expected %0d", dut.timer, FILL + 16));
       end
     join
+    expect_true(source_en === (channel_value ? 2'b10 : 2'b01),
+                $sformatf("source_en %b after a run on channel %0b", source_en, channel_value));
     if (sweep_value) begin
       // Eight clean codes tie, so the centre of 0 to 7 rounds up to 4
       for (int i = 0; i < 8; i++)
@@ -81,20 +94,23 @@ module tb_loopback;
       expect_true(latency > SETTLE + 16 + 127 && latency < SETTLE + 381 + 127 + 30,
                   $sformatf("run took %0d cycles", latency));
     end
-    $display("  code %0d sweep %0b delay %.1f ns: count %0d, best %0d, %0d cycles",
-             tested, sweep_value, loop_delay, counts[tested], best, latency);
+    $display("  channel %0b code %0d sweep %0b delay %.1f ns: count %0d, best %0d, %0d cycles",
+             channel_value, tested, sweep_value, loop_delay, counts[tested], best, latency);
   endtask
 
+  // Each channel follows the other, so a run after a change of channel
+  // finds the newly selected input
   initial begin
-    rx_data = 1'b0;
     reset_dut();
     test_en = 1'b1;
 
-    loop_run(3'd5, 1'b0, 16.7);
-    loop_run(3'd0, 1'b0, 1.2);
-    loop_run(3'd2, 1'b0, 13.6);
-    loop_run(3'd7, 1'b1, 23.9);
-    loop_run(3'd3, 1'b0, 41.3);
+    loop_run(3'd5, 1'b0, 16.7, 1'b0);
+    loop_run(3'd0, 1'b0, 1.2,  1'b1);
+    loop_run(3'd2, 1'b0, 13.6, 1'b0);
+    loop_run(3'd7, 1'b1, 23.9, 1'b0);
+    loop_run(3'd3, 1'b0, 41.3, 1'b1);
+    loop_run(3'd6, 1'b1, 8.8,  1'b1);
+    loop_run(3'd1, 1'b0, 16.7, 1'b0);
 
     finish_bench("tb_loopback");
   end

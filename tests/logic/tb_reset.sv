@@ -6,9 +6,10 @@
 module tb_reset;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, rx_data;
+  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
   logic [2:0] code;
   wire        tx_bit, sdo, done;
+  wire  [1:0] source_en;
   wire  [2:0] code_sel;
 
   `include "bench.svh"
@@ -33,33 +34,37 @@ module tb_reset;
   logic floating = 1'b0;
   always @(tx_bit) delayed <= #(13.3) tx_bit;
   assign rx_data = floating ? 1'bx : delayed;
+  assign rx_pair = floating ? 1'bx : delayed;
 
   // ---------------------------------------------------------------------------
   // Unknown-output monitor
   // ---------------------------------------------------------------------------
-  // Each of the six output bits that is ever seen x or z is counted once.
-  localparam int OUTPUTS = 6;
+  // Each of the eight output bits that is ever seen x or z is counted once.
+  // The outputs are also sampled when watching begins, to catch one that is
+  // unknown from the start and never moves while the clock is held.
+  localparam int OUTPUTS = 8;
 
   logic               watching = 1'b0;
   int                 samples  = 0;
   logic [OUTPUTS-1:0] unknown  = '0;
-  wire  [OUTPUTS-1:0] outputs  = {tx_bit, code_sel, sdo, done};
+  wire  [OUTPUTS-1:0] outputs  = {tx_bit, source_en, code_sel, sdo, done};
 
-  always @(tx_bit, code_sel, sdo, done, tclk)
+  always @(tx_bit, source_en, code_sel, sdo, done, tclk, watching)
     if (watching) begin
       #0.01;
       samples++;
       for (int i = 0; i < OUTPUTS; i++)
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
           unknown[i] = 1'b1;
-      expect_true((^{tx_bit, code_sel, sdo, done}) !== 1'bx,
-                  $sformatf("output unknown: tx_bit %b code_sel %b sdo %b done %b",
-                            tx_bit, code_sel, sdo, done));
+      expect_true((^outputs) !== 1'bx,
+                  $sformatf("output unknown: tx_bit %b source_en %b code_sel %b sdo %b done %b",
+                            tx_bit, source_en, code_sel, sdo, done));
     end
 
   task automatic expect_reset_values(input string phase);
-    expect_true({tx_bit, sdo, done} === 3'b000,
-                $sformatf("%s: tx_bit %b sdo %b done %b", phase, tx_bit, sdo, done));
+    expect_true({tx_bit, source_en, sdo, done} === 5'b00000,
+                $sformatf("%s: tx_bit %b source_en %b sdo %b done %b", phase, tx_bit, source_en,
+                          sdo, done));
     expect_true(code_sel === code, $sformatf("%s: code_sel %b, code %b", phase, code_sel, code));
   endtask
 
@@ -74,6 +79,7 @@ module tb_reset;
     test_en  = 1'bx;
     start    = 1'bz;
     sweep    = 1'bx;
+    channel  = 1'bx;
     floating = 1'b1;
     code     = 3'd5;
     #1;
@@ -96,11 +102,12 @@ module tb_reset;
     // Normal mode, every pin known
     start    = 1'b0;
     sweep    = 1'b0;
+    channel  = 1'b1;
     floating = 1'b0;
     repeat (50) @(negedge tclk);
     expect_reset_values("normal mode");
 
-    // Full run, then reset in the middle of the frame
+    // Full run on the pair, then reset in the middle of the frame
     test_en = 1'b1;
     repeat (10) @(negedge tclk);
     pulse_start(3'd2, 1'b0);
@@ -128,7 +135,8 @@ module tb_reset;
     expect_true(dut.reset_n === 1'b0, "release re-timed");
     repeat (2) @(negedge tclk);
 
-    // A run after the abort completes
+    // A run on the first channel after the abort completes
+    channel = 1'b0;
     pulse_start(3'd4, 1'b0);
     read_frame(counts, best, latency);
     expect_single(counts, best, 3'd4, 8'd0, 3'd4);

@@ -6,9 +6,10 @@
 module tb_select;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, rx_data;
+  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
   logic [2:0] code;
   wire        tx_bit, sdo, done;
+  wire  [1:0] source_en;
   wire  [2:0] code_sel;
 
   `include "bench.svh"
@@ -19,19 +20,22 @@ module tb_select;
 
   always #(PERIOD / 2) tclk = ~tclk;
 
-  logic delayed = 1'b0;
+  // The unselected input carries the loop-back inverted
+  logic delayed  = 1'b0;
+  logic pair_fed = 1'b0;
   always @(tx_bit) delayed <= #(13.6) tx_bit;
-  assign rx_data = delayed;
+  assign rx_data = pair_fed ? ~delayed : delayed;
+  assign rx_pair = pair_fed ? delayed : ~delayed;
 
   // ---------------------------------------------------------------------------
-  // Code pins that move every 1.3 ns while scrambling
+  // Code and channel pins that move every 1.3 ns while scrambling
   // ---------------------------------------------------------------------------
   logic scrambling = 1'b0;
   int   seed       = 7;
 
   always #1.3
     if (scrambling)
-      code = 3'($urandom(seed));
+      {channel, code} = 4'($urandom(seed));
 
   // ---------------------------------------------------------------------------
   // code_sel monitor
@@ -65,15 +69,32 @@ module tb_select;
     end
   endtask
 
+  // source_en must hold from the cycle after the run begins
+  logic source_watching = 1'b0;
+  int   source_moves    = 0;
+
+  always @(source_en)
+    if (source_watching)
+      source_moves++;
+
   // One run with code_sel watched and the pins scrambled from the start
   // until 200 cycles after done
   task automatic scrambled_run(input logic [2:0] value, input logic sweep_value,
+                               input logic channel_value,
                                output logic [7:0][7:0] counts, output logic [2:0] best,
                                output int latency);
-    moves    = 0;
-    watching = 1'b1;
+    @(negedge tclk);
+    channel      = channel_value;
+    pair_fed     = channel_value;
+    moves        = 0;
+    source_moves = 0;
+    watching     = 1'b1;
     pulse_start(value, sweep_value);
     scrambling = 1'b1;
+    @(negedge tclk);
+    expect_true(source_en === (channel_value ? 2'b10 : 2'b01),
+                $sformatf("source_en %b on channel %0b", source_en, channel_value));
+    source_watching = 1'b1;
     fork
       read_frame(counts, best, latency);
       begin
@@ -81,8 +102,10 @@ module tb_select;
         repeat (200) @(negedge tclk);
       end
     join
-    scrambling = 1'b0;
-    watching   = 1'b0;
+    scrambling      = 1'b0;
+    watching        = 1'b0;
+    source_watching = 1'b0;
+    expect_true(source_moves == 0, $sformatf("source_en moved %0d times in a run", source_moves));
   endtask
 
   initial begin
@@ -109,15 +132,22 @@ module tb_select;
     expect_moves("idle", 6, 2);
 
     // Single-code run with the pins scrambled after the start
-    scrambled_run(3'd5, 1'b0, counts, best, latency);
+    scrambled_run(3'd5, 1'b0, 1'b0, counts, best, latency);
     expect_single(counts, best, 3'd5, 8'd0, 3'd5);
     expect_moves("single code", 1, 5);
     expect_true(code_sel === 3'd5, "code_sel holds the code under test after the run");
 
+    // The same on the pair
+    code = 3'd5;
+    repeat (3) @(negedge tclk);
+    scrambled_run(3'd2, 1'b0, 1'b1, counts, best, latency);
+    expect_single(counts, best, 3'd2, 8'd0, 3'd2);
+    expect_moves("single code on the pair", 1, 2);
+
     // Sweep with the pins scrambled throughout
     code = 3'd6;
     repeat (3) @(negedge tclk);
-    scrambled_run(3'd6, 1'b1, counts, best, latency);
+    scrambled_run(3'd6, 1'b1, 1'b0, counts, best, latency);
     expect_moves("sweep", 8, 0);
     expect_true(best == 3'd4, $sformatf("best code %0d after a clean sweep", best));
 

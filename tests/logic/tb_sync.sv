@@ -6,9 +6,10 @@
 module tb_sync;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, rx_data;
+  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
   logic [2:0] code;
   wire        tx_bit, sdo, done;
+  wire  [1:0] source_en;
   wire  [2:0] code_sel;
 
   `include "bench.svh"
@@ -29,6 +30,7 @@ module tb_sync;
   always @(tx_bit) delayed <= #(16.7) tx_bit;
   always #1.7 noise = ~noise;
   assign rx_data = toggling ? noise : delayed;
+  assign rx_pair = toggling ? ~noise : ~delayed;
 
   // ---------------------------------------------------------------------------
   // Registers that must hold still in normal mode
@@ -69,17 +71,21 @@ module tb_sync;
     snapshot = held;
     for (int n = 0; n < 400; n++) begin
       @(negedge tclk);
-      start = (n % 7 == 3);
-      sweep = n[4];
+      start   = (n % 7 == 3);
+      sweep   = n[4];
+      channel = n[3];
       expect_true(held === snapshot, $sformatf("register moved in normal mode: %h to %h",
                                                snapshot, held));
+      expect_true(source_en === 2'b00, "a source enabled in normal mode");
       snapshot = held;
     end
     start    = 1'b0;
+    channel  = 1'b0;
     toggling = 1'b0;
 
     // test_en passes two synchroniser flops, so bit 0 leaves on the third
-    // rising edge and the first one (bit 6) on the ninth.
+    // rising edge and the first one (bit 6) on the ninth. The first source
+    // is enabled with bit 0.
     @(negedge tclk);
     test_en = 1'b1;
     edges   = 0;
@@ -87,6 +93,8 @@ module tb_sync;
       @(posedge tclk);
       #0.1;
       edges++;
+      expect_true(source_en === ((edges < 3) ? 2'b00 : 2'b01),
+                  $sformatf("source_en %b on edge %0d", source_en, edges));
     end
     expect_true(edges == 9, $sformatf("first one of tx_bit on edge %0d, expected 9", edges));
     repeat (20) @(negedge tclk);

@@ -6,9 +6,10 @@
 module tb_timing;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, rx_data;
+  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
   logic [2:0] code;
   wire        tx_bit, sdo, done;
+  wire  [1:0] source_en;
   wire  [2:0] code_sel;
 
   `include "bench.svh"
@@ -17,18 +18,23 @@ module tb_timing;
 
   always #(PERIOD / 2) tclk = ~tclk;
 
-  // rx_data follows tx_bit, or stays low so that no code locks
+  // The selected input follows tx_bit, or stays low so that no code locks,
+  // and the other carries what would give the opposite result
   logic stuck   = 1'b0;
   logic delayed = 1'b0;
   always @(tx_bit) delayed <= #(1.3) tx_bit;
-  assign rx_data = stuck ? 1'b0 : delayed;
+  wire selected = stuck ? 1'b0 : delayed;
+  wire other    = stuck ? delayed : ~delayed;
+  assign rx_data = channel ? other : selected;
+  assign rx_pair = channel ? selected : other;
 
   // Edge 0 is the rising edge that first samples start high, and the count
   // ends on the edge on which done rises.
   task automatic expect_done_edge(input string label, input logic sweep_value,
-                                  input int expected);
+                                  input logic channel_value, input int expected);
     int edges = 0;
     reset_dut();
+    channel = channel_value;
     test_en = 1'b1;
     repeat (10) @(negedge tclk);
     sweep = sweep_value;
@@ -42,16 +48,19 @@ module tb_timing;
       edges++;
       #0.1;
     end
-    expect_true(edges == expected, $sformatf("%s: done rose on edge %0d, expected %0d",
-                                             label, edges, expected));
+    expect_true(edges == expected, $sformatf("%s, channel %0b: done rose on edge %0d, expected %0d",
+                                             label, channel_value, edges, expected));
     test_en = 1'b0;
   endtask
 
   initial begin
-    expect_done_edge("single code", 1'b0, 3240);
-    expect_done_edge("clean sweep", 1'b1, 25822);
+    expect_done_edge("single code", 1'b0, 1'b0, 3240);
+    expect_done_edge("single code", 1'b0, 1'b1, 3240);
+    expect_done_edge("clean sweep", 1'b1, 1'b0, 25822);
+    expect_done_edge("clean sweep", 1'b1, 1'b1, 25822);
     stuck = 1'b1;
-    expect_done_edge("sweep with no lock", 1'b1, 27654);
+    expect_done_edge("sweep with no lock", 1'b1, 1'b0, 27654);
+    expect_done_edge("sweep with no lock", 1'b1, 1'b1, 27654);
     finish_bench("tb_timing");
   end
 

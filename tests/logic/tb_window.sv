@@ -6,9 +6,10 @@
 module tb_window;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, rx_data;
+  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
   logic [2:0] code;
   wire        tx_bit, sdo, done;
+  wire  [1:0] source_en;
   wire  [2:0] code_sel;
 
   `include "bench.svh"
@@ -26,16 +27,20 @@ module tb_window;
   // ---------------------------------------------------------------------------
   // tx_index numbers the bits of tx_bit from 0, the first bit after test_en,
   // which leaves on the third rising edge after test_en rises. rx_index
-  // carries each bit's number through the same delay as the bit itself.
+  // carries each bit's number through the same delay as the bit itself. The
+  // unselected input carries the loop-back inverted.
   realtime delay    = 16.7;
   int      tx_index = -1;
   int      rx_index = -1;
   int      flipped  = NONE;
   logic    sending  = 1'b0;
+  logic    looped   = 1'b0;
 
   wire source = tx_bit ^ (tx_index == flipped);
 
-  always @(source) rx_data <= #(delay) source;
+  always @(source) looped <= #(delay) source;
+  assign rx_data = channel ? ~looped : looped;
+  assign rx_pair = channel ? looped : ~looped;
   always @(tx_index) rx_index <= #(delay) tx_index;
 
   always @(posedge tclk)
@@ -86,12 +91,14 @@ module tb_window;
   // ---------------------------------------------------------------------------
   // Sweep of the error over the window and a few bits either side
   // ---------------------------------------------------------------------------
-  task automatic window_sweep(input realtime loop_delay, input logic [2:0] tested);
+  task automatic window_sweep(input realtime loop_delay, input logic [2:0] tested,
+                              input logic channel_value);
     logic [7:0] count;
     int         first, last, seen_first;
     int         counted;
 
-    delay = loop_delay;
+    delay   = loop_delay;
+    channel = channel_value;
     error_run(NONE, tested, count, first);
     expect_true(count == 8'd0, $sformatf("clean run counted %0d", count));
     expect_true(first != NONE, "no window seen");
@@ -118,18 +125,17 @@ module tb_window;
                             loop_delay, position, position - first, count));
       counted += (count == 8'd1);
     end
-    $display("  delay %.1f ns: window on bits %0d to %0d, %0d of %0d single errors counted once",
-             loop_delay, first, last, counted, WINDOW);
+    $display("  channel %0b, delay %.1f ns: window on bits %0d to %0d, %0d of %0d single errors counted once",
+             channel_value, loop_delay, first, last, counted, WINDOW);
   endtask
 
   initial begin
-    rx_data = 1'b0;
     reset_dut();
 
     // The falling-edge sample holds the next bit at 16.7 ns and the same bit
     // at 13.6 ns.
-    window_sweep(16.7, 3'd2);
-    window_sweep(13.6, 3'd5);
+    window_sweep(16.7, 3'd2, 1'b0);
+    window_sweep(13.6, 3'd5, 1'b1);
 
     finish_bench("tb_window");
   end
