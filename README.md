@@ -286,19 +286,43 @@ smaller error count is registered before it is written into the frame
 ## 5 Test mode
 
 With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
-tester's 200 MHz clock, and the test source steers its current into pd for
-each one (section 2 gives its range). A start pulse with sweep high
+tester's 200 MHz clock, and the test source steers its current into pd (pdp
+on the pair) for each one (section 2 gives its range). A start pulse with sweep high
 measures codes 0 to 7 in turn. With sweep low it measures the code on the
 code pins alone, and the other codes read 255. For each code, code_sel
 takes the code and the logic waits 3072 cycles (15.4 us) before it takes
-its first sample of rx_data. The wait covers five times the slowest time
-constant of the chain at its slowest corner, the low-pass reference's
-2.77 us at ss_hot.
+its first sample of the receiver output. The wait covers five times the
+slowest time constant of the chain at its slowest corner, the low-pass
+reference's 2.77 us at ss_hot.
 
-rx_data is sampled on both clock edges, each stream through two flops, and
-each stream has its own checker. A checker fills its 7-bit history from the
-run's own samples, then locks after 16 bits in a row that follow the PRBS7
-recurrence from a history that is not all zero. Once both have locked, each
+The logic tests one of two receivers, the first channel (winlux_analog) or
+the photodiode pair (winlux_pair), chosen by the channel pin. tx_bit and
+code_sel go to both, while source_en enables the test source of the
+selected channel alone, and the checkers read the selected receiver's
+output. The other receiver's output is ignored and its source stays off.
+The ports are listed in the table below.
+
+| Port | Direction | Function |
+|---|---|---|
+| tclk | input | tester clock, 200 MHz |
+| rst_n | input | asynchronous reset, active low |
+| test_en | input | test mode when high |
+| start | input | a rising edge begins a run |
+| sweep | input | high: codes 0 to 7; low: the code on code[2:0] |
+| code[2:0] | input | code under test, and the code in normal mode |
+| channel | input | channel under test: 0 the first channel, 1 the pair |
+| rx_data | input | limiter output of the first channel |
+| rx_pair | input | limiter output of the pair |
+| tx_bit | output | PRBS7 bit to the test sources of both channels |
+| source_en[1:0] | output | test-source enable: bit 0 the first channel, bit 1 the pair |
+| code_sel[2:0] | output | degeneration code of both channels |
+| sdo | output | result frame, MSB first |
+| done | output | high when the frame is ready |
+
+The selected receiver output is sampled on both clock edges, each stream
+through two flops, and each stream has its own checker. A checker fills its
+7-bit history from the run's own samples, then locks after 16 bits in a row
+that follow the PRBS7 recurrence from a history that is not all zero. Once both have locked, each
 compares its stream with a PRBS7 generator that runs on from its locked
 state, over the same 127 transmitted bits, one full period, which starts on
 the second bit after the later lock. The falling-edge sample is taken half
@@ -337,25 +361,29 @@ of 255 means that the code was not measured or never locked.
 
 ### 5.1 Tester timing
 
-Every pin except rst_n and rx_data is sampled on the rising edge of tclk,
-and the tester should change them near the falling edge. test_en and start
-each pass a two-flop synchroniser. Edge 0 below is the rising edge that
-first samples the pin high (or low), and edge n the n-th after it. The
-table below gives the rules.
+Every pin except rst_n, rx_data and rx_pair is sampled on the rising edge
+of tclk, and the tester should change them near the falling edge. test_en
+and start each pass a two-flop synchroniser. Edge 0 below is the rising
+edge that first samples the pin high (or low), and edge n the n-th after
+it. The table below gives the rules.
 
 | Pin | Sampled | Rule |
 |---|---|---|
 | rst_n | asynchronously | Assertion clears every flop at once; release is re-timed by two rising edges. |
-| test_en | rising edge, two flops | code_sel takes its register from edge 1, and tx_bit sends PRBS7 position 0 from edge 2. When test_en falls, code_sel returns to the code pins at once, even with tclk stopped, and the logic goes idle on edge 2. |
+| test_en | rising edge, two flops | code_sel takes its register from edge 1, and tx_bit sends PRBS7 position 0 from edge 2, when the selected bit of source_en rises. When test_en falls, code_sel returns to the code pins and source_en falls at once, even with tclk stopped, and the logic goes idle on edge 2. |
 | start | rising edge, two flops | A run begins on edge 2 after a rising edge of start in test mode. start must be high across at least one rising edge: one full cycle when it changes on the falling edge, two cycles when it is asynchronous. A start held high gives one run, a new rising edge during a run restarts it, and a start already high when test mode begins is ignored until it falls and rises again. |
-| sweep, code[2:0] | rising edge | Both are sampled on edge 2 of start, so they must be steady from one cycle before start rises until three cycles after. They may change at any other time, and during a run they are ignored. |
-| rx_data | both edges | Asynchronous; each edge's sample passes two flops before its checker. |
+| sweep, code[2:0], channel | rising edge | All are sampled on edge 2 of start, so they must be steady from one cycle before start rises until three cycles after. They may change at any other time, and during a run they are ignored. |
+| rx_data, rx_pair | both edges | Asynchronous; each edge's sample of the selected one passes two flops before its checker. |
 
-In test mode code_sel is driven by a register. Between runs it follows the
-code pins one cycle late, during a run it holds the code under test, and
-after a run it keeps the last code measured (code 7 after a sweep). While
-test_en is low, the sampling flops, the checkers and the counters hold
-still.
+In test mode code_sel is driven by a register. Until the first run it
+follows the code pins one cycle late, during a run it holds the code under
+test, and after a run it keeps the last code measured (code 7 after a
+sweep). The channel register that picks the receiver output works in the
+same way, and each bit of source_en is a flop set from it one cycle later
+and gated by test_en, so that source_en never glitches. A channel changed
+after a run therefore reaches source_en one cycle after the next run
+begins, inside its settling wait. While test_en is low, source_en is 00,
+and the sampling flops, the checkers and the counters hold still.
 
 A code whose checkers lock cleanly takes 3226 cycles: the 3072-cycle wait
 and one more cycle, 24 cycles of lock search, 128 of counting and one to
@@ -363,8 +391,8 @@ write the count. A code on which neither checker locks takes 3455. After
 the last code, ranking takes 12 cycles. Counted from edge 0 of start, done
 rises on edge 3240 of a clean single-code run (16.2 us) and on edge 25822
 of a clean sweep (129.1 us), at most on edge 27654 (138.3 us) when no code
-locks, and the frame takes 67 cycles more (tests/logic/tb_timing.sv in
-Icarus, at the product's SETTLE).
+locks, and the frame takes 67 cycles more, on either channel
+(tests/logic/tb_timing.sv in Icarus, at the product's SETTLE).
 
 ## 6 Contents
 
