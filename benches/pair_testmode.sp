@@ -4,7 +4,6 @@ pair_testmode: test-mode run of the photodiode pair at code 4 with the test logi
 * ---------------------------------------------------------------------------
 * The logic runs in Icarus from build/rtl/winlux_test.vvp (make rtl). No
 * light reaches either photodiode: the test source alone drives the pair.
-.include ../circuits/winlux_core.spice
 .include ../circuits/winlux_pair.spice
 
 .param period = 5n
