@@ -89,8 +89,7 @@ crxfirst rx_first    0      20f
 xdut   vdda  vddd  0     pdp   pdn   code0r code1r code2r srcen txb rx  winlux_pair
 crx    rx    0     20f
 
-* KLU and steps of up to 100 ps keep this run, the longest of all, near
-* 15 minutes.
+* KLU keeps this run near 10 minutes
 .options klu
 
 .control

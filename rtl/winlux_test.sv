@@ -286,29 +286,43 @@ module winlux_test #(
   // -------------------------------------------------------------------------
   // Both receiver outputs are asynchronous to tclk, so each stream gets a
   // resolution stage before its checker. The falling-edge sample resolves for
-  // half a cycle and is then re-timed to the rising edge. The channel register
-  // picks the input ahead of the first flops and holds still during a run.
-  logic rise_early, rise_sample;
-  logic fall_early, fall_sample;
+  // half a cycle and is then re-timed to the rising edge. Each input has its
+  // own first flops, enabled only while its channel is selected, and the
+  // channel register picks between them behind those flops, to keep the
+  // select out of the pin-to-flop bound.
+  logic rise_early_data, rise_early_pair, rise_sample;
+  logic fall_early_data, fall_early_pair, fall_sample;
 
-  wire received = pair_under_test ? rx_pair : rx_data;
+  wire sample_data = test_mode && !pair_under_test;
+  wire sample_pair = test_mode && pair_under_test;
 
   always_ff @(posedge tclk or negedge reset_n)
     if (!reset_n) begin
-      rise_early  <= 1'b0;
-      rise_sample <= 1'b0;
-      fall_sample <= 1'b0;
-    end else if (test_mode) begin
-      rise_early  <= received;
-      rise_sample <= rise_early;
-      fall_sample <= fall_early;
+      rise_early_data <= 1'b0;
+      rise_early_pair <= 1'b0;
+      rise_sample     <= 1'b0;
+      fall_sample     <= 1'b0;
+    end else begin
+      if (sample_data)
+        rise_early_data <= rx_data;
+      if (sample_pair)
+        rise_early_pair <= rx_pair;
+      if (test_mode) begin
+        rise_sample <= pair_under_test ? rise_early_pair : rise_early_data;
+        fall_sample <= pair_under_test ? fall_early_pair : fall_early_data;
+      end
     end
 
   always_ff @(negedge tclk or negedge reset_n)
-    if (!reset_n)
-      fall_early <= 1'b0;
-    else if (test_mode)
-      fall_early <= received;
+    if (!reset_n) begin
+      fall_early_data <= 1'b0;
+      fall_early_pair <= 1'b0;
+    end else begin
+      if (sample_data)
+        fall_early_data <= rx_data;
+      if (sample_pair)
+        fall_early_pair <= rx_pair;
+    end
 
   // -------------------------------------------------------------------------
   // Checkers

@@ -219,14 +219,18 @@ def test_planted_rounding_fault_is_caught(tmp_path, monkeypatch):
 
 # Planted channel faults: the selected input or source ignored, or swapped.
 # Each fails on the channels given and passes on the other.
-SELECT = "wire received = pair_under_test ? rx_pair : rx_data;"
+SELECT = ("rise_sample <= pair_under_test ? rise_early_pair : rise_early_data;\n"
+          "        fall_sample <= pair_under_test ? fall_early_pair : fall_early_data;")
+SAMPLE = "wire sample_pair = test_mode && pair_under_test;"
 ENABLE = "source_on <= pair_under_test ? 2'b10 : 2'b01;"
 
 
 @pytest.mark.parametrize("old, new, failing", [
-    (SELECT, "wire received = rx_data;", {1}),
-    (SELECT, "wire received = rx_pair;", {0}),
-    (SELECT, "wire received = pair_under_test ? rx_data : rx_pair;", {0, 1}),
+    (SELECT, "rise_sample <= rise_early_data;\n fall_sample <= fall_early_data;", {1}),
+    (SELECT, "rise_sample <= rise_early_pair;\n fall_sample <= fall_early_pair;", {0}),
+    (SELECT, "rise_sample <= pair_under_test ? rise_early_data : rise_early_pair;\n"
+             "fall_sample <= pair_under_test ? fall_early_data : fall_early_pair;", {0, 1}),
+    (SAMPLE, "wire sample_pair = test_mode && !pair_under_test;", {1}),
     (ENABLE, "source_on <= 2'b01;", {1}),
     (ENABLE, "source_on <= pair_under_test ? 2'b01 : 2'b10;", {0, 1}),
     (ENABLE, "source_on <= 2'b11;", {0, 1})])

@@ -35,7 +35,8 @@ module tb_sync;
   // ---------------------------------------------------------------------------
   // Registers that must hold still in normal mode
   // ---------------------------------------------------------------------------
-  wire [95:0] held = {dut.rise_early, dut.rise_sample, dut.fall_early, dut.fall_sample,
+  wire [95:0] held = {dut.rise_early_data, dut.rise_early_pair, dut.rise_sample,
+                      dut.fall_early_data, dut.fall_early_pair, dut.fall_sample,
                       dut.rise_checker.history, dut.rise_checker.reference,
                       dut.rise_checker.locked, dut.fall_checker.history,
                       dut.fall_checker.reference, dut.fall_checker.locked,
@@ -97,7 +98,14 @@ module tb_sync;
                   $sformatf("source_en %b on edge %0d", source_en, edges));
     end
     expect_true(edges == 9, $sformatf("first one of tx_bit on edge %0d, expected 9", edges));
-    repeat (20) @(negedge tclk);
+
+    // The unselected input's flops hold still while rx_pair toggles
+    snapshot = {dut.rise_early_pair, dut.fall_early_pair};
+    repeat (20) begin
+      @(negedge tclk);
+      expect_true({dut.rise_early_pair, dut.fall_early_pair} === snapshot[1:0],
+                  "the pair's flops moved with the first channel selected");
+    end
 
     // start held high through a whole run gives one run
     @(negedge tclk);

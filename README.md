@@ -261,13 +261,13 @@ unreadable. The flow repairs timing at both corners together.
 
 flow/constraint.sdc puts a 5 ns clock on tclk and derates every cell and
 net delay by 5% (0.95 early, 1.05 late). The tester changes test_en,
-start, sweep and code within 0.5 ns of the falling edge (input delay 2.0
-to 3.0 ns) and samples sdo and done with 1 ns of setup. code_sel and
-tx_bit go to the analog blocks, which the tester never samples, so they
-need only leave their flops within the cycle, and the normal-mode path
-from the code pins to code_sel is not timed. rst_n and rx_data are
-asynchronous, so each has a bound from its pin (2.5 ns and 1.0 ns) and no
-hold check. The figures below are from the run `python3 -m winlux.logicflow
+start, sweep, code and channel within 0.5 ns of the falling edge (input
+delay 2.0 to 3.0 ns) and samples sdo and done with 1 ns of setup.
+code_sel, tx_bit and source_en go to the analog blocks, which the tester
+never samples, so they need only leave their flops within the cycle, and
+the normal-mode path from the code pins to code_sel is not timed. rst_n,
+rx_data and rx_pair are asynchronous, so each has a bound from its pin
+(2.5 ns for rst_n, 1.0 ns for the receiver outputs) and no hold check. The figures below are from the run `python3 -m winlux.logicflow
 build/flow_a` (routed layout), which took 697 s of flow on two threads.
 
 | Figure | Limit | slow | fast | Worst |
