@@ -282,19 +282,40 @@ module winlux_test #(
     end
 
   // -------------------------------------------------------------------------
+  // Source enables
+  // -------------------------------------------------------------------------
+  // Each enable is a flop of its own gated by the pin. The flop moves only
+  // while test_en is high, or clears after it has fallen, so an enable never
+  // sees both change together and never glitches. Leaving test mode turns the
+  // source off at once, even with tclk stopped, to keep test current out of
+  // the photodiodes in normal mode.
+  logic [1:0] source_on;
+
+  always_ff @(posedge tclk or negedge reset_n)
+    if (!reset_n)
+      source_on <= 2'b00;
+    else if (!test_mode)
+      source_on <= 2'b00;
+    else
+      source_on <= pair_under_test ? 2'b10 : 2'b01;
+
+  assign source_en = test_en ? source_on : 2'b00;
+
+  // -------------------------------------------------------------------------
   // Receive sampling
   // -------------------------------------------------------------------------
   // Both receiver outputs are asynchronous to tclk, so each stream gets a
   // resolution stage before its checker. The falling-edge sample resolves for
   // half a cycle and is then re-timed to the rising edge. Each input has its
-  // own first flops, enabled only while its channel is selected, and the
-  // channel register picks between them behind those flops, to keep the
-  // select out of the pin-to-flop bound.
+  // own first flops, which sample while its source is on, and the channel
+  // register picks between them behind those flops. The enables come
+  // straight from flops, so that only a 2:1 mux lies between a pin and its
+  // flop inside the 1 ns bound.
   logic rise_early_data, rise_early_pair, rise_sample;
   logic fall_early_data, fall_early_pair, fall_sample;
 
-  wire sample_data = test_mode && !pair_under_test;
-  wire sample_pair = test_mode && pair_under_test;
+  wire sample_data = source_on[0];
+  wire sample_pair = source_on[1];
 
   always_ff @(posedge tclk or negedge reset_n)
     if (!reset_n) begin
@@ -550,25 +571,5 @@ module winlux_test #(
   // code_under_test already holds the pins. In test mode code_sel changes
   // only with that register.
   assign code_sel = (test_en && test_mode) ? code_under_test : code;
-
-  // -------------------------------------------------------------------------
-  // Source enables
-  // -------------------------------------------------------------------------
-  // Each enable is a flop of its own gated by the pin. The flop moves only
-  // while test_en is high, or clears after it has fallen, so an enable never
-  // sees both change together and never glitches. Leaving test mode turns the
-  // source off at once, even with tclk stopped, to keep test current out of
-  // the photodiodes in normal mode.
-  logic [1:0] source_on;
-
-  always_ff @(posedge tclk or negedge reset_n)
-    if (!reset_n)
-      source_on <= 2'b00;
-    else if (!test_mode)
-      source_on <= 2'b00;
-    else
-      source_on <= pair_under_test ? 2'b10 : 2'b01;
-
-  assign source_en = test_en ? source_on : 2'b00;
 
 endmodule

@@ -221,7 +221,7 @@ def test_planted_rounding_fault_is_caught(tmp_path, monkeypatch):
 # Each fails on the channels given and passes on the other.
 SELECT = ("rise_sample <= pair_under_test ? rise_early_pair : rise_early_data;\n"
           "        fall_sample <= pair_under_test ? fall_early_pair : fall_early_data;")
-SAMPLE = "wire sample_pair = test_mode && pair_under_test;"
+SAMPLE = "wire sample_pair = source_on[1];"
 ENABLE = "source_on <= pair_under_test ? 2'b10 : 2'b01;"
 
 
@@ -230,7 +230,7 @@ ENABLE = "source_on <= pair_under_test ? 2'b10 : 2'b01;"
     (SELECT, "rise_sample <= rise_early_pair;\n fall_sample <= fall_early_pair;", {0}),
     (SELECT, "rise_sample <= pair_under_test ? rise_early_data : rise_early_pair;\n"
              "fall_sample <= pair_under_test ? fall_early_data : fall_early_pair;", {0, 1}),
-    (SAMPLE, "wire sample_pair = test_mode && !pair_under_test;", {1}),
+    (SAMPLE, "wire sample_pair = source_on[0];", {1}),
     (ENABLE, "source_on <= 2'b01;", {1}),
     (ENABLE, "source_on <= pair_under_test ? 2'b01 : 2'b10;", {0, 1}),
     (ENABLE, "source_on <= 2'b11;", {0, 1})])
