@@ -378,3 +378,19 @@ comes from the self-cascoded source behind it, whose upper devices keep
 0.91 V against 0.11 V at ff_hot. Moving outn from 0.78 to 0.98 V at ss_cold
 changes the steered current by 0.7%. The steering devices are kept as in
 winlux_testsrc.
+
+28 Channel select inside the receive bound
+------------------------------------------
+The first version of the channel select put a mux between the receiver
+pins and the first sampling flops. The routed flow then missed setup by
+0.231 ns at the slow corner on rx_pair, whose path through the input
+buffer, the mux and the flop's enable logic took 0.87 ns against the 1 ns
+bound less 0.37 ns of setup (``signoff sim signoff/winlux.toml logic_flow
+--out build/flow``). Giving each input its own first flops with the
+enable test_mode and not pair_under_test still missed by 0.28 ns, because
+the synthesised enable became a three-input AND in the data path. Each
+input's first flops now sample while its own source-enable flop is set, so
+a single 2:1 mux with its select from a flop lies between pin and flop,
+and the channel register selects between the first flops at the second.
+The worst setup slack is 0.142 ns at the slow corner, and the pipeline
+depth and cycle counts are unchanged.

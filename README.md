@@ -267,14 +267,16 @@ code_sel, tx_bit and source_en go to the analog blocks, which the tester
 never samples, so they need only leave their flops within the cycle, and
 the normal-mode path from the code pins to code_sel is not timed. rst_n,
 rx_data and rx_pair are asynchronous, so each has a bound from its pin
-(2.5 ns for rst_n, 1.0 ns for the receiver outputs) and no hold check. The figures below are from the run `python3 -m winlux.logicflow
-build/flow_a` (routed layout), which took 697 s of flow on two threads.
+(2.5 ns for rst_n, 1.0 ns for the receiver outputs) and no hold check.
+The figures below are from the run `signoff sim signoff/winlux.toml
+logic_flow --out build/flow` on commit c759af9 (routed layout), which took
+400 s of flow on two threads.
 
 | Figure | Limit | slow | fast | Worst |
 |---|---|---|---|---|
 | violations | 0 | | | 0 |
-| setup_slack_ns | at least 0 | 0.129 | 0.763 | 0.129 |
-| hold_slack_ns | at least 0 | 0.354 | 0.161 | 0.161 |
+| setup_slack_ns | at least 0 | 0.142 | 0.762 | 0.142 |
+| hold_slack_ns | at least 0 | 0.333 | 0.150 | 0.150 |
 
 The first routed version missed setup by 2.6 ns at the slow corner,
 because the ranking scan selected a count, compared it and updated the run
@@ -287,12 +289,12 @@ smaller error count is registered before it is written into the frame
 
 With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
 tester's 200 MHz clock, and the test source steers its current into pd (pdp
-on the pair) for each one (section 2 gives its range). A start pulse with sweep high
-measures codes 0 to 7 in turn. With sweep low it measures the code on the
-code pins alone, and the other codes read 255. For each code, code_sel
-takes the code and the logic waits 3072 cycles (15.4 us) before it takes
-its first sample of the receiver output. The wait covers five times the
-slowest time constant of the chain at its slowest corner, the low-pass
+on the pair) for each one (section 2 gives its range). A start pulse with
+sweep high measures codes 0 to 7 in turn. With sweep low it measures the
+code on the code pins alone, and the other codes read 255. For each code,
+code_sel takes the code and the logic waits 3072 cycles (15.4 us) before it
+takes its first sample of the receiver output. The wait covers five times
+the slowest time constant of the chain at its slowest corner, the low-pass
 reference's 2.77 us at ss_hot.
 
 The logic tests one of two receivers, the first channel (winlux_analog) or
@@ -322,18 +324,18 @@ The ports are listed in the table below.
 The selected receiver output is sampled on both clock edges, each stream
 through two flops, and each stream has its own checker. A checker fills its
 7-bit history from the run's own samples, then locks after 16 bits in a row
-that follow the PRBS7 recurrence from a history that is not all zero. Once both have locked, each
-compares its stream with a PRBS7 generator that runs on from its locked
-state, over the same 127 transmitted bits, one full period, which starts on
-the second bit after the later lock. The falling-edge sample is taken half
-a cycle after the rising one and may hold the next bit, so its comparisons
-are delayed by one cycle whenever its generator is one step ahead. The code
-reports the smaller of the two counts. A checker that has not locked within
-381 bits (history included) is left out, and a code on which neither locks
-reads 255. An output stuck low or high, or inverted, therefore reads 255,
-since every prediction on an inverted PRBS7 fails (the two inverted taps
-predict the true bit), and so does an output whose errors come too often
-for 16 bits in a row to agree.
+that follow the PRBS7 recurrence from a history that is not all zero. Once
+both have locked, each compares its stream with a PRBS7 generator that runs
+on from its locked state, over the same 127 transmitted bits, one full
+period, which starts on the second bit after the later lock. The
+falling-edge sample is taken half a cycle after the rising one and may hold
+the next bit, so its comparisons are delayed by one cycle whenever its
+generator is one step ahead. The code reports the smaller of the two
+counts. A checker that has not locked within 381 bits (history included) is
+left out, and a code on which neither locks reads 255. An output stuck low
+or high, or inverted, therefore reads 255, since every prediction on an
+inverted PRBS7 fails (the two inverted taps predict the true bit), and so
+does an output whose errors come too often for 16 bits in a row to agree.
 
 The best code is the centre of the widest run of codes that share the
 fewest errors, the higher run among equals, with a half-integer centre
@@ -373,7 +375,7 @@ it. The table below gives the rules.
 | test_en | rising edge, two flops | code_sel takes its register from edge 1, and tx_bit sends PRBS7 position 0 from edge 2, when the selected bit of source_en rises. When test_en falls, code_sel returns to the code pins and source_en falls at once, even with tclk stopped, and the logic goes idle on edge 2. |
 | start | rising edge, two flops | A run begins on edge 2 after a rising edge of start in test mode. start must be high across at least one rising edge: one full cycle when it changes on the falling edge, two cycles when it is asynchronous. A start held high gives one run, a new rising edge during a run restarts it, and a start already high when test mode begins is ignored until it falls and rises again. |
 | sweep, code[2:0], channel | rising edge | All are sampled on edge 2 of start, so they must be steady from one cycle before start rises until three cycles after. They may change at any other time, and during a run they are ignored. |
-| rx_data, rx_pair | both edges | Asynchronous; each edge's sample of the selected one passes two flops before its checker. |
+| rx_data, rx_pair | both edges | Asynchronous; only the selected one is sampled, and each edge's sample passes two flops before its checker. |
 
 In test mode code_sel is driven by a register. Until the first run it
 follows the code pins one cycle late, during a run it holds the code under
