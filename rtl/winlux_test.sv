@@ -284,11 +284,11 @@ module winlux_test #(
   // -------------------------------------------------------------------------
   // Source enables
   // -------------------------------------------------------------------------
-  // Each enable is a flop of its own gated by the pin. The flop moves only
-  // while test_en is high, or clears after it has fallen, so an enable never
-  // sees both change together and never glitches. Leaving test mode turns the
-  // source off at once, even with tclk stopped, to keep test current out of
-  // the photodiodes in normal mode.
+  // Each enable is a flop of its own gated by the pin. The flop is still clear
+  // when test_en rises and clears only two edges after it falls, so the two
+  // never move in opposite directions together and an enable never glitches.
+  // Leaving test mode turns the source off at once, even with tclk stopped,
+  // to keep test current out of the photodiodes in normal mode.
   logic [1:0] source_on;
 
   always_ff @(posedge tclk or negedge reset_n)
