@@ -190,8 +190,11 @@ module winlux_test #(
   input  logic       start,
   input  logic       sweep,
   input  logic [2:0] code,
+  input  logic       channel,
   input  logic       rx_data,
+  input  logic       rx_pair,
   output logic       tx_bit,
+  output logic [1:0] source_en,
   output logic [2:0] code_sel,
   output logic       sdo,
   output logic       done
@@ -216,6 +219,7 @@ module winlux_test #(
   state_t                 state;
   logic [TIMER_WIDTH-1:0] timer;
   logic [2:0]             code_under_test;
+  logic                   pair_under_test;
   logic                   sweeping;
   logic [FRAME-1:0]       frame;
 
@@ -278,30 +282,68 @@ module winlux_test #(
     end
 
   // -------------------------------------------------------------------------
+  // Source enables
+  // -------------------------------------------------------------------------
+  // Each enable is a flop of its own gated by the pin. The flop is still clear
+  // when test_en rises and clears only two edges after it falls, so the two
+  // never move in opposite directions together and an enable never glitches.
+  // Leaving test mode turns the source off at once, even with tclk stopped,
+  // to keep test current out of the photodiodes in normal mode.
+  logic [1:0] source_on;
+
+  always_ff @(posedge tclk or negedge reset_n)
+    if (!reset_n)
+      source_on <= 2'b00;
+    else if (!test_mode)
+      source_on <= 2'b00;
+    else
+      source_on <= pair_under_test ? 2'b10 : 2'b01;
+
+  assign source_en = test_en ? source_on : 2'b00;
+
+  // -------------------------------------------------------------------------
   // Receive sampling
   // -------------------------------------------------------------------------
-  // rx_data is asynchronous to tclk, so each stream gets a resolution stage
-  // before its checker. The falling-edge sample resolves for half a cycle and
-  // is then re-timed to the rising edge.
-  logic rise_early, rise_sample;
-  logic fall_early, fall_sample;
+  // Both receiver outputs are asynchronous to tclk, so each stream gets a
+  // resolution stage before its checker. The falling-edge sample resolves for
+  // half a cycle and is then re-timed to the rising edge. Each input has its
+  // own first flops, which sample while its source is on, and the channel
+  // register picks between them behind those flops. The enables come
+  // straight from flops, so that only a 2:1 mux lies between a pin and its
+  // flop inside the 1 ns bound.
+  logic rise_early_data, rise_early_pair, rise_sample;
+  logic fall_early_data, fall_early_pair, fall_sample;
+
+  wire sample_data = source_on[0];
+  wire sample_pair = source_on[1];
 
   always_ff @(posedge tclk or negedge reset_n)
     if (!reset_n) begin
-      rise_early  <= 1'b0;
-      rise_sample <= 1'b0;
-      fall_sample <= 1'b0;
-    end else if (test_mode) begin
-      rise_early  <= rx_data;
-      rise_sample <= rise_early;
-      fall_sample <= fall_early;
+      rise_early_data <= 1'b0;
+      rise_early_pair <= 1'b0;
+      rise_sample     <= 1'b0;
+      fall_sample     <= 1'b0;
+    end else begin
+      if (sample_data)
+        rise_early_data <= rx_data;
+      if (sample_pair)
+        rise_early_pair <= rx_pair;
+      if (test_mode) begin
+        rise_sample <= pair_under_test ? rise_early_pair : rise_early_data;
+        fall_sample <= pair_under_test ? fall_early_pair : fall_early_data;
+      end
     end
 
   always_ff @(negedge tclk or negedge reset_n)
-    if (!reset_n)
-      fall_early <= 1'b0;
-    else if (test_mode)
-      fall_early <= rx_data;
+    if (!reset_n) begin
+      fall_early_data <= 1'b0;
+      fall_early_pair <= 1'b0;
+    end else begin
+      if (sample_data)
+        fall_early_data <= rx_data;
+      if (sample_pair)
+        fall_early_pair <= rx_pair;
+    end
 
   // -------------------------------------------------------------------------
   // Checkers
@@ -410,6 +452,7 @@ module winlux_test #(
       state           <= IDLE;
       timer           <= '0;
       code_under_test <= 3'd0;
+      pair_under_test <= 1'b0;
       sweeping        <= 1'b0;
       rise_used       <= 1'b0;
       fall_used       <= 1'b0;
@@ -423,21 +466,25 @@ module winlux_test #(
       state           <= IDLE;
       timer           <= '0;
       code_under_test <= code;
+      pair_under_test <= channel;
       sdo             <= 1'b0;
       done            <= 1'b0;
     end else if (begin_run) begin
       state           <= SETTLING;
       timer           <= '0;
       code_under_test <= sweep ? 3'd0 : code;
+      pair_under_test <= channel;
       sweeping        <= sweep;
       frame           <= '1;
       sdo             <= 1'b0;
       done            <= 1'b0;
     end else begin
       case (state)
-        // Idle code select follows the pins, one cycle late
-        IDLE:
+        // Idle code and channel follow the pins, one cycle late
+        IDLE: begin
           code_under_test <= code;
+          pair_under_test <= channel;
+        end
 
         // The first sample a checker takes is SETTLE cycles after the code
         // change, two edges before the first search step.

@@ -6,9 +6,10 @@
 module tb_sync;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, rx_data;
+  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
   logic [2:0] code;
   wire        tx_bit, sdo, done;
+  wire  [1:0] source_en;
   wire  [2:0] code_sel;
 
   `include "bench.svh"
@@ -29,11 +30,13 @@ module tb_sync;
   always @(tx_bit) delayed <= #(16.7) tx_bit;
   always #1.7 noise = ~noise;
   assign rx_data = toggling ? noise : delayed;
+  assign rx_pair = toggling ? ~noise : ~delayed;
 
   // ---------------------------------------------------------------------------
   // Registers that must hold still in normal mode
   // ---------------------------------------------------------------------------
-  wire [95:0] held = {dut.rise_early, dut.rise_sample, dut.fall_early, dut.fall_sample,
+  wire [95:0] held = {dut.rise_early_data, dut.rise_early_pair, dut.rise_sample,
+                      dut.fall_early_data, dut.fall_early_pair, dut.fall_sample,
                       dut.rise_checker.history, dut.rise_checker.reference,
                       dut.rise_checker.locked, dut.fall_checker.history,
                       dut.fall_checker.reference, dut.fall_checker.locked,
@@ -69,17 +72,21 @@ module tb_sync;
     snapshot = held;
     for (int n = 0; n < 400; n++) begin
       @(negedge tclk);
-      start = (n % 7 == 3);
-      sweep = n[4];
+      start   = (n % 7 == 3);
+      sweep   = n[4];
+      channel = n[3];
       expect_true(held === snapshot, $sformatf("register moved in normal mode: %h to %h",
                                                snapshot, held));
+      expect_true(source_en === 2'b00, "a source enabled in normal mode");
       snapshot = held;
     end
     start    = 1'b0;
+    channel  = 1'b0;
     toggling = 1'b0;
 
     // test_en passes two synchroniser flops, so bit 0 leaves on the third
-    // rising edge and the first one (bit 6) on the ninth.
+    // rising edge and the first one (bit 6) on the ninth. The first source
+    // is enabled with bit 0.
     @(negedge tclk);
     test_en = 1'b1;
     edges   = 0;
@@ -87,9 +94,18 @@ module tb_sync;
       @(posedge tclk);
       #0.1;
       edges++;
+      expect_true(source_en === ((edges < 3) ? 2'b00 : 2'b01),
+                  $sformatf("source_en %b on edge %0d", source_en, edges));
     end
     expect_true(edges == 9, $sformatf("first one of tx_bit on edge %0d, expected 9", edges));
-    repeat (20) @(negedge tclk);
+
+    // The unselected input's flops hold still while rx_pair toggles
+    snapshot = {dut.rise_early_pair, dut.fall_early_pair};
+    repeat (20) begin
+      @(negedge tclk);
+      expect_true({dut.rise_early_pair, dut.fall_early_pair} === snapshot[1:0],
+                  "the pair's flops moved with the first channel selected");
+    end
 
     // start held high through a whole run gives one run
     @(negedge tclk);
