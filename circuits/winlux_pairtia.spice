@@ -2,9 +2,10 @@
 * winlux_pairtia.spice    Low-noise shunt-feedback TIA for the photodiode pair
 * ---------------------------------------------------------------------------
 * Each source of the pair's front end appears twice at the s2d, so this TIA
-* runs twice the first channel's core current in twice its width, with a
-* larger RF. Most of the extra current comes from the PMOS source, so RL and
-* the open-loop gain can rise. fb and out are joined by the level above.
+* has twice the first channel's core width in the DC loop replica's 2 um
+* fingers, more current and a larger RF. RL and the PMOS source keep the
+* first channel's ratio to the replica. fb and out are joined by the level
+* above.
 
 .subckt winlux_pairtia vdda vss in out fb ib
 
@@ -21,7 +22,7 @@ xcflt  pgate vdda              sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2         
 * ---------------------------------------------------------------------------
 * Core
 * ---------------------------------------------------------------------------
-xmcore out   in    vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 12 fingers of the dcloop replica's 2 um, about 700 uA
+xmcore out   in    vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 12 fingers of the dcloop replica's 2 um, about 510 uA
 xrl    vdda  out   vss         sky130_fd_pr__res_high_po w=1 l=3.47  $ RL 1.5 kohm
 xrf    fb    in    vss         sky130_fd_pr__res_high_po w=1 l=54.09 $ RF 18 kohm
 

@@ -17,7 +17,8 @@ switched MIM array, so a 3-bit code sets the receiver's bandwidth. A
 single-to-differential amplifier compares that stage's output with its own
 RC low-pass average, and a limiter with hysteresis makes rx_data. In test
 mode a switched current source and the SystemVerilog block winlux_test
-check the whole chain without light.
+check the whole chain without light. A second channel, winlux_pair,
+receives from a differential pair of photodiodes (section 11).
 
 ::
 
@@ -37,12 +38,14 @@ check the whole chain without light.
 The analog top level is winlux_analog (circuits/winlux_analog.spice). Its
 core, winlux_core (TIA, degenerated stage with its array, low-pass
 reference and s2d), is drawn, 181.7 x 74.1 um. The test logic is
-rtl/winlux_test.sv and is placed with the chip's digital logic.
+rtl/winlux_test.sv and is placed with the chip's digital logic. It tests
+either channel.
 
 2 Pins
 ------
 
-The pins of the two top-level cells are listed in the table below.
+The pins of the top-level cells are listed in the table below. winlux_pair
+has the pins of winlux_analog, with pdp and pdn in place of pd.
 
 .. list-table::
    :header-rows: 1
@@ -64,12 +67,17 @@ The pins of the two top-level cells are listed in the table below.
    * - pd
      - analog
      - Photodiode anode. The cathode (vpd) must be tied to vdda.
+   * - pdp, pdn
+     - analog
+     - Anodes of the pair's lit and masked photodiodes (winlux_pair). Both
+       cathodes must be tied to vdda.
    * - code_sel0 to code_sel2
      - input
      - Bandwidth code, 0 (100 fF) to 7 (450 fF), from winlux_test.
    * - test_en, tx_bit
      - input
-     - Test-source enable and data bit, from winlux_test.
+     - Test-source enable and data bit, from winlux_test (test_en from
+       source_en[0] on winlux_analog, source_en[1] on winlux_pair).
    * - rx_data
      - output
      - Received bit, CMOS on vddd.
@@ -85,6 +93,19 @@ The pins of the two top-level cells are listed in the table below.
    * - code[2:0]
      - input
      - Code pins. In normal mode code_sel follows them.
+   * - channel
+     - input
+     - Channel under test, 0 for winlux_analog and 1 for winlux_pair.
+   * - rx_data, rx_pair
+     - input
+     - rx_data of winlux_analog and of winlux_pair.
+   * - source_en[1:0]
+     - output
+     - Test-source enables, bit 0 for winlux_analog and bit 1 for
+       winlux_pair. Only the selected channel's bit follows test_en.
+   * - tx_bit, code_sel[2:0]
+     - output
+     - PRBS7 bit and code to both channels.
    * - sdo, done
      - output
      - Result frame and its strobe.
@@ -235,15 +256,18 @@ model_sensitivity_offsets, at most 10 uA pp, half the receiving case's
 
 The tester runs the chain without light. It sets test_en high and clocks
 tclk at 200 MHz. winlux_test then sends PRBS7 (x^7 + x^6 + 1) on tx_bit,
-and the test source steers its current into pd for each one. The
-procedure is as follows.
+and the selected channel's test source steers its current into pd (into
+pdp and pdn in turn on the pair) for each one. The procedure is as
+follows.
 
 1. Hold rst_n low for at least one cycle, then release it.
-2. Set test_en high. Set sweep high to measure all eight codes, or low to
+2. Set channel low to test winlux_analog or high to test winlux_pair. Set
+   test_en high. Set sweep high to measure all eight codes, or low to
    measure the code on code[2:0] alone.
-3. Raise start for at least one full cycle. sweep and code[2:0] are
-   sampled on the second rising edge after start is seen, so they must be
-   steady from one cycle before start rises until three cycles after.
+3. Raise start for at least one full cycle. sweep, code[2:0] and channel
+   are sampled on the second rising edge after start is seen, so they
+   must be steady from one cycle before start rises until three cycles
+   after.
 4. Wait for done. A clean sweep raises it 25,822 cycles (129.1 us) after
    start is seen, and at most 27,654 cycles (138.3 us) when no code locks.
    A single code takes 3240 cycles (tests/logic/tb_timing.sv, Icarus).
@@ -252,7 +276,8 @@ procedure is as follows.
 
 For each code, code_sel takes the code and the logic waits 3072 cycles
 (15.4 us) for the chain to settle, five times the slowest time constant of
-the chain at its slowest corner. rx_data is sampled on both clock edges,
+the chain at its slowest corner. The selected channel's rx_data is sampled
+on both clock edges,
 and each stream has its own PRBS7 checker. Once both have locked, both
 count the same 127 transmitted bits, and the code reports the smaller
 count. The frame is listed in the table below.
@@ -309,22 +334,23 @@ pin's new level.
    * - test_en
      - rising edge, two flops
      - code_sel takes its register from edge 1, and tx_bit sends the first
-       PRBS7 bit from edge 2. When test_en falls, code_sel returns to the
-       code pins at once, even with tclk stopped.
+       PRBS7 bit from edge 2, when the selected bit of source_en rises.
+       When test_en falls, code_sel returns to the code pins and source_en
+       falls at once, even with tclk stopped.
    * - start
      - rising edge, two flops
      - A run begins on edge 2 after a rising edge of start. start must be
        high across at least one rising edge, two cycles when it is driven
        asynchronously. A start held high gives one run, and a new rising
        edge during a run restarts it.
-   * - sweep, code[2:0]
+   * - sweep, code[2:0], channel
      - rising edge
      - Sampled on edge 2 of start. Steady from one cycle before start
        rises until three cycles after.
-   * - rx_data
+   * - rx_data, rx_pair
      - both edges
-     - Asynchronous. Each edge's sample passes two flops before its
-       checker.
+     - Asynchronous. Only the selected one is sampled, and each edge's
+       sample passes two flops before its checker.
    * - sdo, done
      - driven on the rising edge
      - Read on the falling edge inside the cycle.
@@ -378,3 +404,51 @@ Magic's full rules, and LVS matches (signoff/winlux_core.toml).
 .. figure:: plots/layout.png
 
    Figure 7. Layout of winlux_core (layout/plot_layout.py).
+
+11 Photodiode pair
+------------------
+
+winlux_pair (circuits/winlux_pair.spice) is a second receiver channel for
+a pair of photodiodes of 300 fF each, pdp lit by the data and pdn a masked
+twin beside it. At 850 nm much of the light is absorbed below the
+junction, and its carriers diffuse back into both diodes alike over
+nanoseconds. The channel amplifies the difference of the two currents, so
+that slow tail and every disturbance common to both inputs cancel.
+
+::
+
+    pdp (data + ambient + tail) --+-- pairtia --Cc--> degen --Ca--+
+      pairloop, pairsrc outp -----+                                s2d --> limiter --> rx_data
+    pdn (ambient + tail) ---------+-- pairtia --Cc--> degen --Ca--+
+      pairloop, pairsrc outn -----+               (pairac: one bias node, 1 Mohm to each gate)
+
+Each input has its own TIA (winlux_pairtia) and DC loop (winlux_pairloop),
+because the ambient on the two diodes differs. Both degenerated stages
+take the same code bits, so both paths have the same response at every
+code. Their outputs reach the first channel's s2d and limiter through
+2 pF MIM capacitors, and both s2d gates are biased from one node through
+1 Mohm each (winlux_pairac), so the DC difference of the two paths never
+reaches the s2d. winlux_pairbias is the pair's own bias cell. The pins are
+those of winlux_analog, with pdp and pdn in place of pd, and the
+photodiodes' cathodes must be tied to vdda.
+
+Only the fast 70% of the light reaches the s2d, and every noise source of
+the front end appears twice there. The pair's TIA therefore has twice
+the first channel's core width, about 510 uA against 380 uA, and RF of
+18 kohm, and its DC loop's sink has 8 kohm of degeneration. The pair's
+noise row refers the output noise to the whole photocurrent on pdp, with
+the bench light reaching pdp as 70% fast current and 30% through a 5 ns
+lag, and pdn as the lagged part alone.
+
+In test mode the test source winlux_pairsrc steers 2/3 of the test
+reference's current into pdp while tx_bit is high and into pdn while it
+is low, so both inputs carry the same mean. The differential swing is
+twice the steered current, which is held below 7 uA with three sigma of
+mismatch, so the screen is harder than 20 uA pp of light, whose fast part
+is 14 uA pp. The tester selects the pair with winlux_test's channel pin
+(section 8). With test_en low both steering devices are off, so pdp and
+pdn carry the same capacitance in normal mode (row pair_input_match).
+
+The pair's rows are listed with the others in section 4. Every cell of
+the pair is simulated from its schematic, and the behavioural model of
+section 7 covers the first channel only. Figure 6 shows the pair's eye.

@@ -408,8 +408,9 @@ the replica's own device. The loop now regulates at every corner with
 89.5 deg or more, the standing current is 9.4 uA at ss_cold and 2.99 uA as
 mean less three sigma over 40 samples there, and the shift is at most
 5.2 mV (rows pair_dcloop_stability, pair_sink_standing,
-pair_sink_cold_mismatch and pair_ambient_shift, runs named in the
-datasheet).
+pair_sink_cold_mismatch and pair_ambient_shift in the whole run ``signoff
+run signoff/winlux.toml`` on commit c8c464b, schematic). The first-cut
+figures are from ``signoff sim`` runs of the benches named.
 
 29 Pair test current over 7 uA with crossed passives and mismatch
 -----------------------------------------------------------------
@@ -420,11 +421,13 @@ bias_crossed), slow devices on low resistors at 1.98 V gave 6.92 uA, and
 7.30 uA as mean plus three sigma over 40 samples at ss_cold, above the
 7 uA that keeps the differential test swing below the optical case's fast
 14 uA pp. The reference peaks there because it divides a VGS by a
-resistor. The source now steers 2/3 of the reference, 4.32 uA at tt, and
-the crossed case gives 6.13 uA, 6.44 uA as mean plus three sigma (rows
-pair_test_current_crossed and pair_test_current_crossed_mismatch,
-``signoff sim signoff/winlux.toml bias_crossed --corner ss_cold --samples
-40``, schematic).
+resistor. The source now steers 2/3 of the reference, 4.32 uA at tt
+(``signoff sim signoff/winlux.toml pair_bias --corner tt``), and
+the crossed case gives 6.13 uA, 6.42 uA as mean plus three sigma (rows
+pair_test_current_crossed and pair_test_current_crossed_mismatch in the
+whole run ``signoff run signoff/winlux.toml`` on commit c8c464b,
+schematic). The 3/4 figures are from ``signoff sim signoff/winlux.toml
+bias_crossed --corner ss_cold --samples 40`` before the change.
 
 30 Channel select inside the receive bound
 ------------------------------------------

@@ -329,8 +329,10 @@ schematic.
        the lagged 30% cancels. A part that needs 15 uA pp would pass the
        screen and fail in light.
      - high
-     - winlux_pairsrc steers 2/3 of the test reference, 4.32 uA at tt, so
-       the differential swing is 8.6 uA pp (design note 29).
+     - winlux_pairsrc steers 2/3 of the test reference, 4.32 uA at tt
+       (``signoff sim signoff/winlux.toml pair_bias --corner tt``,
+       schematic), so the differential swing is 8.6 uA pp (design note
+       29).
      - Rows pair_test_current (ff_cold and ff_hot, 40 samples, mean plus
        three sigma), pair_test_current_crossed and
        pair_test_current_crossed_mismatch, benches pair_bias and
@@ -340,9 +342,9 @@ schematic.
        appears twice, so the first channel's front end would give 122 to
        175 nA referred to the light, over the 120 nA limit.
      - medium
-     - winlux_pairtia runs twice the first channel's core current in twice
-       its width with RF 18 kohm, and winlux_pairloop's sink has 8 kohm of
-       degeneration.
+     - winlux_pairtia has twice the first channel's core width, about
+       510 uA against 380 uA, and RF of 18 kohm, and winlux_pairloop's sink
+       has 8 kohm of degeneration.
      - Row pair_noise, code 7, every corner, 0 and 50 uA on both inputs,
        bench pair_noise, schematic.
    * - P3

@@ -38,7 +38,7 @@ simulated from their schematics. The table below gives the worst value of
 each row of the specification over the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot), both ambients where the row asks for them, and 10
 mismatch samples where the row has samples. Every figure is from the whole
-run `signoff run` of both configurations on commit 006a63a, the run that
+run `signoff run` of both configurations on commit c8c464b, the run that
 doc/datasheet.rst names (tables in build/signoff/winlux/spec/table.md and
 values.csv). The Source column says which netlist of the core the row's
 bench simulated. The sign-off's own table calls a row "met on the
@@ -66,8 +66,8 @@ every whole-receiver bench, so there the column below is the one to read.
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL in Icarus (`signoff sim ... logic_reset --corner tt`) |
 | logic_bench: failures of the sweep around the model | 0 | 0 | tt | RTL in Icarus, model from block runs (extracted core) |
 | logic_routing: routing violations, OpenROAD flow | 0 | 0 | | routed layout, section 4 |
-| logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.129 ns | slow | routed layout, section 4 |
-| logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.161 ns | fast | routed layout, section 4 |
+| logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.142 ns | slow | routed layout, section 4 |
+| logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.150 ns | fast | routed layout, section 4 |
 | model_agreement: model against transistors, top-code bandwidth | at most 10% | 3.36% | ff_hot | model from block runs (extracted core) |
 | sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 3.19 uA pp, missed | ff_hot | model from block runs (extracted core) |
 
@@ -153,11 +153,41 @@ test_current_crossed_mismatch now cover (design note 23). Start-up took
 20.33 us against 20 us at slow devices, low passives, 1.62 V and 85 C on
 the 10 ms ramp (design note 24).
 
-Parts of the specification not yet built, the stretch row and the crossed
-start-up case stand in `signoff/pending`: second_channel,
-sensitivity_stretch and crossed_startup_ramp.
+The pair's benches (pair_bias, pair_ambient, pair_stability,
+pair_startup, pair_chain and pair_noise) were run at the same eight
+corners with `signoff sim corners/crossed.toml ... --samples 0 --out
+build/crossed_pair`, on the pair as it stands in commit c8c464b
+(schematic). Every pair row held there. The table below gives the worst
+value of each and where it occurs.
+
+| Row | Limit | Worst, crossed | Where |
+|---|---|---|---|
+| pair_prbs_corners: bit errors, 0 and 50 uA on pdn | 0 | 0 | all eight, eye 116 to 176 mV |
+| pair_ambient_shift | at most 10 mV | 5.20 mV | ff_hot_low_rchigh |
+| pair_sink_standing | at least 2 uA | 8.94 uA | ss_cold_rclow |
+| pair_noise | at most 120 nA | 101.1 nA | ff_hot_low, 50 uA |
+| pair_tia_stability | at least 45 deg | 93.8 deg | ff_cold_rchigh, 0 uA |
+| pair_dcloop_stability | at least 60 deg | 89.3 deg | ff_hot_low, 50 uA |
+| pair_startup | at most 20 us | 19.24 us | ss_hot_rclow, 0 uA, 10 ms ramp |
+| steered test current (bench pair_bias) | at most 7 uA | 5.92 uA | ss_hot_rclow |
+
+The pair's start-up comes closest to its limit in the same case as the
+first channel's, where the inputs follow vdda through the 10 ms ramp's
+last 1%. The crossed test current with mismatch is held by the rows
+pair_test_current_crossed and pair_test_current_crossed_mismatch of the
+CI run.
+
+The stretch row and the crossed start-up case of the first channel stand
+in `signoff/pending`: sensitivity_stretch and crossed_startup_ramp.
 
 ## 2 Integration
+
+winlux_test drives both channels' code_sel and tx_bit, and each channel's
+test_en pin takes its own bit of source_en (bit 0 to winlux_analog, bit 1
+to winlux_pair). rx_data of winlux_analog goes to winlux_test's rx_data
+and rx_data of winlux_pair to its rx_pair. The pair's two photodiodes must
+be drawn alike and side by side, with both cathodes tied to vdda, so that
+the slow tail and any disturbance reach both alike.
 
 The photodiode's cathode must be tied to vdda, the highest supply that the
 IP can count on, or to a quieter supply at least as high. With the cathode
@@ -396,6 +426,102 @@ rises on edge 3240 of a clean single-code run (16.2 us) and on edge 25822
 of a clean sweep (129.1 us), at most on edge 27654 (138.3 us) when no code
 locks, and the frame takes 67 cycles more, on either channel
 (tests/logic/tb_timing.sv in Icarus, at the product's SETTLE).
+
+## 6 Photodiode pair
+
+winlux_pair (circuits/winlux_pair.spice) is a second receiver channel for a
+pair of photodiodes, pdp lit by the data and pdn a masked twin beside it.
+At 850 nm much of the light is absorbed below the junction, and its
+carriers diffuse back into both diodes alike over nanoseconds. The pair
+amplifies the difference of the two currents, so that slow tail, and any
+disturbance common to both inputs, cancels. winlux_analog is unchanged.
+
+```
+ pdp (data + ambient + tail) --+-- pairtia --Cc--> degen --Ca--+
+   pairloop, pairsrc outp -----+                                s2d --> limiter --> rx_data
+ pdn (ambient + tail) ---------+-- pairtia --Cc--> degen --Ca--+
+   pairloop, pairsrc outn -----+               (pairac: one bias node, 1 Mohm to each gate)
+        winlux_pairbias feeds every block, winlux_testref the test source,
+        winlux_fesupply filters vdda into vfe for both TIAs
+```
+
+Each input has its own TIA and DC loop, because the ambient light on the
+two diodes differs. Both degenerated stages are winlux_degen and take the
+same code bits, so both paths have the same response at every code.
+winlux_pairac couples their outputs into the s2d through 2 pF MIM
+capacitors and biases both s2d gates from one node through 1 Mohm each, so
+the DC difference of the two separately biased stages never reaches the
+s2d. The masked path takes the place of the low-pass reference. The s2d and
+the limiter are the first channel's cells, and winlux_pairbias is the
+pair's own bias cell.
+
+Only the fast 70% of the light survives the cancellation, and every noise
+source of the front end appears twice at the s2d. The pair's front end is
+therefore quieter than the first channel's, as listed in the table below.
+
+| Block | First channel | Pair, each path |
+|---|---|---|
+| TIA core | 12 um, about 380 uA | 12 fingers of 2 um, about 510 uA |
+| TIA feedback and load resistors | RF 12 kohm, RL 3 kohm | RF 18 kohm, RL 1.5 kohm |
+| DC-loop sink | 20 um on 4 kohm | 10 um on 8 kohm |
+| DC-loop OTA skew | ln 2 | ln 3 |
+
+The pair's TIA core is drawn in the replica's own 2 um fingers, because a
+single wide device has a lower threshold than the DC loop's replica and
+left the loop resting on its start-up clamp at zero ambient (design note
+28).
+
+The pair's bench photodiodes each have 300 fF, 1 nA of dark current and
+their own ambient of 0 to 50 uA. pdp gets the data as 70% fast current and
+30% through a first-order lag of 5 ns, and pdn gets the lagged part alone.
+The lag is a VCCS into a capacitor in the bench, so it adds no noise. The
+pair's noise is referred to the whole photocurrent on pdp, of which only
+the fast part reaches the s2d.
+
+The table below gives the pair's rows, all project rows of
+signoff/winlux.toml, from the whole run `signoff run signoff/winlux.toml` on commit c8c464b (build/signoff/winlux). Every cell of the pair is simulated from
+its schematic.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| pair_prbs_typical: bit errors, 20 uA pp on pdp, 200 Mb/s, code 4, 50 uA on pdp and pdn | 0 | 0 | tt |
+| pair_prbs_corners: the same, and with 0 uA on pdn | 0 | 0 | all five |
+| pair_prbs_mismatch: the same over 10 samples, both pdn ambients | 0 | 0 | tt |
+| pair_ambient_shift: each input, 0 to 50 uA on it | at most 10 mV | 5.20 mV | ss_hot |
+| pair_ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 5.78 mV | ss_cold |
+| pair_sink_standing: smaller sink current at zero ambient | at least 2 uA | 9.41 uA | ss_cold |
+| pair_sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 2.99 uA | ss_cold |
+| pair_noise: code 7, to 375 MHz, over the transimpedance from the whole photocurrent on pdp | at most 120 nA | 101.7 nA | ff_hot, 50 uA |
+| pair_test_current: steered current, 40 samples, mean plus three sigma | at most 7 uA | 5.00 uA | ff_cold |
+| pair_test_current_crossed: passives and supply crossed against the devices | at most 7 uA | 6.13 uA | ss_cold, low passives, 1.98 V |
+| pair_test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 7 uA | 6.42 uA | ss_cold |
+| pair_testmode: test-mode errors at code 4, channel high, logic in d_cosim | 0 | 0 | tt |
+| pair_power: supply power, receiving at 200 Mb/s | at most 6 mW | 5.14 mW | tt |
+| pair_input_match: difference of the pdp and pdn input capacitances | at most 5% | 0.021% | ss_cold |
+| pair_tia_stability: TIA loop phase margin | at least 45 deg | 95.6 deg | ff_cold, 0 uA |
+| pair_dcloop_stability: DC loop phase margin | at least 60 deg | 89.5 deg | ff_hot, 50 uA |
+| pair_startup: 1 us and 10 ms ramps, test_en low | at most 20 us | 16.7 us | ss_cold, 50 uA |
+
+The s2d eye at 200 Mb/s is 131 to 160 mV over the corners and both pdn
+ambients, and the error-free window at least 0.92 UI, with a latency of
+1.08 to 1.53 ns from photocurrent to rx_data (same run). Each input presents 130 to 155 fF of its own at
+10 MHz in normal mode (bench pair_input, without the photodiode's 300 fF). The
+behavioural model of section 1 covers the first channel only.
+
+In test mode winlux_pairsrc steers 2/3 of winlux_testref's output into pdp
+while tx_bit is high and into pdn while it is low, so both inputs carry the
+same mean and each loop holds a constant sink current. The differential
+swing is twice the steered current, 8.6 uA pp at tt (`signoff sim
+signoff/winlux.toml pair_bias --corner tt`, schematic), against the fast
+14 uA pp that 20 uA pp of light leaves, so the screen is harder than the
+receiving case. With test_en low both steering gates are held at vdda and
+the source is switched off, so neither input sees its inner nodes, and the
+two steering devices are drawn alike.
+
+The pair's start-up bench ramps the supplies with test_en low only. With
+test_en high the source always steers its current into one of the inputs,
+so the loops end in a state that depends on tx_bit, which the bench's
+same-final-state check does not allow, and that case is not simulated.
 
 ## 7 Contents
 
