@@ -67,37 +67,32 @@ def test_synthesis_has_no_latches(tmp_path):
     assert flops, "no flip-flops in the yosys report"
 
 
-# In test mode code_sel must come from the code register alone, never from a
-# decode of the run state, which can pass through other codes between states.
-def test_code_sel_cone(tmp_path):
+# Named wires in the fan-in of a wire, stopping at flops
+def input_cone(tmp_path, wire):
     yosys = require("yosys")
     stops = ":".join(["-$adff[D,ARST,CLK]", "-$adffe[D,EN,ARST,CLK]", "-$dff[D,CLK]",
                       "-$dffe[D,EN,CLK]"])
     script = (f"read_slang {RTL}; hierarchy -top winlux_test; proc; flatten; opt; "
-              f"select -list w:code_sel %ci*:{stops}")
+              f"select -list w:{wire} %ci*:{stops}")
     ran = subprocess.run([yosys, "-p", script], capture_output=True, text=True,
                          timeout=300, cwd=tmp_path)
     assert ran.returncode == 0, ran.stdout[-4000:] + ran.stderr
+    return set(re.findall(r"^winlux_test/([A-Za-z]\w*)$", ran.stdout, re.MULTILINE)), ran.stdout
 
-    named = set(re.findall(r"^winlux_test/([A-Za-z]\w*)$", ran.stdout, re.MULTILINE))
-    assert "code_sel" in named and "code" in named, ran.stdout[-4000:]
+
+# In test mode code_sel must come from the code register alone, never from a
+# decode of the run state, which can pass through other codes between states.
+def test_code_sel_cone(tmp_path):
+    named, log = input_cone(tmp_path, "code_sel")
+    assert "code_sel" in named and "code" in named, log[-4000:]
     assert named <= {"code_sel", "code", "test_en", "test_mode", "code_under_test"}, named
 
 
 # Each source enable must come from its own flop and the test_en pin alone,
 # so that it cannot glitch when the channel or the run state moves.
 def test_source_en_cone(tmp_path):
-    yosys = require("yosys")
-    stops = ":".join(["-$adff[D,ARST,CLK]", "-$adffe[D,EN,ARST,CLK]", "-$dff[D,CLK]",
-                      "-$dffe[D,EN,CLK]"])
-    script = (f"read_slang {RTL}; hierarchy -top winlux_test; proc; flatten; opt; "
-              f"select -list w:source_en %ci*:{stops}")
-    ran = subprocess.run([yosys, "-p", script], capture_output=True, text=True,
-                         timeout=300, cwd=tmp_path)
-    assert ran.returncode == 0, ran.stdout[-4000:] + ran.stderr
-
-    named = set(re.findall(r"^winlux_test/([A-Za-z]\w*)$", ran.stdout, re.MULTILINE))
-    assert {"source_en", "test_en", "source_on"} <= named, ran.stdout[-4000:]
+    named, log = input_cone(tmp_path, "source_en")
+    assert {"source_en", "test_en", "source_on"} <= named, log[-4000:]
     assert named <= {"source_en", "test_en", "source_on"}, named
 
 

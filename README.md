@@ -466,8 +466,8 @@ therefore quieter than the first channel's, as listed in the table below.
 | DC-loop sink | 20 um on 4 kohm | 10 um on 8 kohm |
 | DC-loop OTA skew | ln 2 | ln 3 |
 
-The pair's TIA core is drawn in the replica's own 2 um fingers, because a
-single wide device has a lower threshold than the DC loop's replica and
+The pair's TIA core is built from the replica's own 2 um fingers, because
+a single wide device has a lower threshold than the DC loop's replica and
 left the loop resting on its start-up clamp at zero ambient (design note
 28).
 
@@ -479,8 +479,9 @@ pair's noise is referred to the whole photocurrent on pdp, of which only
 the fast part reaches the s2d.
 
 The table below gives the pair's rows, all project rows of
-signoff/winlux.toml, from the whole run `signoff run signoff/winlux.toml` on commit c8c464b (build/signoff/winlux). Every cell of the pair is simulated from
-its schematic.
+signoff/winlux.toml, from the whole run `signoff run signoff/winlux.toml`
+on commit c8c464b (build/signoff/winlux). Every cell of the pair is
+simulated from its schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -504,9 +505,10 @@ its schematic.
 
 The s2d eye at 200 Mb/s is 131 to 160 mV over the corners and both pdn
 ambients, and the error-free window at least 0.92 UI, with a latency of
-1.08 to 1.53 ns from photocurrent to rx_data (same run). Each input presents 130 to 155 fF of its own at
-10 MHz in normal mode (bench pair_input, without the photodiode's 300 fF). The
-behavioural model of section 1 covers the first channel only.
+1.08 to 1.53 ns from photocurrent to rx_data (same run). Each input
+presents 130 to 155 fF of its own at 10 MHz in normal mode (bench
+pair_input, without the photodiode's 300 fF). The behavioural model covers
+the first channel only.
 
 In test mode winlux_pairsrc steers 2/3 of winlux_testref's output into pdp
 while tx_bit is high and into pdn while it is low, so both inputs carry the
@@ -519,9 +521,10 @@ the source is switched off, so neither input sees its inner nodes, and the
 two steering devices are drawn alike.
 
 The pair's start-up bench ramps the supplies with test_en low only. With
-test_en high the source always steers its current into one of the inputs,
-so the loops end in a state that depends on tx_bit, which the bench's
-same-final-state check does not allow, and that case is not simulated.
+test_en high the source steers its current into one input, whose loop then
+settles to another sink current than with test_en low, and the bench's
+post requires every record to end in the same state. Start-up with
+test_en high is therefore not simulated for the pair.
 
 ## 7 Contents
 
@@ -562,7 +565,7 @@ The blocks and their ports are listed in the table below.
 | winlux_pairsrc | vdda vddd vss outp outn en bit ib |
 | winlux_pairbias | vdda vss ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim ib_testref ib_cm |
 | winlux_pair | vdda vddd vss pdp pdn code_sel0 code_sel1 code_sel2 test_en tx_bit rx_data |
-| winlux_test | tclk rst_n test_en start sweep code[2:0] rx_data tx_bit code_sel[2:0] sdo done |
+| winlux_test | tclk rst_n test_en start sweep code[2:0] channel rx_data rx_pair tx_bit source_en[1:0] code_sel[2:0] sdo done |
 
 Each ib input takes 10 uA (at tt) from winlux_bias into an NMOS diode. The
 exceptions are winlux_testref, whose ib pin gives 20 uA into a sink of
