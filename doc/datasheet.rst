@@ -157,9 +157,8 @@ that value occurs and the netlist that made it. "Extracted core" means
 the drawn core's extracted netlist (capacitance only) with the other
 blocks as schematics. Model rows come from the behavioural model of
 section 7, whose parameters come from block runs on the same netlists.
-The run is named in the table's title. The run of .ci/run on a clean clone of
-commit 835d3d0, whose test-mode transient takes steps of up to 200 ps in
-place of 100 ps, gave the same figures in every row.
+The run is named in the table's title. The run of .ci/run on a clean
+clone of commit 56c467c gave the same figures in every row.
 
 .. include:: datasheet_rows.rst
 

@@ -247,10 +247,11 @@ make chain
 
 The tests run the unit tests of the measurement code, the model and the
 logic beside the whole sign-off of both configurations,
-signoff/winlux.toml and signoff/winlux_core.toml. This took 22 minutes on
-8 cores (1320 s, `.ci/run` on a clean clone of commit 835d3d0), of which
-the test-mode transient took 13.5 minutes and the OpenROAD flow about 12,
-side by side. Its values.csv equals that of the run of section 1:
+signoff/winlux.toml and signoff/winlux_core.toml. This took 25 minutes on
+8 cores (1501 s, `.ci/run` on a clean clone of commit 56c467c), of which
+the test-mode transients of the first channel and the pair took 14.8 and
+11.5 minutes and the OpenROAD flow about 9, side by side. Its values.csv
+equals that of the run of section 1:
 
 ```
 make test
