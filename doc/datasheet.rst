@@ -433,8 +433,7 @@ photodiodes' cathodes must be tied to vdda.
 
 Only the fast 70% of the light reaches the s2d, and every noise source of
 the front end appears twice there. The pair's TIA therefore has twice
-the first channel's core width, about 510 uA against 380 uA, and RF of
-18 kohm, and its DC loop's sink has 8 kohm of degeneration. The pair's
+the first channel's core width and RF of 18 kohm, and its DC loop's sink has 8 kohm of degeneration. The pair's
 noise row refers the output noise to the whole photocurrent on pdp, with
 the bench light reaching pdp as 70% fast current and 30% through a 5 ns
 lag, and pdn as the lagged part alone.

@@ -376,8 +376,10 @@ with 56 mV across it at ss_cold and 33 mV at ff_hot. The output resistance
 comes from the self-cascoded source behind it, whose upper devices keep
 0.58 V across them against a saturation voltage of 0.07 V at ss_cold, and
 0.91 V against 0.11 V at ff_hot. Moving outn from 0.78 to 0.98 V at ss_cold
-changes the steered current by 0.7%. The steering devices are kept as in
-winlux_testsrc. These figures were taken with the source at 3/4 of its
+changes the steered current by 0.7%. These operating points are from a
+copy of the pair_bias deck of ``signoff sim`` with its operating point
+printed, schematic, which is not committed. The steering devices are kept
+as in winlux_testsrc. These figures were taken with the source at 3/4 of its
 reference, before the change of note 29.
 
 28 Pair's DC loop resting on its start-up clamp
@@ -398,7 +400,9 @@ core ran at a lower current density than the replica, because the pair's
 two TIAs drop 70 mV across winlux_fesupply, and had a lower threshold than
 the narrow fingers (0.665 against 0.682 V at tt). With the sink
 disconnected, pdp sat 24 to 42 mV below vref, more than the OTA's ln 2
-skew, so the loop would have needed a negative sink current.
+skew, so the loop would have needed a negative sink current. These two
+figures are from copies of the stability deck's operating point, with the
+sink disconnected for the second, which are not committed.
 
 The skew of winlux_pairloop was raised to ln 3 and its sink narrowed to
 10 um, whose gate sits higher at a few uA. That held tt and ff_hot, with a

@@ -342,9 +342,8 @@ schematic.
        appears twice, so the first channel's front end would give 122 to
        175 nA referred to the light, over the 120 nA limit.
      - medium
-     - winlux_pairtia has twice the first channel's core width, about
-       510 uA against 380 uA, and RF of 18 kohm, and winlux_pairloop's sink
-       has 8 kohm of degeneration.
+     - winlux_pairtia has twice the first channel's core width and RF of
+       18 kohm, and winlux_pairloop's sink has 8 kohm of degeneration.
      - Row pair_noise, code 7, every corner, 0 and 50 uA on both inputs,
        bench pair_noise, schematic.
    * - P3

@@ -174,14 +174,12 @@ def stability(arguments):
 
     figures = []
     for loop, unit, scale in (("tia", "mhz", 1e6), ("dcloop", "khz", 1e3)):
-        if not arguments:
-            margin, crossover = loop_margin(run_file(f"tian_{loop}.txt"))
-            figures += [(f"{loop}_pm_deg", margin), (f"{loop}_fc_{unit}", crossover / scale)]
-            continue
         margins = []
-        for path in arguments:
-            margin, crossover = loop_margin(run_file(f"tian_{loop}_{path}.txt"))
-            figures += [(f"{loop}_pm_{path}_deg", margin), (f"{loop}_fc_{path}_{unit}", crossover / scale)]
+        for path in arguments or [None]:
+            suffix = f"_{path}" if path else ""
+            margin, crossover = loop_margin(run_file(f"tian_{loop}{suffix}.txt"))
+            if path:
+                figures += [(f"{loop}_pm{suffix}_deg", margin), (f"{loop}_fc{suffix}_{unit}", crossover / scale)]
             margins.append((margin, crossover))
         margin, crossover = min(margins)
         figures += [(f"{loop}_pm_deg", margin), (f"{loop}_fc_{unit}", crossover / scale)]

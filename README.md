@@ -462,7 +462,7 @@ therefore quieter than the first channel's, as listed in the table below.
 
 | Block | First channel | Pair, each path |
 |---|---|---|
-| TIA core | 12 um, about 380 uA | 12 fingers of 2 um, about 510 uA |
+| TIA core | one device of 12 um | 12 fingers of 2 um |
 | TIA feedback and load resistors | RF 12 kohm, RL 3 kohm | RF 18 kohm, RL 1.5 kohm |
 | DC-loop sink | 20 um on 4 kohm | 10 um on 8 kohm |
 | DC-loop OTA skew | ln 2 | ln 3 |
