@@ -20,7 +20,7 @@ rbit   bit   tbit  1k
 * ---------------------------------------------------------------------------
 * Bias with its outputs held, test source
 * ---------------------------------------------------------------------------
-xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref    winlux_bias
+xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate winlux_bias
 xtref  vdda  0     ib_testref ib_test                                 winlux_testref
 xtest  vdda  vddd  0     out   0     ten   tbit  ib_test               winlux_testsrc
 vtia   ib_tia    0 0.70
@@ -28,6 +28,7 @@ vloop  ib_dcloop 0 0.70
 vdegen ib_degen  0 0.70
 vs2d   ib_s2d    0 0.70
 vlim   ib_lim    0 0.70
+vrate  ib_rate   0 0.70
 vout   out       0 0.70
 
 .control

@@ -46,8 +46,8 @@ rk2    k2    code2 1k
 * ---------------------------------------------------------------------------
 xfe    vdda  0     vfe                                             winlux_fesupply
 xcore  vdda  vfe   0     pd    tiaout tiaout outp outn code0 code1 code2
-+      ib_tia ib_degen ib_s2d                                          winlux_core
-xloop  vdda  0     pd    pd    ib_dcloop                               winlux_dcloop
++      ib_tia ib_degen ib_s2d vdda vdda vdda 0 0 0                  winlux_core
+xloop  vdda  0     pd    pd    ib_dcloop vdda vdda vdda 0              winlux_dcloop
 xtest  vdda  vddd  0     pd    0     0     0     ib_test               winlux_testsrc
 xlim   vdda  vddd  0     outp  outn  rx    ib_lim                      winlux_limiter
 crx    rx    0     20f

@@ -34,7 +34,15 @@ rk2    k2    code2 1k
 ren    en    ten   1k
 rtx    tx    txb   1k
 
-xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog
+* rate_sel through driver resistance, 00 (200 Mb/s) unless the bench sets it
+.param rate0 = 0
+.param rate1 = 0
+vrs0   rs0   0     {vddd * rate0}
+vrs1   rs1   0     {vddd * rate1}
+rrs0   rs0   rsel0 1k
+rrs1   rs1   rsel1 1k
+
+xdut   vdda  vddd  0     pd    code0 code1 code2 rsel0 rsel1 ten txb rx  winlux_analog
 crx    rx    0     20f
 
 .control

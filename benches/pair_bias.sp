@@ -23,7 +23,7 @@ rbit   bit   tbit  1k
 * Pair bias with its outputs held, reference and steered source
 * ---------------------------------------------------------------------------
 xbias  vdda  0     ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn
-+      ib_s2d ib_lim ib_testref ib_cm                                  winlux_pairbias
++      ib_s2d ib_lim ib_testref ib_cm ib_rate                          winlux_pairbias
 xtref  vdda  0     ib_testref ib_test                                 winlux_testref
 xtest  vdda  vddd  0     outp  outn  ten   tbit  ib_test              winlux_pairsrc
 vtiap  ib_tiap   0 0.70
@@ -34,6 +34,7 @@ vdegp  ib_degenp 0 0.70
 vdegn  ib_degenn 0 0.70
 vs2d   ib_s2d    0 0.70
 vlim   ib_lim    0 0.70
+vrate  ib_rate   0 0.70
 vcm    ib_cm     0 1.6
 voutp  outp      0 0.88 ac 0
 voutn  outn      0 0.88 ac 0

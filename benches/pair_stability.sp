@@ -41,7 +41,8 @@ rtx    tx    txb   1k
 * Bias and supplies
 * ---------------------------------------------------------------------------
 xbias  vdda  0     ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim
-+      ib_testref cm                                                 winlux_pairbias
++      ib_testref cm ib_rate                                         winlux_pairbias
+xrate  vdda  0     0     0     ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start   winlux_rate
 xtref  vdda  0     ib_testref ib_test                               winlux_testref
 xfe    vdda  0     vfe                                               winlux_fesupply
 
@@ -49,8 +50,8 @@ xfe    vdda  0     vfe                                               winlux_fesu
 * Lit path with its probes
 * ---------------------------------------------------------------------------
 xtiap  vfe   0     pdp   tiap  fbp   ib_tiap                         winlux_pairtia
-xloopp vdda  0     sensep pdp  ib_loopp                              winlux_pairloop
-xdgp   vdda  0     tiap  dgp   code0 code1 code2 ib_degenp           winlux_degen
+xloopp vdda  0     sensep pdp  ib_loopp fast1 fast2 fast3 start       winlux_pairloop
+xdgp   vdda  0     tiap  dgp   code0 code1 code2 ib_degenp fast1 fast2 fast3 winlux_degen
 
 vptiap tiap  fbp    dc 0 ac 0
 iptiap 0     tiap   dc 0 ac 0
@@ -61,8 +62,8 @@ iplpp  0     pdp    dc 0 ac 0
 * Masked path with its probes
 * ---------------------------------------------------------------------------
 xtian  vfe   0     pdn   tian  fbn   ib_tian                         winlux_pairtia
-xloopn vdda  0     sensen pdn  ib_loopn                              winlux_pairloop
-xdgn   vdda  0     tian  dgn   code0 code1 code2 ib_degenn           winlux_degen
+xloopn vdda  0     sensen pdn  ib_loopn fast1 fast2 fast3 start       winlux_pairloop
+xdgn   vdda  0     tian  dgn   code0 code1 code2 ib_degenn fast1 fast2 fast3 winlux_degen
 
 vptian tian  fbn    dc 0 ac 0
 iptian 0     tian   dc 0 ac 0
@@ -72,7 +73,7 @@ iplpn  0     pdn    dc 0 ac 0
 * ---------------------------------------------------------------------------
 * Difference, limiter and test source
 * ---------------------------------------------------------------------------
-xac    vdda  0     dgp   dgn   s2dinp s2dinn cm                      winlux_pairac
+xac    vdda  0     dgp   dgn   s2dinp s2dinn cm slow1 slow2 slow3    winlux_pairac
 xs2d   vdda  0     s2dinp s2dinn s2dp s2dn ib_s2d                    winlux_s2d
 xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim                    winlux_limiter
 xtest  vdda  vddd  0     pdp   pdn   ten   txb   ib_test             winlux_pairsrc

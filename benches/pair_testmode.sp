@@ -86,7 +86,15 @@ crxfirst rx_first    0      20f
 * ---------------------------------------------------------------------------
 * Receiver
 * ---------------------------------------------------------------------------
-xdut   vdda  vddd  0     pdp   pdn   code0r code1r code2r srcen txb rx  winlux_pair
+* rate_sel through driver resistance, 00 (200 Mb/s) unless the bench sets it
+.param rate0 = 0
+.param rate1 = 0
+vrs0   rs0   0     {vddd * rate0}
+vrs1   rs1   0     {vddd * rate1}
+rrs0   rs0   rsel0 1k
+rrs1   rs1   rsel1 1k
+
+xdut   vdda  vddd  0     pdp   pdn   code0r code1r code2r rsel0 rsel1 srcen txb rx  winlux_pair
 crx    rx    0     20f
 
 * KLU keeps this run near 10 minutes

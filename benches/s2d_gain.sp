@@ -16,9 +16,9 @@ vk     k     0     0
 * ---------------------------------------------------------------------------
 * Common mode from a biased degenerated stage
 * ---------------------------------------------------------------------------
-xbias1 vdda  0     ib_tia1 ib_dcloop1 ib_degen1 ib_s2d1 ib_lim1 ib_tref1   winlux_bias
+xbias1 vdda  0     ib_tia1 ib_dcloop1 ib_degen1 ib_s2d1 ib_lim1 ib_tref1 ib_rate1 winlux_bias
 xtref1 vdda  0     ib_tref1 ib_test1                                    winlux_testref
-xdegen vdda  0     dgin  dgout k     k     k     ib_degen1              winlux_degen
+xdegen vdda  0     dgin  dgout k     k     k     ib_degen1 vdda vdda vdda winlux_degen
 vdgin  dgin  0     0.9
 rl1    0     ib_tia1    60k
 rl2    0     ib_dcloop1 60k
@@ -30,7 +30,7 @@ cwdg   dgout 0     10f
 * ---------------------------------------------------------------------------
 * s2d under test, loaded by the limiter
 * ---------------------------------------------------------------------------
-xbias2 vdda  0     ib_tia2 ib_dcloop2 ib_degen2 ib_s2d ib_lim ib_tref2     winlux_bias
+xbias2 vdda  0     ib_tia2 ib_dcloop2 ib_degen2 ib_s2d ib_lim ib_tref2 ib_rate2 winlux_bias
 xtref2 vdda  0     ib_tref2 ib_test2                                    winlux_testref
 binp   drvp  0     v = v(dgout) + v(diff) / 2
 binm   drvm  0     v = v(dgout) - v(diff) / 2

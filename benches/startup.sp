@@ -38,7 +38,15 @@ rtx    vss0  txb   1k
 vss0   vss0  0     0
 ven    enpin 0     pwl(0 0 {ramp} {vddd * enable})
 
-xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog
+* rate_sel through driver resistance, 00 (200 Mb/s) unless the bench sets it
+.param rate0 = 0
+.param rate1 = 0
+vrs0   rs0   0     pwl(0 0 {ramp} {vddd * rate0})
+vrs1   rs1   0     pwl(0 0 {ramp} {vddd * rate1})
+rrs0   rs0   rsel0 1k
+rrs1   rs1   rsel1 1k
+
+xdut   vdda  vddd  0     pd    code0 code1 code2 rsel0 rsel1 ten txb rx  winlux_analog
 crx    rx    0     20f
 
 .control

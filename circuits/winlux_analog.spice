@@ -4,17 +4,20 @@
 * The capacitors named cw* are estimated wire loads, not devices. The test
 * current is dumped to vss while tx_bit is low.
 
-.subckt winlux_analog vdda vddd vss pd code_sel0 code_sel1 code_sel2 test_en tx_bit rx_data
+.subckt winlux_analog vdda vddd vss pd code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit
++ rx_data
 
 * ---------------------------------------------------------------------------
 * Blocks
 * ---------------------------------------------------------------------------
-xbias  vdda  vss   ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref winlux_bias
+xbias  vdda  vss   ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate winlux_bias
+xrate  vdda  vss   rate_sel0 rate_sel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start
++                                                                   winlux_rate
 xtref  vdda  vss   ib_testref ib_test                               winlux_testref
 xfe    vdda  vss   vfe                                               winlux_fesupply
 xcore  vdda  vfe   vss   pd    tiaout tiaout s2dp s2dn code_sel0 code_sel1 code_sel2
-+      ib_tia ib_degen ib_s2d                                        winlux_core
-xloop  vdda  vss   pd    pd    ib_dcloop                             winlux_dcloop
++      ib_tia ib_degen ib_s2d fast1 fast2 fast3 slow1 slow2 slow3   winlux_core
+xloop  vdda  vss   pd    pd    ib_dcloop fast1 fast2 fast3 start     winlux_dcloop
 xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim                  winlux_limiter
 xtest  vdda  vddd  vss   pd    vss   test_en tx_bit ib_test          winlux_testsrc
 
@@ -26,6 +29,8 @@ cwrx   rx_data   vss  10f
 cwk0   code_sel0 vss  15f
 cwk1   code_sel1 vss  15f
 cwk2   code_sel2 vss  15f
+cwr0   rate_sel0 vss  15f
+cwr1   rate_sel1 vss  15f
 cwen   test_en   vss  10f
 cwtx   tx_bit    vss  10f
 cwb1   ib_tia    vss  20f
@@ -35,5 +40,6 @@ cwb4   ib_s2d    vss  20f
 cwb5   ib_lim    vss  20f
 cwb6   ib_test   vss  20f
 cwb7   ib_testref vss 20f
+cwb8   ib_rate   vss  20f
 
 .ends winlux_analog

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * winlux_bias.spice    constant-gm bias for every analog block
 * ---------------------------------------------------------------------------
-.subckt winlux_bias vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref
+.subckt winlux_bias vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate
 
 * ---------------------------------------------------------------------------
 * constant-gm core
@@ -18,6 +18,7 @@ xmp4  ib_dcloop p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=
 xmp5  ib_degen  p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ as xmp3
 xmp6  ib_s2d    p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ as xmp3
 xmp7  ib_lim    p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ as xmp3
+xmp8  ib_rate   p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ as xmp3, start-up timer
 xmn3a ib_testref n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ unit, 20 uA to winlux_testref
 xmn3b ib_testref n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ separate draw from xmn3a
 

@@ -7,7 +7,7 @@
 * settles about 23 mV at 27 C (n kT/q ln 2) below the replica and the sink keeps
 * about 9 uA at zero ambient even at ss_cold.
 
-.subckt winlux_dcloop vdda vss sense sink ib
+.subckt winlux_dcloop vdda vss sense sink ib fast1 fast2 fast3 start
 
 * ---------------------------------------------------------------------------
 * Bias

@@ -6,7 +6,7 @@
 * the stage and biases its gate through 1 Mohm, so the coupling capacitor
 * frees the stage from the TIA output level.
 
-.subckt winlux_degen vdda vss in out code0 code1 code2 ib
+.subckt winlux_degen vdda vss in out code0 code1 code2 ib fast1 fast2 fast3
 
 * ---------------------------------------------------------------------------
 * Gate bias and coupling

@@ -5,13 +5,16 @@
 * TIA and DC loop, and both degenerated stages take the same code bits. The
 * capacitors named cw* are estimated wire loads, not devices.
 
-.subckt winlux_pair vdda vddd vss pdp pdn code_sel0 code_sel1 code_sel2 test_en tx_bit rx_data
+.subckt winlux_pair vdda vddd vss pdp pdn code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit
++ rx_data
 
 * ---------------------------------------------------------------------------
 * Bias and supplies
 * ---------------------------------------------------------------------------
 xbias  vdda  vss   ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim
-+      ib_testref cm                                                 winlux_pairbias
++      ib_testref cm ib_rate                                         winlux_pairbias
+xrate  vdda  vss   rate_sel0 rate_sel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start
++                                                                   winlux_rate
 xtref  vdda  vss   ib_testref ib_test                               winlux_testref
 xfe    vdda  vss   vfe                                               winlux_fesupply
 
@@ -19,20 +22,22 @@ xfe    vdda  vss   vfe                                               winlux_fesu
 * Lit path
 * ---------------------------------------------------------------------------
 xtiap  vfe   vss   pdp   tiap  tiap  ib_tiap                         winlux_pairtia
-xloopp vdda  vss   pdp   pdp   ib_loopp                              winlux_pairloop
-xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp winlux_degen
+xloopp vdda  vss   pdp   pdp   ib_loopp fast1 fast2 fast3 start      winlux_pairloop
+xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp fast1 fast2 fast3
++                                                                   winlux_degen
 
 * ---------------------------------------------------------------------------
 * Masked path
 * ---------------------------------------------------------------------------
 xtian  vfe   vss   pdn   tian  tian  ib_tian                         winlux_pairtia
-xloopn vdda  vss   pdn   pdn   ib_loopn                              winlux_pairloop
-xdgn   vdda  vss   tian  dgn   code_sel0 code_sel1 code_sel2 ib_degenn winlux_degen
+xloopn vdda  vss   pdn   pdn   ib_loopn fast1 fast2 fast3 start      winlux_pairloop
+xdgn   vdda  vss   tian  dgn   code_sel0 code_sel1 code_sel2 ib_degenn fast1 fast2 fast3
++                                                                   winlux_degen
 
 * ---------------------------------------------------------------------------
 * Difference, limiter and test source
 * ---------------------------------------------------------------------------
-xac    vdda  vss   dgp   dgn   s2dinp s2dinn cm                      winlux_pairac
+xac    vdda  vss   dgp   dgn   s2dinp s2dinn cm slow1 slow2 slow3    winlux_pairac
 xs2d   vdda  vss   s2dinp s2dinn s2dp s2dn ib_s2d                    winlux_s2d
 xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim                  winlux_limiter
 xtest  vdda  vddd  vss   pdp   pdn   test_en tx_bit ib_test          winlux_pairsrc
@@ -50,6 +55,8 @@ cwrx   rx_data   vss  10f
 cwk0   code_sel0 vss  30f
 cwk1   code_sel1 vss  30f
 cwk2   code_sel2 vss  30f
+cwr0   rate_sel0 vss  15f
+cwr1   rate_sel1 vss  15f
 cwen   test_en   vss  10f
 cwtx   tx_bit    vss  10f
 cwb1   ib_tiap   vss  20f
@@ -63,5 +70,6 @@ cwb8   ib_lim    vss  20f
 cwb9   ib_test   vss  20f
 cwb10  ib_testref vss 20f
 cwcm   cm        vss  20f
+cwb11  ib_rate   vss  20f
 
 .ends winlux_pair

@@ -6,7 +6,7 @@
 * instead, and only the signal passes the capacitors. The level matches the
 * first channel's s2d inputs, vdda less RD times 120 uA.
 
-.subckt winlux_pairac vdda vss inp inn outp outn cm
+.subckt winlux_pairac vdda vss inp inn outp outn cm slow1 slow2 slow3
 
 xrcm   vdda  cm    vss         sky130_fd_pr__res_high_po w=1    l=57.77                                    $ 19.2 kohm, 0.19 V at the 10 uA sink on cm
 xrbp   cm    outp  vss         sky130_fd_pr__res_high_po w=0.35 l=1004                                     $ 1 Mohm

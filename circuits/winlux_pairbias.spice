@@ -2,7 +2,7 @@
 * winlux_pairbias.spice    constant-gm bias for the photodiode pair
 * ---------------------------------------------------------------------------
 .subckt winlux_pairbias vdda vss ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn
-+ ib_s2d ib_lim ib_testref ib_cm
++ ib_s2d ib_lim ib_testref ib_cm ib_rate
 
 * ---------------------------------------------------------------------------
 * constant-gm core
@@ -24,6 +24,7 @@ xmp7  ib_degenp p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=
 xmp8  ib_degenn p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp9  ib_s2d    p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp10 ib_lim    p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp11 ib_rate   p1   vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ start-up timer
 
 * sinks
 xmn3a ib_testref n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ unit, 20 uA to winlux_testref

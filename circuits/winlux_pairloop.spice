@@ -6,7 +6,7 @@
 * which halves its noise power. The pair's TIA has a larger RF, so the
 * OTA's skew is raised to ln 3 to keep the sink's standing current.
 
-.subckt winlux_pairloop vdda vss sense sink ib
+.subckt winlux_pairloop vdda vss sense sink ib fast1 fast2 fast3 start
 
 * ---------------------------------------------------------------------------
 * Bias

@@ -25,7 +25,8 @@ TIME_LIMIT = 1800
 HYSTERESIS_SPAN = 20e-3
 
 CELLS = ["winlux_core", "winlux_limiter", "winlux_bias", "winlux_testref",
-         "winlux_fesupply", "winlux_dcloop", "winlux_testsrc"]
+         "winlux_fesupply", "winlux_dcloop", "winlux_testsrc",
+         "winlux_rate"]
 
 # Probed nets, as the whole receiver names them
 NODES = {"tia": "v(xdut.tiaout)",
@@ -72,7 +73,7 @@ def deck(header, netlist, top, vdd, vddd):
         "rk2    k2    code2 1k",
         "ren    en    ten   1k",
         "rtx    tx    txb   1k",
-        "xdut   vdda  vddd  0     pd    code0 code1 code2 ten txb rx  winlux_analog",
+        "xdut   vdda  vddd  0     pd    code0 code1 code2 0     0     ten txb rx  winlux_analog",
         "crx    rx    0     20f",
         "",
         ".control",
@@ -121,7 +122,7 @@ def hysteresis_deck(header, netlist, vdd, vddd, common):
         f"vcm    cm    0     {common:.6g}",
         "vdiff  dp    cm    0",
         "ediff  dm    cm    dp    cm   -1",
-        "xbias  vdda  0     nc1   nc2   nc3   nc4   ib    nc5   winlux_bias",
+        "xbias  vdda  0     nc1   nc2   nc3   nc4   ib    nc5   nc6   winlux_bias",
         "xlim   vdda  vddd  0     dp    dm    out   ib          winlux_limiter",
         "clim   out   0     20f",
         "",
