@@ -37,7 +37,12 @@ rtx    tx    txb   1k
 * Receiver from leaf blocks
 * ---------------------------------------------------------------------------
 xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate winlux_bias
-xrate  vdda  0     0     0     ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start   winlux_rate
+* rate_sel pins, 00 (200 Mb/s) unless the bench sets rate0 and rate1
+.param rate0 = 0
+.param rate1 = 0
+vrs0   rsel0 0     {vddd * rate0}
+vrs1   rsel1 0     {vddd * rate1}
+xrate  vdda  0     rsel0 rsel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start   winlux_rate
 xtref  vdda  0     ib_testref ib_test                                 winlux_testref
 xfe    vdda  0     vfe                                             winlux_fesupply
 xcore  vdda  vfe   0     pd    tiaout tiaout s2dp s2dn code0 code1 code2
