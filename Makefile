@@ -8,7 +8,7 @@ CONFIG  := signoff/winlux.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all rtl gds plots datasheet-plots datasheet crossed stimulus test chain flow signoff pending clean
+.PHONY: all rtl gds plots datasheet-plots datasheet crossed rates stimulus test chain flow signoff pending clean
 
 all: rtl gds
 
@@ -41,6 +41,11 @@ datasheet:
 stimulus:
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits_25m.inc 40
 	$(PYTHON) -m winlux.stimulus benches/stimulus/chain_bits.inc
+	$(PYTHON) -m winlux.stimulus cid benches/stimulus/cid_bits.inc
+	$(PYTHON) -m winlux.stimulus cid benches/stimulus/cid_bits_100m.inc 10
+	$(PYTHON) -m winlux.stimulus cid benches/stimulus/cid_bits_50m.inc 20
+	$(PYTHON) -m winlux.stimulus cid benches/stimulus/cid_bits_25m.inc 40
+	$(PYTHON) -m winlux.stimulus prbs7 benches/stimulus/prbs7_bits.inc
 
 # ---------------------------------------------------------------------------
 # Runs
@@ -67,6 +72,11 @@ crossed: rtl gds
 	$(SIGNOFF) sim corners/crossed.toml tia_poles stability sink s2d_gain degen_caps core_ac bias psrr \
 	  ambient chain startup pair_bias pair_ambient pair_stability pair_startup pair_chain pair_noise \
 	  --corner $(CROSSED) --samples 0 -j 3 --out $(BUILD)/crossed
+
+# The 100 and 50 Mb/s settings on the long-run pattern, by hand and outside CI
+rates: rtl gds
+	$(SIGNOFF) sim corners/rates.toml cid_100 cid_50 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	  --samples 0 -j 4 --out $(BUILD)/rates
 
 pending:
 	@cat signoff/pending

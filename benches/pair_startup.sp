@@ -8,7 +8,8 @@ pair_startup: photodiode pair, supply ramps of 1 us and 10 ms to settled bias an
 * pair's test source steers its current onto pdp or pdn and never to vss,
 * so a record with test_en high would end with one path in another state,
 * and the post requires every record to end in the same state. The test
-* reference has no enable and starts in both records.
+* reference has no enable and starts in both records. Both ramps run once
+* more with rate_sel at 11 (25 Mb/s).
 .include ../circuits/winlux_pair.spice
 
 .param iamb = 0
@@ -66,6 +67,22 @@ reset
 tran 1u 10.03m uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms.txt v(vdda) v(pdp) v(pdn) v(xdut.ib_tiap) v(xdut.ib_tian) v(xdut.ib_loopp) v(xdut.ib_loopn)
++ v(xdut.xloopp.int) v(xdut.xloopn.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
+
+* rate_sel 11
+alterparam rate0 = 1
+alterparam rate1 = 1
+alterparam ramp = 1u
+reset
+tran 10n 31u uic
+let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
+wrdata startup_1us_slow.txt v(vdda) v(pdp) v(pdn) v(xdut.ib_tiap) v(xdut.ib_tian) v(xdut.ib_loopp) v(xdut.ib_loopn)
++ v(xdut.xloopp.int) v(xdut.xloopn.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
+alterparam ramp = 10m
+reset
+tran 1u 10.03m uic
+let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
+wrdata startup_10ms_slow.txt v(vdda) v(pdp) v(pdn) v(xdut.ib_tiap) v(xdut.ib_tian) v(xdut.ib_loopp) v(xdut.ib_loopn)
 + v(xdut.xloopp.int) v(xdut.xloopn.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 .endc
 .end

@@ -10,6 +10,8 @@ startup: supply ramps of 1 us and 10 ms to settled bias and TIA input
 * follows vdda to the end of the 10 ms ramp. The 10 ms ramps allow steps of
 * up to 1 us, which keeps their run time near that of the 1 us ramps. The
 * ramp's end is a breakpoint, so the settling after it is still resolved.
+* Both ramps run once more with rate_sel at 11 (25 Mb/s), which starts on
+* the 200 Mb/s constants and changes over when the rate timer ends.
 .include ../circuits/winlux_core.spice
 .include ../circuits/winlux_analog.spice
 
@@ -76,5 +78,19 @@ reset
 tran 1u 10.03m uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms_test.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
+* rate_sel 11, test_en low
+alterparam enable = 0
+alterparam rate0 = 1
+alterparam rate1 = 1
+alterparam ramp = 1u
+reset
+tran 10n 31u uic
+let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
+wrdata startup_1us_slow.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
+alterparam ramp = 10m
+reset
+tran 1u 10.03m uic
+let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
+wrdata startup_10ms_slow.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 .endc
 .end

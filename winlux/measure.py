@@ -159,6 +159,55 @@ def eye_centre(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED, 
 
 
 # ---------------------------------------------------------------------------
+# Errors through ambient ramps and steps
+# ---------------------------------------------------------------------------
+# Each bit's error at one latency, with the instant at which it is sampled.
+def error_flags(time, rx, bits, start, bit, vddd, latency, preamble, counted):
+    time, rx = checked_scale(time, rx)
+    sent = counted_bits(bits, preamble, counted)
+    instants = start + (preamble + np.arange(counted) + 0.5) * bit + latency
+    if instants.max() > time[-1] or instants.min() < time[0]:
+        raise MeasureError(f"record {time[0]:.4g} to {time[-1]:.4g} s misses sample instants")
+    received = np.interp(instants, time, rx) > vddd / 2
+    return instants, received != sent
+
+
+# Intervals over which a piecewise-linear level moves, as (start, end) pairs
+def level_edges(time, level, tolerance):
+    time, level = checked_scale(time, level)
+    if not tolerance > 0:
+        raise MeasureError("the level tolerance must be positive")
+    moving = np.abs(np.diff(level)) > 1e-6 * tolerance
+    index = np.flatnonzero(moving)
+    if len(index) == 0:
+        return []
+    breaks = np.flatnonzero(np.diff(index) > 1)
+    firsts = np.concatenate([[index[0]], index[breaks + 1]])
+    lasts = np.concatenate([index[breaks], [index[-1]]])
+    edges = [(float(time[a]), float(time[b + 1])) for a, b in zip(firsts, lasts)
+             if abs(level[b + 1] - level[a]) > tolerance]
+    return edges
+
+
+# Time from the end of an edge to the last error before the next edge
+# begins; zero when no error follows the edge's end. An error in the last
+# hold's final tenth means the receiver had not recovered within the record.
+def recoveries(instants, errors, edges, record_end):
+    instants, errors = checked(np.asarray(instants, dtype=float), np.asarray(errors, dtype=float))
+    if not edges:
+        raise MeasureError("the ambient has no edge")
+    times = []
+    for k, (begin, end) in enumerate(edges):
+        stop = edges[k + 1][0] if k + 1 < len(edges) else record_end
+        inside = (instants >= begin) & (instants < stop) & (errors > 0)
+        if np.any(inside & (instants >= stop - 0.1 * (stop - end))):
+            raise MeasureError(f"errors persist to {stop:.4g} s after the edge ending at {end:.4g} s")
+        last = instants[inside].max() if np.any(inside) else end
+        times.append(max(0.0, float(last - end)))
+    return times
+
+
+# ---------------------------------------------------------------------------
 # Bandwidth and code figures
 # ---------------------------------------------------------------------------
 def reference_zt(freq, zt, f_ref=F_REF):

@@ -18,6 +18,7 @@ RIPPLE_LOW  = 1e6
 RIPPLE_HIGH = 300e6
 P1DB_FREQ   = 10e6
 P1DB_WINDOW = 200e-9
+AMBIENT_TOLERANCE = 0.5
 
 
 # ---------------------------------------------------------------------------
@@ -94,6 +95,69 @@ def chain(arguments):
     eye_opening = measure.eye_opening(time, eye, bits, start, bit)
     return [("errors", errors), ("latency_ns", latency * 1e9), ("window_ui", window),
             ("eye_mv", eye_opening * 1e3)]
+
+
+def cid(arguments):
+    if len(arguments) != 1:
+        raise MeasureError("cid takes one argument, the bit period in ns")
+    try:
+        bit = float(arguments[0]) * 1e-9
+    except ValueError:
+        raise MeasureError("the bit period must be a number of ns") from None
+    time, sent, rx, eye = read_table(run_file("chain.txt"), 4).T
+    bits = stimulus.cid_bits()
+    counted = len(stimulus.cid_counted())
+    start = stimulus.START_NS * 1e-9
+    if not measure.pattern_matches(time, sent, bits, start, bit, 0.5):
+        raise MeasureError("v(bits) in chain.txt is not the long-run pattern")
+
+    vddd = supply("SIGNOFF_VDDD")
+    span = (time, rx, bits, start, bit)
+    errors, latency = measure.chain_errors(*span, vddd, stimulus.PREAMBLE, counted)
+    window = measure.sampling_window(*span, vddd, stimulus.PREAMBLE, counted)
+    eye_opening = measure.eye_opening(time, eye, bits, start, bit, stimulus.PREAMBLE, counted)
+    return [("errors", errors), ("latency_ns", latency * 1e9), ("window_ui", window),
+            ("eye_mv", eye_opening * 1e3)]
+
+
+# Repeated PRBS7 from time zero under a moving ambient, in uA in the last
+# column. The first PREAMBLE bits let the chain settle and are not counted.
+def ambient_record(name):
+    time, sent, rx, ambient = read_table(run_file(name), 4).T
+    bit = stimulus.BIT_NS * 1e-9
+    total = int(time[-1] / bit) - measure.LATENCY_BITS - 1
+    counted = total - stimulus.PREAMBLE
+    if counted < stimulus.COUNTED:
+        raise MeasureError(f"{name} is too short for one PRBS7 period")
+    bits = stimulus.repeated_bits(total)
+    if not measure.pattern_matches(time, sent, bits, 0.0, bit, 0.5):
+        raise MeasureError(f"v(bits) in {name} is not the repeated PRBS7")
+    vddd = supply("SIGNOFF_VDDD")
+    errors, latency = measure.chain_errors(time, rx, bits, 0.0, bit, vddd, stimulus.PREAMBLE, counted)
+    instants, flags = measure.error_flags(time, rx, bits, 0.0, bit, vddd, latency, stimulus.PREAMBLE, counted)
+    edges = measure.level_edges(time, ambient, AMBIENT_TOLERANCE)
+    return time, ambient, errors, latency, instants, flags, edges
+
+
+# The ramp record gives the row's errors, and the step record the recovery,
+# printed without a limit.
+def ambient_ramp(arguments):
+    time, ambient, errors, latency, instants, flags, edges = ambient_record("ramp.txt")
+    if len(edges) != 2:
+        raise MeasureError(f"ramp.txt holds {len(edges)} ambient ramps, two expected")
+    slopes = [abs(np.interp(end, time, ambient) - np.interp(begin, time, ambient)) / (end - begin)
+              for begin, end in edges]
+    per_ramp = [int(np.count_nonzero(flags[(instants >= begin) & (instants < end)])) for begin, end in edges]
+    figures = [("errors", errors), ("errors_rise", per_ramp[0]), ("errors_fall", per_ramp[1]),
+               ("ambient_low_ua", float(ambient.min())), ("ambient_high_ua", float(ambient.max())),
+               ("slope_ua_per_us", max(slopes) * 1e-6), ("latency_ns", latency * 1e9)]
+
+    time, ambient, errors, latency, instants, flags, edges = ambient_record("step.txt")
+    if len(edges) != 2:
+        raise MeasureError(f"step.txt holds {len(edges)} ambient steps, two expected")
+    rise, fall = measure.recoveries(instants, flags, edges, time[-1])
+    return figures + [("step_errors", errors), ("recovery_rise_us", rise * 1e6),
+                      ("recovery_fall_us", fall * 1e6), ("recovery_us", max(rise, fall) * 1e6)]
 
 
 def code_response(path):
@@ -230,7 +294,8 @@ def s2d_gain(arguments):
     return [("s2d_gain", gain), ("s2d_linear_vpp", span)]
 
 
-BENCHES = {"chain": chain, "core_ac": core_ac, "core_noise": core_noise, "p1db": p1db,
+BENCHES = {"chain": chain, "cid": cid, "ambient_ramp": ambient_ramp,
+           "core_ac": core_ac, "core_noise": core_noise, "p1db": p1db,
            "psrr": psrr, "stability": stability, "startup": startup, "testmode": testmode,
            "tia_poles": tia_poles, "s2d_gain": s2d_gain}
 
@@ -249,7 +314,7 @@ def formatted(value):
 def main(argv):
     if len(argv) < 1 or argv[0] not in BENCHES:
         raise MeasureError(f"usage: python3 -m winlux.post {{{'|'.join(BENCHES)}}} [arguments]")
-    if argv[0] not in ("startup", "chain", "stability") and len(argv) > 1:
+    if argv[0] not in ("startup", "chain", "cid", "stability") and len(argv) > 1:
         raise MeasureError(f"{argv[0]} takes no arguments")
     figures = BENCHES[argv[0]](argv[1:])
     lines = [f"{name} = {formatted(value)}" for name, value in figures]
