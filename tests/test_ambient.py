@@ -85,8 +85,15 @@ def test_level_edges_finds_both_ramps():
     time = np.linspace(0, 36e-6, 3601)
     edges = measure.level_edges(time, ambient_wave(time, 20, 50, 2e-6, 17e-6, 19e-6, 34e-6), 0.5)
     assert len(edges) == 2
-    assert edges[0] == pytest.approx((2e-6, 17e-6), abs=2e-8)
-    assert edges[1] == pytest.approx((19e-6, 34e-6), abs=2e-8)
+    # 0.5 uA off a plateau at 2 uA/us is 0.25 us into the ramp
+    assert edges[0] == pytest.approx((2.25e-6, 16.75e-6), abs=2e-8)
+    assert edges[1] == pytest.approx((19.25e-6, 33.75e-6), abs=2e-8)
+
+
+def test_level_edges_read_a_coarsely_printed_ramp_as_one_edge():
+    time = np.linspace(0, 36e-6, 36001)
+    level = np.round(ambient_wave(time, 20, 50, 2e-6, 17e-6, 19e-6, 34e-6), 1)
+    assert len(measure.level_edges(time, level, 0.5)) == 2
 
 
 def test_level_edges_of_a_flat_level_is_empty():

@@ -172,21 +172,23 @@ def error_flags(time, rx, bits, start, bit, vddd, latency, preamble, counted):
     return instants, received != sent
 
 
-# Intervals over which a piecewise-linear level moves, as (start, end) pairs
+# Edges of a level that moves between two plateaus, its lowest and highest
+# values, as (start, end) pairs: each runs from the last sample on one
+# plateau to the first on the other. Samples within tolerance of a plateau
+# are on it, so a rounded or finely stepped record still reads as flat.
 def level_edges(time, level, tolerance):
     time, level = checked_scale(time, level)
     if not tolerance > 0:
         raise MeasureError("the level tolerance must be positive")
-    moving = np.abs(np.diff(level)) > 1e-6 * tolerance
-    index = np.flatnonzero(moving)
-    if len(index) == 0:
+    low, high = level.min(), level.max()
+    if high - low <= 2 * tolerance:
         return []
-    breaks = np.flatnonzero(np.diff(index) > 1)
-    firsts = np.concatenate([[index[0]], index[breaks + 1]])
-    lasts = np.concatenate([index[breaks], [index[-1]]])
-    edges = [(float(time[a]), float(time[b + 1])) for a, b in zip(firsts, lasts)
-             if abs(level[b + 1] - level[a]) > tolerance]
-    return edges
+    state = np.where(np.abs(level - low) <= tolerance, 0, np.where(np.abs(level - high) <= tolerance, 1, -1))
+    plateau = np.flatnonzero(state >= 0)
+    if len(plateau) == 0:
+        raise MeasureError("the level never rests on a plateau")
+    changes = np.flatnonzero(np.diff(state[plateau]) != 0)
+    return [(float(time[plateau[k]]), float(time[plateau[k + 1]])) for k in changes]
 
 
 # Time from the end of an edge to the last error before the next edge
