@@ -74,6 +74,10 @@ has the pins of winlux_analog, with pdp and pdn in place of pd.
    * - code_sel0 to code_sel2
      - input
      - Bandwidth code, 0 (100 fF) to 7 (450 fF), from winlux_test.
+   * - rate_sel0, rate_sel1
+     - input
+     - Rate setting (section 4.1), 00 for 200 Mb/s to 11 for 25 Mb/s, CMOS
+       on vdda. Static in normal operation.
    * - test_en, tx_bit
      - input
      - Test-source enable and data bit, from winlux_test (test_en from

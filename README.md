@@ -549,23 +549,24 @@ The blocks and their ports are listed in the table below.
 | Cell | Ports |
 |---|---|
 | winlux_tia | vdda vss in out fb ib |
-| winlux_dcloop | vdda vss sense sink ib |
-| winlux_degen | vdda vss in out code0 code1 code2 ib |
-| winlux_lpf | vdda vss in out |
+| winlux_dcloop | vdda vss sense sink ib fast1 fast2 fast3 start |
+| winlux_degen | vdda vss in out code0 code1 code2 ib fast1 fast2 fast3 |
+| winlux_lpf | vdda vss in out slow1 slow2 slow3 |
 | winlux_s2d | vdda vss inp inm outp outn ib |
 | winlux_limiter | vdda vddd vss inp inm out ib |
 | winlux_testsrc | vdda vddd vss out dump en bit ib |
-| winlux_bias | vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref |
+| winlux_bias | vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate |
+| winlux_rate | vdda vss rate_sel0 rate_sel1 ib fast1 fast2 fast3 slow1 slow2 slow3 start |
 | winlux_testref | vdda vss ib out |
 | winlux_fesupply | vdda vss vfe |
-| winlux_core | vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d |
-| winlux_analog | vdda vddd vss pd code_sel0 code_sel1 code_sel2 test_en tx_bit rx_data |
+| winlux_core | vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d fast1 fast2 fast3 slow1 slow2 slow3 |
+| winlux_analog | vdda vddd vss pd code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit rx_data |
 | winlux_pairtia | vdda vss in out fb ib |
-| winlux_pairloop | vdda vss sense sink ib |
-| winlux_pairac | vdda vss inp inn outp outn cm |
+| winlux_pairloop | vdda vss sense sink ib fast1 fast2 fast3 start |
+| winlux_pairac | vdda vss inp inn outp outn cm slow1 slow2 slow3 |
 | winlux_pairsrc | vdda vddd vss outp outn en bit ib |
-| winlux_pairbias | vdda vss ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim ib_testref ib_cm |
-| winlux_pair | vdda vddd vss pdp pdn code_sel0 code_sel1 code_sel2 test_en tx_bit rx_data |
+| winlux_pairbias | vdda vss ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim ib_testref ib_cm ib_rate |
+| winlux_pair | vdda vddd vss pdp pdn code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit rx_data |
 | winlux_test | tclk rst_n test_en start sweep code[2:0] channel rx_data rx_pair tx_bit source_en[1:0] code_sel[2:0] sdo done |
 
 Each ib input takes 10 uA (at tt) from winlux_bias into an NMOS diode. The
