@@ -56,7 +56,7 @@ xfe    vdda  0     vfe                                               winlux_fesu
 * ---------------------------------------------------------------------------
 xtiap  vfe   0     pdp   tiap  fbp   ib_tiap                         winlux_pairtia
 xloopp vdda  0     sensep pdp  ib_loopp fast1 fast2 fast3 start       winlux_pairloop
-xdgp   vdda  0     tiap  dgp   code0 code1 code2 ib_degenp fast1 fast2 fast3 winlux_degen
+xdgp   vdda  0     tiap  dgp   code0 code1 code2 ib_degenp slow1 slow2 slow3 winlux_degen
 
 vptiap tiap  fbp    dc 0 ac 0
 iptiap 0     tiap   dc 0 ac 0
@@ -68,7 +68,7 @@ iplpp  0     pdp    dc 0 ac 0
 * ---------------------------------------------------------------------------
 xtian  vfe   0     pdn   tian  fbn   ib_tian                         winlux_pairtia
 xloopn vdda  0     sensen pdn  ib_loopn fast1 fast2 fast3 start       winlux_pairloop
-xdgn   vdda  0     tian  dgn   code0 code1 code2 ib_degenn fast1 fast2 fast3 winlux_degen
+xdgn   vdda  0     tian  dgn   code0 code1 code2 ib_degenn slow1 slow2 slow3 winlux_degen
 
 vptian tian  fbn    dc 0 ac 0
 iptian 0     tian   dc 0 ac 0

@@ -18,7 +18,7 @@ vk     k     0     0
 * ---------------------------------------------------------------------------
 xbias1 vdda  0     ib_tia1 ib_dcloop1 ib_degen1 ib_s2d1 ib_lim1 ib_tref1 ib_rate1 winlux_bias
 xtref1 vdda  0     ib_tref1 ib_test1                                    winlux_testref
-xdegen vdda  0     dgin  dgout k     k     k     ib_degen1 vdda vdda vdda winlux_degen
+xdegen vdda  0     dgin  dgout k     k     k     ib_degen1 0    0    0    winlux_degen
 vdgin  dgin  0     0.9
 rl1    0     ib_tia1    60k
 rl2    0     ib_dcloop1 60k

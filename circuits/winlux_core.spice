@@ -9,7 +9,7 @@
 + fast1 fast2 fast3 slow1 slow2 slow3
 
 xtia   vfe   vss   pd    tiaout fb    ib_tia                  winlux_tia
-xdegen vdda  vss   tiaout dgout code0 code1 code2 ib_degen fast1 fast2 fast3 winlux_degen
+xdegen vdda  vss   tiaout dgout code0 code1 code2 ib_degen slow1 slow2 slow3 winlux_degen
 xlpf   vdda  vss   dgout dgavg slow1 slow2 slow3                 winlux_lpf
 xs2d   vdda  vss   dgout dgavg outp  outn  ib_s2d             winlux_s2d
 

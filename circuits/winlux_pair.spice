@@ -23,7 +23,7 @@ xfe    vdda  vss   vfe                                               winlux_fesu
 * ---------------------------------------------------------------------------
 xtiap  vfe   vss   pdp   tiap  tiap  ib_tiap                         winlux_pairtia
 xloopp vdda  vss   pdp   pdp   ib_loopp fast1 fast2 fast3 start      winlux_pairloop
-xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp fast1 fast2 fast3
+xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp slow1 slow2 slow3
 +                                                                   winlux_degen
 
 * ---------------------------------------------------------------------------
@@ -31,7 +31,7 @@ xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp fast1 fas
 * ---------------------------------------------------------------------------
 xtian  vfe   vss   pdn   tian  tian  ib_tian                         winlux_pairtia
 xloopn vdda  vss   pdn   pdn   ib_loopn fast1 fast2 fast3 start      winlux_pairloop
-xdgn   vdda  vss   tian  dgn   code_sel0 code_sel1 code_sel2 ib_degenn fast1 fast2 fast3
+xdgn   vdda  vss   tian  dgn   code_sel0 code_sel1 code_sel2 ib_degenn slow1 slow2 slow3
 +                                                                   winlux_degen
 
 * ---------------------------------------------------------------------------
