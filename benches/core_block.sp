@@ -46,7 +46,7 @@ rk2    k2    code2 1k
 * ---------------------------------------------------------------------------
 xfe    vdda  0     vfe                                             winlux_fesupply
 xcore  vdda  vfe   0     pd    tiaout tiaout outp outn code0 code1 code2
-+      ib_tia ib_degen ib_s2d vdda vdda vdda 0 0 0                  winlux_core
++      ib_tia ib_degen ib_s2d 0 0 0                            winlux_core
 xloop  vdda  0     pd    pd    ib_dcloop vdda vdda vdda 0              winlux_dcloop
 xtest  vdda  vddd  0     pd    0     0     0     ib_test               winlux_testsrc
 xlim   vdda  vddd  0     outp  outn  rx    ib_lim                      winlux_limiter

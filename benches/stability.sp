@@ -47,7 +47,7 @@ xrate  vdda  0     rsel0 rsel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start
 xtref  vdda  0     ib_testref ib_test                                 winlux_testref
 xfe    vdda  0     vfe                                             winlux_fesupply
 xcore  vdda  vfe   0     pd    fb    tiaout s2dp s2dn code0 code1 code2
-+      ib_tia ib_degen ib_s2d fast1 fast2 fast3 slow1 slow2 slow3     winlux_core
++      ib_tia ib_degen ib_s2d slow1 slow2 slow3                   winlux_core
 xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim                      winlux_limiter
 xtest  vdda  vddd  0     pd    0     ten   txb   ib_test               winlux_testsrc
 xloop  vdda  0     sense pd    ib_dcloop fast1 fast2 fast3 start       winlux_dcloop

@@ -16,7 +16,7 @@ xrate  vdda  vss   rate_sel0 rate_sel1 ib_rate fast1 fast2 fast3 slow1 slow2 slo
 xtref  vdda  vss   ib_testref ib_test                               winlux_testref
 xfe    vdda  vss   vfe                                               winlux_fesupply
 xcore  vdda  vfe   vss   pd    tiaout tiaout s2dp s2dn code_sel0 code_sel1 code_sel2
-+      ib_tia ib_degen ib_s2d fast1 fast2 fast3 slow1 slow2 slow3   winlux_core
++      ib_tia ib_degen ib_s2d slow1 slow2 slow3                 winlux_core
 xloop  vdda  vss   pd    pd    ib_dcloop fast1 fast2 fast3 start     winlux_dcloop
 xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim                  winlux_limiter
 xtest  vdda  vddd  vss   pd    vss   test_en tx_bit ib_test          winlux_testsrc

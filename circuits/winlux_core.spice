@@ -5,8 +5,7 @@
 * loop probe can sit between them on the drawn core too. The TIA runs from
 * vfe, the filtered supply that the level above provides.
 
-.subckt winlux_core vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d
-+ fast1 fast2 fast3 slow1 slow2 slow3
+.subckt winlux_core vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d slow1 slow2 slow3
 
 xtia   vfe   vss   pd    tiaout fb    ib_tia                  winlux_tia
 xdegen vdda  vss   tiaout dgout code0 code1 code2 ib_degen slow1 slow2 slow3 winlux_degen

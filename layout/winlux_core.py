@@ -32,6 +32,7 @@ LAYERS = {
     "nsdm":    (93, 44),
     "psdm":    (94, 20),
     "npc":     (95, 20),
+    "lvtn":    (125, 44),
 }
 LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -205,6 +206,9 @@ def mosfet(cell, x, y, kind, width, length, fingers, source_to_tap=True, tap=Tru
     # gates
     gate_x = [snap(x + end + i * pitch) for i in range(fingers)]
     bar_bottom, bar_top = (snap(top + 0.15), snap(top + 0.48)) if side else (snap(top + 0.10), snap(top + 0.50))
+    if side and kind == "p":
+        # p+ needs its poly contacts 0.235 from the diffusion
+        bar_bottom, bar_top = snap(bar_bottom + 0.03), snap(bar_top + 0.03)
     for gx in gate_x:
         part("poly", gx, bottom - 0.13, gx + length, bar_top)
     if side:
@@ -445,6 +449,76 @@ def draw_tia(layout):
     return cell
 
 
+
+# ---------------------------------------------------------------------------
+# Rate string
+# ---------------------------------------------------------------------------
+# 4 R0, 2 R0 and R0 in one row of 62.5 um segments, each with its PMOS
+# bypass below. Even segment counts put both ends of every part at the
+# bottom, beside its switch. The string runs a (left) to b (right).
+STRING_SEG      = 62.5
+STRING_COUNTS   = (64, 32, 16)
+STRING_PITCH    = 0.6
+STRING_BODY     = 7.5
+STRING_SWITCHES = (5.0, 44.0, 60.0)
+
+
+def draw_string(cell, x, y, length, lvt=False):
+    """Draw the string with its lower left corner at (x, y).
+
+    Returns the m1 points of both ends (a at y + 1.2, b at y + 0.6, each
+    for a via to met2), the met2 tops of the three gates and the tap.
+    """
+    body = y + STRING_BODY
+    parts, start = [], x
+    for count in STRING_COUNTS:
+        parts.append(resistor(cell, start, body, 0.35, STRING_SEG * count, count, STRING_PITCH - 0.35))
+        start += count * STRING_PITCH
+    box(cell, "npc", x - 0.095, body - HEAD - 0.095, start - STRING_PITCH + 0.35 + 0.095, body + STRING_SEG + HEAD + 0.095)
+    top = body + STRING_SEG + HEAD + 0.6
+
+    # nodes: a, n1, n2, b
+    columns = [parts[0][0][0], (parts[0][1][0], parts[1][0][0]), (parts[1][1][0], parts[2][0][0]), parts[2][1][0]]
+    term_top = body - 1.0
+    for pair in columns[1:3]:
+        box(cell, "m1", pair[0] - 0.145, term_top - 0.97, pair[1] + 0.145, term_top - 0.67)
+
+    gates = []
+    for index, offset in enumerate(STRING_SWITCHES):
+        sx = x + offset
+        device = mosfet(cell, sx, y + 2.3, "p", 1.0, length, 1, tap=False, side="left")
+        left = columns[index][1] if index else columns[0]
+        right = columns[index + 1][0] if index < 2 else columns[3]
+        source, drain = device.source, device.drain
+        box(cell, "m1", left - 0.145, source.bottom, source.right, source.top)
+        box(cell, "m1", left - 0.145, source.bottom, left + 0.145, term_top)
+        box(cell, "m1", drain.left, drain.bottom, right + 0.145, drain.top)
+        box(cell, "m1", right - 0.145, drain.bottom, right + 0.145, term_top)
+        gx, gy = device.gate
+        via(cell, gx, gy, "m1", "m2")
+        box(cell, "m2", gx - 0.2, gy, gx + 0.2, top)
+        gates.append((gx, top))
+        if lvt:
+            box(cell, "lvtn", sx - 0.9, y + 1.9, device.x1 + 0.4, y + 4.1)
+
+    # one well, a tap beside every switch, joined on met3
+    box(cell, "nwell", x + 0.6, y + 1.9, x + STRING_SWITCHES[2] + 3.6, y + 3.6)
+    tap = (x + 2.0, y + 2.505)
+    body_tap(cell, x + 1.0, y + 2.3, x + 3.0, y + 2.71, "nsdm")
+    via(cell, tap[0], tap[1], "m1", "m3")
+    for offset in STRING_SWITCHES:
+        tx = x + offset + length + 1.4
+        body_tap(cell, tx - 0.5, y + 2.3, tx + 0.5, y + 2.71, "nsdm")
+        via(cell, tx, tap[1], "m1", "m3")
+    box(cell, "m3", tap[0] - 0.26, tap[1] - 0.26, x + STRING_SWITCHES[2] + length + 1.66, tap[1] + 0.26)
+
+    # ends reach down to their via rows
+    a_x, b_x = columns[0], columns[3]
+    box(cell, "m1", a_x - 0.145, y + 1.05, a_x + 0.145, y + 2.05)
+    box(cell, "m1", b_x - 0.145, y + 0.45, b_x + 0.145, y + 4.4)
+    return SimpleNamespace(a=(a_x, y + 1.2), b=(b_x, y + 0.6), gates=gates, tap=tap, top=top)
+
+
 # ---------------------------------------------------------------------------
 # Low-pass reference
 # ---------------------------------------------------------------------------
@@ -466,19 +540,35 @@ def draw_lpf(layout):
     wire(cell, "m2", [t_in, (0.0, t_in[1])], 0.3)
     port(cell, "m2", 0.25, t_in[1], "in")
 
-    # out: resistor end and MIM top plate
+    # rate string above the capacitor, switches on the capacitor side
+    string = draw_string(cell, 0.5, 37.5, 0.15)
+
+    # n0: fixed resistor end up to the string
     t_out = res[1]
-    island = (cap_x + 31.47 + 1.9, cap_y + 1.0)
     via(cell, t_out[0], t_out[1], "m1", "m2", pad=0.33)
-    wire(cell, "m2", [t_out, (width, t_out[1])], 0.3)
-    wire(cell, "m2", [(island[0], t_out[1]), island], 0.3)
+    ax, ay = string.a
+    wire(cell, "m2", [t_out, (t_out[0], ay), (ax, ay)], 0.3)
+    via(cell, ax, ay, "m1", "m2", pad=0.33)
+
+    # out: string end and MIM top plate
+    island = (cap_x + 31.47 + 1.9, cap_y + 1.0)
+    bx, by = string.b
+    wire(cell, "m1", [(bx, by), (island[0], by)], 0.3)
+    via(cell, island[0], by, "m1", "m2", pad=0.33)
+    wire(cell, "m2", [(island[0], by), (island[0], t_out[1]), (width, t_out[1])], 0.3)
     box(cell, "m4", cap_x + 31.2, island[1] - 0.4, island[0] + 0.4, island[1] + 0.4)
     via(cell, island[0], island[1], "m2", "m4", pad=0.5)
     port(cell, "m2", width - 0.25, t_out[1], "out")
 
-    # vdda on the bottom plate
+    # vdda on the bottom plate and the switch well
     box(cell, "m3", cap_x - 0.14, cap_y + 31.47, cap_x + 31.61, cap_y + 32.47)
     port(cell, "m3", 15.0, cap_y + 32.1, "vdda")
+    tx, ty = string.tap
+    box(cell, "m3", tx - 0.26, cap_y + 32.0, tx + 0.26, ty)
+
+    # rate lines at the top
+    for name, (gx, gy) in zip(("slow1", "slow2", "slow3"), string.gates):
+        label(cell, "m2", gx, gy - 0.25, name)
     return cell
 
 
@@ -607,6 +697,7 @@ BUS1         = (6.1, 6.5)
 SW_Y         = 2.7
 
 X_GATE       = 34.47
+X_NB         = 33.3
 X_IB         = 35.9
 GATE_Y       = 46.5
 IB_Y         = 48.0
@@ -663,11 +754,29 @@ def draw_input(cell):
     # bias resistor
     ib, gate = resistor(cell, RB_X + HEAD, RB_Y, RB_W, RB_COUNT * RB_L, RB_COUNT, RB_PITCH - RB_W, horizontal=True)
 
-    # ib end at the bottom, gate end at the top
-    box(cell, "m1", ib[0], ib[1] - 0.15, X_IB + 0.2, ib[1] + 0.15)
-    via(cell, X_IB, ib[1], "m1", "m2")
-    box(cell, "m2", X_IB - 0.2, 0, X_IB + 0.2, IB_Y)
+    # rate string above the stage, between ib and the bias resistor
+    string = draw_string(cell, RB_X, STAGE_HEIGHT, 0.35, lvt=True)
+    ax, ay = string.a
+    bx, by = string.b
+
+    # ib to the string's left end
+    box(cell, "m2", X_IB - 0.2, 0, X_IB + 0.2, ay + 0.15)
     label(cell, "m2", X_IB, 0.25, "ib")
+    wire(cell, "m2", [(X_IB, ay), (ax, ay)], 0.3)
+    via(cell, ax, ay, "m1", "m2", pad=0.33)
+
+    # bias resistor's lower end to the string's right end
+    box(cell, "m1", ib[0], ib[1] - 0.15, X_NB + 0.2, ib[1] + 0.15)
+    via(cell, X_NB, ib[1], "m1", "m2", pad=0.33)
+    wire(cell, "m2", [(X_NB, ib[1]), (X_NB, by)], 0.3)
+    via(cell, X_NB, by, "m1", "m2", pad=0.33)
+    wire(cell, "m1", [(X_NB, by), (bx, by)], 0.3)
+
+    # switch well on the vdda rail, rate lines at the top
+    tx, ty = string.tap
+    box(cell, "m3", tx - 0.26, STAGE_HEIGHT - RAIL, tx + 0.26, ty)
+    for name, (gx, gy) in zip(("slow1", "slow2", "slow3"), string.gates):
+        label(cell, "m2", gx, gy - 0.25, name)
     box(cell, "m1", gate[0], gate[1] - 0.15, X_GATE + 0.2, gate[1] + 0.15)
     box(cell, "m1", X_GATE - 0.2, gate[1] - 0.15, X_GATE + 0.2, CC_Y + 0.2)
     via(cell, X_GATE, CC_Y + 0.2, "m1", "m3")
@@ -926,7 +1035,7 @@ def draw_core(layout):
     via(cell, tap_x, 2.5, "m1", "m3", pad=0.5)
 
     # supply bands: vfe over the TIA, vdda over the rest
-    band = max(degen_top, tia_at[1] + 40.0, lpf_at[1] + 36.0) + 3.0
+    band = max(degen_top, tia_at[1] + 40.0, lpf_at[1] + lpf.dbbox().top) + 3.5
     split = tia_at[0] + 26.0
     box(cell, "m3", 0.0, band, split, band + 3.0)
     label(cell, "m3", 0.5, band + 1.5, "vfe")
@@ -982,6 +1091,18 @@ def draw_core(layout):
     wire(cell, "m2", [(xa, ya), (s2d_at[0] - 1.8, ya), (s2d_at[0] - 1.8, ym)], 0.3)
     via(cell, s2d_at[0] - 1.8, ym, "m2", "m3", pad=0.5)
     wire(cell, "m3", [(s2d_at[0] - 1.8, ym), (xm, ym)], 0.4)
+
+    # rate lines: both strings joined below the band, pins on the top edge
+    for k, name in enumerate(("slow1", "slow2", "slow3")):
+        track = degen_top + 0.8 + 0.8 * k
+        _, xd, yd = at(degen_ports, degen_at, name)
+        _, xf, yf = at(lpf_ports, lpf_at, name)
+        wire(cell, "m2", [(xd, yd), (xd, band + 3.0)], 0.4)
+        wire(cell, "m2", [(xf, yf), (xf, track)], 0.4)
+        wire(cell, "m1", [(xd, track), (xf, track)], 0.3)
+        via(cell, xd, track, "m1", "m2", pad=0.4)
+        via(cell, xf, track, "m1", "m2", pad=0.4)
+        label(cell, "m2", xd, band + 2.7, name)
 
     # s2d bias and outputs
     layer, x, y = at(s2d_ports, s2d_at, "ib")
