@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from winlux import arraycap                                # noqa: E402
 from winlux.measure import MeasureError                     # noqa: E402
 
-PORTS = "vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d"
+PORTS = "vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d slow1 slow2 slow3"
 
 FLAT = f""".subckt winlux_core {PORTS.replace(' code0', chr(10) + '+ code0')}
 c1 xdegen_src vss 100f

@@ -102,7 +102,7 @@ def deck(header, netlist, vdd, frequency=FREQUENCY):
              "vk2    code2 0     0",
              f"iprobe 0     {PROBE_PORT} dc 0 ac 1",
              f"xcore  vdda  vdda  0     pd    tiaout tiaout outp outn code0 code1 code2",
-             f"+      ib_tia ib_degen ib_s2d {PROBE_PORT} {CELL}",
+             f"+      ib_tia ib_degen ib_s2d 0 0 0 {PROBE_PORT} {CELL}",
              "coutp  outp  0     20f",
              "coutn  outn  0     20f",
              ".control"]
