@@ -550,7 +550,7 @@ The blocks and their ports are listed in the table below.
 |---|---|
 | winlux_tia | vdda vss in out fb ib |
 | winlux_dcloop | vdda vss sense sink ib fast1 fast2 fast3 start |
-| winlux_degen | vdda vss in out code0 code1 code2 ib fast1 fast2 fast3 |
+| winlux_degen | vdda vss in out code0 code1 code2 ib slow1 slow2 slow3 |
 | winlux_lpf | vdda vss in out slow1 slow2 slow3 |
 | winlux_s2d | vdda vss inp inm outp outn ib |
 | winlux_limiter | vdda vddd vss inp inm out ib |
@@ -559,7 +559,7 @@ The blocks and their ports are listed in the table below.
 | winlux_rate | vdda vss rate_sel0 rate_sel1 ib fast1 fast2 fast3 slow1 slow2 slow3 start |
 | winlux_testref | vdda vss ib out |
 | winlux_fesupply | vdda vss vfe |
-| winlux_core | vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d fast1 fast2 fast3 slow1 slow2 slow3 |
+| winlux_core | vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d slow1 slow2 slow3 |
 | winlux_analog | vdda vddd vss pd code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit rx_data |
 | winlux_pairtia | vdda vss in out fb ib |
 | winlux_pairloop | vdda vss sense sink ib fast1 fast2 fast3 start |
