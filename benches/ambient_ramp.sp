@@ -5,7 +5,7 @@ ambient_ramp: whole receiver, PRBS7 at 200 Mb/s through ambient ramps, code 4
 * PRBS7 repeats from time zero while the ambient, amb in uA, ramps from 20
 * to 50 uA and back at 2 uA/us, each ramp 15 us long, many loop time
 * constants at the slowest corner. A second record steps the ambient from 0
-* to 50 uA in 1 us and back, each level held for 5 us, for the recovery time.
+* to 50 uA in 1 us and back, each level held for 4.5 us, for the recovery time.
 .include ../circuits/winlux_core.spice
 .include ../circuits/winlux_analog.spice
 .include stimulus/prbs7_bits.inc
@@ -24,7 +24,7 @@ vpd    vpd   0     {vdd}
 * ---------------------------------------------------------------------------
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
-.param low = 20 high = 50 rise = 2u risen = 17u fall = 19u fallen = 34u stop = 36u
+.param low = 20 high = 50 rise = 1u risen = 16u fall = 17u fallen = 32u stop = 33u
 vamb   amb   0     pwl(0 {low} {rise} {low} {risen} {high} {fall} {high} {fallen} {low} {stop} {low})
 gamb   vpd   pd    amb   0     1u
 gdata  vpd   pd    bits  0     {ipp}
@@ -63,18 +63,18 @@ set wr_singlescale
 set wr_vecnames
 
 * ramps at 2 uA/us
-tran 200p 36u
+tran 250p 33u
 wrdata ramp.txt v(bits) v(rx) v(amb)
 
 * full-scale steps
 alterparam low = 0
-alterparam rise = 1.5u
-alterparam risen = 2.5u
-alterparam fall = 7.5u
-alterparam fallen = 8.5u
-alterparam stop = 13.5u
+alterparam rise = 1u
+alterparam risen = 2u
+alterparam fall = 6.5u
+alterparam fallen = 7.5u
+alterparam stop = 12u
 reset
-tran 200p 13.5u
+tran 250p 12u
 wrdata step.txt v(bits) v(rx) v(amb)
 .endc
 .end
