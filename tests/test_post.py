@@ -483,3 +483,57 @@ def test_chain_takes_bit_period(tmp_path):
     write_chain(tmp_path)
     assert run_post(tmp_path, "chain", "5").returncode == 0
     assert run_post(tmp_path, "chain", "fast").returncode != 0
+
+
+# ---------------------------------------------------------------------------
+# headroom
+# ---------------------------------------------------------------------------
+def write_headroom(folder, margins, drops=(14.0, 42.8)):
+    devices = ["xtia.xmcore.msky130_fd_pr__nfet_01v8", "xtia.xmmir.msky130_fd_pr__nfet_01v8",
+               "xpair.xtiap.xmmir.msky130_fd_pr__nfet_01v8", "xlim.xmt4.msky130_fd_pr__nfet_01v8"]
+    lines = [f"{index} {device} {margin}" for index, (device, margin) in enumerate(zip(devices, margins), start=1)]
+    (folder / "headroom.txt").write_text("\n".join(lines) + "\n")
+    (folder / "vfe.txt").write_text(f"vfe {drops[0]}\nxpair.vfe {drops[1]}\n")
+
+
+def test_headroom_figures(tmp_path):
+    write_headroom(tmp_path, [802.5, 54.5, 6.4, 120.0])
+    printed = figures(run_post(tmp_path, "headroom"))
+    assert printed["margin_mv"] == pytest.approx(6.4)
+    assert printed["worst_index"] == 3
+    assert printed["tia_mv"] == pytest.approx(54.5)
+    assert printed["pair_tiap_mv"] == pytest.approx(6.4)
+    assert printed["lim_mv"] == pytest.approx(120.0)
+    assert printed["vfe_drop_mv"] == pytest.approx(14.0)
+    assert printed["pair_vfe_drop_mv"] == pytest.approx(42.8)
+
+
+@pytest.mark.parametrize("margins, worst", [([300.0, -65.4, 40.0, 90.0], 2), ([300.0, 40.0, 90.0, -65.4], 4)])
+def test_headroom_takes_least_margin(tmp_path, margins, worst):
+    write_headroom(tmp_path, margins)
+    printed = figures(run_post(tmp_path, "headroom"))
+    assert printed["margin_mv"] == pytest.approx(-65.4)
+    assert printed["worst_index"] == worst
+
+
+def test_headroom_missing_vfe_fails(tmp_path):
+    write_headroom(tmp_path, [802.5, 54.5, 6.4, 120.0])
+    (tmp_path / "vfe.txt").unlink()
+    assert_fails(run_post(tmp_path, "headroom"), "vfe.txt is missing")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("6.4", "nan", "NaN"),
+    ("6.4", "low", "not a number"),
+    ("3 xpair", "5 xpair", "does not number"),
+    (" 6.4", "", "2 words, 3 expected"),
+])
+def test_headroom_garbled_file_fails(tmp_path, old, new, message):
+    write_headroom(tmp_path, [802.5, 54.5, 6.4, 120.0])
+    path = tmp_path / "headroom.txt"
+    path.write_text(path.read_text().replace(old, new))
+    assert_fails(run_post(tmp_path, "headroom"), message)
+
+
+def test_headroom_missing_file_fails(tmp_path):
+    assert_fails(run_post(tmp_path, "headroom"), "headroom.txt is missing")

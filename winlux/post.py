@@ -230,9 +230,61 @@ def s2d_gain(arguments):
     return [("s2d_gain", gain), ("s2d_linear_vpp", span)]
 
 
+def named_values(path, columns):
+    name = os.path.basename(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{name} is missing")
+    with open(path) as stream:
+        rows = [line.split() for line in stream if line.strip()]
+    if not rows:
+        raise MeasureError(f"{name} is empty")
+    for number, row in enumerate(rows, start=1):
+        if len(row) != columns:
+            raise MeasureError(f"{name} line {number} has {len(row)} words, {columns} expected")
+        if not re.fullmatch(r"[a-z][a-z0-9_.]*", row[-2]):
+            raise MeasureError(f"{name} line {number} does not name a device or node")
+    try:
+        values = [float(row[-1]) for row in rows]
+    except ValueError:
+        raise MeasureError(f"{name} holds a value that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{name} holds NaN or infinity")
+    return rows, values
+
+
+def figure_stem(path):
+    return path.removeprefix("x").replace(".x", "_").replace(".", "_")
+
+
+# headroom.txt holds position, device and margin in mV; vfe.txt holds node
+# and drop in mV. A block's figure is the least margin among its devices.
+def headroom(arguments):
+    rows, margins = named_values(run_file("headroom.txt"), 3)
+    if [row[0] for row in rows] != [str(number) for number in range(1, len(rows) + 1)]:
+        raise MeasureError("headroom.txt does not number its devices 1, 2, 3 and on")
+    devices = [row[1] for row in rows]
+    if len(set(devices)) != len(devices):
+        raise MeasureError("headroom.txt lists a device twice")
+
+    blocks = {}
+    for device, margin in zip(devices, margins):
+        parts = device.split(".")
+        if len(parts) < 3:
+            raise MeasureError(f"{device} is not a device inside a block")
+        block = figure_stem(".".join(parts[:-2]))
+        blocks[block] = min(blocks.get(block, margin), margin)
+    worst = int(np.argmin(margins))
+    figures = [("margin_mv", margins[worst]), ("worst_index", worst + 1)]
+    figures += [(f"{block}_mv", margin) for block, margin in blocks.items()]
+
+    nodes, drops = named_values(run_file("vfe.txt"), 2)
+    figures += [(f"{figure_stem(node[0])}_drop_mv", drop) for node, drop in zip(nodes, drops)]
+    return figures
+
+
 BENCHES = {"chain": chain, "core_ac": core_ac, "core_noise": core_noise, "p1db": p1db,
            "psrr": psrr, "stability": stability, "startup": startup, "testmode": testmode,
-           "tia_poles": tia_poles, "s2d_gain": s2d_gain}
+           "tia_poles": tia_poles, "s2d_gain": s2d_gain, "headroom": headroom}
 
 
 # ---------------------------------------------------------------------------
