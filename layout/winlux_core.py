@@ -367,11 +367,11 @@ def draw_tia(layout):
     mmir = mosfet(cell, 5.67, row, "n", 2, 1, 2)
     mcore = mosfet(cell, 10.04, row, "n", 12, 0.25, 6)
     prow = 10.0
-    mpd = mosfet(cell, 5.67, prow, "p", 0.5, 0.5, 1, mirror=True)
-    mload = mosfet(cell, 10.04, prow, "p", 4, 0.5, 2, mirror=True)
+    mpd = mosfet(cell, 5.67, prow, "p", 2, 0.5, 1, mirror=True)
+    mload = mosfet(cell, 10.04, prow, "p", 12, 0.5, 6, mirror=True)
     box(cell, "nwell", mpd.x0 - 0.18, prow - 2.18, mload.x1 + 0.18, prow + 1.135)
-    rf = resistor(cell, 15.5, 4.0, 1.0, 35.68, 4)
-    rl = resistor(cell, 22.6, 4.0, 1.0, 8.07, 1)
+    rf = resistor(cell, 16.05, 4.0, 1.0, 35.68, 4)
+    rl = resistor(cell, 23.15, 4.0, 1.0, 8.07, 1)
     rflt = resistor(cell, 1.0, 14.5, 0.35, 99.5, 10)
     cap_x, cap_y = 0.5, 15.5
     mim(cell, cap_x, cap_y, 22.2, 22.2)
