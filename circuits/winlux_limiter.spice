@@ -33,19 +33,21 @@ xr2b  vdda    s2p    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3        
 * ---------------------------------------------------------------------------
 * hysteresis stage
 * ---------------------------------------------------------------------------
-* Cross-coupled loads wider than the diodes give the hysteresis.
+* Cross-coupled loads wider than the diodes give the hysteresis. The loads
+* run at a low density, so hm and hp sit high enough for the next stage's
+* tail at 1.62 V.
 xm3a  hm      s2p    tail3 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
 xm3b  hp      s2m    tail3 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
-xp3a  hm      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ diode
-xp3b  hp      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ diode
-xp3c  hm      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=1.479 as=1.479 pd=10.78 ps=10.78  $ cross-coupled, 4 mV hysteresis at tt
-xp3d  hp      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=1.479 as=1.479 pd=10.78 ps=10.78  $ cross-coupled, 4 mV hysteresis at tt
+xp3a  hm      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ diode, 0.89 V at ss_cold
+xp3b  hp      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ diode
+xp3c  hm      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=15.3 l=0.35 ad=4.437 as=4.437 pd=31.18 ps=31.18 $ cross-coupled, 2.6 mV hysteresis at tt
+xp3d  hp      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=15.3 l=0.35 ad=4.437 as=4.437 pd=31.18 ps=31.18 $ cross-coupled
 
 * ---------------------------------------------------------------------------
 * differential to single ended
 * ---------------------------------------------------------------------------
-xm4a  dm      hp     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lvt for headroom
-xm4b  se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lvt for headroom
+xm4a  dm      hp     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ lvt and wide, tail saturated at 1.62 V
+xm4b  se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ lvt and wide
 xp4a  dm      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
 xp4b  se      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
 
