@@ -116,10 +116,13 @@ foreach device $devices
 end
 
 let vfe_mv = (v(vdda) - v(vfe)) * 1000
-let pair_vfe_mv = (v(vdda) - v(xpair.vfe)) * 1000
+let vfep_mv = (v(vdda) - v(xpair.vfep)) * 1000
+let vfen_mv = (v(vdda) - v(xpair.vfen)) * 1000
 echo vfe $&vfe_mv
 echo vfe $&vfe_mv > vfe.txt
-echo xpair.vfe $&pair_vfe_mv
-echo xpair.vfe $&pair_vfe_mv >> vfe.txt
+echo xpair.vfep $&vfep_mv
+echo xpair.vfep $&vfep_mv >> vfe.txt
+echo xpair.vfen $&vfen_mv
+echo xpair.vfen $&vfen_mv >> vfe.txt
 .endc
 .end

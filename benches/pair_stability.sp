@@ -43,12 +43,15 @@ rtx    tx    txb   1k
 xbias  vdda  0     ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim
 +      ib_testref cm                                                 winlux_pairbias
 xtref  vdda  0     ib_testref ib_test                               winlux_testref
-xfe    vdda  0     vfe                                               winlux_fesupply
+xfep1  vdda  0     vfep                                              winlux_fesupply
+xfep2  vdda  0     vfep                                              winlux_fesupply
+xfen1  vdda  0     vfen                                              winlux_fesupply
+xfen2  vdda  0     vfen                                              winlux_fesupply
 
 * ---------------------------------------------------------------------------
 * Lit path with its probes
 * ---------------------------------------------------------------------------
-xtiap  vfe   0     pdp   tiap  fbp   ib_tiap                         winlux_pairtia
+xtiap  vfep  0     pdp   tiap  fbp   ib_tiap                         winlux_pairtia
 xloopp vdda  0     sensep pdp  ib_loopp                              winlux_pairloop
 xdgp   vdda  0     tiap  dgp   code0 code1 code2 ib_degenp           winlux_degen
 
@@ -60,7 +63,7 @@ iplpp  0     pdp    dc 0 ac 0
 * ---------------------------------------------------------------------------
 * Masked path with its probes
 * ---------------------------------------------------------------------------
-xtian  vfe   0     pdn   tian  fbn   ib_tian                         winlux_pairtia
+xtian  vfen  0     pdn   tian  fbn   ib_tian                         winlux_pairtia
 xloopn vdda  0     sensen pdn  ib_loopn                              winlux_pairloop
 xdgn   vdda  0     tian  dgn   code0 code1 code2 ib_degenn           winlux_degen
 

@@ -13,19 +13,25 @@
 xbias  vdda  vss   ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim
 +      ib_testref cm                                                 winlux_pairbias
 xtref  vdda  vss   ib_testref ib_test                               winlux_testref
-xfe    vdda  vss   vfe                                               winlux_fesupply
+
+* Each TIA has its own supply filter of two cells in parallel (25 ohm,
+* 40 pF), as the pair's cores draw twice the first channel's current.
+xfep1  vdda  vss   vfep                                              winlux_fesupply
+xfep2  vdda  vss   vfep                                              winlux_fesupply
+xfen1  vdda  vss   vfen                                              winlux_fesupply
+xfen2  vdda  vss   vfen                                              winlux_fesupply
 
 * ---------------------------------------------------------------------------
 * Lit path
 * ---------------------------------------------------------------------------
-xtiap  vfe   vss   pdp   tiap  tiap  ib_tiap                         winlux_pairtia
+xtiap  vfep  vss   pdp   tiap  tiap  ib_tiap                         winlux_pairtia
 xloopp vdda  vss   pdp   pdp   ib_loopp                              winlux_pairloop
 xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp winlux_degen
 
 * ---------------------------------------------------------------------------
 * Masked path
 * ---------------------------------------------------------------------------
-xtian  vfe   vss   pdn   tian  tian  ib_tian                         winlux_pairtia
+xtian  vfen  vss   pdn   tian  tian  ib_tian                         winlux_pairtia
 xloopn vdda  vss   pdn   pdn   ib_loopn                              winlux_pairloop
 xdgn   vdda  vss   tian  dgn   code_sel0 code_sel1 code_sel2 ib_degenn winlux_degen
 

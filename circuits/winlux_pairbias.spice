@@ -31,10 +31,12 @@ xmn3b ib_testref n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=
 xmn4  ib_cm      n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ unit, s2d input level
 
 * start-up
-* The kick device joins p1 to n1 only while n1 is low, so it works at any
-* supply ramp rate and carries no current once the core runs.
+* The kick device pulls p1 to vss only while n1 is low, so it works at any
+* supply ramp rate and carries no current once the core runs. Its source on
+* vss gives it the full supply as gate drive, because a kick into n1 sits
+* on the n1 diode and passes under 1 uA at ss_cold.
 xms1  kick1   vss    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak pull-up, under 1 uA
 xms2  kick1   n1     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ senses core current
-xms3  p1      kick1  n1    vss  sky130_fd_pr__nfet_01v8     w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ kick
+xms3  p1      kick1  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ kick, 30 to 66 uA peak
 
 .ends winlux_pairbias

@@ -13,8 +13,22 @@
 * ---------------------------------------------------------------------------
 * sense bias
 * ---------------------------------------------------------------------------
-xpd   ib      ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    m=2  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 20 uA from the core
-xpb   tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    m=14 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 140 uA, 17.5 uA per sense device
+xpda  ib      ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 20 uA from the core, two units
+xpdb  ib      ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpba  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 140 uA in fourteen units, 17.5 uA per sense device
+xpbb  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbc  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbd  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbe  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbf  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbg  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbh  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbi  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbj  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbk  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbl  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbm  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbn  tdrv    ib     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=16   l=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---------------------------------------------------------------------------
 * VGS over R loop
