@@ -10,7 +10,7 @@ xmb0  ib      ib     vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=1 ad=0.58 a
 xmt1  tail1   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=30   l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ 15x, 150 uA
 xmt2  tail2   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=30   l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ 15x
 xmt3  tail3   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=30   l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ 15x
-xmt4  tail4   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=20   l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58         $ 10x
+xmt4  tail4   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=16   l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ 8x, low vdsat at 1.62 V
 
 * ---------------------------------------------------------------------------
 * gain stage 1
@@ -25,8 +25,10 @@ xr1b  vdda    s1p    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3        
 * ---------------------------------------------------------------------------
 * gain stage 2
 * ---------------------------------------------------------------------------
-xm2a  s2m     s1p    tail2 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
-xm2b  s2p     s1m    tail2 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
+xm2a1 s2m     s1p    tail2 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29      $ fast, two fingers
+xm2a2 s2m     s1p    tail2 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xm2b1 s2p     s1m    tail2 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xm2b2 s2p     s1m    tail2 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xr2a  vdda    s2m    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3                                       $ 0.3 V drop
 xr2b  vdda    s2p    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3                                       $ 0.3 V drop
 
@@ -38,16 +40,26 @@ xr2b  vdda    s2p    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3        
 * tail at 1.62 V.
 xm3a  hm      s2p    tail3 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
 xm3b  hp      s2m    tail3 vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ fast
-xp3a  hm      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ diode, 0.89 V at ss_cold
-xp3b  hp      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ diode
-xp3c  hm      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=15.3 l=0.35 ad=4.437 as=4.437 pd=31.18 ps=31.18 $ cross-coupled, 2.6 mV hysteresis at tt
-xp3d  hp      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=15.3 l=0.35 ad=4.437 as=4.437 pd=31.18 ps=31.18 $ cross-coupled
+xp3a1 hm      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29      $ diode, three fingers, 0.89 V at ss_cold
+xp3a2 hm      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp3a3 hm      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp3b1 hp      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp3b2 hp      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp3b3 hp      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xp3c1 hm      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=0.74 as=0.74 pd=5.39 ps=5.39      $ cross-coupled, three fingers, 2.6 mV hysteresis at tt
+xp3c2 hm      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=0.74 as=0.74 pd=5.39 ps=5.39
+xp3c3 hm      hp     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=0.74 as=0.74 pd=5.39 ps=5.39
+xp3d1 hp      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=0.74 as=0.74 pd=5.39 ps=5.39
+xp3d2 hp      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=0.74 as=0.74 pd=5.39 ps=5.39
+xp3d3 hp      hm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=5.1  l=0.35 ad=0.74 as=0.74 pd=5.39 ps=5.39
 
 * ---------------------------------------------------------------------------
 * differential to single ended
 * ---------------------------------------------------------------------------
-xm4a  dm      hp     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ lvt and wide, tail saturated at 1.62 V
-xm4b  se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ lvt and wide
+xm4a1 dm      hp     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29      $ lvt, two fingers, tail saturated at 1.62 V
+xm4a2 dm      hp     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xm4b1 se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xm4b2 se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xp4a  dm      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
 xp4b  se      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
 
