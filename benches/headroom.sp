@@ -8,10 +8,13 @@ headroom: saturation margin of the signal path and front-end supply drop, both c
 * is the drawn core's. The limiter's inputs are joined, which holds it at the
 * balanced point that every edge passes.
 *
-* headroom.txt gets one line per device below, in this order: its position
-* (the figure worst_index), its name and |vds| - |vdsat| in mV. The log
-* holds the same table. Diodes are saturated by construction and are left
-* out, and so are switches and the logic.
+* headroom.txt gets one line per device below, in this order: its position,
+* its name and |vds| - |vdsat| in mV, and vfe.txt the drop below vdda of
+* each vfe node. The log holds the same lines. The figure margin_mv is the
+* least margin, worst_index the position of its device in the log, and
+* each block's figure (tia_mv, pair_tiap_mv and so on) its own least
+* margin. Diodes are saturated by construction and are left out, and so
+* are switches and the logic.
 .include ../circuits/winlux_pair.spice
 
 .param iamb = 0
