@@ -49,12 +49,15 @@ vrs0   rsel0 0     {vddd * rate0}
 vrs1   rsel1 0     {vddd * rate1}
 xrate  vdda  0     rsel0 rsel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start   winlux_rate
 xtref  vdda  0     ib_testref ib_test                               winlux_testref
-xfe    vdda  0     vfe                                               winlux_fesupply
+xfep1  vdda  0     vfep                                              winlux_fesupply
+xfep2  vdda  0     vfep                                              winlux_fesupply
+xfen1  vdda  0     vfen                                              winlux_fesupply
+xfen2  vdda  0     vfen                                              winlux_fesupply
 
 * ---------------------------------------------------------------------------
 * Lit path with its probes
 * ---------------------------------------------------------------------------
-xtiap  vfe   0     pdp   tiap  fbp   ib_tiap                         winlux_pairtia
+xtiap  vfep  0     pdp   tiap  fbp   ib_tiap                         winlux_pairtia
 xloopp vdda  0     sensep pdp  ib_loopp fast1 fast2 fast3 start       winlux_pairloop
 xdgp   vdda  0     tiap  dgp   code0 code1 code2 ib_degenp slow1 slow2 slow3 winlux_degen
 
@@ -66,7 +69,7 @@ iplpp  0     pdp    dc 0 ac 0
 * ---------------------------------------------------------------------------
 * Masked path with its probes
 * ---------------------------------------------------------------------------
-xtian  vfe   0     pdn   tian  fbn   ib_tian                         winlux_pairtia
+xtian  vfen  0     pdn   tian  fbn   ib_tian                         winlux_pairtia
 xloopn vdda  0     sensen pdn  ib_loopn fast1 fast2 fast3 start       winlux_pairloop
 xdgn   vdda  0     tian  dgn   code0 code1 code2 ib_degenn slow1 slow2 slow3 winlux_degen
 

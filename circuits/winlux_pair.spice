@@ -16,12 +16,18 @@ xbias  vdda  vss   ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d 
 xrate  vdda  vss   rate_sel0 rate_sel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start
 +                                                                   winlux_rate
 xtref  vdda  vss   ib_testref ib_test                               winlux_testref
-xfe    vdda  vss   vfe                                               winlux_fesupply
+
+* Each TIA has its own supply filter of two cells in parallel (25 ohm,
+* 40 pF), as the pair's cores draw twice the first channel's current.
+xfep1  vdda  vss   vfep                                              winlux_fesupply
+xfep2  vdda  vss   vfep                                              winlux_fesupply
+xfen1  vdda  vss   vfen                                              winlux_fesupply
+xfen2  vdda  vss   vfen                                              winlux_fesupply
 
 * ---------------------------------------------------------------------------
 * Lit path
 * ---------------------------------------------------------------------------
-xtiap  vfe   vss   pdp   tiap  tiap  ib_tiap                         winlux_pairtia
+xtiap  vfep  vss   pdp   tiap  tiap  ib_tiap                         winlux_pairtia
 xloopp vdda  vss   pdp   pdp   ib_loopp fast1 fast2 fast3 start      winlux_pairloop
 xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp slow1 slow2 slow3
 +                                                                   winlux_degen
@@ -29,7 +35,7 @@ xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp slow1 slo
 * ---------------------------------------------------------------------------
 * Masked path
 * ---------------------------------------------------------------------------
-xtian  vfe   vss   pdn   tian  tian  ib_tian                         winlux_pairtia
+xtian  vfen  vss   pdn   tian  tian  ib_tian                         winlux_pairtia
 xloopn vdda  vss   pdn   pdn   ib_loopn fast1 fast2 fast3 start      winlux_pairloop
 xdgn   vdda  vss   tian  dgn   code_sel0 code_sel1 code_sel2 ib_degenn slow1 slow2 slow3
 +                                                                   winlux_degen
