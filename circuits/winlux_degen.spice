@@ -29,7 +29,18 @@ xms6   nb2   slow3 nb3   vdda  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as
 * ---------------------------------------------------------------------------
 * Stage
 * ---------------------------------------------------------------------------
-xmamp  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58  $ 120 uA, gm RS about 3
+xmampa  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ twelve 2 um fingers, 120 uA, gm RS about 3
+xmampb  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmampc  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmampd  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmampe  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmampf  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmampg  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmamph  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmampi  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmampj  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmampk  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmampl  out   gate  src   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xrs    src   vss   vss         sky130_fd_pr__res_high_po w=1 l=3.47                                        $ RS 1.5 kohm
 xrd    vdda  out   vss         sky130_fd_pr__res_high_po w=1 l=3.78                                        $ RD 1.6 kohm, gain 0.8
 
@@ -48,7 +59,11 @@ xc2b   src   bot2              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc2c   src   bot2              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc2d   src   bot2              sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xms0   bot0  code0 vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ switch per unit, under 50 ps
-xms1   bot1  code1 vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xms2   bot2  code2 vss   vss   sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xms1a  bot1  code1 vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2 um fingers, as drawn
+xms1b  bot1  code1 vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xms2a  bot2  code2 vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xms2b  bot2  code2 vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xms2c  bot2  code2 vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xms2d  bot2  code2 vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 .ends winlux_degen
