@@ -46,17 +46,17 @@ xdut   vdda  vddd  0     pdp   pdn   code0 code1 code2 rsel0 rsel1 ten txb rx  w
 crx    rx    0     20f
 
 .control
-save all @m.xdut.xloopp.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xloopn.xmsk.msky130_fd_pr__nfet_01v8[id]
+save all @m.xdut.xloopp.xmsk.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xloopn.xmsk.msky130_fd_pr__nfet_01v8_lvt[id]
 dc iambp 0 50u 5u
 let shiftp_mv = abs(v(pdp)[10] - v(pdp)[0]) * 1000
 let pdp_mv    = v(pdp)[0] * 1000
-let sinkp_ua  = @m.xdut.xloopp.xmsk.msky130_fd_pr__nfet_01v8[id][0] * 1e6
+let sinkp_ua  = @m.xdut.xloopp.xmsk.msky130_fd_pr__nfet_01v8_lvt[id][0] * 1e6
 set first = $curplot
 alter iambp dc = 50u
 dc iambn 0 50u 5u
 let shiftn_mv = abs(v(pdn)[10] - v(pdn)[0]) * 1000
 let pdn_mv    = v(pdn)[0] * 1000
-let sinkn_ua  = @m.xdut.xloopn.xmsk.msky130_fd_pr__nfet_01v8[id][0] * 1e6
+let sinkn_ua  = @m.xdut.xloopn.xmsk.msky130_fd_pr__nfet_01v8_lvt[id][0] * 1e6
 let sinkp_ua  = {$first}.sinkp_ua
 let sink_ua   = min(sinkp_ua, sinkn_ua)
 let shiftp_mv = {$first}.shiftp_mv

@@ -1,21 +1,61 @@
 * ---------------------------------------------------------------------------
 * winlux_pairloop.spice    DC-compensation loop for one input of the pair
 * ---------------------------------------------------------------------------
-* winlux_dcloop with a quieter sink. Every source of the pair's front end
-* appears twice at the s2d, so the sink's degeneration is doubled to 8 kohm,
-* which halves its noise power. The pair's TIA has a larger RF, so the
-* OTA's skew is raised to ln 3 to keep the sink's standing current.
+* winlux_dcloop with a quieter sink and the range for 80 uA of ambient at
+* 1.62 V. Every source of the pair's front end appears twice at the s2d, so
+* the sink's degeneration is raised to 7 kohm, and the sink is made wide to
+* keep its gate low at the top of the range.
 
 .subckt winlux_pairloop vdda vss sense sink ib fast1 fast2 fast3 start
 
 * ---------------------------------------------------------------------------
-* Bias
+* Replica load bias
 * ---------------------------------------------------------------------------
 xmib   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ ib diode, 10 uA
 xmpm   pbias ib    vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA into the PMOS diode
 xmpd   pbias pbias vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ PMOS diode
-xmtail tail  ib    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42   $ OTA tail, about 1 uA
-xmpre  ptop  pbias vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=10   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ preset stack, about 0.1 uA
+
+* ---------------------------------------------------------------------------
+* Constant-gm core
+* ---------------------------------------------------------------------------
+* n kT/q ln 4 across xrb, about 0.75 uA at 27 C
+xmcp1  pb    pb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmcp2  nb    pb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc1a  nb    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ unit, two fingers
+xmc1b  nb    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc2a  pb    nb    cr    vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 4 x unit, eight fingers
+xmc2b  pb    nb    cr    vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc2c  pb    nb    cr    vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc2d  pb    nb    cr    vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc2e  pb    nb    cr    vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc2f  pb    nb    cr    vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc2g  pb    nb    cr    vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc2h  pb    nb    cr    vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrb    cr    vss   vss         sky130_fd_pr__res_high_po w=0.35 l=74.6                                      $ 75 kohm, sets the OTA gm
+
+* core start-up
+* xmk3 feeds nb only while the core's own copy xmk2 cannot hold kick up
+* against xmk1, so it carries no current once the core runs.
+xmk1   kick  ib    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 0.25 uA from ib
+xmk2   kick  pb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ twice the core current
+xmk3   nb    kick  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42   $ kick
+
+* ---------------------------------------------------------------------------
+* OTA tail, eight units of half the core current
+* ---------------------------------------------------------------------------
+* Each rate step halves the tail, so the crossover, and leaves the
+* integrating capacitor alone.
+xmt1   tail  nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ always on
+xmt2   t2    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ with fast1
+xmt3a  t3    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ with fast2
+xmt3b  t3    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmt4a  t4    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ with fast3
+xmt4b  t4    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmt4c  t4    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmt4d  t4    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xms2   tail  fast1 t2    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ tail near 0.4 V, gate at vdda
+xms3   tail  fast2 t3    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xms4   tail  fast3 t4    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------------------
 * Reference: half-scale replica of the TIA core
@@ -30,26 +70,40 @@ xmrcc  vref  vref  vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as
 * OTA integrator
 * ---------------------------------------------------------------------------
 xrsns  sense senf  vss         sky130_fd_pr__res_high_po w=0.35 l=99.5                                     $ 100 kohm isolates pd
-xmin1  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=30   l=2    ad=8.7   as=8.7   pd=60.58 ps=60.58  $ 3 x wide, skew 29 mV when cold
-xmin2  int   vref  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ sigma 0.7 mV
+xmi1a  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ sense side, eight fingers
+xmi1b  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi1c  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi1d  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi1e  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi1f  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi1g  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi1h  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi2a  int   vref  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ replica side, two fingers
+xmi2b  int   vref  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xmld1  mir   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ mirror load, large for matching
 xmld2  int   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58
-xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53                                     $ 5.6 pF, time constant 2.7 us at ss_cold
+xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53                                     $ 5.6 pF
 
 * ---------------------------------------------------------------------------
 * Start-up preset
 * ---------------------------------------------------------------------------
-* The clamp holds int near the sink's turn-on level, so the integrator never
-* has to charge up from 0 V with only the skew as its input.
-xmpa   pa    pa    ra    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1/10 sink replica
-xrpa   ra    vss   vss         sky130_fd_pr__res_high_po w=0.35 l=78.7                                     $ 10 x the sink's RS
-xmpb   ptop  ptop  pa    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ level shift
-xmcl   vdda  ptop  int   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ clamp follower
+* The clamp holds int near the sink's turn-on level while start is high, so
+* the integrator never has to charge up from 0 V with only the skew as its
+* input. It is switched out afterwards, because at zero ambient its level
+* lies close enough to the regulated one to load the integrator.
+xmpre  ptop  pb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of the core current
+xmpb   ptop  ptop  pa    vss   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ level shift, lvt for xmpre's headroom
+xmpa   pa    pa    ra    vss   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/10 sink replica
+xrpa   ra    vss   vss         sky130_fd_pr__res_high_po w=0.35 l=68.8                                     $ 10 x the sink's RS
+xmsi   startb start vdda vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ start inverter
+xmsn   startb start vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmcs   cld   startb vdda  vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ clamp enable
+xmcl   cld   ptop  int   vss   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ clamp follower, as xmpb
 
 * ---------------------------------------------------------------------------
 * Sink
 * ---------------------------------------------------------------------------
-xmsk   sink  int   rs    vss   sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ narrow, small Cgs across RS
-xrsk   rs    vss   vss         sky130_fd_pr__res_high_po w=1 l=23.41                                       $ RS 8 kohm, half the first channel's noise power
+xmsk   sink  int   rs    vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8   pd=40.58 ps=40.58  $ lvt, low gate at the top of the range
+xrsk   rs    vss   vss         sky130_fd_pr__res_high_po w=1 l=20.5                                        $ RS 7 kohm
 
 .ends winlux_pairloop
