@@ -159,6 +159,57 @@ def eye_centre(time, eye, bits, start, bit, preamble=PREAMBLE, counted=COUNTED, 
 
 
 # ---------------------------------------------------------------------------
+# Errors through ambient ramps and steps
+# ---------------------------------------------------------------------------
+# Each bit's error at one latency, with the instant at which it is sampled.
+def error_flags(time, rx, bits, start, bit, vddd, latency, preamble, counted):
+    time, rx = checked_scale(time, rx)
+    sent = counted_bits(bits, preamble, counted)
+    instants = start + (preamble + np.arange(counted) + 0.5) * bit + latency
+    if instants.max() > time[-1] or instants.min() < time[0]:
+        raise MeasureError(f"record {time[0]:.4g} to {time[-1]:.4g} s misses sample instants")
+    received = np.interp(instants, time, rx) > vddd / 2
+    return instants, received != sent
+
+
+# Edges of a level that moves between two plateaus, its lowest and highest
+# values, as (start, end) pairs: each runs from the last sample on one
+# plateau to the first on the other. Samples within tolerance of a plateau
+# are on it, so a rounded or finely stepped record still reads as flat.
+def level_edges(time, level, tolerance):
+    time, level = checked_scale(time, level)
+    if not tolerance > 0:
+        raise MeasureError("the level tolerance must be positive")
+    low, high = level.min(), level.max()
+    if high - low <= 2 * tolerance:
+        return []
+    state = np.where(np.abs(level - low) <= tolerance, 0, np.where(np.abs(level - high) <= tolerance, 1, -1))
+    plateau = np.flatnonzero(state >= 0)
+    if len(plateau) == 0:
+        raise MeasureError("the level never rests on a plateau")
+    changes = np.flatnonzero(np.diff(state[plateau]) != 0)
+    return [(float(time[plateau[k]]), float(time[plateau[k + 1]])) for k in changes]
+
+
+# Time from the end of an edge to the last error before the next edge
+# begins; zero when no error follows the edge's end. An error in the last
+# hold's final tenth means the receiver had not recovered within the record.
+def recoveries(instants, errors, edges, record_end):
+    instants, errors = checked(np.asarray(instants, dtype=float), np.asarray(errors, dtype=float))
+    if not edges:
+        raise MeasureError("the ambient has no edge")
+    times = []
+    for k, (begin, end) in enumerate(edges):
+        stop = edges[k + 1][0] if k + 1 < len(edges) else record_end
+        inside = (instants >= begin) & (instants < stop) & (errors > 0)
+        if np.any(inside & (instants >= stop - 0.1 * (stop - end))):
+            raise MeasureError(f"errors persist to {stop:.4g} s after the edge ending at {end:.4g} s")
+        last = instants[inside].max() if np.any(inside) else end
+        times.append(max(0.0, float(last - end)))
+    return times
+
+
+# ---------------------------------------------------------------------------
 # Bandwidth and code figures
 # ---------------------------------------------------------------------------
 def reference_zt(freq, zt, f_ref=F_REF):
