@@ -69,17 +69,17 @@ xmrcc  vref  vref  vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as
 * ---------------------------------------------------------------------------
 * OTA integrator
 * ---------------------------------------------------------------------------
-xrsns  sense senf  vss         sky130_fd_pr__res_high_po w=0.35 l=99.5                                     $ 100 kohm isolates pd
-xmi1a  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ sense side, eight fingers
-xmi1b  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmi1c  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmi1d  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmi1e  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmi1f  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmi1g  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmi1h  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xmi2a  int   vref  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ replica side, two fingers
-xmi2b  int   vref  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xrsns  sense senf  vss         sky130_fd_pr__res_high_po w=0.35 l=19.6                                     $ 20 kohm isolates pd
+xrsk2  vref  vrefs vss         sky130_fd_pr__res_high_po w=0.35 l=149.4                                     $ 150 kohm, skew n kT/q ln 4 with xmt0
+xmt0   vrefs nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ one tail unit through xrsk2
+xmi1a  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ sense side, four fingers
+xmi1b  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
+xmi1c  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
+xmi1d  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
+xmi2a  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ replica side, four fingers
+xmi2b  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
+xmi2c  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
+xmi2d  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
 xmld1  mir   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ mirror load, large for matching
 xmld2  int   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58
 xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53                                     $ 5.6 pF
@@ -98,7 +98,7 @@ xrpa   ra    vss   vss         sky130_fd_pr__res_high_po w=0.35 l=68.8          
 xmsi   startb start vdda vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ start inverter
 xmsn   startb start vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xmcs   cld   startb vdda  vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ clamp enable
-xmcl   cld   ptop  int   vss   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ clamp follower, as xmpb
+xmcl   cld   ptop  int   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ clamp follower, regular Vt so the preset sits below the sink's turn-on
 
 * ---------------------------------------------------------------------------
 * Sink
