@@ -1,13 +1,12 @@
 * ---------------------------------------------------------------------------
 * winlux_dcloop.spice    Ambient-light DC-compensation loop
 * ---------------------------------------------------------------------------
-* The OTA integrates sense (pd through a res_high_po) against a half-scale
-* replica of the TIA core and drives the degenerated NMOS sink on pd. Its
-* pair runs in weak inversion with the sense side three times as wide, so
-* pd settles n kT/q ln 3 (about 37 mV at 27 C) below the replica and the
-* sink keeps a standing current at zero ambient. The OTA tail comes from a
-* weak-inversion beta multiplier, so the pair's gm is set by xrb alone and
-* does not follow temperature.
+* The OTA integrates sense (pd through a res_high_po) against a tap of a
+* half-scale replica of the TIA core and drives the degenerated NMOS sink on
+* pd. The tap sits vref/20 below the replica, so pd settles about 44 mV low
+* and the sink keeps a standing current at zero ambient. The OTA tail comes
+* from a weak-inversion beta multiplier, so the pair's gm is set by xrb and
+* does not follow temperature or the bias spread.
 
 .subckt winlux_dcloop vdda vss sense sink ib fast1 fast2 fast3 start
 
@@ -21,7 +20,7 @@ xmpd   pbias pbias vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.58  as
 * ---------------------------------------------------------------------------
 * Constant-gm core
 * ---------------------------------------------------------------------------
-* n kT/q ln 4 across xrb, about 0.75 uA at 27 C
+* n kT/q ln 4 across xrb
 xmcp1  pb    pb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmcp2  nb    pb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmc1a  nb    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ unit, two fingers
@@ -72,17 +71,17 @@ xmrcc  vref  vref  vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as
 * ---------------------------------------------------------------------------
 * OTA integrator
 * ---------------------------------------------------------------------------
-xrsns  sense senf  vss         sky130_fd_pr__res_high_po w=0.35 l=19.6                                     $ 20 kohm isolates pd
-xrsk2  vref  vrefs vss         sky130_fd_pr__res_high_po w=0.35 l=99.5                                      $ 100 kohm, skew about 45 mV at 27 C with xmt0
-xmt0   vrefs nb    vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ one tail unit through xrsk2
-xmi1a  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ sense side, four fingers
-xmi1b  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xmi1c  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xmi1d  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xmi2a  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ replica side, four fingers
-xmi2b  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xmi2c  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xmi2d  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8   as=5.8   pd=40.58 ps=40.58
+xrsns  sense senf  vss         sky130_fd_pr__res_high_po w=0.35 l=99.5                                     $ 100 kohm, its noise current 4kT/R reaches pd
+xrsk1  vref  vrefs vss         sky130_fd_pr__res_high_po w=1 l=13.93                                       $ 5 kohm over 95, skew vref/20
+xrsk2  vrefs vss   vss         sky130_fd_pr__res_high_po w=0.35 l=94.5                                     $ low impedance, little noise at the OTA
+xmi1a  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ sense side, four fingers
+xmi1b  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi1c  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi1d  mir   senf  tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi2a  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ replica side, four fingers
+xmi2b  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi2c  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xmi2d  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xmld1  mir   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ mirror load, large for matching
 xmld2  int   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58
 xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53                                     $ 5.6 pF
@@ -90,10 +89,10 @@ xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53          
 * ---------------------------------------------------------------------------
 * Start-up preset
 * ---------------------------------------------------------------------------
-* The clamp holds int near the sink's turn-on level while start is high, so
+* The clamp holds int just below the sink's turn-on while start is high, so
 * the integrator never has to charge up from 0 V with only the skew as its
-* input. It is switched out afterwards, because at zero ambient its level
-* lies close enough to the regulated one to load the integrator.
+* input. It is switched out afterwards, so it never loads the integrator
+* while the loop regulates.
 xmpre  ptop  pb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of the core current
 xmpb   ptop  ptop  pa    vss   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ level shift, lvt for xmpre's headroom
 xmpa   pa    pa    ra    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/10 sink replica
