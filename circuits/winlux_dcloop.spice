@@ -95,7 +95,7 @@ xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53          
 * while the loop regulates.
 xmpre  ptop  pb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of the core current
 xmpb   ptop  ptop  pa    vss   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ level shift, lvt for xmpre's headroom
-xmpa   pa    pa    ra    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/10 sink replica
+xmpa   pa    pa    ra    vss   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/10 sink replica
 xrpa   ra    vss   vss         sky130_fd_pr__res_high_po w=0.35 l=78.7                                     $ 10 x the sink's RS
 xmsi   startb start vdda vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ start inverter
 xmsn   startb start vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -105,7 +105,7 @@ xmcl   cld   ptop  int   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as
 * ---------------------------------------------------------------------------
 * Sink
 * ---------------------------------------------------------------------------
-xmsk   sink  int   rs    vss   sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 100 uA at 0.4 V drop
+xmsk   sink  int   rs    vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8   pd=40.58 ps=40.58  $ lvt, OTA headroom at 1.62 V and 50 uA
 xrsk   rs    vss   vss         sky130_fd_pr__res_high_po w=1 l=23.41                                       $ RS 8 kohm, flat transconductance
 
 .ends winlux_dcloop
