@@ -78,7 +78,7 @@ set nl = msky130_fd_pr__nfet_01v8_lvt
 set pl = msky130_fd_pr__pfet_01v8_lvt
 
 set tia    = ( xmcorea.$n xmloada.$p xmmira.$n )
-set loop   = ( xmpm.$n xmtail.$n xmpre.$p xmrl.$p xmin1.$n xmin2.$n xmld2.$p xmsk.$n )
+set loop   = ( xmpm.$n xmcp2.$p xmc2a.$n xmt1.$n xmt4a.$n xmpre.$p xmrl.$p xmi1a.$n xmi2a.$n xmld2.$p xmsk.$nl )
 set degen  = ( xmampa.$n )
 set s2d    = ( xmtpa.$n xmtna.$n xmpa.$n xmna.$n )
 set lim    = ( xmt1.$n xmt2.$n xmt3.$n xmt4.$n xm1a.$n xm1b.$n xm2a1.$n xm2b1.$n xm3a.$n xm3b.$n xm4a1.$nl xm4b1.$nl xp4b.$pl )
