@@ -16,13 +16,13 @@
 * ---------------------------------------------------------------------------
 * Start-up timer
 * ---------------------------------------------------------------------------
-* tmr rides up with vdda on its capacitor, and the 1/100 mirror then pulls it
+* tmr rides up with vdda on its capacitor, and the 1/85 mirror then pulls it
 * down. Once it passes the first inverter's threshold, xmfb latches it low.
 xmib   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ ib diode, 10 uA
-xmt1   tmr   ib    t1    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=7    ad=0.12  as=0.12  pd=1.42  ps=1.42   $ three in series, l 21 for 1/100
-xmt2   t1    ib    t2    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=7    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xmt3   t2    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=7    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xct    tmr   vdda              sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                    $ 1 pF, about 10 us at tt
+xmt1   tmr   ib    t1    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=6    ad=0.12  as=0.12  pd=1.42  ps=1.42   $ three in series, l 18 for 1/85
+xmt2   t1    ib    t2    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=6    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmt3   t2    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=6    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xct    tmr   vdda              sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                    $ 1 pF, about 8.5 us at tt
 xmfb   tmr   done  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ latch once tripped
 
 * threshold inverter, long devices for a slow input

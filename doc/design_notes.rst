@@ -10,7 +10,8 @@ ngspice simulations at the corner named, of the schematic unless a note
 says the extracted core. Notes 1 to 10 were found in block runs while
 designing, before the committed benches existed; notes 11 to 13 came from
 the committed benches and tests, notes 14 to 20 from the design review
-(doc/design_review.rst) and notes 21 and 22 from the drawn core.
+(doc/design_review.rst) and notes 21 and 22 from the drawn core. Notes 31
+to 36 came from the rate settings and the operating-point repairs.
 
 1 TIA faster than the zero it must meet
 ---------------------------------------
@@ -448,3 +449,97 @@ a single 2:1 mux with its select from a flop lies between pin and flop,
 and the channel register selects between the first flops at the second.
 The worst setup slack is 0.142 ns at the slow corner, and the pipeline
 depth and cycle counts are unchanged.
+
+31 Rate lines decoded as a thermometer
+--------------------------------------
+The rate decoder gives three lines, fast1 high at 200, 100 and 50 Mb/s,
+fast2 at 200 and 100, fast3 at 200 alone. The first string of each
+reference put R0 under fast1, 2 R0 under fast2 and 4 R0 under fast3, as
+for a binary code, which gives 5 R0 at 100 Mb/s. The strings now put 4 R0
+under line 1, 2 R0 under line 2 and R0 under line 3, so the total is R0,
+2 R0, 4 R0 and 8 R0. The loop's tail keeps its own order (one unit always,
+one with fast1, two with fast2, four with fast3), which gives 1, 2, 4 and 8
+units, because its groups add in parallel.
+
+32 Switches of the rate strings
+-------------------------------
+The degenerated stage's gate string sits at 0.94 V at ss_cold. An lvt
+NMOS on a fast line stays in weak inversion there, because of its body
+effect, and measured 3.0 Mohm (1/0.15 um) and 133 kohm (2/0.5 um), and a
+standard PMOS 0.50 Mohm, against the 1 Mohm it must bypass. The switches
+of that string are lvt PMOS of 1/0.35 um on the slow lines, 21 kohm at
+ss_cold, so winlux_degen takes slow1 to slow3. The low-pass and pair
+coupling strings sit at 1.41 V at ss_cold and use standard PMOS of
+1/0.15 um, 6.4 to 6.9 kohm there. The drawn strings add their own
+poly-to-substrate capacitance, about 0.25 pF, to the low-pass capacitor,
+so its time constant at 200 Mb/s rose from 2.02 to 2.30 us at tt, which
+only lessens droop. The leakage of the open switches at 85 C moves each
+string's DC drop by at most 27 uV. The figures are from a one-off AC
+and operating-point deck of the bias, degenerated stage, low-pass, s2d
+and pair coupling schematics (not committed). The drawn strings first
+failed DRC on npc spacing between abutting sections, on latch-up distance
+(a tap now sits beside every switch) and on licon to p+ spacing of the
+side-contacted PMOS, whose gate bar is raised by 0.03 um.
+
+33 Loop crossover spread
+------------------------
+The loop's OTA runs from a weak-inversion constant-gm core inside the
+block, whose current is n kT/q ln 4 over a 52 kohm res_high_po (75 kohm in
+the pair), so the OTA's gm is set by that resistor, and its tail is eight
+units that the rate lines take in groups of 1, 1, 2 and 4. The crossover
+still spreads 1.76 times over the corners and both ambients in the first
+channel and 1.92 times in the pair, against the planned 1.5. It goes as
+gm Gs Rin / C. The gm and the degenerated sink's Gs both follow 1/R, the
+TIA's input resistance follows R, and the integrating MIM is high where
+the poly is high, which leaves an RC term, the TIA's rise from cold to hot
+and the sink's own dependence on its current (standing current against
+50 uA of ambient). A gm that does not depend on R at all, for example a
+divider of the core current by the bias current, was not tried. Three
+earlier attempts fixed what the spread exposed. A 2:1 pair gave a skew
+that moved 2.6 mV between rate 00 and 11 at ss_cold, because the pair
+left weak inversion as the tail grew, so the pair is now symmetric (4 + 4
+fingers of 10/4 um) and the skew is taken from a 5k/95k tap of the
+replica, at most 1.1 mV apart between settings. A skew made by a 200 kohm
+resistor and a tail unit raised pair_noise to 148 nA, since its noise is
+passed within the loop bandwidth, and a 20 kohm sense resistor put its
+current noise on pd. The core's start-up latched with its kick on in the
+10 ms ramp at ss_cold, so the kick is now switched by a PMOS copy of the
+core current against a weak mirror of ib. With the drawn TIA core the
+standing current rose to 22 uA and left the OTA output 34 mV of headroom
+at ss_cold and 50 uA, so the sink is an lvt device (156 mV).
+
+34 TIA load bias and the schematic core
+---------------------------------------
+At ss_cold the TIA's PMOS load diode needed 1.42 V of source-gate voltage
+at 20 uA/um, which left its NMOS mirror 54 mV over saturation (6 mV in the
+pair), and the load ran at 35 uA. The diode is now one finger of its load
+at a quarter of that density, with the ratio set by finger count, and the
+mirror keeps 196 mV (97 mV in the pair). The schematic core was one 12 um
+device while the layout draws 2 um fingers, and the kit's models are
+binned by finger width, so the loop's replica, written in 2 um fingers,
+matched the drawn core and not the schematic one. The sink bench gave
+2.71 uA of standing current on the schematic against 8.56 uA extracted at
+ss_cold. With each drawn device written as its fingers the two netlists
+agreed within 0.7 uA, before the loop's own changes of note 33 (``signoff
+sim signoff/winlux.toml sink`` with and without ``--schematic``, ss_cold,
+tt and ff_hot).
+
+35 Limiter at 1.62 V
+--------------------
+The hysteresis diode, the lvt pair and the tail of the limiter's
+differential-to-single stage needed 1.68 V, so at 1.62 V the tail ran
+linear at 53 uA at the balanced point. The hysteresis loads now run at a
+third of their old density in three fingers of the old devices, which
+keeps their ratio and the hysteresis, the pair is two lvt fingers and the
+tail 8 units, which keeps 59 mV over saturation at ss_cold. The headroom
+bench then found the second stage's tail 46.8 mV over saturation at
+ss_hot, which a second finger in each side of that pair raised to 95.6 mV.
+The limiter's delay grew by 150 to 250 ps at ss_cold.
+
+36 Bias start-up kick
+---------------------
+The constant-gm core's kick joined p1 to n1, so it worked against the n1
+diode and passed under 1 uA at ss_cold, and the core took 1.8 us after the
+1 us ramp to start. The kick now pulls p1 to vss, and the core starts
+during the ramp at every corner, with at most 6 pA through the kick once
+it runs.

@@ -40,8 +40,11 @@ test logic was reviewed by reading its RTL and benches (rows L). Each
 block's shortest bench was then run at eight corners that cross the
 passives and the supply against the devices (rows C, ``make crossed``).
 The plan of the second channel was reviewed before its circuits were
-designed (rows P). Each
-finding was worked as a concrete case. The table gives the case, its
+designed (rows P). The finished build was reviewed by reading both
+channels' netlists and operating points and by running cases outside the
+rows (rows H and O), and the plan of the rate settings was reviewed before
+their circuits were designed (rows Q). Each finding was worked as a
+concrete case. The table gives the case, its
 severity, the fix taken in the design and the run or test that covers it.
 Bench and row names refer to ``signoff/winlux.toml`` and
 ``signoff/winlux_core.toml``, and rows marked pending stand in
@@ -356,3 +359,139 @@ schematic.
        are drawn alike.
      - Row pair_input_match (bench pair_input, AC run of the capacitance at
        pdp and at pdn), rows pair_prbs_corners at ff_hot, schematic.
+   * - H1
+     - Runs of 15 equal bits at 25 Mb/s (600 ns), 20 uA pp on 50 uA, code
+       4, gave 2 to 3 errors and an eye of 8 to 9 mV at ff_cold and
+       ff_hot, and 27 mV at tt, because the low-pass reference, the
+       coupling into the degenerated stage (both 2 us) and the DC loop
+       (60 to 200 kHz) each droop over the run.
+     - high
+     - rate_sel[1:0] on both channels (200, 100, 50, 25 Mb/s). Each step
+       doubles the resistance of the low-pass reference, of the
+       degenerated stage's gate bias and of the pair's s2d coupling, and
+       halves the DC loop's OTA tail (design notes 31 and 32).
+     - Rows cid_low_rate, cid_low_rate_eye, cid_full_rate,
+       cid_full_rate_eye and their pair_ rows at every corner (benches
+       cid_low, cid_full, pair_cid_low, pair_cid_full); ``make rates`` for
+       100 and 50 Mb/s.
+   * - H2
+     - The ambient rising 0 to 50 uA in 1 us during PRBS7 at 200 Mb/s cost
+       115 to 185 bits at each edge, because the loop's OTA tail of about
+       1 uA and its crossover spread 3.3 times over the corners.
+     - high
+     - The OTA runs from a weak-inversion constant-gm core inside the
+       loop, so its gm is set by a resistor. The crossover at 200 Mb/s
+       lies within 174 to 307 kHz (first channel) and 154 to 296 kHz
+       (pair) over the corners and both ambients, a spread of 1.76 and
+       1.92 rather than the planned 1.5 (design note 33).
+     - Rows ambient_ramp and pair_ambient_ramp (2 uA/us, every corner);
+       the same benches print the recovery from a full-scale step;
+       benches stability and pair_stability print the crossover.
+   * - O1
+     - The TIA's PMOS load diode (0.5/0.5 um, 1/1 um in the pair) needed
+       1.42 to 1.44 V at ss_cold, leaving its NMOS mirror 54 mV (6 mV in
+       the pair) over saturation, and the load gave 34.8 uA where its
+       comment said 80.
+     - high
+     - The diode is one finger of its own load at a quarter of the old
+       density, six fingers for the load (ten in the pair), and every
+       comment gives the measured currents (design note 34).
+     - Row headroom (every corner, both ambients); rows bw_top, noise,
+       tia_damping, tia_stability.
+   * - O2
+     - The schematic TIA core was one 12 um device while the layout draws
+       six 2 um fingers, and the kit's models are binned by width, so
+       the sink bench gave 2.71 uA of standing current on the schematic
+       against 8.56 uA extracted at ss_cold.
+     - high
+     - Every device of the drawn core is written as its drawn fingers
+       (TIA core, load and mirror, s2d pair and tails, the degenerated
+       stage and its array switches), and the pair's TIA likewise.
+     - Rows sink_standing and pair_sink_standing; bench sink with and
+       without ``--schematic`` (design note 34).
+   * - O3
+     - At ss_cold without light the preset clamp sourced 78 nA into the
+       integrator against a 0.71 uA tail, so pd sat 29.5 mV below the
+       replica, and the preset device was 27 mV (66 mV in the pair) short
+       of saturation.
+     - medium
+     - The clamp conducts only while the rate timer's start line is high,
+       through a PMOS switch, and its level sits below the sink's
+       turn-on.
+     - Rows headroom, ambient_shift, sink_standing, startup.
+   * - O4
+     - The limiter's differential-to-single stage needed 1.68 V, so at
+       1.62 V its tail ran linear at 53 uA instead of 83 uA at the
+       balanced point.
+     - medium
+     - Hysteresis loads at a third of the old density in three fingers,
+       the pair in two lvt fingers and the tail at 8 units (design note
+       35).
+     - Row headroom; rows prbs_corners, sampling_window,
+       model_sensitivity_offsets.
+   * - O5
+     - At ss_cold with 50 uA on pdp the pair's integrator sat at 1.408 V of
+       1.62 V, and the input moved 9.1 mV at 65 uA and 17.1 mV at 70 uA.
+     - medium
+     - lvt sink of 20/0.5 um on 7 kohm. The input moves 4.93 mV at 80 uA
+       at ss_cold (DC sweep of the pair_ambient deck to 90 uA, schematic,
+       outside CI).
+     - Rows pair_ambient_shift and pair_ambient_cold_mismatch.
+   * - O6
+     - Both pair TIAs drew from one supply filter sized for one, and vfe
+       dropped 43 mV at ss_cold and 65 mV at ff_hot.
+     - medium
+     - Each pair TIA has its own filter of two winlux_fesupply cells in
+       parallel.
+     - Bench headroom prints each vfe drop (figures vfe_drop_mv,
+       pair_vfep_drop_mv, pair_vfen_drop_mv).
+   * - O7
+     - Copies written with m share one mismatch draw with one finger's
+       sigma (winlux_pairtia's core m=12, winlux_testref's xpd m=2 and
+       xpb m=14).
+     - low
+     - Each is written as separate instances.
+     - Rows test_current_mismatch, pair_test_current,
+       pair_test_current_crossed_mismatch, pair_prbs_mismatch.
+   * - O8
+     - At ss_cold on the 1 us ramp the constant-gm core stalled about
+       1.5 us after vdda was up, because the kick carried under 1 uA into
+       about 4 pF.
+     - low
+     - The kick pulls p1 to vss instead of to n1 (design note 36).
+     - Rows startup and pair_startup.
+   * - Q1
+     - Two settings cannot meet the droop budget, and the loop's 3.3 times
+       spread takes the rest.
+     - high
+     - Four settings as planned. The two references keep 2 us at 200 Mb/s
+       and double per step to 16 us at 25 Mb/s, so together they take
+       about half of each setting's droop budget, not the planned tenth
+       (design note 32).
+     - Rows cid_*, ambient_ramp.
+   * - Q2
+     - Zero bias does not reach 1 uA in power-down.
+     - high
+     - Not built here. Power-down is the next piece of work and stands
+       in signoff/pending.
+     - signoff/pending (power_down).
+   * - Q3
+     - A large-error window about the replica fires on every low bit.
+     - medium
+     - No large-error path was added. The step recovery is printed
+       without one.
+     - Bench ambient_ramp (recovery_us).
+   * - Q4
+     - A slow-setting screen and long ramps would blow the CI time.
+     - medium
+     - Short built patterns (one PRBS7 period with two inserted runs),
+       ramps of 15 us, and the test logic stays at 200 Mb/s.
+     - CI time printed by .ci/run.
+   * - Q5
+     - NMOS switches are off at the nodes they switch.
+     - medium
+     - PMOS bypasses on the low-pass and pair coupling strings (1.41 V at
+       ss_cold), lvt PMOS on the degenerated stage's gate string (0.94 V),
+       NMOS switches in the loop's tail (0.2 V). Only resistance and
+       current are switched.
+     - Rows cid_*; the rate strings' corners in design note 32.
