@@ -472,9 +472,9 @@ schematic.
    * - Q2
      - Zero bias does not reach 1 uA in power-down.
      - high
-     - Not built here. Power-down is the next piece of work and stands
-       in signoff/pending.
-     - signoff/pending (power_down).
+     - Not built with the rate settings. Power-down comes with the next
+       change of the analog top levels.
+     - None yet.
    * - Q3
      - A large-error window about the replica fires on every low bit.
      - medium
