@@ -63,7 +63,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ramps at 2 uA/us
-tran 250p 33u
+tran 1n 33u
 wrdata ramp.txt v(bits) v(rx) v(amb)
 
 * full-scale steps
@@ -74,7 +74,7 @@ alterparam fall = 6.5u
 alterparam fallen = 7.5u
 alterparam stop = 12u
 reset
-tran 250p 12u
+tran 1n 12u
 wrdata step.txt v(bits) v(rx) v(amb)
 .endc
 .end

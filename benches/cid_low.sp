@@ -56,7 +56,7 @@ crx    rx    0     20f
 
 .control
 save v(bits) v(rx) v(xdut.s2dp) v(xdut.s2dn)
-tran 100p 8.07u
+tran 500p 8.07u
 let eye = v(xdut.s2dp) - v(xdut.s2dn)
 set wr_singlescale
 set wr_vecnames
