@@ -54,7 +54,7 @@ crx    rx    0     20f
 
 .control
 save v(bits) v(rx) v(xdut.s2dp) v(xdut.s2dn)
-tran 20p 855n
+tran 100p 855n
 let eye = v(xdut.s2dp) - v(xdut.s2dn)
 set wr_singlescale
 set wr_vecnames

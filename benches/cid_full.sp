@@ -55,7 +55,7 @@ crx    rx    0     20f
 
 .control
 save v(bits) v(rx) v(xdut.s2dp) v(xdut.s2dn)
-tran 20p 1.03u
+tran 100p 1.03u
 let eye = v(xdut.s2dp) - v(xdut.s2dn)
 set wr_singlescale
 set wr_vecnames

@@ -57,7 +57,7 @@ crx    rx    0     20f
 
 .control
 save vdda#branch vddd#branch
-tran 20p 500n
+tran 100p 500n
 meas tran ia avg vdda#branch from=180n to=500n
 meas tran id avg vddd#branch from=180n to=500n
 let power_mw = -(ia * supply_a + id * supply_d) * 1000

@@ -37,7 +37,7 @@ receives from a differential pair of photodiodes (section 11).
 
 The analog top level is winlux_analog (circuits/winlux_analog.spice). Its
 core, winlux_core (TIA, degenerated stage with its array, low-pass
-reference and s2d), is drawn, 181.7 x 74.1 um. The test logic is
+reference and s2d), is drawn, 181.7 x 147.5 um. The test logic is
 rtl/winlux_test.sv and is placed with the chip's digital logic. It tests
 either channel.
 
@@ -171,6 +171,59 @@ at 2.55 to 3.19 uA pp over the corners on 50 uA of ambient (2.01 to
 2.56 uA pp with no ambient light), above its 2.5 uA pp limit, because the
 limiter's noise over its own bandwidth adds to that of the front end
 (section 7).
+
+4.1 Rate settings
+~~~~~~~~~~~~~~~~~
+
+rate_sel[1:0] matches the three slowest corners of the chain to the data
+rate. Each step down doubles the resistance of the low-pass reference, of
+the degenerated stage's gate bias and, in the pair, of the s2d coupling,
+and halves the DC loop's OTA tail. No capacitor is switched. For about
+8.5 us after the bias starts (tt) every setting runs on the 200 Mb/s
+constants, and a timer in winlux_rate then changes over, so start-up
+takes the same time at every rate. The table below gives each setting's
+reference time constants (schematic, design note 32), the loop crossover
+over the five corners and both ambients (``signoff sim signoff/winlux.toml
+stability pair_stability --at rate0=0,1 --at rate1=0,1`` on commit
+da002e1, extracted core) and the ambient ramp that the loop follows
+within 2 uA of input error, first channel and pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 18 20 20 20
+
+   * - rate_sel
+     - Rate
+     - Reference time constants
+     - Loop crossover, first channel
+     - Loop crossover, pair
+     - Ramp followed within 2 uA
+   * - 00
+     - 200 Mb/s
+     - 1.6 to 3.0 us
+     - 174 to 307 kHz
+     - 154 to 296 kHz
+     - 2.2 / 1.9 uA/us
+   * - 01
+     - 100 Mb/s
+     - 3.1 to 5.4 us
+     - 91 to 162 kHz
+     - 80 to 155 kHz
+     - 1.1 / 1.0 uA/us
+   * - 10
+     - 50 Mb/s
+     - 6.1 to 10.6 us
+     - 47 to 84 kHz
+     - 41 to 80 kHz
+     - 0.59 / 0.52 uA/us
+   * - 11
+     - 25 Mb/s
+     - 11.8 to 21.6 us
+     - 24 to 43 kHz
+     - 21 to 41 kHz
+     - 0.31 / 0.27 uA/us
+
+{CID_TEXT}
 
 5 Supplies, test current and photodiode
 ---------------------------------------
@@ -398,7 +451,8 @@ in each caption.
 ---------
 
 The core is drawn by layout/winlux_core.py with klayout.db, 181.7 x
-74.1 um. The nine 50 fF units of the array sit in a 3 x 3 common centroid
+147.5 um, of which the upper half holds the two rate strings (7 Mohm of
+res_high_po each, with their PMOS bypasses). The nine 50 fF units of the array sit in a 3 x 3 common centroid
 inside a ring of 16 dummies, the s2d pair and its split tails are drawn in
 A B B A order, and every MIM has its bottom plate on the quieter or
 lower-impedance side. DRC is clean in the kit's KLayout deck and in

@@ -221,7 +221,11 @@ procedure.
 ## 3 Layout
 
 layout/winlux_core.py draws the core with klayout.db directly, 181.7 x
-74.1 um (13,464 um2 as the sign-off reports it). The nine 50 fF units of
+147.5 um (26,797 um2 as the sign-off reports it). The two rate strings of
+0.35 um res_high_po, 7 Mohm each in rows of 62.5 um segments, take the
+upper half, above the low-pass capacitor and the degenerated stage, with
+a PMOS bypass and a well tap under each section and slow1 to slow3 on the
+top edge. The nine 50 fF units of
 the degeneration array sit in a 3 x 3 common centroid (bit 0 at the
 centre, bit 2 on the corners, bit 1 and the fixed 100 fF on opposite edge
 centres) inside a ring of 16 dummies with both plates on vss. Each bit has
@@ -229,7 +233,9 @@ its own bottom-plate wire to its switch. The s2d input pair and its split
 tails are drawn in A B B A order, and the degenerated stage's replica sits
 beside its amplifier. Every MIM has its bottom plate on the quieter or
 lower-impedance side: Cc on the stage's gate, the low-pass and TIA filter
-capacitors on their supplies, the array units on their switches.
+capacitors on their supplies, the array units on their switches. The TIA's
+load and diode are fingers of one 2 um device, and every drawn device is
+written in its schematic as its fingers.
 
 ![Layout of winlux_core](doc/plots/layout.png)
 
