@@ -335,6 +335,11 @@ is counted from 99% of the supply, and the last 1% of a 10 ms ramp lasts
 0.16 V/V, so it stays more than 2 mV from its final value for 20 us after
 the 99% point, although every loop has settled. The case lies outside the
 locked corners, and it is listed in signoff/pending rather than mended.
+After the DC loops were rebuilt for the rate settings (note 33), the same
+case settles in 16.0 us on the first channel and 16.3 us on the pair
+(``signoff sim corners/crossed.toml startup pair_startup --corner
+ss_hot_rclow`` on commit 4055d39), so it is no longer listed. The cause of
+the gain was not isolated, and the other crossed corners were not rerun.
 
 25 Setup missed by the ranking scan
 -----------------------------------
@@ -543,3 +548,19 @@ diode and passed under 1 uA at ss_cold, and the core took 1.8 us after the
 1 us ramp to start. The kick now pulls p1 to vss, and the core starts
 during the ramp at every corner, with at most 6 pA through the kick once
 it runs.
+
+37 Simulation time of the larger netlist
+----------------------------------------
+Writing every drawn device as its fingers, the rate decoders, the loops'
+own bias cores and the 317 resistor segments of the extracted core's rate
+strings doubled the time of each simulated step (76 against 37 s for one
+855 ns chain record at 1 ns steps, on the same loaded machine), and the
+first whole sign-off run of the new benches was on course for well over
+an hour. The 200 Mb/s records (chain, pair_chain, cid_full, pair_cid_full,
+power, pair_power) now take 100 ps steps in place of 20 ps, which gave the
+same errors and an eye within 0.01 mV on the chain at tt, and the
+records whose bits are decided at their centres over many microseconds
+(chain_low, cid_low, pair_cid_low, ambient_ramp, pair_ambient_ramp) take
+500 ps or 1 ns steps. The ngspice timestep control still refines every
+edge, and the 1 ns step gave the same chain errors and an eye within
+0.1 mV of the 20 ps one.

@@ -324,8 +324,11 @@ schematic.
        20.33 us on the 10 ms ramp, against 20 us, because pd follows vdda
        while the ramp's last 1% lasts 100 us.
      - low
-     - Not mended (design note 24).
-     - Listed in signoff/pending as crossed_startup_ramp.
+     - Mended by the rate settings' start-up (design note 24): 16.0 us on
+       the first channel and 16.3 us on the pair at the same corner
+       (``signoff sim corners/crossed.toml startup pair_startup --corner
+       ss_hot_rclow --out build/crossed_startup`` on commit 4055d39).
+     - Benches startup and pair_startup at crossed corners, outside CI.
    * - P1
      - A steered test current of up to 10 uA swings 17 to 20 uA pp across
        the pair, while light of 20 uA pp leaves only its fast 14 uA pp once

@@ -449,7 +449,7 @@ disturbance common to both inputs, cancels. winlux_analog is unchanged.
  pdn (ambient + tail) ---------+-- pairtia --Cc--> degen --Ca--+
    pairloop, pairsrc outn -----+               (pairac: one bias node, 1 Mohm to each gate)
         winlux_pairbias feeds every block, winlux_testref the test source,
-        winlux_fesupply filters vdda into vfe for both TIAs
+        two winlux_fesupply cells in parallel filter vdda for each TIA
 ```
 
 Each input has its own TIA and DC loop, because the ambient light on the
@@ -458,7 +458,9 @@ same code bits, so both paths have the same response at every code.
 winlux_pairac couples their outputs into the s2d through 2 pF MIM
 capacitors and biases both s2d gates from one node through 1 Mohm each, so
 the DC difference of the two separately biased stages never reaches the
-s2d. The masked path takes the place of the low-pass reference. The s2d and
+s2d. The masked path takes the place of the low-pass reference, and the
+rate setting switches the resistance of these two couplings as it does
+the first channel's low-pass reference (section 2.1). The s2d and
 the limiter are the first channel's cells, and winlux_pairbias is the
 pair's own bias cell.
 
@@ -468,15 +470,18 @@ therefore quieter than the first channel's, as listed in the table below.
 
 | Block | First channel | Pair, each path |
 |---|---|---|
-| TIA core | one device of 12 um | 12 fingers of 2 um |
+| TIA core | 6 fingers of 2 um | 12 fingers of 2 um |
 | TIA feedback and load resistors | RF 12 kohm, RL 3 kohm | RF 18 kohm, RL 1.5 kohm |
-| DC-loop sink | 20 um on 4 kohm | 10 um on 8 kohm |
-| DC-loop OTA skew | ln 2 | ln 3 |
+| TIA supply filter | 50 ohm, 20 pF | 25 ohm, 40 pF per TIA |
+| DC-loop sink | lvt 20 um on 8 kohm | lvt 20 um on 7 kohm |
+| DC-loop OTA gm set by | 52 kohm | 75 kohm |
 
-The pair's TIA core is built from the replica's own 2 um fingers, because
+Both TIA cores are built from the replica's own 2 um fingers, because
 a single wide device has a lower threshold than the DC loop's replica and
 left the loop resting on its start-up clamp at zero ambient (design note
-28).
+28). Both loops take their skew from a 5k/95k tap of the replica, about
+44 mV at tt, and run their OTA from a weak-inversion constant-gm core of
+their own (design note 33).
 
 The pair's bench photodiodes each have 300 fF, 1 nA of dark current and
 their own ambient of 0 to 50 uA. pdp gets the data as 70% fast current and
