@@ -161,8 +161,11 @@ that value occurs and the netlist that made it. "Extracted core" means
 the drawn core's extracted netlist (capacitance only) with the other
 blocks as schematics. Model rows come from the behavioural model of
 section 7, whose parameters come from block runs on the same netlists.
-The run is named in the table's title. The run of .ci/run on a clean
-clone of commit 56c467c gave the same figures in every row.
+The run is named in the table's title. It is the sign-off run of .ci/run
+on a clean clone of commit 4055d39, and section 5 quotes the same run.
+The prose of sections 6 to 11 was not rewritten after the rate settings,
+so a figure there that names no run comes from the earlier run on commit
+c8c464b.
 
 .. include:: datasheet_rows.rst
 

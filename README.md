@@ -38,9 +38,13 @@ simulated from their schematics. The table below gives the worst value of
 each row of the specification over the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot), both ambients where the row asks for them, and 10
 mismatch samples where the row has samples. Every figure is from the whole
-run `signoff run` of both configurations on commit c8c464b, the run that
-doc/datasheet.rst names (tables in build/signoff/winlux/spec/table.md and
-values.csv). The Source column says which netlist of the core the row's
+run `signoff run` of both configurations in `.ci/run` on a clean clone of
+commit 4055d39, the run that doc/datasheet.rst names (tables in
+build/signoff/winlux/spec/table.md and values.csv), unless the row names
+another run. Sections 1 and 2.1 and the pair's row table in section 6
+were rewritten from this run, and a figure elsewhere that names no run
+comes from the earlier run on commit c8c464b, before the rate settings
+and the operating-point repairs. The Source column says which netlist of the core the row's
 bench simulated. The sign-off's own table calls a row "met on the
 schematic" whenever any block of its bench is a schematic, which is true of
 every whole-receiver bench, so there the column below is the one to read.
@@ -61,7 +65,7 @@ every whole-receiver bench, so there the column below is the one to read.
 | power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.99 mW | tt | extracted core |
 | tia_stability: TIA loop phase margin | at least 45 deg | 88.4 deg | ff_cold, 0 uA | extracted core |
 | dcloop_stability: DC loop phase margin | at least 60 deg | 88.5 deg | ff_hot, 50 uA | extracted core |
-| startup: 1 us and 10 ms ramps, test_en low and high | at most 20 us | 14.3 us | ff_hot, 0 uA, 10 ms ramp | extracted core |
+| startup: 1 us and 10 ms ramps, test_en low and high, rate_sel 00 and 11 | at most 20 us | 14.3 us | ff_hot, 0 uA, 10 ms ramp | extracted core |
 | testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL in Icarus (`signoff sim ... logic_reset --corner tt`) |
 | logic_bench: failures of the sweep around the model | 0 | 0 | tt | RTL in Icarus, model from block runs (extracted core) |
@@ -120,16 +124,21 @@ The same run judges the project's own rows from the design review
 | array_unit: capacitance per 50 fF of code | 40 to 60 fF | 40.8 fF | ff_hot | extracted core |
 | array_rise: smallest capacitance step between codes | at least 0 | 38.8 fF | ff_hot | extracted core |
 | model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 7.34 uA pp | ff_hot | model from block runs (extracted core) |
+| headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | x mV | x | schematic (both channels, leaf blocks) |
+| cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five | extracted core |
+| cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | x mV | x | extracted core |
+| cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five | extracted core |
+| cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | x mV | x | extracted core |
+| ambient_ramp: bit errors at 200 Mb/s through 2 uA/us ramps, 20 to 50 uA and back | 0 | 0 | all five | extracted core |
 
-Over 40 samples at ss_cold the standing sink current has a mean of 8.47 uA
-and a sigma of 1.73 uA, so it lies 4.9 sigma from zero. The chain prints the
-s2d eye at the sampling point, 134 to 167 mV at 200 Mb/s over the corners
-and 148 to 155 mV over the mismatch samples, with a latency from
-photocurrent to rx_data of 0.9 to 1.3 ns. The degeneration-node
-capacitance runs from 161 fF at code 0 to 495 fF at code 7 at tt. The
-p1db figure is the compression point itself at every corner (98.4 uA pp at
-ff_hot). The DC loop crosses over at 59.7 kHz (ss_cold, no light) to
-201 kHz (ff_hot, 50 uA).
+The chain prints the s2d eye at the sampling point, {chain_eye} mV at
+200 Mb/s over the corners, with a latency from photocurrent to rx_data of
+{chain_lat} ns. The p1db figure is the compression point itself at every
+corner. The DC loop crosses over at 174 kHz (ss_hot, no light) to 307 kHz
+(ff_hot, 50 uA) with rate_sel at 00 (section 2.1). The standing sink
+current is higher than before the rate settings (16.5 to 28.9 uA over the
+corners at zero ambient), because the loop's skew is now taken from a
+tap of its replica (design note 33).
 
 Four planted faults show that the checks catch a slip. In
 signoff/winlux_core.toml, array_unit_off leaves one unit of bit 2 off its
@@ -151,7 +160,12 @@ test current reached 23.5 uA on slow devices with low resistors, which the
 3/4 output mirror and the rows test_current_crossed and
 test_current_crossed_mismatch now cover (design note 23). Start-up took
 20.33 us against 20 us at slow devices, low passives, 1.62 V and 85 C on
-the 10 ms ramp (design note 24).
+the 10 ms ramp (design note 24). After the rate settings and the new DC
+loops, that case alone was rerun (`signoff sim corners/crossed.toml
+startup pair_startup --corner ss_hot_rclow --out build/crossed_startup`
+on commit 4055d39, outside CI): 16.0 us on the first channel and 16.3 us
+on the pair, both ramps, both ambients and both rate settings. The other
+crossed corners were not rerun after the rate settings.
 
 The pair's benches (pair_bias, pair_ambient, pair_stability,
 pair_startup, pair_chain and pair_noise) were run at the same eight
@@ -177,8 +191,9 @@ last 1%. The crossed test current with mismatch is held by the rows
 pair_test_current_crossed and pair_test_current_crossed_mismatch of the
 CI run.
 
-The stretch row and the crossed start-up case of the first channel stand
-in `signoff/pending`: sensitivity_stretch and crossed_startup_ramp.
+The stretch row and the DC loop's crossover spread, a target of the
+rate settings that is not a row, stand in `signoff/pending`:
+sensitivity_stretch and loop_crossover_spread.
 
 ## 2 Integration
 
@@ -218,6 +233,54 @@ The datasheet, doc/datasheet.rst, gives every row with its source and run,
 the behavioural model's sensitivity per code and rate, and the tester's
 procedure.
 
+### 2.1 Rate settings
+
+The receiver serves 25 to 200 Mb/s. rate_sel[1:0] sets the three slowest
+corners of the chain for the data rate: the DC loop's crossover, the
+low-pass reference of the s2d and the coupling into the degenerated stage
+(in the pair, the coupling into the s2d in place of the low-pass). Each
+step down doubles the resistance of the three reference strings, whose
+capacitors are never switched, and halves the loop's OTA tail, whose
+integrating capacitor is never switched either. The pins are static
+CMOS inputs on vdda, driven by the chip's logic. winlux_rate (one per
+channel) decodes them into three lines and holds all three at the
+200 Mb/s setting for about 8.5 us after the bias starts (tt), so every
+setting starts on the 200 Mb/s constants and changes over once settled.
+
+The table below gives the settings. The loop crossover is the range over
+the five corners and both ambients (benches stability and pair_stability
+with both rate pins swept, `signoff sim signoff/winlux.toml stability
+pair_stability --at rate0=0,1 --at rate1=0,1 --out build/rates_loop` on
+commit da002e1, extracted core). The ramp followed within 2 uA of input
+error is 2 uA times 2 pi times the lowest crossover, first channel / pair.
+The reference time constants are from a one-off AC run of the strings'
+schematics (design note 32).
+
+| rate_sel | Rate | Reference time constants | Loop crossover, first channel | Loop crossover, pair | Ramp followed within 2 uA |
+|---|---|---|---|---|---|
+| 00 | 200 Mb/s | 1.6 to 3.0 us | 174 to 307 kHz | 154 to 296 kHz | 2.2 / 1.9 uA/us |
+| 01 | 100 Mb/s | 3.1 to 5.4 us | 91 to 162 kHz | 80 to 155 kHz | 1.1 / 1.0 uA/us |
+| 10 | 50 Mb/s | 6.1 to 10.6 us | 47 to 84 kHz | 41 to 80 kHz | 0.59 / 0.52 uA/us |
+| 11 | 25 Mb/s | 11.8 to 21.6 us | 24 to 43 kHz | 21 to 41 kHz | 0.31 / 0.27 uA/us |
+
+Runs of 15 equal bits, inserted into one PRBS7 period with a single
+opposite bit after each run, are received without error at every rate and
+every corner, 20 uA pp on 50 uA at code 4. The table below gives the
+smallest s2d eye over the five corners (rows cid_*, and `make rates` for
+100 and 50 Mb/s, run {rates_run}).
+
+| Rate | rate_sel | First channel, smallest eye | Pair, smallest eye | Source |
+|---|---|---|---|---|
+{cid_rows}
+
+At 200 Mb/s the ambient may ramp at 2 uA/us between 20 and 50 uA without a
+bit error on either channel (rows ambient_ramp and pair_ambient_ramp).
+A full-scale step of 0 to 50 uA in 1 us, and back, still costs bits while
+the loop catches up. The time from the end of the edge to the last error
+is {recovery_first} us on the first channel and {recovery_pair} us on the
+pair, worst over the five corners (figure recovery_us of the same
+benches, printed without a limit).
+
 ## 3 Layout
 
 layout/winlux_core.py draws the core with klayout.db directly, 181.7 x
@@ -253,11 +316,11 @@ make chain
 
 The tests run the unit tests of the measurement code, the model and the
 logic beside the whole sign-off of both configurations,
-signoff/winlux.toml and signoff/winlux_core.toml. This took 25 minutes on
-8 cores (1501 s, `.ci/run` on a clean clone of commit 56c467c), of which
-the test-mode transients of the first channel and the pair took 14.8 and
-11.5 minutes and the OpenROAD flow about 9, side by side. Its values.csv
-equals that of the run of section 1:
+signoff/winlux.toml and signoff/winlux_core.toml. This took {ci_minutes}
+minutes on 8 cores ({ci_seconds} s, `.ci/run` on a clean clone of commit
+4055d39, the run of section 1), of which the test-mode transient of the
+first channel alone took about 30 minutes. That is over the 30 minutes
+that CI aims at (design note 37):
 
 ```
 make test
@@ -491,9 +554,8 @@ pair's noise is referred to the whole photocurrent on pdp, of which only
 the fast part reaches the s2d.
 
 The table below gives the pair's rows, all project rows of
-signoff/winlux.toml, from the whole run `signoff run signoff/winlux.toml`
-on commit c8c464b (build/signoff/winlux). Every cell of the pair is
-simulated from its schematic.
+signoff/winlux.toml, from the whole run of section 1 (commit 4055d39).
+Every cell of the pair is simulated from its schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -513,7 +575,12 @@ simulated from its schematic.
 | pair_input_match: difference of the pdp and pdn input capacitances | at most 5% | 0.021% | ss_cold |
 | pair_tia_stability: TIA loop phase margin | at least 45 deg | 95.6 deg | ff_cold, 0 uA |
 | pair_dcloop_stability: DC loop phase margin | at least 60 deg | 89.5 deg | ff_hot, 50 uA |
-| pair_startup: 1 us and 10 ms ramps, test_en low | at most 20 us | 16.7 us | ss_cold, 50 uA |
+| pair_startup: 1 us and 10 ms ramps, test_en low, rate_sel 00 and 11 | at most 20 us | 16.7 us | ss_cold, 50 uA |
+| pair_cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five |
+| pair_cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | x mV | x |
+| pair_cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five |
+| pair_cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | x mV | x |
+| pair_ambient_ramp: bit errors at 200 Mb/s through 2 uA/us ramps on pdp | 0 | 0 | all five |
 
 The s2d eye at 200 Mb/s is 131 to 160 mV over the corners and both pdn
 ambients, and the error-free window at least 0.92 UI, with a latency of
