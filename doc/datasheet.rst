@@ -161,8 +161,11 @@ that value occurs and the netlist that made it. "Extracted core" means
 the drawn core's extracted netlist (capacitance only) with the other
 blocks as schematics. Model rows come from the behavioural model of
 section 7, whose parameters come from block runs on the same netlists.
-The run is named in the table's title. It is the sign-off run of .ci/run
-on a clean clone of commit 4055d39, and section 5 quotes the same run.
+The run is named in the table's title, and it predates the rate settings
+and the repairs (the tables were not regenerated). The rows that the rate
+settings added, and the figures of sections 4.1 and 5, come from the
+sign-off run of .ci/run on a clean clone of commit 4055d39, read from its
+bench logs.
 The prose of sections 6 to 11 was not rewritten after the rate settings,
 so a figure there that names no run comes from the earlier run on commit
 c8c464b.
@@ -226,24 +229,60 @@ within 2 uA of input error, first channel and pair.
      - 21 to 41 kHz
      - 0.31 / 0.27 uA/us
 
-{CID_TEXT}
+Runs of 15 equal bits, inserted into one PRBS7 period, are received
+without error at every rate and every corner, 20 uA pp on 50 uA at code 4,
+with the rate setting matched to the rate. The table below gives the
+smallest s2d eye over the five corners (rows cid_*, and ``make rates`` for
+100 and 50 Mb/s, first channel only, on commit da002e1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 34 34
+
+   * - Rate
+     - rate_sel
+     - First channel, smallest eye
+     - Pair, smallest eye
+   * - 200 Mb/s
+     - 00
+     - 124 mV (ff_cold)
+     - 118 mV (ff_cold)
+   * - 100 Mb/s
+     - 01
+     - 123 mV (ff_cold)
+     - not run
+   * - 50 Mb/s
+     - 10
+     - 121 mV (ff_cold)
+     - not run
+   * - 25 Mb/s
+     - 11
+     - 120 mV (ff_cold)
+     - 113 mV (ff_cold)
+
+At 200 Mb/s the ambient can ramp at 2 uA/us between 20 and 50 uA without a
+bit error on either channel (rows ambient_ramp and pair_ambient_ramp). A
+full-scale step of 0 to 50 uA in 1 us still costs bits. The last error
+comes at most 0.41 us after the end of the edge on the first channel
+and 3.23 us on the pair, over the five corners (figure recovery_us of
+the same benches, without a limit).
 
 5 Supplies, test current and photodiode
 ---------------------------------------
 
 The figures of this section come from the run named in section 4, with
 the core extracted and the bias and test blocks as schematics. The
-receiver draws under 3 mW from vdda and vddd while receiving at 200 Mb/s
-(row power). The photodiode's cathode must be tied to vdda, or to
+receiver draws 3.00 mW from vdda and vddd at tt while receiving at
+200 Mb/s (row power). The photodiode's cathode must be tied to vdda, or to
 a quieter supply at least as high. The reverse bias is then vdda less pd,
-0.72 V at ss_cold, 0.91 V at tt and 1.09 V at ff_hot with no ambient light
+0.75 V at ss_cold, 0.93 V at tt and 1.10 V at ff_hot with no ambient light
 (bench ambient, extracted core). A real junction has more capacitance at
-0.72 V than the bench's fixed 300 fF.
+0.75 V than the bench's fixed 300 fF.
 
 Ripple on the cathode reaches pd through the diode's own capacitance, as C
 times omega (0.019 uA per mV at 10 MHz and 0.57 uA per mV at 300 MHz for
 300 fF), and must be kept off by the integrator. With the cathode held
-still, ripple on vdda gives at most 0.054 uA of equivalent input current
+still, ripple on vdda gives at most 0.055 uA of equivalent input current
 per mV and ripple on vddd under 0.001 uA per mV, from 1 to 300 MHz (row
 psrr). The TIA runs from vfe, which winlux_fesupply filters from vdda
 with 50 ohm and 20 pF.
@@ -254,8 +293,9 @@ samples stays under the 20 uA pp of the receiving case (row
 test_current_mismatch). The reference divides a VGS by a resistor and has
 no trim, so it moves with the passives. With the passives and the supply
 crossed against each corner's devices, it reaches 18.31 uA on slow devices
-with low resistors, and 19.39 uA as mean plus three sigma there (rows
-test_current_crossed and test_current_crossed_mismatch).
+with low resistors, and its mean plus three sigma over 40 samples there
+stays under 20 uA (rows test_current_crossed and
+test_current_crossed_mismatch).
 
 6 Choosing a code
 -----------------

@@ -37,14 +37,16 @@ simulates its extracted netlist (capacitance only). The other blocks are
 simulated from their schematics. The table below gives the worst value of
 each row of the specification over the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot), both ambients where the row asks for them, and 10
-mismatch samples where the row has samples. Every figure is from the whole
-run `signoff run` of both configurations in `.ci/run` on a clean clone of
-commit 4055d39, the run that doc/datasheet.rst names (tables in
-build/signoff/winlux/spec/table.md and values.csv), unless the row names
-another run. Sections 1 and 2.1 and the pair's row table in section 6
-were rewritten from this run, and a figure elsewhere that names no run
-comes from the earlier run on commit c8c464b, before the rate settings
-and the operating-point repairs. The Source column says which netlist of the core the row's
+mismatch samples where the row has samples. The rows added with the rate
+settings (headroom, cid_*, ambient_ramp and their pair_ rows) and the
+startup rows give the whole run `signoff run` of both configurations in
+`.ci/run` on a clean clone of commit 4055d39, read from its bench logs,
+as do sections 2.1 and the prose of this section. Every other row still
+gives the whole run on commit c8c464b, before the rate settings and the
+operating-point repairs (tables in build/signoff/winlux/spec/table.md and
+values.csv of each run); the run on 4055d39 had not written its tables
+when these were edited. A figure elsewhere that names no run comes from
+the run on c8c464b. The Source column says which netlist of the core the row's
 bench simulated. The sign-off's own table calls a row "met on the
 schematic" whenever any block of its bench is a schematic, which is true of
 every whole-receiver bench, so there the column below is the one to read.
@@ -65,7 +67,7 @@ every whole-receiver bench, so there the column below is the one to read.
 | power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.99 mW | tt | extracted core |
 | tia_stability: TIA loop phase margin | at least 45 deg | 88.4 deg | ff_cold, 0 uA | extracted core |
 | dcloop_stability: DC loop phase margin | at least 60 deg | 88.5 deg | ff_hot, 50 uA | extracted core |
-| startup: 1 us and 10 ms ramps, test_en low and high, rate_sel 00 and 11 | at most 20 us | 14.3 us | ff_hot, 0 uA, 10 ms ramp | extracted core |
+| startup: 1 us and 10 ms ramps, test_en low and high, rate_sel 00 and 11 | at most 20 us | 15.0 us | ss_cold, 50 uA | extracted core |
 | testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL in Icarus (`signoff sim ... logic_reset --corner tt`) |
 | logic_bench: failures of the sweep around the model | 0 | 0 | tt | RTL in Icarus, model from block runs (extracted core) |
@@ -124,16 +126,16 @@ The same run judges the project's own rows from the design review
 | array_unit: capacitance per 50 fF of code | 40 to 60 fF | 40.8 fF | ff_hot | extracted core |
 | array_rise: smallest capacitance step between codes | at least 0 | 38.8 fF | ff_hot | extracted core |
 | model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 7.34 uA pp | ff_hot | model from block runs (extracted core) |
-| headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | x mV | x | schematic (both channels, leaf blocks) |
+| headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | 52.5 mV | ss_hot, 0 uA | schematic (both channels, leaf blocks) |
 | cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five | extracted core |
-| cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | x mV | x | extracted core |
+| cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 124.3 mV | ff_cold | extracted core |
 | cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five | extracted core |
-| cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | x mV | x | extracted core |
+| cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | 119.5 mV | ff_cold | extracted core |
 | ambient_ramp: bit errors at 200 Mb/s through 2 uA/us ramps, 20 to 50 uA and back | 0 | 0 | all five | extracted core |
 
-The chain prints the s2d eye at the sampling point, {chain_eye} mV at
+The chain prints the s2d eye at the sampling point, 131 to 160 mV at
 200 Mb/s over the corners, with a latency from photocurrent to rx_data of
-{chain_lat} ns. The p1db figure is the compression point itself at every
+1.15 to 1.57 ns. The p1db figure is the compression point itself at every
 corner. The DC loop crosses over at 174 kHz (ss_hot, no light) to 307 kHz
 (ff_hot, 50 uA) with rate_sel at 00 (section 2.1). The standing sink
 current is higher than before the rate settings (16.5 to 28.9 uA over the
@@ -267,17 +269,20 @@ Runs of 15 equal bits, inserted into one PRBS7 period with a single
 opposite bit after each run, are received without error at every rate and
 every corner, 20 uA pp on 50 uA at code 4. The table below gives the
 smallest s2d eye over the five corners (rows cid_*, and `make rates` for
-100 and 50 Mb/s, run {rates_run}).
+100 and 50 Mb/s, run `make rates` on commit da002e1, outside CI, first channel only).
 
 | Rate | rate_sel | First channel, smallest eye | Pair, smallest eye | Source |
 |---|---|---|---|---|
-{cid_rows}
+| 200 Mb/s | 00 | 124 mV (ff_cold) | 118 mV (ff_cold) | rows cid_full_rate_eye, pair_cid_full_rate_eye |
+| 100 Mb/s | 01 | 123 mV (ff_cold) | not run | make rates |
+| 50 Mb/s | 10 | 121 mV (ff_cold) | not run | make rates |
+| 25 Mb/s | 11 | 120 mV (ff_cold) | 113 mV (ff_cold) | rows cid_low_rate_eye, pair_cid_low_rate_eye |
 
 At 200 Mb/s the ambient may ramp at 2 uA/us between 20 and 50 uA without a
 bit error on either channel (rows ambient_ramp and pair_ambient_ramp).
 A full-scale step of 0 to 50 uA in 1 us, and back, still costs bits while
 the loop catches up. The time from the end of the edge to the last error
-is {recovery_first} us on the first channel and {recovery_pair} us on the
+is 0.41 us on the first channel and 3.23 us on the
 pair, worst over the five corners (figure recovery_us of the same
 benches, printed without a limit).
 
@@ -316,11 +321,12 @@ make chain
 
 The tests run the unit tests of the measurement code, the model and the
 logic beside the whole sign-off of both configurations,
-signoff/winlux.toml and signoff/winlux_core.toml. This took {ci_minutes}
-minutes on 8 cores ({ci_seconds} s, `.ci/run` on a clean clone of commit
-4055d39, the run of section 1), of which the test-mode transient of the
-first channel alone took about 30 minutes. That is over the 30 minutes
-that CI aims at (design note 37):
+signoff/winlux.toml and signoff/winlux_core.toml. The run of `.ci/run` on
+a clean clone of commit 4055d39 had run for 90 minutes on 8 cores, with
+the pair's ramp record at ff_cold still running, when this was written.
+Its test-mode transients took about 43 (first channel) and 38 minutes
+(pair) and the ramp records 25 to 35 minutes each, side by side. That is
+far over the 30 minutes that CI aims at (design note 37):
 
 ```
 make test
@@ -554,8 +560,9 @@ pair's noise is referred to the whole photocurrent on pdp, of which only
 the fast part reaches the s2d.
 
 The table below gives the pair's rows, all project rows of
-signoff/winlux.toml, from the whole run of section 1 (commit 4055d39).
-Every cell of the pair is simulated from its schematic.
+signoff/winlux.toml, from the whole run on commit c8c464b except the rows
+of the rate settings and pair_startup, which give the run on 4055d39
+(section 1). Every cell of the pair is simulated from its schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -575,16 +582,16 @@ Every cell of the pair is simulated from its schematic.
 | pair_input_match: difference of the pdp and pdn input capacitances | at most 5% | 0.021% | ss_cold |
 | pair_tia_stability: TIA loop phase margin | at least 45 deg | 95.6 deg | ff_cold, 0 uA |
 | pair_dcloop_stability: DC loop phase margin | at least 60 deg | 89.5 deg | ff_hot, 50 uA |
-| pair_startup: 1 us and 10 ms ramps, test_en low, rate_sel 00 and 11 | at most 20 us | 16.7 us | ss_cold, 50 uA |
+| pair_startup: 1 us and 10 ms ramps, test_en low, rate_sel 00 and 11 | at most 20 us | 15.8 us | ss_cold, 50 uA |
 | pair_cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five |
-| pair_cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | x mV | x |
+| pair_cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 117.8 mV | ff_cold |
 | pair_cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five |
-| pair_cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | x mV | x |
+| pair_cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | 113.2 mV | ff_cold |
 | pair_ambient_ramp: bit errors at 200 Mb/s through 2 uA/us ramps on pdp | 0 | 0 | all five |
 
-The s2d eye at 200 Mb/s is 131 to 160 mV over the corners and both pdn
+The s2d eye at 200 Mb/s is 124 to 151 mV over the corners and both pdn
 ambients, and the error-free window at least 0.92 UI, with a latency of
-1.08 to 1.53 ns from photocurrent to rx_data (same run). Each input
+1.27 to 1.75 ns from photocurrent to rx_data (run on 4055d39). Each input
 presents 130 to 155 fF of its own at 10 MHz in normal mode (bench
 pair_input, without the photodiode's 300 fF). The behavioural model covers
 the first channel only.
