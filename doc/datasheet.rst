@@ -173,8 +173,8 @@ c8c464b.
 .. include:: datasheet_rows.rst
 
 The sensitivity row is a stretch goal and gates nothing. The model puts it
-at 2.55 to 3.19 uA pp over the corners on 50 uA of ambient (2.01 to
-2.56 uA pp with no ambient light), above its 2.5 uA pp limit, because the
+at 2.03 to 2.76 uA pp over the corners on 50 uA of ambient (1.85 to
+2.44 uA pp with no ambient light, run on 4055d39), above its 2.5 uA pp limit, because the
 limiter's noise over its own bandwidth adds to that of the front end
 (section 7).
 
