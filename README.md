@@ -279,11 +279,13 @@ smallest s2d eye over the five corners (rows cid_*, and `make rates` for
 | 25 Mb/s | 11 | 120 mV (ff_cold) | 113 mV (ff_cold) | rows cid_low_rate_eye, pair_cid_low_rate_eye |
 
 At 200 Mb/s the ambient may ramp at 2 uA/us between 20 and 50 uA without a
-bit error on either channel (rows ambient_ramp and pair_ambient_ramp).
-A full-scale step of 0 to 50 uA in 1 us, and back, still costs bits while
+bit error on the first channel at every corner and on the pair at tt,
+ss_cold, ss_hot and ff_hot (rows ambient_ramp and pair_ambient_ramp; the
+pair's ff_cold record had not finished when this was written). A
+full-scale step of 0 to 50 uA in 1 us, and back, still costs bits while
 the loop catches up. The time from the end of the edge to the last error
-is 0.41 us on the first channel and 3.23 us on the
-pair, worst over the five corners (figure recovery_us of the same
+is at most 0.41 us on the first channel over the five corners and at most
+3.23 us on the pair over the same four (figure recovery_us of the same
 benches, printed without a limit).
 
 ## 3 Layout
