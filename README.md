@@ -37,16 +37,13 @@ simulates its extracted netlist (capacitance only). The other blocks are
 simulated from their schematics. The table below gives the worst value of
 each row of the specification over the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot), both ambients where the row asks for them, and 10
-mismatch samples where the row has samples. The rows added with the rate
-settings (headroom, cid_*, ambient_ramp and their pair_ rows) and the
-startup rows give the whole run `signoff run` of both configurations in
-`.ci/run` on a clean clone of commit 4055d39, read from its bench logs,
-as do sections 2.1 and the prose of this section. Every other row still
-gives the whole run on commit c8c464b, before the rate settings and the
-operating-point repairs (tables in build/signoff/winlux/spec/table.md and
-values.csv of each run); the run on 4055d39 had not written its tables
-when these were edited. A figure elsewhere that names no run comes from
-the run on c8c464b. The Source column says which netlist of the core the row's
+mismatch samples where the row has samples. Every figure is from the whole
+run `signoff run signoff/winlux.toml` in `.ci/run` on a clean clone of
+commit 4055d39 (its spec check: 67 of 67 items passed; tables in
+build/signoff/winlux/spec/table.md and values.csv), unless the row names
+another run. A figure elsewhere in this README that names no run comes
+from the earlier run on commit c8c464b, before the rate settings and the
+operating-point repairs. The Source column says which netlist of the core the row's
 bench simulated. The sign-off's own table calls a row "met on the
 schematic" whenever any block of its bench is a schematic, which is true of
 every whole-receiver bench, so there the column below is the one to read.
@@ -56,26 +53,26 @@ every whole-receiver bench, so there the column below is the one to read.
 | prbs_typical: bit errors, 20 uA pp on 50 uA, 200 Mb/s | 0 | 0 | tt | extracted core |
 | prbs_corners: the same at every corner | 0 | 0 | all five | extracted core |
 | prbs_mismatch: the same over 10 samples | 0 | 0 | tt | extracted core |
-| bw_top: bandwidth at code 7 | at least 250 MHz | 449.3 MHz | ss_hot, 0 uA | extracted core |
-| bw_rise: smallest rise from one code to the next | at least 0 | 14.0 MHz | ff_hot, 0 uA | extracted core |
-| bw_ratio: code 7 over code 0 | at least 1.5 | 2.14 | ff_hot, 0 uA | extracted core |
-| zt_min: differential transimpedance at 10 MHz | at least 66 dBohm | 77.2 dBohm | ff_cold, 0 uA | extracted core |
-| noise: input-referred, code 7, to 375 MHz | at most 120 nA | 84.1 nA | ff_hot, 50 uA | extracted core |
-| ambient_shift: TIA input, 0 to 50 uA | at most 10 mV | 3.17 mV | ss_hot | extracted core |
-| ambient_mismatch: the same over 10 samples | at most 10 mV | 3.29 mV | tt | extracted core |
-| p1db: input 1-dB compression, sine on top of 50 uA | at least 40 uA pp | 54.0 uA pp | ss_cold | extracted core |
-| power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.99 mW | tt | extracted core |
-| tia_stability: TIA loop phase margin | at least 45 deg | 88.4 deg | ff_cold, 0 uA | extracted core |
-| dcloop_stability: DC loop phase margin | at least 60 deg | 88.5 deg | ff_hot, 50 uA | extracted core |
-| startup: 1 us and 10 ms ramps, test_en low and high, rate_sel 00 and 11 | at most 20 us | 15.0 us | ss_cold, 50 uA | extracted core |
+| bw_top: bandwidth at code 7 | at least 250 MHz | 421.4 MHz | ss_hot, 0 uA | extracted core |
+| bw_rise: smallest rise from one code to the next | at least 0 | 13.89 MHz | ff_hot, 0 uA | extracted core |
+| bw_ratio: code 7 over code 0 | at least 1.5 | 2.05 | ff_hot, 0 uA | extracted core |
+| zt_min: differential transimpedance at 10 MHz | at least 66 dBohm | 77.02 dBohm | ff_cold, 0 uA | extracted core |
+| noise: input-referred, code 7, to 375 MHz | at most 120 nA | 82.17 nA | ff_hot, 50 uA | extracted core |
+| ambient_shift: TIA input, 0 to 50 uA | at most 10 mV | 2.95 mV | ss_hot | extracted core |
+| ambient_mismatch: the same over 10 samples | at most 10 mV | 2.32 mV | tt | extracted core |
+| p1db: input 1-dB compression, sine on top of 50 uA | at least 40 uA pp | 41.58 uA pp | ss_hot | extracted core |
+| power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 3 mW | tt | extracted core |
+| tia_stability: TIA loop phase margin | at least 45 deg | 88.81 deg | ff_cold, 0 uA | extracted core |
+| dcloop_stability: DC loop phase margin | at least 60 deg | 83.95 deg | ff_hot, 50 uA | extracted core |
+| startup: 1 us and 10 ms ramps, test_en low and high, rate_sel 00 and 11 | at most 20 us | 14.99 us | ss_cold, 50 uA | extracted core |
 | testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL in Icarus (`signoff sim ... logic_reset --corner tt`) |
 | logic_bench: failures of the sweep around the model | 0 | 0 | tt | RTL in Icarus, model from block runs (extracted core) |
 | logic_routing: routing violations, OpenROAD flow | 0 | 0 | | routed layout, section 4 |
-| logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.142 ns | slow | routed layout, section 4 |
-| logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.150 ns | fast | routed layout, section 4 |
-| model_agreement: model against transistors, top-code bandwidth | at most 10% | 3.36% | ff_hot | model from block runs (extracted core) |
-| sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 3.19 uA pp, missed | ff_hot | model from block runs (extracted core) |
+| logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.142 ns | tt | routed layout, section 4 |
+| logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.15 ns | tt | routed layout, section 4 |
+| model_agreement: model against transistors, top-code bandwidth | at most 10% | 3.48 | ff_hot | model from block runs (extracted core) |
+| sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 2.76 uA pp, missed | ff_hot | model from block runs (extracted core) |
 
 The drawn core is also signed off alone by `signoff run
 signoff/winlux_core.toml`: zero DRC errors in the kit's KLayout deck and
@@ -110,23 +107,23 @@ The same run judges the project's own rows from the design review
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | prbs_low_rate: bit errors at 25 Mb/s | 0 | 0 | all five | extracted core |
-| low_rate_eye: s2d eye at 25 Mb/s | at least 60 mV | 81.6 mV | ff_cold | extracted core |
-| sampling_window: error-free window at 200 Mb/s | at least 0.5 UI | 0.96 UI | tt, ff_cold, ff_hot | extracted core |
-| tia_damping: Q of the TIA pole pair | at most 0.5 | 0.444 | ff_cold | extracted core |
-| s2d_linear: s2d input range within 1 dB | at least 0.45 V pp | 0.684 V pp | ff_cold | schematic (block run) |
-| sink_standing: DC-loop sink current at zero ambient | at least 2 uA | 8.56 uA | ss_cold | extracted core |
-| sink_mismatch: the same over 10 samples | at least 2 uA | 8.38 uA | tt | extracted core |
-| sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 3.28 uA | ss_cold | extracted core |
-| ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 5.01 mV | ss_cold | extracted core |
+| low_rate_eye: s2d eye at 25 Mb/s | at least 60 mV | 72.93 mV | ff_cold | extracted core |
+| sampling_window: error-free window at 200 Mb/s | at least 0.5 UI | 0.93 UI | ff_hot | extracted core |
+| tia_damping: Q of the TIA pole pair | at most 0.5 | 0.456 | ff_cold | extracted core |
+| s2d_linear: s2d input range within 1 dB | at least 0.45 V pp | 0.617 V pp | ff_cold | schematic (block run) |
+| sink_standing: DC-loop sink current at zero ambient | at least 2 uA | 16.54 uA | ss_hot | extracted core |
+| sink_mismatch: the same over 10 samples | at least 2 uA | 17.71 uA | tt | extracted core |
+| sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 14.8 uA | ss_cold, 3sigma of 40 samples | extracted core |
+| ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 2.7 mV | ss_cold, 3sigma of 40 samples | extracted core |
 | test_current: test-current amplitude | at most 20 uA | 14.07 uA | ff_cold | schematic |
-| test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 14.79 uA | ff_cold | schematic |
-| test_current_crossed: passives high and low, 1.62 and 1.98 V, on each corner's devices | at most 20 uA | 18.31 uA | ss_cold, low passives, 1.98 V | schematic |
-| test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 20 uA | 19.39 uA | ss_cold | schematic |
-| psrr: input current per mV of vdda or vddd ripple, 1 to 300 MHz | at most 0.1 uA | 0.054 uA | ff_hot | extracted core |
-| array_unit: capacitance per 50 fF of code | 40 to 60 fF | 40.8 fF | ff_hot | extracted core |
-| array_rise: smallest capacitance step between codes | at least 0 | 38.8 fF | ff_hot | extracted core |
-| model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 7.34 uA pp | ff_hot | model from block runs (extracted core) |
-| headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | 52.5 mV | ss_hot, 0 uA | schematic (both channels, leaf blocks) |
+| test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 14.93 uA | ff_cold, 3sigma of 40 samples | schematic |
+| test_current_crossed: passives high and low, 1.62 and 1.98 V, on each corner's devices | at most 20 uA | 18.31 uA | ss_cold | schematic |
+| test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 20 uA | 19.13 uA | ss_cold, 3sigma of 40 samples | schematic |
+| psrr: input current per mV of vdda or vddd ripple, 1 to 300 MHz | at most 0.1 uA | 0.0549 uA | ff_hot, 0 uA | extracted core |
+| array_unit: capacitance per 50 fF of code | 40 to 60 fF | 40.83 fF | ff_hot | extracted core |
+| array_rise: smallest capacitance step between codes | at least 0 | 38.58 fF | ff_hot | extracted core |
+| model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 6.86 uA pp | ff_hot | model from block runs (extracted core) |
+| headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | 52.49 mV | ss_hot, 0 uA | schematic (both channels, leaf blocks) |
 | cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five | extracted core |
 | cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 124.3 mV | ff_cold | extracted core |
 | cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five | extracted core |
@@ -279,13 +276,12 @@ smallest s2d eye over the five corners (rows cid_*, and `make rates` for
 | 25 Mb/s | 11 | 120 mV (ff_cold) | 113 mV (ff_cold) | rows cid_low_rate_eye, pair_cid_low_rate_eye |
 
 At 200 Mb/s the ambient may ramp at 2 uA/us between 20 and 50 uA without a
-bit error on the first channel at every corner and on the pair at tt,
-ss_cold, ss_hot and ff_hot (rows ambient_ramp and pair_ambient_ramp; the
-pair's ff_cold record had not finished when this was written). A
+bit error on either channel at every corner (rows ambient_ramp and
+pair_ambient_ramp). A
 full-scale step of 0 to 50 uA in 1 us, and back, still costs bits while
 the loop catches up. The time from the end of the edge to the last error
 is at most 0.41 us on the first channel over the five corners and at most
-3.23 us on the pair over the same four (figure recovery_us of the same
+3.23 us on the pair over the five corners (figure recovery_us of the same
 benches, printed without a limit).
 
 ## 3 Layout
@@ -562,29 +558,28 @@ pair's noise is referred to the whole photocurrent on pdp, of which only
 the fast part reaches the s2d.
 
 The table below gives the pair's rows, all project rows of
-signoff/winlux.toml, from the whole run on commit c8c464b except the rows
-of the rate settings and pair_startup, which give the run on 4055d39
-(section 1). Every cell of the pair is simulated from its schematic.
+signoff/winlux.toml, from the whole run of section 1 (commit 4055d39).
+Every cell of the pair is simulated from its schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | pair_prbs_typical: bit errors, 20 uA pp on pdp, 200 Mb/s, code 4, 50 uA on pdp and pdn | 0 | 0 | tt |
 | pair_prbs_corners: the same, and with 0 uA on pdn | 0 | 0 | all five |
 | pair_prbs_mismatch: the same over 10 samples, both pdn ambients | 0 | 0 | tt |
-| pair_ambient_shift: each input, 0 to 50 uA on it | at most 10 mV | 5.20 mV | ss_hot |
-| pair_ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 5.78 mV | ss_cold |
-| pair_sink_standing: smaller sink current at zero ambient | at least 2 uA | 9.41 uA | ss_cold |
-| pair_sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 2.99 uA | ss_cold |
-| pair_noise: code 7, to 375 MHz, over the transimpedance from the whole photocurrent on pdp | at most 120 nA | 101.7 nA | ff_hot, 50 uA |
-| pair_test_current: steered current, 40 samples, mean plus three sigma | at most 7 uA | 5.00 uA | ff_cold |
-| pair_test_current_crossed: passives and supply crossed against the devices | at most 7 uA | 6.13 uA | ss_cold, low passives, 1.98 V |
-| pair_test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 7 uA | 6.42 uA | ss_cold |
+| pair_ambient_shift: each input, 0 to 50 uA on it | at most 10 mV | 2.8 mV | ss_hot |
+| pair_ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 2.49 mV | ss_cold, 3sigma of 40 samples |
+| pair_sink_standing: smaller sink current at zero ambient | at least 2 uA | 12.4 uA | ss_hot |
+| pair_sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 11.88 uA | ss_cold, 3sigma of 40 samples |
+| pair_noise: code 7, to 375 MHz, over the transimpedance from the whole photocurrent on pdp | at most 120 nA | 109.5 nA | ff_hot, 50 uA |
+| pair_test_current: steered current, 40 samples, mean plus three sigma | at most 7 uA | 5.06 uA | ff_cold, 3sigma of 40 samples |
+| pair_test_current_crossed: passives and supply crossed against the devices | at most 7 uA | 6.13 uA | ss_cold |
+| pair_test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 7 uA | 6.42 uA | ss_cold, 3sigma of 40 samples |
 | pair_testmode: test-mode errors at code 4, channel high, logic in d_cosim | 0 | 0 | tt |
-| pair_power: supply power, receiving at 200 Mb/s | at most 6 mW | 5.14 mW | tt |
-| pair_input_match: difference of the pdp and pdn input capacitances | at most 5% | 0.021% | ss_cold |
-| pair_tia_stability: TIA loop phase margin | at least 45 deg | 95.6 deg | ff_cold, 0 uA |
-| pair_dcloop_stability: DC loop phase margin | at least 60 deg | 89.5 deg | ff_hot, 50 uA |
-| pair_startup: 1 us and 10 ms ramps, test_en low, rate_sel 00 and 11 | at most 20 us | 15.8 us | ss_cold, 50 uA |
+| pair_power: supply power, receiving at 200 Mb/s | at most 6 mW | 5.03 mW | tt |
+| pair_input_match: difference of the pdp and pdn input capacitances | at most 5% | 0.0019 | ss_cold |
+| pair_tia_stability: TIA loop phase margin | at least 45 deg | 96.7 deg | ff_cold, 0 uA |
+| pair_dcloop_stability: DC loop phase margin | at least 60 deg | 83.47 deg | ff_hot, 50 uA |
+| pair_startup: 1 us and 10 ms ramps, test_en low, rate_sel 00 and 11 | at most 20 us | 15.82 us | ss_cold, 50 uA |
 | pair_cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five |
 | pair_cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 117.8 mV | ff_cold |
 | pair_cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five |
