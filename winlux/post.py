@@ -45,7 +45,7 @@ def run_file(name):
     return os.path.join(environment("SIGNOFF_DIR"), name)
 
 
-def read_table(path, columns):
+def split_lines(path):
     name = os.path.basename(path)
     if not os.path.isfile(path):
         raise MeasureError(f"{name} is missing")
@@ -53,6 +53,11 @@ def read_table(path, columns):
         lines = [line.split() for line in stream if line.strip()]
     if not lines:
         raise MeasureError(f"{name} is empty")
+    return name, lines
+
+
+def read_table(path, columns):
+    name, lines = split_lines(path)
 
     header, rows = lines[0], lines[1:]
     if len(header) != columns:
@@ -295,13 +300,7 @@ def s2d_gain(arguments):
 
 
 def named_values(path, columns):
-    name = os.path.basename(path)
-    if not os.path.isfile(path):
-        raise MeasureError(f"{name} is missing")
-    with open(path) as stream:
-        rows = [line.split() for line in stream if line.strip()]
-    if not rows:
-        raise MeasureError(f"{name} is empty")
+    name, rows = split_lines(path)
     for number, row in enumerate(rows, start=1):
         if len(row) != columns:
             raise MeasureError(f"{name} line {number} has {len(row)} words, {columns} expected")
