@@ -4,7 +4,7 @@
 * The capacitors named cw* are estimated wire loads, not devices. The test
 * current is dumped to vss while tx_bit is low.
 
-.subckt winlux_analog vdda vddd vss pd code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit
+.subckt winlux_analog vdda vddd vss pd enable code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit
 + rx_data
 
 * ---------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 * TIA and DC loop, and both degenerated stages take the same code bits. The
 * capacitors named cw* are estimated wire loads, not devices.
 
-.subckt winlux_pair vdda vddd vss pdp pdn code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit
+.subckt winlux_pair vdda vddd vss pdp pdn enable code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit
 + rx_data
 
 * ---------------------------------------------------------------------------
