@@ -52,11 +52,11 @@ rrs0   rs0   rsel0 1k
 rrs1   rs1   rsel1 1k
 
 * Power-down pin through driver resistance, high (on) unless the bench sets it
-.param enable = 1
-ven    ens   0     {vddd * enable}
-ren    ens   en    1k
+.param powered = 1
+vpwr   pwrs  0     {vddd * powered}
+rpwr   pwrs  pwr   1k
 
-xdut   vdda  vddd  0     pd    en    code0 code1 code2 rsel0 rsel1 ten txb rx  winlux_analog
+xdut   vdda  vddd  0     pd    pwr    code0 code1 code2 rsel0 rsel1 ten txb rx  winlux_analog
 crx    rx    0     20f
 
 .control

@@ -63,11 +63,11 @@ xtest  vdda  vddd  0     pd    0     ten   txb   ib_test             winlux_test
 * Photodiode pair
 * ---------------------------------------------------------------------------
 * Power-down pin through driver resistance, high (on) unless the bench sets it
-.param enable = 1
-ven    ens   0     {vddd * enable}
-ren    ens   en    1k
+.param powered = 1
+vpwr   pwrs  0     {vddd * powered}
+rpwr   pwrs  pwr   1k
 
-xpair  vdda  vddd  0     pdp   pdn   en    code0 code1 code2 0 0 ten txb rxp winlux_pair
+xpair  vdda  vddd  0     pdp   pdn   pwr    code0 code1 code2 0 0 ten txb rxp winlux_pair
 
 .control
 op
