@@ -44,12 +44,12 @@ rk2    k2    code2 1k
 * ---------------------------------------------------------------------------
 * Core with its receiver loads
 * ---------------------------------------------------------------------------
-xfe    vdda  0     vfe                                             winlux_fesupply
+xfe    vdda  0     vfe 0                                           winlux_fesupply
 xcore  vdda  vfe   0     pd    tiaout tiaout outp outn code0 code1 code2
 +      ib_tia ib_degen ib_s2d 0 0 0                            winlux_core
-xloop  vdda  0     pd    pd    ib_dcloop vdda vdda vdda 0              winlux_dcloop
+xloop  vdda  0     pd    pd    ib_dcloop vdda vdda vdda 0 vdda 0 0     winlux_dcloop
 xtest  vdda  vddd  0     pd    0     0     0     ib_test               winlux_testsrc
-xlim   vdda  vddd  0     outp  outn  rx    ib_lim                      winlux_limiter
+xlim   vdda  vddd  0     outp  outn  rx    ib_lim 0                    winlux_limiter
 crx    rx    0     20f
 
 .control

@@ -41,24 +41,24 @@ rtx    tx    txb   1k
 * Bias and supplies
 * ---------------------------------------------------------------------------
 xbias  vdda  0     ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim
-+      ib_testref cm ib_rate                                         winlux_pairbias
++      ib_testref cm ib_rate vdda 0                                  winlux_pairbias
 * rate_sel pins, 00 (200 Mb/s) unless the bench sets rate0 and rate1
 .param rate0 = 0
 .param rate1 = 0
 vrs0   rsel0 0     {vddd * rate0}
 vrs1   rsel1 0     {vddd * rate1}
-xrate  vdda  0     rsel0 rsel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start   winlux_rate
+xrate  vdda  0     rsel0 rsel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start vdda winlux_rate
 xtref  vdda  0     ib_testref ib_test                               winlux_testref
-xfep1  vdda  0     vfep                                              winlux_fesupply
-xfep2  vdda  0     vfep                                              winlux_fesupply
-xfen1  vdda  0     vfen                                              winlux_fesupply
-xfen2  vdda  0     vfen                                              winlux_fesupply
+xfep1  vdda  0     vfep 0                                            winlux_fesupply
+xfep2  vdda  0     vfep 0                                            winlux_fesupply
+xfen1  vdda  0     vfen 0                                            winlux_fesupply
+xfen2  vdda  0     vfen 0                                            winlux_fesupply
 
 * ---------------------------------------------------------------------------
 * Lit path with its probes
 * ---------------------------------------------------------------------------
 xtiap  vfep  0     pdp   tiap  fbp   ib_tiap                         winlux_pairtia
-xloopp vdda  0     sensep pdp  ib_loopp fast1 fast2 fast3 start       winlux_pairloop
+xloopp vdda  0     sensep pdp  ib_loopp fast1 fast2 fast3 start vdda 0 0 winlux_pairloop
 xdgp   vdda  0     tiap  dgp   code0 code1 code2 ib_degenp slow1 slow2 slow3 winlux_degen
 
 vptiap tiap  fbp    dc 0 ac 0
@@ -70,7 +70,7 @@ iplpp  0     pdp    dc 0 ac 0
 * Masked path with its probes
 * ---------------------------------------------------------------------------
 xtian  vfen  0     pdn   tian  fbn   ib_tian                         winlux_pairtia
-xloopn vdda  0     sensen pdn  ib_loopn fast1 fast2 fast3 start       winlux_pairloop
+xloopn vdda  0     sensen pdn  ib_loopn fast1 fast2 fast3 start vdda 0 0 winlux_pairloop
 xdgn   vdda  0     tian  dgn   code0 code1 code2 ib_degenn slow1 slow2 slow3 winlux_degen
 
 vptian tian  fbn    dc 0 ac 0
@@ -83,7 +83,7 @@ iplpn  0     pdn    dc 0 ac 0
 * ---------------------------------------------------------------------------
 xac    vdda  0     dgp   dgn   s2dinp s2dinn cm slow1 slow2 slow3    winlux_pairac
 xs2d   vdda  0     s2dinp s2dinn s2dp s2dn ib_s2d                    winlux_s2d
-xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim                    winlux_limiter
+xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim 0                  winlux_limiter
 xtest  vdda  vddd  0     pdp   pdn   ten   txb   ib_test             winlux_pairsrc
 crx    rx    0     20f
 

@@ -37,20 +37,20 @@ rtx    tx    txb   1k
 * ---------------------------------------------------------------------------
 * Receiver with both probes
 * ---------------------------------------------------------------------------
-xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate winlux_bias
+xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate vdda 0 winlux_bias
 * rate_sel pins, 00 (200 Mb/s) unless the bench sets rate0 and rate1
 .param rate0 = 0
 .param rate1 = 0
 vrs0   rsel0 0     {vddd * rate0}
 vrs1   rsel1 0     {vddd * rate1}
-xrate  vdda  0     rsel0 rsel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start   winlux_rate
+xrate  vdda  0     rsel0 rsel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start vdda winlux_rate
 xtref  vdda  0     ib_testref ib_test                                 winlux_testref
-xfe    vdda  0     vfe                                             winlux_fesupply
+xfe    vdda  0     vfe 0                                           winlux_fesupply
 xcore  vdda  vfe   0     pd    fb    tiaout s2dp s2dn code0 code1 code2
 +      ib_tia ib_degen ib_s2d slow1 slow2 slow3                   winlux_core
-xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim                      winlux_limiter
+xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim 0                    winlux_limiter
 xtest  vdda  vddd  0     pd    0     ten   txb   ib_test               winlux_testsrc
-xloop  vdda  0     sense pd    ib_dcloop fast1 fast2 fast3 start       winlux_dcloop
+xloop  vdda  0     sense pd    ib_dcloop fast1 fast2 fast3 start vdda 0 0 winlux_dcloop
 crx    rx    0     20f
 
 vptia  tiaout fb   dc 0 ac 1

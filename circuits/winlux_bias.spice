@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * winlux_bias.spice    constant-gm bias for every analog block
 * ---------------------------------------------------------------------------
-.subckt winlux_bias vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate
+.subckt winlux_bias vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate on off
 
 * ---------------------------------------------------------------------------
 * constant-gm core
@@ -27,8 +27,15 @@ xmn3b ib_testref n1  vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2 ad=1.16 as=
 * supply ramp rate and carries no current once the core runs. Its source on
 * vss gives it the full supply as gate drive, because a kick into n1 sits
 * on the n1 diode and passes under 1 uA at ss_cold.
-xms1  kick1   vss    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak pull-up, under 1 uA
+xms1  kick1   off    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak pull-up, under 1 uA, off in power-down
 xms2  kick1   n1     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ senses core current
 xms3  p1      kick1  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ kick, 30 to 66 uA peak
+
+* power-down
+* The core is forced to its zero-current state from both sides, and the
+* kick is held off, because a forced-off core would turn it fully on.
+xmd1  p1      on     vdda  vdda sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ p1 to vdda
+xmd2  n1      off    vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ n1 to vss
+xmd3  kick1   off    vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ kick gate to vss
 
 .ends winlux_bias

@@ -8,7 +8,7 @@
 * from a weak-inversion beta multiplier, so the pair's gm is set by xrb and
 * does not follow temperature or the bias spread.
 
-.subckt winlux_dcloop vdda vss sense sink ib fast1 fast2 fast3 start
+.subckt winlux_dcloop vdda vss sense sink ib fast1 fast2 fast3 start on off clamp
 
 * ---------------------------------------------------------------------------
 * Replica load bias
@@ -63,7 +63,7 @@ xms4   tail  fast3 t4    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as
 * Reference: half-scale replica of the TIA core
 * ---------------------------------------------------------------------------
 xmrl   vref  pbias vdda  vdda  sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ load source, 4 x 10 uA
-xrrl   vdda  vref  vss         sky130_fd_pr__res_high_po w=1 l=17.28                                       $ RL 6 kohm
+xrrl   vrl   vref  vss         sky130_fd_pr__res_high_po w=1 l=17.28                                       $ RL 6 kohm
 xmrca  vref  vref  vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ half of the TIA core, in its 2 um fingers
 xmrcb  vref  vref  vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmrcc  vref  vref  vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -107,5 +107,20 @@ xmcl   cld   ptop  int   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as
 * ---------------------------------------------------------------------------
 xmsk   sink  int   rs    vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8   pd=40.58 ps=40.58  $ lvt, OTA headroom at 1.62 V and 50 uA
 xrsk   rs    vss   vss         sky130_fd_pr__res_high_po w=1 l=23.41                                       $ RS 8 kohm, flat transconductance
+
+* ---------------------------------------------------------------------------
+* Power-down
+* ---------------------------------------------------------------------------
+* The constant-gm core is forced off from both sides and its kick held off.
+* The replica biases itself through RL, so it has a header. clamp rises only
+* once the headers are open: it then takes the ambient from the input in
+* place of the sink and empties the integrator, so a wake starts from the
+* preset as after a supply ramp.
+xmh    vrl   off   vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ replica header, under 1 mV
+xmd1   pb    on    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ pb to vdda
+xmd2   nb    off   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ nb to vss
+xmd3   kick  on    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ kick held off
+xmd4   int   clamp vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ integrator emptied
+xmcp   sink  clamp vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ input clamp, 50 uA at under 0.1 V
 
 .ends winlux_dcloop

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * winlux_limiter.spice    limiting amplifier with hysteresis to rx_data
 * ---------------------------------------------------------------------------
-.subckt winlux_limiter vdda vddd vss inp inm out ib
+.subckt winlux_limiter vdda vddd vss inp inm out ib off
 
 * ---------------------------------------------------------------------------
 * bias
@@ -62,6 +62,7 @@ xm4b1 se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=0.5
 xm4b2 se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xp4a  dm      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
 xp4b  se      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
+xmpd  se      off    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ power-down, rx_data low
 
 * ---------------------------------------------------------------------------
 * output stage on vddd

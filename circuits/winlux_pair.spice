@@ -12,23 +12,25 @@
 * Bias and supplies
 * ---------------------------------------------------------------------------
 xbias  vdda  vss   ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim
-+      ib_testref cm ib_rate                                         winlux_pairbias
-xrate  vdda  vss   rate_sel0 rate_sel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start
++      ib_testref cm ib_rate on off                                  winlux_pairbias
+xpwr   vdda  vss   enable on    off   clamp                         winlux_power
+xrate  vdda  vss   rate_sel0 rate_sel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start on
 +                                                                   winlux_rate
 xtref  vdda  vss   ib_testref ib_test                               winlux_testref
 
 * Each TIA has its own supply filter of two cells in parallel (25 ohm,
 * 40 pF), as the pair's cores draw twice the first channel's current.
-xfep1  vdda  vss   vfep                                              winlux_fesupply
-xfep2  vdda  vss   vfep                                              winlux_fesupply
-xfen1  vdda  vss   vfen                                              winlux_fesupply
-xfen2  vdda  vss   vfen                                              winlux_fesupply
+xfep1  vdda  vss   vfep  off                                        winlux_fesupply
+xfep2  vdda  vss   vfep  off                                        winlux_fesupply
+xfen1  vdda  vss   vfen  off                                        winlux_fesupply
+xfen2  vdda  vss   vfen  off                                        winlux_fesupply
 
 * ---------------------------------------------------------------------------
 * Lit path
 * ---------------------------------------------------------------------------
 xtiap  vfep  vss   pdp   tiap  tiap  ib_tiap                         winlux_pairtia
-xloopp vdda  vss   pdp   pdp   ib_loopp fast1 fast2 fast3 start      winlux_pairloop
+xloopp vdda  vss   pdp   pdp   ib_loopp fast1 fast2 fast3 start on off clamp
++                                                                   winlux_pairloop
 xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp slow1 slow2 slow3
 +                                                                   winlux_degen
 
@@ -36,7 +38,8 @@ xdgp   vdda  vss   tiap  dgp   code_sel0 code_sel1 code_sel2 ib_degenp slow1 slo
 * Masked path
 * ---------------------------------------------------------------------------
 xtian  vfen  vss   pdn   tian  tian  ib_tian                         winlux_pairtia
-xloopn vdda  vss   pdn   pdn   ib_loopn fast1 fast2 fast3 start      winlux_pairloop
+xloopn vdda  vss   pdn   pdn   ib_loopn fast1 fast2 fast3 start on off clamp
++                                                                   winlux_pairloop
 xdgn   vdda  vss   tian  dgn   code_sel0 code_sel1 code_sel2 ib_degenn slow1 slow2 slow3
 +                                                                   winlux_degen
 
@@ -45,7 +48,7 @@ xdgn   vdda  vss   tian  dgn   code_sel0 code_sel1 code_sel2 ib_degenn slow1 slo
 * ---------------------------------------------------------------------------
 xac    vdda  vss   dgp   dgn   s2dinp s2dinn cm slow1 slow2 slow3    winlux_pairac
 xs2d   vdda  vss   s2dinp s2dinn s2dp s2dn ib_s2d                    winlux_s2d
-xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim                  winlux_limiter
+xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim off              winlux_limiter
 xtest  vdda  vddd  vss   pdp   pdn   test_en tx_bit ib_test          winlux_pairsrc
 
 * ---------------------------------------------------------------------------

@@ -11,7 +11,7 @@
 *   10          50 Mb/s     1     0     0
 *   11          25 Mb/s     0     0     0
 
-.subckt winlux_rate vdda vss rate_sel0 rate_sel1 ib fast1 fast2 fast3 slow1 slow2 slow3 start
+.subckt winlux_rate vdda vss rate_sel0 rate_sel1 ib fast1 fast2 fast3 slow1 slow2 slow3 start on
 
 * ---------------------------------------------------------------------------
 * Start-up timer
@@ -24,6 +24,7 @@ xmt2   t1    ib    t2    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=6    ad=0.12  as
 xmt3   t2    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=6    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xct    tmr   vdda              sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                    $ 1 pF, about 8.5 us at tt
 xmfb   tmr   done  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ latch once tripped
+xmrs   tmr   on    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ rearmed in power-down, so a wake starts like a ramp
 
 * threshold inverter, long devices for a slow input
 xmdp   done  tmr   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42

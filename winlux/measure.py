@@ -456,6 +456,17 @@ def settle_time(time, supply, signals, tolerances):
     return worst
 
 
+# Heights of a node above its rail and below ground, each zero when the node
+# stays inside
+def rail_excursion(time, rail, node):
+    time, rail, node = checked_scale(time, rail, node)
+    if not np.all(rail > 0):
+        raise MeasureError("rail falls to or below zero")
+    above = max(0.0, float(np.max(node - rail)))
+    below = max(0.0, float(-np.min(node)))
+    return above, below
+
+
 # A record that ends while a reference is still dead reads as settled, so the
 # records of every ramp must end in one state.
 def same_final_state(records, tolerances):

@@ -26,7 +26,7 @@ HYSTERESIS_SPAN = 20e-3
 
 CELLS = ["winlux_core", "winlux_limiter", "winlux_bias", "winlux_testref",
          "winlux_fesupply", "winlux_dcloop", "winlux_testsrc",
-         "winlux_rate"]
+         "winlux_rate", "winlux_power"]
 
 # Probed nets, as the whole receiver names them
 NODES = {"tia": "v(xdut.tiaout)",
@@ -123,8 +123,8 @@ def hysteresis_deck(header, netlist, vdd, vddd, common):
         f"vcm    cm    0     {common:.6g}",
         "vdiff  dp    cm    0",
         "ediff  dm    cm    dp    cm   -1",
-        "xbias  vdda  0     nc1   nc2   nc3   nc4   ib    nc5   nc6   winlux_bias",
-        "xlim   vdda  vddd  0     dp    dm    out   ib          winlux_limiter",
+        "xbias  vdda  0     nc1   nc2   nc3   nc4   ib    nc5   nc6   vdda  0     winlux_bias",
+        "xlim   vdda  vddd  0     dp    dm    out   ib    0     winlux_limiter",
         "clim   out   0     20f",
         "",
         ".control",

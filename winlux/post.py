@@ -255,20 +255,20 @@ def stability(arguments):
     return figures
 
 
-def startup(arguments):
+def settle_records(prefix, arguments):
     try:
         tolerances = [float(word) for word in arguments]
     except ValueError:
-        raise MeasureError("startup tolerances must be numbers in volts") from None
+        raise MeasureError(f"{prefix} tolerances must be numbers in volts") from None
     if not tolerances:
-        raise MeasureError("startup needs one tolerance in volts per monitored column")
-    paths = sorted(glob.glob(run_file("startup_*.txt")))
+        raise MeasureError(f"{prefix} needs one tolerance in volts per monitored column")
+    paths = sorted(glob.glob(run_file(f"{prefix}_*.txt")))
     if not paths:
-        raise MeasureError("no startup_*.txt file")
+        raise MeasureError(f"no {prefix}_*.txt file")
 
     figures, records = [], []
     for path in paths:
-        tag = os.path.basename(path)[len("startup_"):-len(".txt")]
+        tag = os.path.basename(path)[len(prefix) + 1:-len(".txt")]
         if not re.fullmatch(r"[a-z0-9_]+", tag):
             raise MeasureError(f"{os.path.basename(path)} does not make a figure name")
         time, supply_wave, *signals = read_table(path, 2 + len(tolerances)).T
@@ -277,6 +277,23 @@ def startup(arguments):
         records.append(signals)
     measure.same_final_state(records, tolerances)
     figures.append(("settle_us", max(value for _, value in figures)))
+    return figures
+
+
+def startup(arguments):
+    return settle_records("startup", arguments)
+
+
+# Wake-up is timed from the enable pin as start-up is from the supply, and
+# pd is held against vdda in every record.
+def powerdown(arguments):
+    figures = settle_records("wake", arguments)
+    paths = sorted(glob.glob(run_file("rails_*.txt")))
+    if len(paths) < 2:
+        raise MeasureError("powerdown needs the entry and wake records of pd, rails_*.txt")
+    heights = [measure.rail_excursion(*read_table(path, 3).T) for path in paths]
+    figures.append(("above_mv", max(above for above, _ in heights) * 1e3))
+    figures.append(("below_mv", max(below for _, below in heights) * 1e3))
     return figures
 
 
@@ -348,7 +365,8 @@ def headroom(arguments):
 BENCHES = {"chain": chain, "cid": cid, "ambient_ramp": ambient_ramp,
            "core_ac": core_ac, "core_noise": core_noise, "p1db": p1db,
            "psrr": psrr, "stability": stability, "startup": startup, "testmode": testmode,
-           "tia_poles": tia_poles, "s2d_gain": s2d_gain, "headroom": headroom}
+           "tia_poles": tia_poles, "s2d_gain": s2d_gain, "headroom": headroom,
+           "powerdown": powerdown}
 
 
 # ---------------------------------------------------------------------------
@@ -365,7 +383,7 @@ def formatted(value):
 def main(argv):
     if len(argv) < 1 or argv[0] not in BENCHES:
         raise MeasureError(f"usage: python3 -m winlux.post {{{'|'.join(BENCHES)}}} [arguments]")
-    if argv[0] not in ("startup", "chain", "cid", "stability") and len(argv) > 1:
+    if argv[0] not in ("startup", "powerdown", "chain", "cid", "stability") and len(argv) > 1:
         raise MeasureError(f"{argv[0]} takes no arguments")
     figures = BENCHES[argv[0]](argv[1:])
     lines = [f"{name} = {formatted(value)}" for name, value in figures]

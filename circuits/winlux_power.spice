@@ -1,0 +1,33 @@
+* ---------------------------------------------------------------------------
+* winlux_power.spice    Power-down control on vdda
+* ---------------------------------------------------------------------------
+* off drives the PMOS headers and the bias pull-downs, on the pull-ups. clamp
+* closes the input clamps only after off has risen and on has fallen, so a
+* clamp never holds pd against a powered TIA, and it opens at once when
+* enable rises.
+
+.subckt winlux_power vdda vss enable on off clamp
+
+* ---------------------------------------------------------------------------
+* off = not enable, drives every header gate
+* ---------------------------------------------------------------------------
+xmop1 off     enable vdda  vdda sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ header gates, about 2 pF
+xmop2 off     enable vdda  vdda sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmon1 off     enable vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon2 off     enable vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------------------
+* on = not off
+* ---------------------------------------------------------------------------
+xmnp  on      off    vdda  vdda sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ pull-up gates only
+xmnn  on      off    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------------------
+* clamp = nor(enable, on)
+* ---------------------------------------------------------------------------
+xmcp1 pc      enable vdda  vdda sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ series pull-up
+xmcp2 clamp   on     pc    vdda sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn1 clamp   enable vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ opens the clamps first
+xmcn2 clamp   on     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends winlux_power
