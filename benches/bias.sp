@@ -21,7 +21,7 @@ rbit   bit   tbit  1k
 * Bias with its outputs held, test source
 * ---------------------------------------------------------------------------
 xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate vdda 0 winlux_bias
-xtref  vdda  0     ib_testref ib_test                                 winlux_testref
+xtref  vdda  0     ib_testref ib_test vdda 0                          winlux_testref
 xtest  vdda  vddd  0     out   0     ten   tbit  ib_test               winlux_testsrc
 vtia   ib_tia    0 0.70
 vloop  ib_dcloop 0 0.70

@@ -49,7 +49,7 @@ xcore  vdda  vfe   0     pd    tiaout tiaout outp outn code0 code1 code2
 +      ib_tia ib_degen ib_s2d 0 0 0                            winlux_core
 xloop  vdda  0     pd    pd    ib_dcloop vdda vdda vdda 0 vdda 0 0     winlux_dcloop
 xtest  vdda  vddd  0     pd    0     0     0     ib_test               winlux_testsrc
-xlim   vdda  vddd  0     outp  outn  rx    ib_lim 0                    winlux_limiter
+xlim   vdda  vddd  0     outp  outn  rx    ib_lim vdda                 winlux_limiter
 crx    rx    0     20f
 
 .control

@@ -49,14 +49,14 @@ vtx    txb   0     0
 * ---------------------------------------------------------------------------
 xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate vdda 0 winlux_bias
 xrate  vdda  0     0     0     ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start vdda winlux_rate
-xtref  vdda  0     ib_testref ib_test                               winlux_testref
+xtref  vdda  0     ib_testref ib_test vdda 0                        winlux_testref
 xfe    vdda  0     vfe 0                                             winlux_fesupply
 xtia   vfe   0     pd    tiaout tiaout ib_tia                        winlux_tia
 xdegen vdda  0     tiaout dgout code0 code1 code2 ib_degen slow1 slow2 slow3 winlux_degen
 xlpf   vdda  0     dgout dgavg slow1 slow2 slow3                     winlux_lpf
 xs2d   vdda  0     dgout dgavg s2dp  s2dn  ib_s2d                    winlux_s2d
 xloop  vdda  0     pd    pd    ib_dcloop fast1 fast2 fast3 start vdda 0 0 winlux_dcloop
-xlim   vdda  vddd  0     s2dp  s2dp  rx    ib_lim 0                  winlux_limiter
+xlim   vdda  vddd  0     s2dp  s2dp  rx    ib_lim vdda               winlux_limiter
 xtest  vdda  vddd  0     pd    0     ten   txb   ib_test             winlux_testsrc
 
 * ---------------------------------------------------------------------------

@@ -24,7 +24,7 @@ rbit   bit   tbit  1k
 * ---------------------------------------------------------------------------
 xbias  vdda  0     ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn
 +      ib_s2d ib_lim ib_testref ib_cm ib_rate vdda 0                   winlux_pairbias
-xtref  vdda  0     ib_testref ib_test                                 winlux_testref
+xtref  vdda  0     ib_testref ib_test vdda 0                          winlux_testref
 xtest  vdda  vddd  0     outp  outn  ten   tbit  ib_test              winlux_pairsrc
 vtiap  ib_tiap   0 0.70
 vtian  ib_tian   0 0.70

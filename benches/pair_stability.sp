@@ -48,7 +48,7 @@ xbias  vdda  0     ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d 
 vrs0   rsel0 0     {vddd * rate0}
 vrs1   rsel1 0     {vddd * rate1}
 xrate  vdda  0     rsel0 rsel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start vdda winlux_rate
-xtref  vdda  0     ib_testref ib_test                               winlux_testref
+xtref  vdda  0     ib_testref ib_test vdda 0                        winlux_testref
 xfep1  vdda  0     vfep 0                                            winlux_fesupply
 xfep2  vdda  0     vfep 0                                            winlux_fesupply
 xfen1  vdda  0     vfen 0                                            winlux_fesupply
@@ -83,7 +83,7 @@ iplpn  0     pdn    dc 0 ac 0
 * ---------------------------------------------------------------------------
 xac    vdda  0     dgp   dgn   s2dinp s2dinn cm slow1 slow2 slow3    winlux_pairac
 xs2d   vdda  0     s2dinp s2dinn s2dp s2dn ib_s2d                    winlux_s2d
-xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim 0                  winlux_limiter
+xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim vdda               winlux_limiter
 xtest  vdda  vddd  0     pdp   pdn   ten   txb   ib_test             winlux_pairsrc
 crx    rx    0     20f
 

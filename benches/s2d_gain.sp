@@ -17,7 +17,7 @@ vk     k     0     0
 * Common mode from a biased degenerated stage
 * ---------------------------------------------------------------------------
 xbias1 vdda  0     ib_tia1 ib_dcloop1 ib_degen1 ib_s2d1 ib_lim1 ib_tref1 ib_rate1 vdda 0 winlux_bias
-xtref1 vdda  0     ib_tref1 ib_test1                                    winlux_testref
+xtref1 vdda  0     ib_tref1 ib_test1 vdda 0                             winlux_testref
 xdegen vdda  0     dgin  dgout k     k     k     ib_degen1 0    0    0    winlux_degen
 vdgin  dgin  0     0.9
 rl1    0     ib_tia1    60k
@@ -31,13 +31,13 @@ cwdg   dgout 0     10f
 * s2d under test, loaded by the limiter
 * ---------------------------------------------------------------------------
 xbias2 vdda  0     ib_tia2 ib_dcloop2 ib_degen2 ib_s2d ib_lim ib_tref2 ib_rate2 vdda 0 winlux_bias
-xtref2 vdda  0     ib_tref2 ib_test2                                    winlux_testref
+xtref2 vdda  0     ib_tref2 ib_test2 vdda 0                             winlux_testref
 binp   drvp  0     v = v(dgout) + v(diff) / 2
 binm   drvm  0     v = v(dgout) - v(diff) / 2
 rsp    drvp  inp   1.6k
 rsm    drvm  inm   1.6k
 xs2d   vdda  0     inp   inm   outp  outn  ib_s2d                     winlux_s2d
-xlim   vdda  vddd  0     outp  outn  rx    ib_lim 0                   winlux_limiter
+xlim   vdda  vddd  0     outp  outn  rx    ib_lim vdda                winlux_limiter
 crx    rx    0     20f
 rl6    0     ib_tia2    60k
 rl7    0     ib_dcloop2 60k

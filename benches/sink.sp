@@ -43,11 +43,11 @@ xbias  vdda  0     ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate vd
 vrs0   rsel0 0     {vddd * rate0}
 vrs1   rsel1 0     {vddd * rate1}
 xrate  vdda  0     rsel0 rsel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start vdda winlux_rate
-xtref  vdda  0     ib_testref ib_test                                 winlux_testref
+xtref  vdda  0     ib_testref ib_test vdda 0                          winlux_testref
 xfe    vdda  0     vfe 0                                           winlux_fesupply
 xcore  vdda  vfe   0     pd    tiaout tiaout s2dp s2dn code0 code1 code2
 +      ib_tia ib_degen ib_s2d slow1 slow2 slow3                   winlux_core
-xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim 0                    winlux_limiter
+xlim   vdda  vddd  0     s2dp  s2dn  rx    ib_lim vdda                 winlux_limiter
 xtest  vdda  vddd  0     pd    0     ten   txb   ib_test               winlux_testsrc
 xloop  vdda  0     pd    sink  ib_dcloop fast1 fast2 fast3 start vdda 0 0 winlux_dcloop
 vsink  pd    sink  0

@@ -15,13 +15,13 @@ xbias  vdda  vss   ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate on
 +                                                                   winlux_bias
 xrate  vdda  vss   rate_sel0 rate_sel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start on
 +                                                                   winlux_rate
-xtref  vdda  vss   ib_testref ib_test                               winlux_testref
+xtref  vdda  vss   ib_testref ib_test on off                        winlux_testref
 xfe    vdda  vss   vfe   off                                         winlux_fesupply
 xcore  vdda  vfe   vss   pd    tiaout tiaout s2dp s2dn code_sel0 code_sel1 code_sel2
 +      ib_tia ib_degen ib_s2d slow1 slow2 slow3                 winlux_core
 xloop  vdda  vss   pd    pd    ib_dcloop fast1 fast2 fast3 start on off clamp
 +                                                                   winlux_dcloop
-xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim off              winlux_limiter
+xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim on               winlux_limiter
 xtest  vdda  vddd  vss   pd    vss   test_en tx_bit ib_test          winlux_testsrc
 
 * ---------------------------------------------------------------------------

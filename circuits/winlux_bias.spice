@@ -38,4 +38,13 @@ xmd1  p1      on     vdda  vdda sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 
 xmd2  n1      off    vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ n1 to vss
 xmd3  kick1   off    vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ kick gate to vss
 
+* Every output is held at its rail, so no leakage reaches a mirror's gain.
+xmo1  ib_tia     off   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ outputs to vss
+xmo2  ib_dcloop  off   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmo3  ib_degen   off   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmo4  ib_s2d     off   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmo5  ib_lim     off   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmo6  ib_rate    off   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmot  ib_testref on    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sinks to vdda, l 0.25 for 0.1 pA off
+
 .ends winlux_bias

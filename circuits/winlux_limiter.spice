@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * winlux_limiter.spice    limiting amplifier with hysteresis to rx_data
 * ---------------------------------------------------------------------------
-.subckt winlux_limiter vdda vddd vss inp inm out ib off
+.subckt winlux_limiter vdda vddd vss inp inm out ib on
 
 * ---------------------------------------------------------------------------
 * bias
@@ -62,13 +62,18 @@ xm4b1 se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=0.5
 xm4b2 se      hm     tail4 vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xp4a  dm      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
 xp4b  se      dm     vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ mirror
-xmpd  se      off    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ power-down, rx_data low
+
 
 * ---------------------------------------------------------------------------
 * output stage on vddd
 * ---------------------------------------------------------------------------
-xo1p  ob      se     vddd  vddd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ first inverter
-xo1n  ob      se     vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ first inverter
-xo2p  out     ob     vddd  vddd sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ drives 30 fF
+* The first gate is a nand with on, so rx_data is held low in power-down
+* while se floats with the tails off. on swings to vdda, which equals vddd
+* at every corner of the benches.
+xo1p  ob      se     vddd  vddd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ nand pull-up
+xo1q  ob      on     vddd  vddd sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ power-down pull-up
+xo1n  ob      se     nob   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ stacked, twice the inverter's
+xo1m  nob     on     vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ stacked, twice the inverter's
+xo2p  out     ob     vddd  vddd sky130_fd_pr__pfet_01v8     w=8    l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ drives 30 fF, l 0.25 for 0.2 nA off at ff_hot
 xo2n  out     ob     vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ drives 30 fF
 .ends winlux_limiter

@@ -16,8 +16,7 @@ xbias  vdda  vss   ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d 
 xpwr   vdda  vss   enable on    off   clamp                         winlux_power
 xrate  vdda  vss   rate_sel0 rate_sel1 ib_rate fast1 fast2 fast3 slow1 slow2 slow3 start on
 +                                                                   winlux_rate
-xtref  vdda  vss   ib_testref ib_test                               winlux_testref
-
+xtref  vdda  vss   ib_testref ib_test on off                        winlux_testref
 * Each TIA has its own supply filter of two cells in parallel (25 ohm,
 * 40 pF), as the pair's cores draw twice the first channel's current.
 xfep1  vdda  vss   vfep  off                                        winlux_fesupply
@@ -48,7 +47,7 @@ xdgn   vdda  vss   tian  dgn   code_sel0 code_sel1 code_sel2 ib_degenn slow1 slo
 * ---------------------------------------------------------------------------
 xac    vdda  vss   dgp   dgn   s2dinp s2dinn cm slow1 slow2 slow3    winlux_pairac
 xs2d   vdda  vss   s2dinp s2dinn s2dp s2dn ib_s2d                    winlux_s2d
-xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim off              winlux_limiter
+xlim   vdda  vddd  vss   s2dp  s2dn  rx_data ib_lim on               winlux_limiter
 xtest  vdda  vddd  vss   pdp   pdn   test_en tx_bit ib_test          winlux_pairsrc
 
 * ---------------------------------------------------------------------------

@@ -7,8 +7,9 @@
 * mismatch averages. The array takes its drain current from the constant-gm
 * core through ib, because a load taken from tgate would close a positive
 * loop through xm3 and latch. The loop has no zero-current state once the core
-* runs, so it needs no start-up of its own.
-.subckt winlux_testref vdda vss ib out
+* runs, so it needs no start-up of its own. With the core off it keeps a
+* state of a few uA, so power-down forces it off.
+.subckt winlux_testref vdda vss ib out on off
 
 * ---------------------------------------------------------------------------
 * sense bias
@@ -54,5 +55,12 @@ xc1   vtest   tdrv   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                       
 xpo   tsink   tgate  vdda  vdda sky130_fd_pr__pfet_01v8_lvt w=24   l=8    ad=6.96 as=6.96 pd=48.58 ps=48.58      $ 3/4 of xpa, under 20 uA with the passives crossed
 xmnd  tsink   tsink  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58        $ diode
 xmno  out     tsink  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58        $ sinks from winlux_testsrc
+
+* ---------------------------------------------------------------------------
+* power-down
+* ---------------------------------------------------------------------------
+xmd1  tgate   on     vdda  vdda sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ loop diode off
+xmd2  tdrv    off    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ loop inverter off
+xmd3  ib      on     vdda  vdda sky130_fd_pr__pfet_01v8     w=1    l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ sense diode off
 
 .ends winlux_testref

@@ -124,7 +124,7 @@ def hysteresis_deck(header, netlist, vdd, vddd, common):
         "vdiff  dp    cm    0",
         "ediff  dm    cm    dp    cm   -1",
         "xbias  vdda  0     nc1   nc2   nc3   nc4   ib    nc5   nc6   vdda  0     winlux_bias",
-        "xlim   vdda  vddd  0     dp    dm    out   ib    0     winlux_limiter",
+        "xlim   vdda  vddd  0     dp    dm    out   ib    vdda        winlux_limiter",
         "clim   out   0     20f",
         "",
         ".control",
