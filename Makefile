@@ -50,7 +50,8 @@ stimulus:
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-chain: rtl
+chain: rtl gds
+	@echo "chain: the whole receiver on one PRBS7 period at tt, about one minute"
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
 flow:

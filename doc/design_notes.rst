@@ -564,3 +564,23 @@ records whose bits are decided at their centres over many microseconds
 500 ps or 1 ns steps. The ngspice timestep control still refines every
 edge, and the 1 ns step gave the same chain errors and an eye within
 0.1 mV of the 20 ps one.
+
+38 Power-down
+-------------
+The first power-down circuit drew 198 uA at tt with enable low. The
+limiter pulled se low against its own mirror, which the pulled-down node
+turned on through the lvt pair and the tail node (se at 0.90 V, 169 uA
+from vdda and 30 uA through the vddd inverters). The pull-down was
+replaced by a nand with on in the vddd stage, so rx_data is low while se
+floats. The test reference then held 4.6 uA: with the core off its loop
+has a second state (tgate 1.21 V, vtest 0.17 V), so tgate, tdrv and its
+sense diode are now forced off. That left 7.9 uA at ff_hot, nearly all
+of it the TIA header, 200 um of pfet_01v8 at l 0.15. That device leaks
+44 nA/um at ff_hot with 1.98 V across it, against 0.24 pA/um at l 0.25
+and 5.6 pA/um for pfet_01v8_hvt at l 0.15, whose on-resistance at ss_cold
+is 5.0 kohm um (4.1 for pfet_01v8 at l 0.15). The headers are now hvt, every
+PMOS that is off with the supply across it in power-down has l 0.25, and
+the bias outputs are held at their rails, because leakage from the bias
+mirrors reached the limiter's 15x tails (53 nA each). The first channel
+then draws 0.13 uA at ff_hot and the pair 0.10 uA (benches powerdown and
+pair_powerdown at ff_hot, schematic).
