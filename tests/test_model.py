@@ -62,17 +62,26 @@ def test_fit_refuses_too_few_points():
         model.fit(freq, np.ones(3, dtype=complex), 1, 2)
 
 
-def test_highpass_corner_of_a_known_coupling():
-    freq = np.logspace(3, 7, 200)
-    s = 2j * math.pi * freq
-    ratio = s / (s + 2 * math.pi * 80e3)
-    assert model.highpass_corner(freq, ratio) == pytest.approx(80e3, rel=1e-6)
+def test_corner_of_a_known_coupling():
+    assert model.corner_hz(80e3) == pytest.approx(80e3, rel=1e-3)
+    second = model.Transfer(np.array([0.0, 0.0, 1.0]), np.array([1.0, 2.0, 1.0]), 2 * math.pi * 50e3)
+    assert model.corner_hz(second) == pytest.approx(50e3 * 1.5538, rel=2e-3)
 
 
-def test_highpass_corner_needs_a_corner():
-    freq = np.logspace(3, 7, 200)
+def test_corner_needs_a_corner():
     with pytest.raises(MeasureError):
-        model.highpass_corner(freq, np.ones(200, dtype=complex))
+        model.corner_hz(model.unity())
+
+
+def test_whole_band_fit_holds_a_coupling_below_the_poles():
+    freq = np.logspace(3, 9.7, 280)
+    s = 2j * math.pi * freq
+    response = 2 * (1 + s / (2 * math.pi * 300e6)) / ((1 + s / (2 * math.pi * 500e6))
+                                                       * (1 + s / (2 * math.pi * 2e9)))
+    response *= s / (s + 2 * math.pi * 70e3)
+    high, low = model.whole_band(freq, response, 1, 2, 1)
+    assert np.max(np.abs(high(freq) * low(freq) / response - 1)) < 1e-3
+    assert model.corner_hz(low) == pytest.approx(70e3, rel=1e-3)
 
 
 def test_bandwidth_of_a_single_pole():
@@ -85,7 +94,7 @@ def test_bandwidth_of_a_single_pole():
 def test_noise_integral_of_a_flat_density():
     freq = np.linspace(1e3, 1e8, 1001)
     density = np.full_like(freq, 4e-24)
-    assert model.noise_power(freq, density, np.ones_like(freq)) == pytest.approx(4e-24 * (1e8 - 1e3))
+    assert model.noise_power(freq, density, np.ones_like(freq)) == pytest.approx(4e-24 * (1e8 - 1e3), rel=1e-9, abs=0)
 
 
 def test_noise_bandwidth_of_a_single_pole():
@@ -114,9 +123,9 @@ def test_block_densities_split_a_known_chain():
              "out": np.full(3, math.sqrt(1e-24 + 4e-24) * 2e4),
              "lim": np.full(3, math.sqrt(1e-24 + 4e-24 + 9e-24) * 1e5)}
     densities = model.block_densities(freq, nodes, freq, noise)
-    assert densities["tia"] == pytest.approx(np.full(3, 1e-24))
-    assert densities["s2d"] == pytest.approx(np.full(3, 4e-24))
-    assert densities["limiter"] == pytest.approx(np.full(3, 9e-24))
+    assert densities["tia"] == pytest.approx(np.full(3, 1e-24), rel=1e-9, abs=0)
+    assert densities["s2d"] == pytest.approx(np.full(3, 4e-24), rel=1e-9, abs=0)
+    assert densities["limiter"] == pytest.approx(np.full(3, 9e-24), rel=1e-9, abs=0)
 
 
 # ---------------------------------------------------------------------------
@@ -184,8 +193,9 @@ def test_pair_area_sums_fingers_and_keeps_the_smaller_side():
 
 
 def test_pair_sigma_from_the_coefficient():
-    # 3.4 mV um over 4 um2 is 1.7 mV a device, 2.4 mV for the pair
-    assert model.pair_sigma("nfet_01v8", 4.0) == pytest.approx(math.sqrt(2) * 1.7e-3)
+    # 3.356 mV um over 4 um2 is 1.678 mV a device, 2.37 mV for the pair
+    assert model.pair_sigma("nfet_01v8", 4.0) == pytest.approx(math.sqrt(2) * 1.678e-3)
+    assert model.resistor_sigma("res_high_po", 4.0) == pytest.approx(math.sqrt(2) * 1.03e-2)
 
 
 def test_pair_area_refuses_an_unknown_device():
