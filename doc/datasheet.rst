@@ -172,11 +172,15 @@ c8c464b.
 
 .. include:: datasheet_rows.rst
 
-The sensitivity row is a stretch goal and gates nothing. The model puts it
-at 2.03 to 2.76 uA pp over the corners on 50 uA of ambient (1.85 to
-2.44 uA pp with no ambient light, run on 4055d39), above its 2.5 uA pp limit, because the
-limiter's noise over its own bandwidth adds to that of the front end
-(section 7).
+The sensitivity row is a stretch goal and gates nothing. The corrected
+model (section 7) puts it at 2.06 uA pp (ss_cold) to 2.51 uA pp (ff_hot)
+on 50 uA of ambient at code 0, and 1.77 to 2.23 uA pp with no ambient
+light, so it is met at every corner but ff_hot, where it misses its
+2.5 uA pp by 0.2%. About half of the circuit noise at the limiter's second
+stage lies above 500 MHz there, because the front end's input-referred
+noise rises with frequency and the limiter's first two stages pass it to
+about 1.3 GHz. These figures are from the signoff sim runs of benches
+model and model_check at each corner on commit f043791 (extracted core).
 
 4.1 Rate settings
 ~~~~~~~~~~~~~~~~~
@@ -307,18 +311,52 @@ about 550 MHz at tt (figure 1). The transimpedance at 10 MHz stays within
 
 The table below gives the model's sensitivity at a bit error rate of
 1e-12, in uA pp, with no ambient light and with 50 uA of it (the two
-figures of each cell), at tt, with offsets at zero. Every code gives
-bandwidth to spare at every rate, so the lowest code, with the least
-noise, is the most sensitive at every rate. At the lower rates the two
-low-frequency corners of the chain (the DC loop and the low-pass reference,
-together about 0.2 MHz) let the level wander over PRBS7's runs of seven
-bits, which costs more than the lower noise bandwidth would gain, since
-the code does not narrow the chain below about 230 MHz. Code 0 is
-therefore the code to use at every rate, and code 4 (300 fF) is the code
-of the specification's receiving case, whose bit errors are counted on
-the transistors at every corner.
+figures of each cell), at tt, with offsets at zero, each rate under its
+own rate_sel setting. Every code gives bandwidth to spare at every rate,
+so the lowest code, with the least noise, is the most sensitive at every
+rate and at every corner. The rate settings move only the chain's
+corners below 300 kHz and leave its noise bandwidth as it is, so the
+sensitivity changes by under 1% from 200 to 25 Mb/s. Code 0 is therefore
+the code to use at every rate, and code 4 (300 fF) is the code of the
+specification's receiving case.
 
 .. include:: datasheet_codes.rst
+
+The transistors bear this out. The bench model_check runs the whole
+receiver on the chain bench's PRBS7 record (200 Mb/s, 20 uA pp on
+50 uA) at codes 0 and 4 at every corner. Both codes receive without a
+bit error at all five corners (row prbs_code0 for code 0), and the s2d
+eye at code 0 is within 1.5 mV of that at code 4. The table below gives
+the eyes (signoff sim runs of model_check at each corner on commit
+f043791, extracted core).
+
+.. list-table:: s2d eye and bit errors at codes 0 and 4, transistors
+   :header-rows: 1
+
+   * - Corner
+     - Eye, code 0 (mV)
+     - Eye, code 4 (mV)
+     - Errors, codes 0 / 4
+   * - tt
+     - 147.4
+     - 147.7
+     - 0 / 0
+   * - ss_cold
+     - 155.7
+     - 156.5
+     - 0 / 0
+   * - ss_hot
+     - 159.0
+     - 160.5
+     - 0 / 0
+   * - ff_cold
+     - 129.6
+     - 129.6
+     - 0 / 0
+   * - ff_hot
+     - 132.5
+     - 132.6
+     - 0 / 0
 
 Figure 5 plots the model's bit error rate at 3 uA pp on 50 uA against rate
 and code.
@@ -328,27 +366,104 @@ and code.
 
 winlux/model.py builds the chain from photocurrent to the limiter's
 decision node as a product of block responses, each fitted to that block's
-own response in the whole receiver at the corner (bench model): the TIA's
-pole pair, the DC loop as a high-pass corner, the degenerated stage's zero
-and two poles, the low-pass reference as a high-pass corner, and two poles
-each for the s2d and the limiter's first two stages. The noise density of
-each block is taken from .noise at three outputs, the offsets of the s2d
-and limiter pairs from the kit's mismatch coefficients and the drawn pair
-areas, the standing offset from the operating point, and the limiter's
-hysteresis from a DC sweep of the limiter on its own bias cell. Shot noise
-of the ambient and the signal is added. The bit error rate follows from
-the periodic response to PRBS7, bit by bit, at the best decision instant,
+own response in the whole receiver at the corner (bench model) over the
+whole band of the block run, 1 kHz to 3 GHz: the TIA's pole pair with the
+DC loop's two zeros and two poles, the degenerated stage's zero and two
+poles with its coupling high-pass, the low-pass reference as a high-pass,
+and two poles each for the s2d and the limiter's first two stages. A
+block with a high-pass is a high-band fit times a low-band factor, each
+refitted on the response divided by the other. The noise density of each
+block is taken from .noise at three outputs, and shot noise of the
+ambient and the signal is added. The bit error rate follows from the
+periodic response to PRBS7, bit by bit, at the best decision instant,
 with the noise integrated over the chain's own bandwidth.
 
-The model is compared with the transistors on the code-7 bandwidth, which
-the same bench measures on the whole receiver (row model_agreement, at
-most 10%). The table below gives its figures at each corner. The
-sensitivity with offsets is that of code 4 on 50 uA with the standing
+The random offset holds, from the kit's mismatch coefficients and the
+devices as drawn, the threshold mismatch of the s2d pair and the
+limiter's first three pairs, the mismatch of the resistive loads of the
+s2d and the limiter's first two stages, and the current mismatch of the
+s2d's split tails. Each term is referred to the limiter's input through
+the stage gains and operating point of the block run. The standing
+offset comes from the operating point, and the limiter's hysteresis from
+a DC sweep of the limiter on its own bias cell. Each slower rate setting
+is run at code 4, which gives its TIA, loop and high-pass factors and
+scales each block density for the other codes.
+
+The model is compared with the transistors on three figures at every
+corner. The code-7 bandwidth is compared with the AC run that its fits
+come from (row model_agreement, at most 10%). The bench model_check
+repeats the block runs beside two transistor references: the
+input-referred noise at code 7 on 0 and 50 uA as the noise row takes it
+(row model_noise_agreement, at most 10%), and the s2d eye of the chain
+bench's PRBS7 record at 200 Mb/s, 20 uA pp on 50 uA, at codes 0 and 4
+(row model_eye_agreement, at most 15%). It also runs 30 mismatch samples
+of the limiter's thresholds, whose sigma is printed beside the model's.
+The sensitivity with offsets is that of code 4 on 50 uA with the standing
 offset and three sigma of random offset, against the worse sign (row
 model_sensitivity_offsets, at most 10 uA pp, half the receiving case's
-20 uA pp).
+20 uA pp). The first table below gives the model's figures at each
+corner.
 
 .. include:: datasheet_model.rst
+
+The table below gives the comparisons at each corner (the same runs). The
+noise columns are at 50 uA and the eye columns at code 4, and each error
+column gives the worse ambient or code.
+
+.. list-table:: Model against transistors
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth error (%)
+     - Noise, model / transistors (nA)
+     - Noise error (%)
+     - Eye, code 4, model / transistors (mV)
+     - Eye error (%)
+     - Limiter sigma, model / 30 samples (mV)
+   * - tt
+     - 2.30
+     - 74.9 / 75.3
+     - 0.46
+     - 148.4 / 147.7
+     - 0.51
+     - 4.34 / 4.78
+   * - ss_cold
+     - 1.49
+     - 67.3 / 67.9
+     - 0.93
+     - 159.5 / 156.5
+     - 2.04
+     - 3.86 / 4.47
+   * - ss_hot
+     - 2.10
+     - 80.3 / 81.1
+     - 1.06
+     - 165.0 / 160.5
+     - 2.84
+     - 4.65 / 5.00
+   * - ff_cold
+     - 2.57
+     - 69.4 / 69.4
+     - 0.01
+     - 129.6 / 129.6
+     - 0.04
+     - 3.98 / 4.54
+   * - ff_hot
+     - 2.79
+     - 81.9 / 82.0
+     - 0.14
+     - 132.1 / 132.6
+     - 0.34
+     - 5.01 / 5.27
+
+The model's decision node is the limiter's second stage, and it counts
+the noise there up to 5 GHz. The limiter's later stages filter some of
+it, so the model's sensitivity is on the safe side. A capacitor of about
+90 fF from each output of the limiter's first stage to vdda would put a
+pole near 300 MHz after the core. The model then gives 1.74 to 1.93 uA pp
+at ff_hot and 1.84 to 1.97 uA pp at tt on 50 uA at code 0 (the lower
+figure with the limiter's own noise filtered too), for about 0.5 ns more
+latency. That change is not made.
 
 8 Test mode
 -----------

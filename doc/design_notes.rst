@@ -11,7 +11,9 @@ says the extracted core. Notes 1 to 10 were found in block runs while
 designing, before the committed benches existed; notes 11 to 13 came from
 the committed benches and tests, notes 14 to 20 from the design review
 (doc/design_review.rst) and notes 21 and 22 from the drawn core. Notes 31
-to 36 came from the rate settings and the operating-point repairs.
+to 36 came from the rate settings and the operating-point repairs, and
+notes 38 to 42 from the behavioural model's comparison with the
+transistors.
 
 1 TIA faster than the zero it must meet
 ---------------------------------------
@@ -564,3 +566,71 @@ records whose bits are decided at their centres over many microseconds
 500 ps or 1 ns steps. The ngspice timestep control still refines every
 edge, and the 1 ns step gave the same chain errors and an eye within
 0.1 mV of the 20 ps one.
+
+38 Model without the degenerated stage's coupling high-pass
+-----------------------------------------------------------
+The model's chain had no coupling high-pass for the degenerated stage (Cc
+2 pF into its 1 Mohm bias, 67 kHz at tt), because that block was fitted
+from 3 MHz up. Below 100 kHz each block density was divided by the small
+gain measured there and multiplied by the larger gain of the fit, so the
+noise of the s2d output rebuilt from the blocks over 1 kHz to 375 MHz was
+82 to 91 nA at tt against 64 to 74 nA read from the same block run, and
+the sensitivity came out too high. Every block is now fitted over the
+whole band of its run, 1 kHz to 3 GHz, as a high-band fit times a
+low-band factor, each refitted on the response divided by the other. The
+DC loop takes two zeros and two poles, since its response has a floor
+from the OTA's finite gain and about 9% of peaking near 1 MHz. The chain
+now follows the block run within 0.5% up to 200 MHz, the rebuilt noise
+is within 0.5% of the measured one, and the model's sensitivity at
+code 0 on 50 uA fell from 2.46 to 2.15 uA pp at tt (model bench at tt on
+commit 484a041 and on the mended model with the limiter deck of note 41
+still unmended, extracted core).
+
+39 Offset polarity and shot noise in the model's link
+-----------------------------------------------------
+The link multiplied an offset at the decision node by the chain's
+polarity and by the bit's sign, which already holds it, so on an
+inverting chain a positive offset acted as a negative one. The offset is
+now carried by the sign alone. The link also computed its shot noise
+itself beside a tested shot_noise function that nothing called, so it
+now calls that function. The built chain keeps the light's sign and the
+worse of both offset signs is taken, so no figure of the five corners
+moved.
+
+40 Model tests that passed a wrong model
+----------------------------------------
+Nine of eleven one-line changes to the model (a shot factor of 1, no
+ambient in the shot noise, the second stage's offset multiplied by the
+first stage's gain, the standing offset dropped, the best code by the
+largest sensitivity, among others) passed its tests. The model is now
+tested on a synthetic receiver whose gains, densities, high-passes,
+polarity, offsets and ambient are known, and its figures, references and
+readers are tested with unequal values in both orders. Each of 37
+one-line changes, applied to a scratch copy, fails the tests.
+
+41 Limiter thresholds read at half the input
+--------------------------------------------
+The limiter deck of the model drove one input up and the other down by
+the swept voltage, so the differential input was twice the sweep and the
+hysteresis and thresholds were read at half their size. This showed when
+the model's offset sigma of the limiter was compared with mismatch samples
+of its thresholds (4.34 mV against 2.40 mV over 30 samples at tt). Each
+input now moves by half the sweep. The hysteresis at the limiter's input
+is 3.95 mV at tt (1.95 mV before), the sampled sigma 4.78 mV, and the
+model's sensitivity at code 0 on 50 uA 2.41 uA pp at tt (benches model
+and model_check at tt on commit f043791, extracted core).
+
+42 Offsets of the input pairs alone
+-----------------------------------
+The model's random offset counted only the threshold mismatch of the s2d
+pair and the limiter's first two pairs. The loads are as large a source:
+the s2d's 2 kohm loads give 2.50 mV at its input, because its degenerated
+pair refers their mismatch through a gain of about 1.2, and the
+limiter's first-stage loads 2.82 mV, against 2.37 and 2.99 mV from the
+pairs (tt). The model now adds, from the kit's coefficients and the
+devices as drawn, the loads of the s2d and of the limiter's first two
+stages (their share of the drop over the stage gain), the s2d's split
+tails (their current mismatch through the degeneration) and the third
+limiter pair. The offset sigma at the limiter's input rose from 4.19 to
+5.79 mV at tt, and row model_sensitivity_offsets from 6.00 to 7.47 uA pp.
+

@@ -71,8 +71,8 @@ every whole-receiver bench, so there the column below is the one to read.
 | logic_routing: routing violations, OpenROAD flow | 0 | 0 | | routed layout, section 4 |
 | logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.142 ns | tt | routed layout, section 4 |
 | logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.15 ns | tt | routed layout, section 4 |
-| model_agreement: model against transistors, top-code bandwidth | at most 10% | 3.48 | ff_hot | model from block runs (extracted core) |
-| sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 2.76 uA pp, missed | ff_hot | model from block runs (extracted core) |
+| model_agreement: model against transistors, top-code bandwidth | at most 10% | 2.79 | ff_hot | model from block runs (extracted core), run of section 1.1 |
+| sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 2.51 uA pp, missed | ff_hot | model from block runs (extracted core), run of section 1.1 |
 
 The drawn core is also signed off alone by `signoff run
 signoff/winlux_core.toml`: zero DRC errors in the kit's KLayout deck and
@@ -122,7 +122,10 @@ The same run judges the project's own rows from the design review
 | psrr: input current per mV of vdda or vddd ripple, 1 to 300 MHz | at most 0.1 uA | 0.0549 uA | ff_hot, 0 uA | extracted core |
 | array_unit: capacitance per 50 fF of code | 40 to 60 fF | 40.83 fF | ff_hot | extracted core |
 | array_rise: smallest capacitance step between codes | at least 0 | 38.58 fF | ff_hot | extracted core |
-| model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 6.86 uA pp | ff_hot | model from block runs (extracted core) |
+| model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 8.82 uA pp | ff_hot | model from block runs (extracted core), run of section 1.1 |
+| model_noise_agreement: model against a core_noise run, code 7, 0 and 50 uA | at most 10% | 1.06% | ss_hot | model and transistors (extracted core), run of section 1.1 |
+| model_eye_agreement: model against a chain run, s2d eye, codes 0 and 4 | at most 15% | 2.84% | ss_hot | model and transistors (extracted core), run of section 1.1 |
+| prbs_code0: bit errors at code 0, 20 uA pp on 50 uA, 200 Mb/s | 0 | 0 | all five | extracted core, run of section 1.1 |
 | headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | 52.49 mV | ss_hot, 0 uA | schematic (both channels, leaf blocks) |
 | cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five | extracted core |
 | cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 124.3 mV | ff_cold | extracted core |
@@ -193,6 +196,37 @@ CI run.
 The stretch row and the DC loop's crossover spread, a target of the
 rate settings that is not a row, stand in `signoff/pending`:
 sensitivity_stretch and loop_crossover_spread.
+
+### 1.1 Behavioural model
+
+winlux/model.py rebuilds the chain from photocurrent to the limiter's
+second stage from block runs of the whole receiver at each corner, every
+block fitted over 1 kHz to 3 GHz with its high-pass, and gives the
+sensitivity per code and rate setting (doc/datasheet.rst, sections 6 and
+7). Bench model gives the model's figures and bench model_check checks
+them against transistor runs made beside it. The model rows of the tables
+above and the figures below are from `signoff sim signoff/winlux.toml
+model model_check --corner CORNER` at each corner on commit f043791
+(extracted core), which took 1.6 to 2.2 min (model) and 3.5 to 5.1 min (model_check)
+of one core each per corner.
+
+The table below compares the model with the transistors. The noise is
+input-referred at code 7 on 50 uA, as the noise row takes it, and the eye
+is the s2d eye of the chain's PRBS7 record at code 4, 20 uA pp on 50 uA.
+
+| Corner | Bandwidth error | Noise, model / transistors | Eye, model / transistors | Limiter offset sigma, model / 30 samples | Sensitivity, code 0, 50 uA |
+|---|---|---|---|---|---|
+| tt | 2.30% | 74.9 / 75.3 nA | 148.4 / 147.7 mV | 4.34 / 4.78 mV | 2.41 uA pp |
+| ss_cold | 1.49% | 67.3 / 67.9 nA | 159.5 / 156.5 mV | 3.86 / 4.47 mV | 2.06 uA pp |
+| ss_hot | 2.10% | 80.3 / 81.1 nA | 165.0 / 160.5 mV | 4.65 / 5.00 mV | 2.41 uA pp |
+| ff_cold | 2.57% | 69.4 / 69.4 nA | 129.6 / 129.6 mV | 3.98 / 4.54 mV | 2.34 uA pp |
+| ff_hot | 2.79% | 81.9 / 82.0 nA | 132.1 / 132.6 mV | 5.01 / 5.27 mV | 2.51 uA pp |
+
+Code 0 is the most sensitive code at every corner and every rate
+setting, and the rate settings move the sensitivity by under 1%. The
+stretch row misses at ff_hot alone, by 0.2%, because the limiter's first
+two stages pass the front end's noise to about 1.3 GHz (datasheet,
+section 7).
 
 ## 2 Integration
 
