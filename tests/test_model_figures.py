@@ -118,6 +118,7 @@ def test_figures_of_a_synthetic_corner():
     assert len(table) == 2 * 8 * len(model.RATES)
     assert values["coupling_khz"] == pytest.approx(70, rel=1e-2)
     assert values["lpf_khz"] == pytest.approx(60, rel=1e-2)
+    assert 0 < values["fit_error_pct"] < 1
     offset, _ = model.case_offset(built, standing, sigmas)
     assert values["sensitivity_offset_uapp"] == pytest.approx(
         model.Link(built[LIT, 4], model.FULL_RATE, LIT).sensitivity(offset) * 1e6)

@@ -822,6 +822,7 @@ def figures(built, measured, standing, sigmas, rated):
     use = built[modelruns.AMBIENTS[-1], USE_CODE]
     lines += [(f"{name}_khz", corner_hz(value) / 1e3)
               for name, value in (("loop", use.loop_hz), ("coupling", use.coupling_hz), ("lpf", use.lpf_hz))]
+    lines.append(("fit_error_pct", band_error(use, *measured[modelruns.AMBIENTS[-1], USE_CODE]) * 100))
     return lines, table
 
 

@@ -111,7 +111,7 @@ def set_rate(rate, vddd):
     return [f"alter vrs{pin} dc = {vddd * level:g}" for pin, level in enumerate(RATE_PINS[rate])]
 
 
-def ac_and_noise(name, vectors, runs):
+def ac_and_noise(name, runs):
     lines = [f"ac dec {PER_DECADE} {AC_START:g} {AC_STOP:g}"]
     for key, expression in NODES.items():
         lines.append(f"let {key} = {expression}")
@@ -137,7 +137,7 @@ def deck(header, netlist, top, vdd, vddd):
                   f"wrdata dc_{tag(ambient, USE_CODE)}.txt offset common"]
         for code in CODES:
             lines += set_code(code, vddd)
-            more, runs = ac_and_noise(tag(ambient, code), NODES, runs)
+            more, runs = ac_and_noise(tag(ambient, code), runs)
             lines += more
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -181,7 +181,7 @@ def rate_deck(header, netlist, top, vdd, vddd):
             lines += set_rate(rate, vddd)
             lines += ["dc idark 1n 1.1n 0.1n",
                       f"wrdata slow_{rate_tag(ambient, rate)}.txt v(xdut.slow1) v(xdut.slow2) v(xdut.slow3)"]
-            more, runs = ac_and_noise(rate_tag(ambient, rate), NODES, runs)
+            more, runs = ac_and_noise(rate_tag(ambient, rate), runs)
             lines += more
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
