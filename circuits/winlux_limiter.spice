@@ -21,6 +21,10 @@ xm1a  s1m     inp    tail1 vss  sky130_fd_pr__nfet_01v8     w=6    l=0.42 ad=1.7
 xm1b  s1p     inm    tail1 vss  sky130_fd_pr__nfet_01v8     w=6    l=0.42 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ offset
 xr1a  vdda    s1m    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3                                       $ 0.3 V drop
 xr1b  vdda    s1p    vss        sky130_fd_pr__res_high_po   w=0.35 l=4.3                                       $ 0.3 V drop
+* The load poles bound the noise that the limiter takes from the front end,
+* about half of which lay above 500 MHz at ff_hot without them.
+xc1a  s1m     vdda                 sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4                                        $ 90 fF, pole near 300 MHz on 4 kohm
+xc1b  s1p     vdda                 sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4                                        $ 90 fF
 
 * ---------------------------------------------------------------------------
 * gain stage 2
