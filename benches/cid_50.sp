@@ -32,12 +32,12 @@ gdata  vpd   pd    bits  0     {ipp}
 vk0    k0    0     0
 vk1    k1    0     0
 vk2    k2    0     {vddd}
-ven    en    0     0
+vten   test  0     0
 vtx    tx    0     0
 rk0    k0    code0 1k
 rk1    k1    code1 1k
 rk2    k2    code2 1k
-ren    en    ten   1k
+rten   test  ten   1k
 rtx    tx    txb   1k
 
 * ---------------------------------------------------------------------------

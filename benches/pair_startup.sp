@@ -34,7 +34,7 @@ iambn  vpd   pdn   {iamb}
 rk0    vss0  code0 1k
 rk1    vss0  code1 1k
 rk2    vddd  code2 1k
-ren    vss0  ten   1k
+rten   vss0  ten   1k
 rtx    vss0  txb   1k
 vss0   vss0  0     0
 

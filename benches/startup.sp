@@ -17,7 +17,7 @@ startup: supply ramps of 1 us and 10 ms to settled bias and TIA input
 
 .param iamb = 0
 .param ramp = 1u
-.param enable = 0
+.param test = 0
 
 * ---------------------------------------------------------------------------
 * Supplies and photodiode model
@@ -35,10 +35,10 @@ iamb   vpd   pd    {iamb}
 rk0    vss0  code0 1k
 rk1    vss0  code1 1k
 rk2    vddd  code2 1k
-ren    enpin ten   1k
+rten   tpin  ten   1k
 rtx    vss0  txb   1k
 vss0   vss0  0     0
-ven    enpin 0     pwl(0 0 {ramp} {vddd * enable})
+vten   tpin  0     pwl(0 0 {ramp} {vddd * test})
 
 * rate_sel through driver resistance, 00 (200 Mb/s) unless the bench sets it
 .param rate0 = 0
@@ -72,7 +72,7 @@ let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 
 * test_en following vddd
-alterparam enable = 1
+alterparam test = 1
 alterparam ramp = 1u
 reset
 tran 10n 31u uic
@@ -84,7 +84,7 @@ tran 1u 10.03m uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms_test.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 * rate_sel 11, test_en low
-alterparam enable = 0
+alterparam test = 0
 alterparam rate0 = 1
 alterparam rate1 = 1
 alterparam ramp = 1u
