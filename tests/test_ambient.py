@@ -40,6 +40,10 @@ def ambient_wave(time, low, high, rise, risen, fall, fallen):
     return np.interp(time, [0, rise, risen, fall, fallen, time[-1]], [low, low, high, high, low, low])
 
 
+def valley_wave(time, low, high, fall, fallen, rise, risen):
+    return np.interp(time, [0, fall, fallen, rise, risen, time[-1]], [high, high, low, low, high, high])
+
+
 # ---------------------------------------------------------------------------
 # Long-run pattern
 # ---------------------------------------------------------------------------
@@ -176,6 +180,21 @@ def test_ambient_ramp_post_counts_errors_on_each_ramp(tmp_path, monkeypatch):
     assert figures["recovery_rise_us"] == pytest.approx(260.5 * 0.005 + 0.0011 - 1.2, abs=0.003)
     assert figures["recovery_fall_us"] == pytest.approx(565.5 * 0.005 + 0.0011 - 2.7, abs=0.003)
     assert figures["recovery_us"] == max(figures["recovery_rise_us"], figures["recovery_fall_us"])
+
+
+def test_ambient_ramp_post_reads_records_that_fall_first(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    ramp = lambda t: valley_wave(t, 20, 50, 1e-6, 2e-6, 2.5e-6, 3.5e-6)
+    step = lambda t: valley_wave(t, 0, 50, 1e-6, 1.2e-6, 2.5e-6, 2.7e-6)
+    make_record(tmp_path, "ramp.txt", 800, 1.1e-9, [300, 301, 600], ramp)
+    make_record(tmp_path, "step.txt", 800, 1.1e-9, [290, 545], step)
+    figures = dict(post.ambient_ramp([]))
+    assert (figures["errors_rise"], figures["errors_fall"]) == (1, 2)
+    assert figures["ambient_high_ua"] == pytest.approx(50)
+    assert figures["recovery_fall_us"] == pytest.approx(290.5 * 0.005 + 0.0011 - 1.2, abs=0.003)
+    assert figures["recovery_rise_us"] == pytest.approx(545.5 * 0.005 + 0.0011 - 2.7, abs=0.003)
+    assert figures["recovery_us"] == figures["recovery_fall_us"]
 
 
 def test_ambient_ramp_post_fails_without_its_step_record(tmp_path, monkeypatch):

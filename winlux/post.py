@@ -144,6 +144,15 @@ def ambient_record(name):
     return time, ambient, errors, latency, instants, flags, edges
 
 
+# Values of the two edges of a record as (rising, falling), in either order.
+def by_direction(name, time, ambient, edges, values):
+    moves = [np.interp(end, time, ambient) - np.interp(begin, time, ambient) for begin, end in edges]
+    paired = {move > 0: value for move, value in zip(moves, values)}
+    if len(edges) != 2 or len(paired) != 2:
+        raise MeasureError(f"{name} needs one rising and one falling edge of the ambient")
+    return paired[True], paired[False]
+
+
 # The ramp record gives the row's errors, and the step record the recovery,
 # printed without a limit.
 def ambient_ramp(arguments):
@@ -153,14 +162,16 @@ def ambient_ramp(arguments):
     slopes = [abs(np.interp(end, time, ambient) - np.interp(begin, time, ambient)) / (end - begin)
               for begin, end in edges]
     per_ramp = [int(np.count_nonzero(flags[(instants >= begin) & (instants < end)])) for begin, end in edges]
-    figures = [("errors", errors), ("errors_rise", per_ramp[0]), ("errors_fall", per_ramp[1]),
+    rise, fall = by_direction("ramp.txt", time, ambient, edges, per_ramp)
+    figures = [("errors", errors), ("errors_rise", rise), ("errors_fall", fall),
                ("ambient_low_ua", float(ambient.min())), ("ambient_high_ua", float(ambient.max())),
                ("slope_ua_per_us", max(slopes) * 1e-6), ("latency_ns", latency * 1e9)]
 
     time, ambient, errors, latency, instants, flags, edges = ambient_record("step.txt")
     if len(edges) != 2:
         raise MeasureError(f"step.txt holds {len(edges)} ambient steps, two expected")
-    rise, fall = measure.recoveries(instants, flags, edges, time[-1])
+    recoveries = measure.recoveries(instants, flags, edges, time[-1])
+    rise, fall = by_direction("step.txt", time, ambient, edges, recoveries)
     return figures + [("step_errors", errors), ("recovery_rise_us", rise * 1e6),
                       ("recovery_fall_us", fall * 1e6), ("recovery_us", max(rise, fall) * 1e6)]
 
