@@ -2,10 +2,12 @@ ambient_ramp: whole receiver, PRBS7 at 200 Mb/s through ambient ramps, code 4
 * ---------------------------------------------------------------------------
 * ambient_ramp.sp    Bit errors through ambient ramps and steps
 * ---------------------------------------------------------------------------
-* PRBS7 repeats from time zero while the ambient, amb in uA, ramps from 20
-* to 50 uA and back at 2 uA/us, each ramp 15 us long, many loop time
-* constants at the slowest corner. A second record steps the ambient from 0
-* to 50 uA in 1 us and back, each level held for 4.5 us, for the recovery time.
+* PRBS7 repeats from time zero while the ambient, amb in uA, ramps
+* from 38 to 50 uA and back at 2 uA/us. Each ramp lasts 6 us, about six
+* loop time constants at the slowest corner, so the tracking error
+* settles before the ramp turns at the top of the range, where the sink
+* carries most. A second record steps the ambient from 0 to 50 uA in 1 us
+* and back, each level held for 4.5 us, for the recovery time.
 .include ../circuits/winlux_core.spice
 .include ../circuits/winlux_analog.spice
 .include stimulus/prbs7_bits.inc
@@ -24,7 +26,7 @@ vpd    vpd   0     {vdd}
 * ---------------------------------------------------------------------------
 cpd    vpd   pd    300f
 idark  vpd   pd    1n
-.param low = 20 high = 50 rise = 1u risen = 16u fall = 17u fallen = 32u stop = 33u
+.param low = 38 high = 50 rise = 1u risen = 7u fall = 8u fallen = 14u stop = 15u
 vamb   amb   0     pwl(0 {low} {rise} {low} {risen} {high} {fall} {high} {fallen} {low} {stop} {low})
 gamb   vpd   pd    amb   0     1u
 gdata  vpd   pd    bits  0     {ipp}
@@ -68,7 +70,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ramps at 2 uA/us
-tran 1n 33u
+tran 1n 15u
 wrdata ramp.txt v(bits) v(rx) v(amb)
 
 * full-scale steps

@@ -2,10 +2,12 @@ pair_ambient_ramp: photodiode pair, PRBS7 at 200 Mb/s through ambient ramps on p
 * ---------------------------------------------------------------------------
 * pair_ambient_ramp.sp    Pair bit errors through ambient ramps and steps on pdp
 * ---------------------------------------------------------------------------
-* PRBS7 repeats from time zero while the ambient on pdp, amb in uA, ramps from 20
-* to 50 uA and back at 2 uA/us, each ramp 15 us long, many loop time
-* constants at the slowest corner. A second record steps the ambient from 0
-* to 50 uA in 1 us and back, each level held for 4.5 us, for the recovery time.
+* PRBS7 repeats from time zero while the ambient on pdp, amb in uA, ramps
+* from 38 to 50 uA and back at 2 uA/us. Each ramp lasts 6 us, about six
+* loop time constants at the slowest corner, so the tracking error
+* settles before the ramp turns at the top of the range, where the sink
+* carries most. A second record steps the ambient from 0 to 50 uA in 1 us
+* and back, each level held for 4.5 us, for the recovery time.
 * The light reaches pdp as 70% fast current and 30% through a 5 ns lag, and
 * the lagged part reaches pdn as well. The lag is a VCCS into a capacitor.
 .include ../circuits/winlux_pair.spice
@@ -24,7 +26,7 @@ cpdp   vpd   pdp   300f
 cpdn   vpd   pdn   300f
 idarkp vpd   pdp   1n
 idarkn vpd   pdn   1n
-.param low = 20 high = 50 rise = 1u risen = 16u fall = 17u fallen = 32u stop = 33u
+.param low = 38 high = 50 rise = 1u risen = 7u fall = 8u fallen = 14u stop = 15u
 vamb   amb   0     pwl(0 {low} {rise} {low} {risen} {high} {fall} {high} {fallen} {low} {stop} {low})
 gamb   vpd   pdp   amb   0     1u
 iambn  vpd   pdn   {iambn}
@@ -74,7 +76,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ramps at 2 uA/us
-tran 1n 33u
+tran 1n 15u
 wrdata ramp.txt v(bits) v(rx) v(amb)
 
 * full-scale steps
