@@ -9,7 +9,8 @@ pair_startup: photodiode pair, supply ramps of 1 us and 10 ms to settled bias an
 * so a record with test_en high would end with one path in another state,
 * and the post requires every record to end in the same state. The test
 * reference has no enable and starts in both records. Both ramps run once
-* more with rate_sel at 11 (25 Mb/s).
+* more with rate_sel at 11 (25 Mb/s). The 10 ms records allow steps of up
+* to 10 us, as the circuit follows that ramp quasi-statically.
 .include ../circuits/winlux_pair.spice
 
 .param iamb = 0
@@ -69,7 +70,7 @@ wrdata startup_1us.txt v(vdda) v(pdp) v(pdn) v(xdut.ib_tiap) v(xdut.ib_tian) v(x
 * 10 ms ramp
 alterparam ramp = 10m
 reset
-tran 1u 10.03m uic
+tran 1u 10.03m 0 10u uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms.txt v(vdda) v(pdp) v(pdn) v(xdut.ib_tiap) v(xdut.ib_tian) v(xdut.ib_loopp) v(xdut.ib_loopn)
 + v(xdut.xloopp.int) v(xdut.xloopn.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
@@ -85,7 +86,7 @@ wrdata startup_1us_slow.txt v(vdda) v(pdp) v(pdn) v(xdut.ib_tiap) v(xdut.ib_tian
 + v(xdut.xloopp.int) v(xdut.xloopn.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 alterparam ramp = 10m
 reset
-tran 1u 10.03m uic
+tran 1u 10.03m 0 10u uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms_slow.txt v(vdda) v(pdp) v(pdn) v(xdut.ib_tiap) v(xdut.ib_tian) v(xdut.ib_loopp) v(xdut.ib_loopn)
 + v(xdut.xloopp.int) v(xdut.xloopn.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)

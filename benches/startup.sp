@@ -7,8 +7,8 @@ startup: supply ramps of 1 us and 10 ms to settled bias and TIA input
 * worse settling time is reported. Both ramps run again with test_en
 * following vddd, and every record carries the test reference's nodes. Its
 * loop gate is recorded as a source-gate voltage, because the node itself
-* follows vdda to the end of the 10 ms ramp. The 10 ms ramps allow steps of
-* up to 1 us, which keeps their run time near that of the 1 us ramps. The
+* follows vdda to the end of the 10 ms ramp. The circuit follows a 10 ms
+* ramp quasi-statically, so those records allow steps of up to 10 us. The
 * ramp's end is a breakpoint, so the settling after it is still resolved.
 * Both ramps run once more with rate_sel at 11 (25 Mb/s), which starts on
 * the 200 Mb/s constants and changes over when the rate timer ends.
@@ -67,7 +67,7 @@ let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_1us.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 alterparam ramp = 10m
 reset
-tran 1u 10.03m uic
+tran 1u 10.03m 0 10u uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 
@@ -80,7 +80,7 @@ let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_1us_test.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 alterparam ramp = 10m
 reset
-tran 1u 10.03m uic
+tran 1u 10.03m 0 10u uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms_test.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 * rate_sel 11, test_en low
@@ -94,7 +94,7 @@ let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_1us_slow.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 alterparam ramp = 10m
 reset
-tran 1u 10.03m uic
+tran 1u 10.03m 0 10u uic
 let tgate_vsg = v(vdda) - v(xdut.xtref.tgate)
 wrdata startup_10ms_slow.txt v(vdda) v(pd) v(xdut.ib_tia) v(xdut.ib_dcloop) v(xdut.xloop.int) v(xdut.xtref.vtest) tgate_vsg v(xdut.xtref.tsink)
 .endc
