@@ -57,7 +57,7 @@ save v(xdut.s2dp) v(xdut.s2dn)
 foreach amplitude 010 020 030 040 050 060 080 100
   alterparam app = $amplitude
   reset
-  tran 0.1n 400n
+  tran 1n 400n
   let out = v(xdut.s2dp) - v(xdut.s2dn)
   wrdata p1db_{$amplitude}.txt out
 end
