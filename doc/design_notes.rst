@@ -653,3 +653,69 @@ the bias outputs are held at their rails, because leakage from the bias
 mirrors reached the limiter's 15x tails (53 nA each). The first channel
 then draws 0.13 uA at ff_hot and the pair 0.10 uA (benches powerdown and
 pair_powerdown at ff_hot, schematic).
+
+44 Ramp and start-up records longer than their purpose
+------------------------------------------------------
+The whole sign-off run took 101 minutes on 8 cores, and the two ramp
+benches alone took 15,000 s of its CPU time. Their ramp record ran 33 us,
+20 to 50 uA and back at 2 uA/us, although the DC loop's time constant at
+200 Mb/s is at most 1.03 us (154 kHz, pair). The ramp now runs from 38 to
+50 uA and back, 6 us each way, with the same 1 us holds, in a record of
+15 us. The step record is unchanged. The s2d output along the old record
+at tt was smallest where the rising ramp turns at 50 uA, and the new record
+keeps that turn after six loop time constants of ramp.
+
+The table below gives the bit errors and the smallest s2d opening at the
+bit centres over the ramp record (the deck as signoff writes it, with
+s2dp and s2dn saved as well, commit 857ae24, extracted core). The old
+record gave no error at any corner in the clean-clone run of the README.
+
+=============  ========  =========  ==============  ==============
+Bench          Corner    Record     Errors          Smallest eye
+=============  ========  =========  ==============  ==============
+ambient_ramp   tt        33 us      0               64.8 mV
+ambient_ramp   tt        15 us      0               63.5 mV
+ambient_ramp   ss_cold   15 us      0               64.5 mV
+ambient_ramp   ff_cold   15 us      0               58.5 mV
+pair           tt        15 us      0               57.9 mV
+pair           ss_cold   15 us      0               57.3 mV
+pair           ff_cold   15 us      0               53.7 mV
+=============  ========  =========  ==============  ==============
+
+``signoff sim signoff/winlux.toml ambient_ramp --corner tt`` on commit
+857ae24 (extracted core) gave the same step record as before, 197 errors
+and a recovery of 0.194 us after the rising step and 0.154 us after the
+falling one.
+
+The circuit follows a 10 ms supply ramp quasi-statically, yet its records
+took steps of 1 us, which made them three quarters of the start-up
+benches' time. They now allow steps of up to 10 us. The settling times of
+the 10 ms records moved by at most 4 ns (12.266 against 12.262 us at
+ff_hot for startup, 12.248 against 12.244 us for pair_startup), and every
+record ended in the same state to five digits (startup at tt, ss_cold and
+ff_hot, pair_startup at ss_cold, ss_hot and ff_hot, records of the 10 ms
+ramp alone, commit 3dd7857, extracted core). The 1 us records keep their
+10 ns steps, because 25 ns moved the settling of the rate-11 record by
+0.04 us.
+
+The p1db records stepped a 10 MHz sine at 0.1 ns. They now allow 1 ns, a
+hundred steps per period, and the compression point moved from 51.415 to
+51.414 uA at tt and from 41.581 to 41.586 uA at ss_hot, and every gain
+at tt stayed within 0.01% (commit 03e5420, extracted core). The 200 Mb/s records keep their
+100 ps steps, because 200 ps moved the chain's sampling window from 0.95 to
+0.92 UI at tt.
+
+The table below gives the time of one run at tt, with one thread, on the
+shared 8-core machine while other runs kept 3 to 8 of its cores busy, so
+each time holds to about 20%. The old 33 us ramp records are counted at
+the new 15 us record's time per us, as is the pair's step record.
+
+==================  ===========  ==========
+Bench               Before       After
+==================  ===========  ==========
+ambient_ramp        1360 s       699 s
+pair_ambient_ramp   1460 s       875 s
+startup             228 s        84 s
+pair_startup        149 s        54 s
+p1db                251 s        49 s
+==================  ===========  ==========
