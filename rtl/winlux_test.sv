@@ -12,6 +12,7 @@ module winlux_test_checker #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       run,
+  input  logic       step,
   input  logic       data,
   output logic       locked,
   output logic [6:0] reference,
@@ -34,7 +35,7 @@ module winlux_test_checker #(
 
   assign miss = (data != expected);
 
-  // History and reference hold still between runs
+  // History and reference hold still between runs and between steps
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history   <= 7'd0;
@@ -46,7 +47,7 @@ module winlux_test_checker #(
       filled <= 3'd0;
       streak <= '0;
       locked <= 1'b0;
-    end else begin
+    end else if (step) begin
       history <= {history[5:0], data};
       if (filled != 3'd7)
         filled <= filled + 3'd1;
@@ -179,10 +180,12 @@ endmodule
 // ---------------------------------------------------------------------------
 // SETTLE covers five times the chain's slowest time constant at its slowest
 // corner, the low-pass reference's 2.77 us at ss_hot, in 5 ns cycles.
+// SLOW_WAIT counts the 25 Mb/s bits sent before the slow count's search.
 module winlux_test #(
   parameter int SETTLE     = 3072,
   parameter int LOCK_RUN   = 16,
-  parameter int LOCK_LIMIT = 381
+  parameter int LOCK_LIMIT = 381,
+  parameter int SLOW_WAIT  = 2
 ) (
   input  logic       tclk,
   input  logic       rst_n,
@@ -190,24 +193,30 @@ module winlux_test #(
   input  logic       start,
   input  logic       sweep,
   input  logic [2:0] code,
+  input  logic [1:0] rate,
+  input  logic       enable,
   input  logic       channel,
   input  logic       rx_data,
   input  logic       rx_pair,
   output logic       tx_bit,
   output logic [1:0] source_en,
   output logic [2:0] code_sel,
+  output logic [1:0] rate_sel,
+  output logic       enable_sel,
   output logic       sdo,
   output logic       done
 );
 
-  localparam int FRAME       = 67;
+  localparam int FRAME       = 75;
   localparam int WINDOW      = 127;
+  localparam int SLOW_BEATS  = 8;
   localparam int LONGEST     = (SETTLE > LOCK_LIMIT) ? SETTLE : LOCK_LIMIT;
   localparam int TIMER_WIDTH = $clog2(((LONGEST > WINDOW) ? LONGEST : WINDOW) + 1);
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     IDLE,
     SETTLING,
+    SWITCHING,
     SEARCHING,
     COUNTING,
     LAUNCHING,
@@ -221,6 +230,9 @@ module winlux_test #(
   logic [2:0]             code_under_test;
   logic                   pair_under_test;
   logic                   sweeping;
+  logic                   slow_asked;
+  logic                   slow_next;
+  logic                   slow;
   logic [FRAME-1:0]       frame;
 
   // -------------------------------------------------------------------------
@@ -264,6 +276,22 @@ module winlux_test #(
   wire begin_run = test_mode && start_seen && !start_last;
 
   // -------------------------------------------------------------------------
+  // Bit steps
+  // -------------------------------------------------------------------------
+  // At 25 Mb/s every eighth edge is a step, starting with the edge on which
+  // rate_sel rises. The transmitter, the checkers and the counts move only
+  // on steps, so the slow count runs through the same logic.
+  logic [2:0] beat;
+
+  wire step = !slow || beat == 3'(SLOW_BEATS - 1);
+
+  always_ff @(posedge tclk or negedge reset_n)
+    if (!reset_n)
+      beat <= 3'd0;
+    else
+      beat <= slow ? beat + 3'd1 : 3'd0;
+
+  // -------------------------------------------------------------------------
   // PRBS7 transmitter
   // -------------------------------------------------------------------------
   logic [6:0] pattern;
@@ -276,7 +304,7 @@ module winlux_test #(
     end else if (!test_mode) begin
       pattern <= 7'h7f;
       tx_bit  <= 1'b0;
-    end else begin
+    end else if (step) begin
       pattern <= {pattern[5:0], next_bit};
       tx_bit  <= next_bit;
     end
@@ -357,6 +385,7 @@ module winlux_test #(
     .clk       (tclk),
     .rst_n     (reset_n),
     .run       (checking),
+    .step      (step),
     .data      (rise_sample),
     .locked    (rise_locked),
     .reference (rise_reference),
@@ -367,6 +396,7 @@ module winlux_test #(
     .clk       (tclk),
     .rst_n     (reset_n),
     .run       (checking),
+    .step      (step),
     .data      (fall_sample),
     .locked    (fall_locked),
     .reference (fall_reference),
@@ -389,7 +419,7 @@ module winlux_test #(
   always_ff @(posedge tclk or negedge reset_n)
     if (!reset_n)
       fall_miss_late <= 1'b0;
-    else if (checking)
+    else if (checking && step)
       fall_miss_late <= fall_miss;
 
   logic [7:0] result;
@@ -422,8 +452,9 @@ module winlux_test #(
   // -------------------------------------------------------------------------
   // Ranking
   // -------------------------------------------------------------------------
-  // The frame register holds the eight counts, code 0 first, above the best
-  // code, and shifts out through sdo.
+  // The frame register holds the eight counts, code 0 first, above the slow
+  // count. The best code is put between them as the frame starts to shift
+  // out through sdo.
   logic [63:0] count_table;
   logic        ranking;
   logic [2:0]  best;
@@ -454,6 +485,9 @@ module winlux_test #(
       code_under_test <= 3'd0;
       pair_under_test <= 1'b0;
       sweeping        <= 1'b0;
+      slow_asked      <= 1'b0;
+      slow_next       <= 1'b0;
+      slow            <= 1'b0;
       rise_used       <= 1'b0;
       fall_used       <= 1'b0;
       fall_ahead      <= 1'b0;
@@ -467,6 +501,9 @@ module winlux_test #(
       timer           <= '0;
       code_under_test <= code;
       pair_under_test <= channel;
+      slow_asked      <= 1'b0;
+      slow_next       <= 1'b0;
+      slow            <= 1'b0;
       sdo             <= 1'b0;
       done            <= 1'b0;
     end else if (begin_run) begin
@@ -475,6 +512,9 @@ module winlux_test #(
       code_under_test <= sweep ? 3'd0 : code;
       pair_under_test <= channel;
       sweeping        <= sweep;
+      slow_asked      <= rate == 2'b11;
+      slow_next       <= 1'b0;
+      slow            <= 1'b0;
       frame           <= '1;
       sdo             <= 1'b0;
       done            <= 1'b0;
@@ -487,49 +527,79 @@ module winlux_test #(
         end
 
         // The first sample a checker takes is SETTLE cycles after the code
-        // change, two edges before the first search step.
+        // change, two edges before the first search step. After a sweep the
+        // best code settles here at 200 Mb/s before the slow count.
         SETTLING:
           if (timer == TIMER_WIDTH'(SETTLE)) begin
-            state <= SEARCHING;
             timer <= '0;
+            if (slow_next) begin
+              state     <= SWITCHING;
+              slow_next <= 1'b0;
+              slow      <= 1'b1;
+            end else begin
+              state <= SEARCHING;
+            end
           end else begin
             timer <= timer + 1'b1;
+          end
+
+        // The chain takes the 25 Mb/s constants with the first slow bit, and
+        // the search begins SLOW_WAIT bits later.
+        SWITCHING:
+          if (step) begin
+            if (timer == TIMER_WIDTH'(SLOW_WAIT - 1)) begin
+              state <= SEARCHING;
+              timer <= '0;
+            end else begin
+              timer <= timer + 1'b1;
+            end
           end
 
         // Lock search over LOCK_LIMIT bits, the seven that fill each history
         // included. A lock on the bit after them comes too late to be used.
         SEARCHING:
-          if ((rise_locked && fall_locked) || timer == TIMER_WIDTH'(LOCK_LIMIT)) begin
-            if (rise_locked || fall_locked) begin
-              state       <= COUNTING;
-              rise_used   <= rise_locked;
-              fall_used   <= fall_locked;
-              fall_ahead  <= (fall_reference != rise_reference);
-              rise_errors <= 7'd0;
-              fall_errors <= 7'd0;
-            end else if (last_code) begin
-              state <= LAUNCHING;
+          if (step) begin
+            if ((rise_locked && fall_locked) || timer == TIMER_WIDTH'(LOCK_LIMIT)) begin
+              if (rise_locked || fall_locked) begin
+                state       <= COUNTING;
+                rise_used   <= rise_locked;
+                fall_used   <= fall_locked;
+                fall_ahead  <= (fall_reference != rise_reference);
+                rise_errors <= 7'd0;
+                fall_errors <= 7'd0;
+              end else if (slow) begin
+                state <= RANKING;
+                slow  <= 1'b0;
+              end else if (last_code) begin
+                state <= LAUNCHING;
+              end else begin
+                state           <= SETTLING;
+                code_under_test <= code_under_test + 3'd1;
+              end
+              timer <= '0;
             end else begin
-              state           <= SETTLING;
-              code_under_test <= code_under_test + 3'd1;
+              timer <= timer + 1'b1;
             end
-            timer <= '0;
-          end else begin
-            timer <= timer + 1'b1;
           end
 
         // One PRBS7 period, then the count is stored and the next code set
         COUNTING:
           if (window_done) begin
-            frame[FRAME-1-8*code_under_test -: 8] <= result_held;
             timer <= '0;
-            if (last_code) begin
-              state <= LAUNCHING;
+            if (slow) begin
+              frame[7:0] <= result_held;
+              state      <= RANKING;
+              slow       <= 1'b0;
             end else begin
-              state           <= SETTLING;
-              code_under_test <= code_under_test + 3'd1;
+              frame[FRAME-1-8*code_under_test -: 8] <= result_held;
+              if (last_code) begin
+                state <= LAUNCHING;
+              end else begin
+                state           <= SETTLING;
+                code_under_test <= code_under_test + 3'd1;
+              end
             end
-          end else if (!window_full) begin
+          end else if (!window_full && step) begin
             timer       <= timer + 1'b1;
             rise_errors <= rise_errors + 7'(rise_miss);
             fall_errors <= fall_errors + 7'(fall_counted);
@@ -538,14 +608,28 @@ module winlux_test #(
         LAUNCHING:
           state <= RANKING;
 
-        // The frame's first bit leaves with done
+        // A slow count that was asked for runs once the best code is known,
+        // and comes back here. The frame's first bit then leaves with done.
         RANKING:
           if (!ranking) begin
-            sdo   <= frame[FRAME-1];
-            frame <= {frame[FRAME-2:3], best, 1'b0};
-            timer <= TIMER_WIDTH'(1);
-            done  <= 1'b1;
-            state <= SENDING;
+            if (slow_asked) begin
+              slow_asked <= 1'b0;
+              timer      <= '0;
+              if (sweeping) begin
+                state           <= SETTLING;
+                code_under_test <= best;
+                slow_next       <= 1'b1;
+              end else begin
+                state <= SWITCHING;
+                slow  <= 1'b1;
+              end
+            end else begin
+              sdo   <= frame[FRAME-1];
+              frame <= {frame[FRAME-2:11], best, frame[7:0], 1'b0};
+              timer <= TIMER_WIDTH'(1);
+              done  <= 1'b1;
+              state <= SENDING;
+            end
           end
 
         SENDING:
@@ -563,13 +647,17 @@ module winlux_test #(
     end
 
   // -------------------------------------------------------------------------
-  // Code select
+  // Receiver selects
   // -------------------------------------------------------------------------
-  // The select is the synchronised mode gated by the pin itself. Leaving test
-  // mode reaches code_sel at once, so normal mode follows the pins with tclk
-  // stopped, and entering it waits for the synchroniser, by which time
-  // code_under_test already holds the pins. In test mode code_sel changes
-  // only with that register.
-  assign code_sel = (test_en && test_mode) ? code_under_test : code;
+  // Each select is the synchronised mode gated by the pin itself. Leaving test
+  // mode reaches the selects at once, so normal mode follows the pins with
+  // tclk stopped, and entering it waits for the synchroniser, by which time
+  // code_under_test already holds the pins. In test mode each select changes
+  // only with its own register, and the receiver is held on.
+  wire selecting = test_en && test_mode;
+
+  assign code_sel   = selecting ? code_under_test : code;
+  assign rate_sel   = selecting ? {slow, slow} : rate;
+  assign enable_sel = selecting || enable;
 
 endmodule

@@ -13,7 +13,7 @@ RTL = ROOT / "rtl" / "winlux_test.sv"
 BENCH_DIR = ROOT / "tests" / "logic"
 
 BENCHES = ["tb_loopback", "tb_stuck", "tb_errors", "tb_rank", "tb_reset", "tb_modes",
-           "tb_window", "tb_settle", "tb_sync", "tb_select", "tb_timing"]
+           "tb_window", "tb_settle", "tb_sync", "tb_select", "tb_timing", "tb_slow"]
 
 
 def require(tool):
@@ -85,7 +85,44 @@ def input_cone(tmp_path, wire):
 def test_code_sel_cone(tmp_path):
     named, log = input_cone(tmp_path, "code_sel")
     assert "code_sel" in named and "code" in named, log[-4000:]
-    assert named <= {"code_sel", "code", "test_en", "test_mode", "code_under_test"}, named
+    assert named <= {"code_sel", "code", "test_en", "test_mode", "selecting", "code_under_test"}, named
+
+
+# rate_sel and enable_sel follow the same rule as code_sel: a flop or the
+# synchronised mode, gated by the pin, and the pins themselves.
+@pytest.mark.parametrize("wire, allowed", [
+    ("rate_sel", {"rate_sel", "rate", "test_en", "test_mode", "selecting", "slow"}),
+    ("enable_sel", {"enable_sel", "enable", "test_en", "test_mode", "selecting"})])
+def test_select_cones(wire, allowed, tmp_path):
+    named, log = input_cone(tmp_path, wire)
+    assert {wire, "test_en", "test_mode"} <= named, log[-4000:]
+    assert named <= allowed, named
+
+
+# A rate_sel held at 00, or a power-down pin passed through in test mode,
+# must fail the slow-count bench.
+@pytest.mark.parametrize("old, new", [
+    ("assign rate_sel   = selecting ? {slow, slow} : rate;",
+     "assign rate_sel   = selecting ? 2'b00 : rate;"),
+    ("assign enable_sel = selecting || enable;", "assign enable_sel = enable;")])
+def test_planted_select_faults_fail_the_slow_bench(old, new, tmp_path):
+    iverilog = require("iverilog")
+    vvp = require("vvp")
+    text = RTL.read_text()
+    assert text.count(old) == 1
+    planted = tmp_path / "winlux_test.sv"
+    planted.write_text(text.replace(old, new))
+    image = tmp_path / "tb_slow.vvp"
+    compiled = subprocess.run(
+        [iverilog, "-g2012", "-I", str(BENCH_DIR), "-s", "tb_slow", "-o", str(image),
+         str(planted), str(BENCH_DIR / "tb_slow.sv")],
+        capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    ran = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True,
+                         timeout=300, cwd=tmp_path)
+    lines = ran.stdout.splitlines()
+    assert "PASS tb_slow" not in lines
+    assert any(line.startswith("FAIL tb_slow") for line in lines), ran.stdout[-2000:]
 
 
 # Each source enable must come from its own flop and the test_en pin alone,
@@ -116,3 +153,4 @@ def test_cosim_loopback(tmp_path):
     assert ran.returncode == 0, output[-4000:]
     assert "PASS winlux_test_cosim" in output.splitlines(), output[-4000:]
     assert "counts 255 255 255 255 255 255 0 255" in output, output[-4000:]
+    assert "slow count 0" in output.splitlines(), output[-4000:]

@@ -5,7 +5,8 @@ Winlux test logic in d_cosim, single-code loop-back
 * Run from the folder that holds winlux_test.vvp, compiled by
 *   iverilog -g2012 -s winlux_test -Pwinlux_test.SETTLE=512 -o winlux_test.vvp
 *   rtl/winlux_test.sv
-* The short settling wait keeps this run within 4.2 us.
+* The short settling wait keeps this run, with its 25 Mb/s count, within
+* 10.2 us.
 
 .param vddd   = 1.8
 .param period = 5n
@@ -24,6 +25,9 @@ vsweep  sweep_s   0 0
 vcode2  code2_s   0 {vddd}
 vcode1  code1_s   0 {vddd}
 vcode0  code0_s   0 0
+vrate1  rate1_s   0 {vddd}
+vrate0  rate0_s   0 {vddd}
+venab   enab_s    0 0
 vchan   chan_s    0 0
 
 * Source impedance and pin load
@@ -35,6 +39,9 @@ rsweep  sweep_s   sweep   50
 rcode2  code2_s   code2   50
 rcode1  code1_s   code1   50
 rcode0  code0_s   code0   50
+rrate1  rate1_s   rate1   50
+rrate0  rate0_s   rate0   50
+renab   enab_s    enable  50
 rchan   chan_s    channel 50
 ctclk   tclk      0       20f
 crst    rst_n     0       20f
@@ -44,6 +51,9 @@ csweep  sweep     0       20f
 ccode2  code2     0       20f
 ccode1  code1     0       20f
 ccode0  code0     0       20f
+crate1  rate1     0       20f
+crate0  rate0     0       20f
+cenab   enable    0       20f
 cchan   channel   0       20f
 
 * ---------------------------------------------------------------------------
@@ -61,16 +71,19 @@ cpair   rx_pair   0       20f
 * ---------------------------------------------------------------------------
 * Vector order follows the module ports, inputs then outputs, and a bus
 * enters MSB first.
-ain  [tclk rst_n test_en start sweep code2 code1 code0 channel rx_data rx_pair]
-+    [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_channel d_rx_data
-+     d_rx_pair]
+ain  [tclk rst_n test_en start sweep code2 code1 code0 rate1 rate0 enable channel rx_data
++     rx_pair]
++    [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_rate1 d_rate0
++     d_enable d_channel d_rx_data d_rx_pair]
 +    to_logic
-alogic [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_channel d_rx_data
-+       d_rx_pair]
-+      [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_sdo d_done]
+alogic [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_rate1 d_rate0
++       d_enable d_channel d_rx_data d_rx_pair]
++      [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_rsel1 d_rsel0 d_enable_sel d_sdo
++       d_done]
 +      winlux_test
-aout [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_sdo d_done]
-+    [tx_bit source1 source0 sel2 sel1 sel0 sdo done]
+aout [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_rsel1 d_rsel0 d_enable_sel d_sdo
++     d_done]
++    [tx_bit source1 source0 sel2 sel1 sel0 rsel1 rsel0 enable_sel sdo done]
 +    to_analog
 
 .model to_logic    adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
@@ -81,13 +94,16 @@ cdone   done      0       20f
 csdo    sdo       0       20f
 csrc1   source1   0       20f
 csrc0   source0   0       20f
+crsel1  rsel1     0       20f
+crsel0  rsel0     0       20f
+censel  enable_sel 0      20f
 
 * ---------------------------------------------------------------------------
 * Run and frame read-out
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 20p 4.2u
+tran 20p 10.2u
 
 * A failed meas leaves t_done at zero
 let t_done = 0
@@ -101,9 +117,9 @@ end
 * rising tclk edge on which done rose.
 let first_edge = 1.05e-9
 let rise_index = floor((t_done - first_edge) / 5e-9)
-let frame = vector(67) * 0
+let frame = vector(75) * 0
 let j = 0
-while j < 67
+while j < 75
   let sample_time = first_edge + (rise_index + j) * 5e-9 + 2.5e-9
   meas tran level find v(sdo) at=$&sample_time
   if level > 0.9
@@ -136,6 +152,24 @@ let best = 4 * frame[64] + 2 * frame[65] + frame[66]
 if best ne 6
   let bad = bad + 1
 end
+let slow = 0
+let b = 0
+while b < 8
+  let slow = slow + frame[67 + b] * 2^(7 - b)
+  let b = b + 1
+end
+if slow ne 0
+  let bad = bad + 1
+end
+
+* rate_sel at 11 during the slow count only, enable_sel high in test mode
+meas tran rsel_fast find v(rsel1) at=2u
+meas tran rsel_slow find v(rsel0) at=6u
+meas tran rsel_after find v(rsel1) at=10u
+meas tran powered find v(enable_sel) at=6u
+if rsel_fast > 0.9 | rsel_slow < 0.9 | rsel_after > 0.9 | powered < 0.9
+  let bad = bad + 1
+end
 
 meas tran sel2 find v(sel2) at=2u
 meas tran sel1 find v(sel1) at=2u
@@ -152,6 +186,7 @@ end
 echo done rose at $&t_done s
 echo counts $&counts
 echo best code $&best
+echo slow count $&slow
 if bad = 0
   echo PASS winlux_test_cosim
 else

@@ -5,13 +5,16 @@
 // the tasks below drive and watch them by name.
 
 localparam realtime PERIOD       = 5.0;
-localparam int      FRAME_BITS   = 67;
+localparam int      FRAME_BITS   = 75;
 // A code takes the settling wait (3072 cycles by default), the lock search
 // (up to 381) and the 127-bit window, so done must rise within 6000 cycles
-// of a single-code start and eight times that of a sweep.
+// of a single-code start and eight times that of a sweep. A slow count adds
+// up to 8 x (4 + 381 + 130) cycles, and a second wait after a sweep.
 localparam int      DONE_TIMEOUT = 6000;
+localparam int      SLOW_TIMEOUT = 8 * (4 + 381 + 130) + 3100;
 
-int failures = 0;
+int         failures   = 0;
+logic [7:0] slow_count = 8'd0;
 
 // ---------------------------------------------------------------------------
 // Checks
@@ -40,6 +43,8 @@ task automatic reset_dut();
   start   = 1'b0;
   sweep   = 1'b0;
   code    = 3'd0;
+  rate    = 2'b00;
+  enable  = 1'b0;
   channel = 1'b0;
   repeat (3) @(negedge tclk);
   rst_n = 1'b1;
@@ -66,7 +71,8 @@ endtask
 // ---------------------------------------------------------------------------
 // Waits for done, then takes frame bit k on the falling edge inside the
 // k-th cycle after the rising edge on which done rose. Returns the cycles
-// from the call to that edge, or -1 on a time-out.
+// from the call to that edge, or -1 on a time-out, and leaves the slow
+// count in slow_count.
 task automatic read_frame(output logic [7:0][7:0] counts, output logic [2:0] best,
                           output int latency);
   logic [FRAME_BITS-1:0] frame;
@@ -76,7 +82,7 @@ task automatic read_frame(output logic [7:0][7:0] counts, output logic [2:0] bes
   latency = -1;
   frame   = '0;
   cycles  = 0;
-  timeout = (sweep === 1'b1) ? 8 * DONE_TIMEOUT : DONE_TIMEOUT;
+  timeout = ((sweep === 1'b1) ? 8 * DONE_TIMEOUT : DONE_TIMEOUT) + SLOW_TIMEOUT;
   while (cycles < timeout && done !== 1'b1) begin
     @(posedge tclk);
     #0.1;
@@ -104,7 +110,8 @@ task automatic read_frame(output logic [7:0][7:0] counts, output logic [2:0] bes
 
   for (int i = 0; i < 8; i++)
     counts[i] = frame[FRAME_BITS - 1 - 8*i -: 8];
-  best = frame[2:0];
+  best       = frame[10:8];
+  slow_count = frame[7:0];
 endtask
 
 // Expected frame for a single-code run
@@ -120,4 +127,6 @@ task automatic expect_single(input logic [7:0][7:0] counts, input logic [2:0] be
                   $sformatf("unmeasured count[%0d] is %0d, expected 255", i, counts[i]));
   expect_true(best == best_expected,
               $sformatf("best code is %0d, expected %0d", best, best_expected));
+  expect_true(slow_count == 8'd255,
+              $sformatf("slow count is %0d, expected 255 without the slow count", slow_count));
 endtask

@@ -6,11 +6,13 @@
 module tb_reset;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
+  logic       rst_n, test_en, start, sweep, channel, enable, rx_data, rx_pair;
   logic [2:0] code;
-  wire        tx_bit, sdo, done;
+  logic [1:0] rate;
+  wire        tx_bit, enable_sel, sdo, done;
   wire  [1:0] source_en;
   wire  [2:0] code_sel;
+  wire  [1:0] rate_sel;
 
   `include "bench.svh"
 
@@ -39,17 +41,17 @@ module tb_reset;
   // ---------------------------------------------------------------------------
   // Unknown-output monitor
   // ---------------------------------------------------------------------------
-  // Each of the eight output bits that is ever seen x or z is counted once.
+  // Each of the eleven output bits that is ever seen x or z is counted once.
   // The outputs are also sampled when watching begins, to catch one that is
   // unknown from the start and never moves while the clock is held.
-  localparam int OUTPUTS = 8;
+  localparam int OUTPUTS = 11;
 
   logic               watching = 1'b0;
   int                 samples  = 0;
   logic [OUTPUTS-1:0] unknown  = '0;
-  wire  [OUTPUTS-1:0] outputs  = {tx_bit, source_en, code_sel, sdo, done};
+  wire  [OUTPUTS-1:0] outputs  = {tx_bit, source_en, code_sel, rate_sel, enable_sel, sdo, done};
 
-  always @(tx_bit, source_en, code_sel, sdo, done, tclk, watching)
+  always @(tx_bit, source_en, code_sel, rate_sel, enable_sel, sdo, done, tclk, watching)
     if (watching) begin
       #0.01;
       samples++;
@@ -57,8 +59,9 @@ module tb_reset;
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
           unknown[i] = 1'b1;
       expect_true((^outputs) !== 1'bx,
-                  $sformatf("output unknown: tx_bit %b source_en %b code_sel %b sdo %b done %b",
-                            tx_bit, source_en, code_sel, sdo, done));
+                  $sformatf({"output unknown: tx_bit %b source_en %b code_sel %b rate_sel %b ",
+                             "enable_sel %b sdo %b done %b"}, tx_bit, source_en, code_sel,
+                            rate_sel, enable_sel, sdo, done));
     end
 
   task automatic expect_reset_values(input string phase);
@@ -66,6 +69,9 @@ module tb_reset;
                 $sformatf("%s: tx_bit %b source_en %b sdo %b done %b", phase, tx_bit, source_en,
                           sdo, done));
     expect_true(code_sel === code, $sformatf("%s: code_sel %b, code %b", phase, code_sel, code));
+    expect_true(rate_sel === rate && enable_sel === enable,
+                $sformatf("%s: rate_sel %b enable_sel %b, pins %b %b", phase, rate_sel, enable_sel,
+                          rate, enable));
   endtask
 
   initial begin
@@ -73,8 +79,8 @@ module tb_reset;
     logic [2:0]      best;
     int              latency;
 
-    // Unknown inputs, clock held low. code_sel follows the code pins
-    // outside a run, so only they are known.
+    // Unknown inputs, clock held low. The selects follow their pins outside
+    // test mode, so only those pins are known.
     rst_n    = 1'b1;
     test_en  = 1'bx;
     start    = 1'bz;
@@ -82,6 +88,8 @@ module tb_reset;
     channel  = 1'bx;
     floating = 1'b1;
     code     = 3'd5;
+    rate     = 2'b10;
+    enable   = 1'b0;
     #1;
     rst_n = 1'b0;
     #1;
@@ -107,8 +115,10 @@ module tb_reset;
     repeat (50) @(negedge tclk);
     expect_reset_values("normal mode");
 
-    // Full run on the pair, then reset in the middle of the frame
+    // Full run on the pair with the slow count, then reset in the middle of
+    // the frame
     test_en = 1'b1;
+    rate    = 2'b11;
     repeat (10) @(negedge tclk);
     pulse_start(3'd2, 1'b0);
     fork
@@ -137,9 +147,28 @@ module tb_reset;
 
     // A run on the first channel after the abort completes
     channel = 1'b0;
+    rate    = 2'b00;
     pulse_start(3'd4, 1'b0);
     read_frame(counts, best, latency);
     expect_single(counts, best, 3'd4, 8'd0, 3'd4);
+
+    // Reset during a slow count hands rate_sel back to the pins at once
+    rate   = 2'b11;
+    enable = 1'b1;
+    pulse_start(3'd1, 1'b0);
+    wait (rate_sel === 2'b11);
+    repeat (40) @(negedge tclk);
+    #1.3;
+    rst_n = 1'b0;
+    #0.1;
+    expect_reset_values("reset during the slow count");
+    repeat (3) @(negedge tclk);
+    rst_n = 1'b1;
+    repeat (3) @(negedge tclk);
+    pulse_start(3'd1, 1'b0);
+    read_frame(counts, best, latency);
+    expect_true(counts[1] == 8'd0 && slow_count == 8'd0,
+                $sformatf("count %0d and slow count %0d after the abort", counts[1], slow_count));
 
     // Reset with the clock stopped high
     @(posedge tclk);

@@ -6,11 +6,13 @@
 module tb_select;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
+  logic       rst_n, test_en, start, sweep, channel, enable, rx_data, rx_pair;
   logic [2:0] code;
-  wire        tx_bit, sdo, done;
+  logic [1:0] rate;
+  wire        tx_bit, enable_sel, sdo, done;
   wire  [1:0] source_en;
   wire  [2:0] code_sel;
+  wire  [1:0] rate_sel;
 
   `include "bench.svh"
 

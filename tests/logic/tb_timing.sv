@@ -6,11 +6,13 @@
 module tb_timing;
 
   logic       tclk = 1'b0;
-  logic       rst_n, test_en, start, sweep, channel, rx_data, rx_pair;
+  logic       rst_n, test_en, start, sweep, channel, enable, rx_data, rx_pair;
   logic [2:0] code;
-  wire        tx_bit, sdo, done;
+  logic [1:0] rate;
+  wire        tx_bit, enable_sel, sdo, done;
   wire  [1:0] source_en;
   wire  [2:0] code_sel;
+  wire  [1:0] rate_sel;
 
   `include "bench.svh"
 
@@ -31,13 +33,15 @@ module tb_timing;
   // Edge 0 is the rising edge that first samples start high, and the count
   // ends on the edge on which done rises.
   task automatic expect_done_edge(input string label, input logic sweep_value,
-                                  input logic channel_value, input int expected);
+                                  input logic [1:0] rate_value, input logic channel_value,
+                                  input int expected);
     int edges = 0;
     reset_dut();
     channel = channel_value;
     test_en = 1'b1;
     repeat (10) @(negedge tclk);
     sweep = sweep_value;
+    rate  = rate_value;
     code  = 3'd4;
     start = 1'b1;
     @(posedge tclk);
@@ -48,19 +52,26 @@ module tb_timing;
       edges++;
       #0.1;
     end
-    expect_true(edges == expected, $sformatf("%s, channel %0b: done rose on edge %0d, expected %0d",
-                                             label, channel_value, edges, expected));
+    expect_true(edges == expected,
+                $sformatf("%s, rate pins %b, channel %0b: done rose on edge %0d, expected %0d",
+                          label, rate_value, channel_value, edges, expected));
     test_en = 1'b0;
   endtask
 
   initial begin
-    expect_done_edge("single code", 1'b0, 1'b0, 3240);
-    expect_done_edge("single code", 1'b0, 1'b1, 3240);
-    expect_done_edge("clean sweep", 1'b1, 1'b0, 25822);
-    expect_done_edge("clean sweep", 1'b1, 1'b1, 25822);
+    expect_done_edge("single code", 1'b0, 2'b00, 1'b0, 3240);
+    expect_done_edge("single code", 1'b0, 2'b10, 1'b1, 3240);
+    expect_done_edge("single code", 1'b0, 2'b11, 1'b0, 4467);
+    expect_done_edge("single code", 1'b0, 2'b11, 1'b1, 4467);
+    expect_done_edge("clean sweep", 1'b1, 2'b01, 1'b0, 25822);
+    expect_done_edge("clean sweep", 1'b1, 2'b00, 1'b1, 25822);
+    expect_done_edge("clean sweep", 1'b1, 2'b11, 1'b0, 30122);
+    expect_done_edge("clean sweep", 1'b1, 2'b11, 1'b1, 30122);
     stuck = 1'b1;
-    expect_done_edge("sweep with no lock", 1'b1, 1'b0, 27654);
-    expect_done_edge("sweep with no lock", 1'b1, 1'b1, 27654);
+    expect_done_edge("sweep with no lock", 1'b1, 2'b00, 1'b0, 27654);
+    expect_done_edge("sweep with no lock", 1'b1, 2'b00, 1'b1, 27654);
+    expect_done_edge("sweep with no lock", 1'b1, 2'b11, 1'b0, 33800);
+    expect_done_edge("sweep with no lock", 1'b1, 2'b11, 1'b1, 33800);
     finish_bench("tb_timing");
   end
 
