@@ -27,6 +27,7 @@ def test_reads_a_passing_bench():
 def test_reads_unknown_outputs_and_mismatches():
     output = "unknown_outputs = 2\nFAIL tb_reset (26 mismatches)\n"
     assert logicreset.read_result(output) == (2, 26)
+    assert logicreset.read_result("unknown_outputs = 11\nFAIL tb_reset (3 mismatches)\n") == (11, 3)
 
 
 @pytest.mark.parametrize("output", [
@@ -36,7 +37,7 @@ def test_reads_unknown_outputs_and_mismatches():
     "unknown_outputs = 0\nunknown_outputs = 0\nPASS tb_reset\n",
     "unknown_outputs = x\nPASS tb_reset\n",
     "unknown_outputs = -1\nPASS tb_reset\n",
-    "unknown_outputs = 9\nPASS tb_reset\n",
+    "unknown_outputs = 12\nPASS tb_reset\n",
     "unknown_outputs = 0\nPASS tb_reset\nFAIL tb_reset (1 mismatches)\n",
     "unknown_outputs = 0\nFAIL tb_reset (0 mismatches)\n",
     "unknown_outputs = 0\nFAIL tb_reset (watchdog)\n",
@@ -87,6 +88,24 @@ def test_unknown_source_enables_are_counted(old, new, monkeypatch, tmp_path):
     monkeypatch.setattr(logicreset, "RTL", planted)
     unknown, mismatches = logicreset.read_result(logicreset.simulate(tmp_path))
     assert unknown == 2
+    assert mismatches > 0
+
+
+# Selects gated by the pin alone are unknown while test_en is. The rate pins
+# are held at 10 and the slow register at 0, so one bit of rate_sel, or
+# enable_sel, is counted.
+@pytest.mark.parametrize("old, new, count", [
+    ("assign rate_sel   = selecting ? {slow, slow} : rate;",
+     "assign rate_sel   = test_en ? {slow, slow} : rate;", 1),
+    ("assign enable_sel = selecting || enable;", "assign enable_sel = test_en || enable;", 1)])
+def test_unknown_selects_are_counted(old, new, count, monkeypatch, tmp_path):
+    text = logicreset.RTL.read_text()
+    assert text.count(old) == 1
+    planted = tmp_path / "winlux_test.sv"
+    planted.write_text(text.replace(old, new))
+    monkeypatch.setattr(logicreset, "RTL", planted)
+    unknown, mismatches = logicreset.read_result(logicreset.simulate(tmp_path))
+    assert unknown == count
     assert mismatches > 0
 
 

@@ -15,7 +15,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 RTL     = ROOT / "rtl" / "winlux_test.sv"
 BENCHES = ROOT / "tests" / "logic"
 BENCH   = "tb_reset"
-OUTPUTS = 8
+OUTPUTS = 11
 
 
 # ---------------------------------------------------------------------------
