@@ -144,37 +144,56 @@ def test_garbled_counts_fail(counts):
 # ---------------------------------------------------------------------------
 def test_committed_plan():
     latencies, masks = lb.read_channel_plan(lb.PLAN.read_text())
-    assert latencies == [800, 2100, 3300, 4700, 5600, 6900, 8200, 9400]
+    assert latencies == [800, 2100, 3300, 4700, 5600, 6900, 8200, 9400, 12500]
     counts = [lb.code_count(flips) for flips in masks]
-    assert counts == [255, 5, 0, 0, 2, 0, 0, 3]
-    assert lb.best_code(counts) == 6
+    assert counts == [255, 5, 0, 0, 2, 0, 0, 3, 2]
+    assert lb.best_code(counts[:lb.CODES]) == 6
+
+
+PLANNED = "".join(f"{code} 800 0\n" for code in range(8))
+
+
+def test_slow_line_anywhere():
+    latencies, masks = lb.read_channel_plan("slow 12000 0x21\n" + PLANNED)
+    assert latencies == [800] * 8 + [12000]
+    assert masks == [0] * 8 + [0x21]
 
 
 @pytest.mark.parametrize("text", [
-    "", "0 800 0\n" * 8,
-    "".join(f"{code} 800 0\n" for code in range(7)),
-    "".join(f"{code} 800 0\n" for code in range(8)) + "8 800 0\n",
-    "".join(f"{code} 800 0x\n" for code in range(8)),
-    "".join(f"{code} 800 0 1\n" for code in range(8)),
-    "".join(f"{code} -800 0\n" for code in range(8))])
+    "", "0 800 0\n" * 9, PLANNED,
+    "".join(f"{code} 800 0\n" for code in range(7)) + "slow 800 0\n",
+    PLANNED + "8 800 0\n",
+    PLANNED + "slow 800 0\nslow 800 0\n",
+    PLANNED + "fast 800 0\n",
+    "".join(f"{code} 800 0x\n" for code in range(8)) + "slow 800 0\n",
+    "".join(f"{code} 800 0 1\n" for code in range(8)) + "slow 800 0\n",
+    "".join(f"{code} -800 0\n" for code in range(8)) + "slow 800 0\n"])
 def test_garbled_plans_fail(text):
     with pytest.raises(MeasureError):
         lb.read_channel_plan(text)
 
 
-@pytest.mark.parametrize("latencies", [[800] * 7, [800] * 7 + [0], [800] * 7 + ["800"],
-                                       [800] * 7 + [2e6]])
+@pytest.mark.parametrize("latencies", [[800] * 8, [800] * 8 + [0], [800] * 8 + ["800"],
+                                       [800] * 8 + [2e6], [800] * 10])
 def test_garbled_latencies_fail(latencies, tmp_path):
     with pytest.raises(MeasureError):
-        lb.write_plan(tmp_path / "plan", latencies, [0] * 8)
+        lb.write_plan(tmp_path / "plan", latencies, [0] * 9)
 
 
+def test_plan_needs_the_slow_mask(tmp_path):
+    with pytest.raises(MeasureError):
+        lb.write_plan(tmp_path / "plan", [800] * 9, [0] * 8)
+
+
+# The slow count is written last and takes no part in the ranking
 def test_written_plan(tmp_path):
-    counts, best = lb.write_plan(tmp_path / "plan", [1000.4] * 8, [0, mask(5)] + [0] * 6)
-    assert (counts, best) == ([0, 1, 0, 0, 0, 0, 0, 0], 5)
+    counts, best = lb.write_plan(tmp_path / "plan", [1000.4] * 9,
+                                 [0, mask(5)] + [0] * 6 + [mask(3, 70, 71)])
+    assert (counts, best) == ([0, 1, 0, 0, 0, 0, 0, 0, 3], 5)
     lines = (tmp_path / "plan").read_text().splitlines()
     assert lines[1] == f"1000 {1 << 5:032x} 1"
-    assert lines[8] == "5"
+    assert lines[8] == f"1000 {mask(3, 70, 71):032x} 3"
+    assert lines[9] == "5"
 
 
 def test_read_failures():
@@ -217,8 +236,12 @@ def test_planted_rounding_fault_is_caught(tmp_path, monkeypatch):
     assert lb.run_plan(latencies, masks, tmp_path) > 0
 
 
-# Planted channel faults: the selected input or source ignored, or swapped.
-# Each fails on the channels given and passes on the other.
+# Planted channel faults: the selected input or source ignored, or swapped,
+# and the rate or power-down select left at the pins or at 200 Mb/s. Each
+# fails on the channels given and passes on the other.
+RATE   = "assign rate_sel   = selecting ? {slow, slow} : rate;"
+POWER  = "assign enable_sel = selecting || enable;"
+STEP   = "wire step = !slow || beat == 3'(SLOW_BEATS - 1);"
 SELECT = ("rise_sample <= pair_under_test ? rise_early_pair : rise_early_data;\n"
           "        fall_sample <= pair_under_test ? fall_early_pair : fall_early_data;")
 SAMPLE = "wire sample_pair = source_on[1];"
@@ -233,7 +256,11 @@ ENABLE = "source_on <= pair_under_test ? 2'b10 : 2'b01;"
     (SAMPLE, "wire sample_pair = source_on[0];", {1}),
     (ENABLE, "source_on <= 2'b01;", {1}),
     (ENABLE, "source_on <= pair_under_test ? 2'b01 : 2'b10;", {0, 1}),
-    (ENABLE, "source_on <= 2'b11;", {0, 1})])
+    (ENABLE, "source_on <= 2'b11;", {0, 1}),
+    (RATE, "assign rate_sel   = selecting ? 2'b00 : rate;", {0, 1}),
+    (RATE, "assign rate_sel   = rate;", {0, 1}),
+    (POWER, "assign enable_sel = enable;", {0, 1}),
+    (STEP, "wire step = !slow || beat == 3'(SLOW_BEATS - 2);", {0, 1})])
 def test_planted_channel_faults_are_caught(old, new, failing, tmp_path, monkeypatch):
     text = lb.RTL.read_text()
     assert text.count(old) == 1

@@ -17,6 +17,9 @@ BENCH = ROOT / "tests" / "logic" / "tb_channel.sv"
 PLAN  = ROOT / "tests" / "cases" / "channel_plan.txt"
 
 CODES      = 8
+# The 25 Mb/s channel follows the eight codes in every plan
+SLOW       = CODES
+PATHS      = CODES + 1
 CHANNELS   = (0, 1)
 PERIOD     = 127
 LOCK_RUN   = 16
@@ -144,8 +147,8 @@ def best_code(counts):
 # ---------------------------------------------------------------------------
 def checked_latencies(latencies_ps):
     latencies = list(latencies_ps)
-    if len(latencies) != CODES:
-        raise MeasureError(f"{CODES} latencies needed, {len(latencies)} given")
+    if len(latencies) != PATHS:
+        raise MeasureError(f"{PATHS} latencies needed, {len(latencies)} given")
     rounded = []
     for latency in latencies:
         if isinstance(latency, bool) or not isinstance(latency, (int, float)) \
@@ -155,38 +158,42 @@ def checked_latencies(latencies_ps):
     return rounded
 
 
+# Latencies and masks of the eight codes, then of the 25 Mb/s channel. The
+# counts returned hold the slow count last.
 def write_plan(path, latencies_ps, flip_masks):
     latencies = checked_latencies(latencies_ps)
     masks = list(flip_masks)
-    if len(masks) != CODES:
-        raise MeasureError(f"{CODES} flip masks needed, {len(masks)} given")
+    if len(masks) != PATHS:
+        raise MeasureError(f"{PATHS} flip masks needed, {len(masks)} given")
     counts = [code_count(mask) for mask in masks]
-    best = best_code(counts)
+    best = best_code(counts[:CODES])
     lines = [f"{latency} {mask_value(mask):032x} {count}"
              for latency, mask, count in zip(latencies, masks, counts)]
     Path(path).write_text("\n".join(lines + [str(best)]) + "\n")
     return counts, best
 
 
-# Lines of code, latency in ps and flip mask in hex; # starts a comment.
+# Lines of code (or slow), latency in ps and flip mask in hex; # starts a
+# comment.
 def read_channel_plan(text):
-    latencies, masks = [None] * CODES, [None] * CODES
+    latencies, masks = [None] * PATHS, [None] * PATHS
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
-        if len(words) != 3 or not re.fullmatch(r"[0-7]", words[0]) \
+        if len(words) != 3 or not re.fullmatch(r"[0-7]|slow", words[0]) \
                 or not re.fullmatch(r"\d+", words[1]) \
                 or not re.fullmatch(r"(0x)?[0-9a-fA-F]+", words[2]):
             raise MeasureError(f"plan line {number} is not 'code latency_ps mask_hex'")
-        code = int(words[0])
-        if latencies[code] is not None:
-            raise MeasureError(f"code {code} is planned twice")
-        latencies[code] = int(words[1])
-        masks[code] = int(words[2], 16)
-    missing = [code for code in range(CODES) if latencies[code] is None]
+        index = SLOW if words[0] == "slow" else int(words[0])
+        if latencies[index] is not None:
+            raise MeasureError(f"{words[0]} is planned twice")
+        latencies[index] = int(words[1])
+        masks[index] = int(words[2], 16)
+    missing = [("slow" if index == SLOW else str(index)) for index in range(PATHS)
+               if latencies[index] is None]
     if missing:
-        raise MeasureError(f"codes {missing} are not planned")
+        raise MeasureError(f"{', '.join(missing)} not planned")
     return latencies, masks
 
 

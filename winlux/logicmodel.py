@@ -3,8 +3,11 @@
 # ---------------------------------------------------------------------------
 # The behavioural model is built from its block runs at the corner signoff
 # sets, and each code's channel (latency and the bits that its noiseless
-# eye closes) drives tb_channel through one sweep. Three amplitudes around
-# the one at which code 4 opens give three different sets of counts.
+# eye closes) drives tb_channel through one sweep. Four amplitudes around
+# the one at which code 4 opens give different sets of counts. The slow
+# count is taken on the model's channel at 25 Mb/s and the sweep's best code.
+# The model's block runs hold rate_sel at 00, so that channel has the
+# 200 Mb/s constants, whose references droop more on the long bits.
 #
 # The photodiode pair has no model of its own. Each plan is run a second
 # time with channel high, and the same model channel then drives rx_pair in
@@ -18,6 +21,7 @@ from winlux import logicbench, model, modelruns, post
 from winlux.measure import MeasureError
 
 RATE     = model.FULL_RATE
+SLOW     = 25e6
 AMBIENT  = modelruns.AMBIENTS[-1]
 FACTORS  = (0.9, 0.97, 1.01, 1.03)
 
@@ -39,11 +43,17 @@ def flip_mask(flips):
 
 def plans(built, offset):
     links = [model.Link(built[AMBIENT, code], RATE, AMBIENT) for code in modelruns.CODES]
+    slow_links = {}
     opening = opening_amplitude(links[model.USE_CODE], offset)
     for factor in FACTORS:
         channels = [link.channel(factor * opening, offset) for link in links]
-        yield (factor * opening, [delay * 1e12 for delay, _ in channels],
-               [flip_mask(flips) for _, flips in channels])
+        masks = [flip_mask(flips) for _, flips in channels]
+        best = logicbench.best_code([logicbench.code_count(mask) for mask in masks])
+        if best not in slow_links:
+            slow_links[best] = model.Link(built[AMBIENT, best], SLOW, AMBIENT)
+        channels.append(slow_links[best].channel(factor * opening, offset))
+        masks.append(flip_mask(channels[-1][1]))
+        yield factor * opening, [delay * 1e12 for delay, _ in channels], masks
 
 
 def main():
