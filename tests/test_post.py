@@ -426,8 +426,10 @@ def test_startup_without_files_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # testmode
 # ---------------------------------------------------------------------------
-def write_testmode(folder, counts, best, edges=67):
+def write_testmode(folder, counts, best, edges=67, slow=None):
     frame = [int(bit) for count in counts for bit in f"{count:08b}"] + [int(bit) for bit in f"{best:03b}"]
+    if slow is not None:
+        frame += [int(bit) for bit in f"{slow:08b}"]
     period, done_at = 5e-9, 210.3e-9
     time = np.arange(0, done_at + (edges + 4) * period, 0.1e-9)
     tclk = np.where((time % period) < period / 2, VDDD, 0.0)
@@ -453,6 +455,48 @@ def test_testmode_short_frame_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-300]) + "\n")
     assert_fails(run_post(tmp_path, "testmode"), "fewer than 67")
+
+
+# The slow count follows the best code, MSB first
+@pytest.mark.parametrize("slow", [0, 1, 6, 128, 255])
+def test_testmode_slow_figures(tmp_path, slow):
+    counts = [255, 255, 255, 255, 2, 255, 255, 255]
+    write_testmode(tmp_path, counts, 5, edges=75, slow=slow)
+    printed = figures(run_post(tmp_path, "testmode_slow"))
+    assert printed["errors"] == slow
+    assert printed["best_code"] == 5
+    assert [printed[f"count_code{code}"] for code in range(8)] == counts
+
+
+def test_testmode_slow_reads_what_testmode_reads(tmp_path):
+    counts = [9, 17, 3, 0, 2, 128, 1, 255]
+    write_testmode(tmp_path, counts, 3, edges=75, slow=64)
+    fast = figures(run_post(tmp_path, "testmode"))
+    slow = figures(run_post(tmp_path, "testmode_slow"))
+    assert slow["errors"] == 64 and fast["errors"] == 2
+    assert {name: value for name, value in slow.items() if name != "errors"} == \
+        {name: value for name, value in fast.items() if name != "errors"}
+
+
+def test_testmode_slow_short_frame_fails(tmp_path):
+    write_testmode(tmp_path, [0] * 8, 4, edges=70, slow=0)
+    path = tmp_path / "testmode.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-300]) + "\n")
+    assert_fails(run_post(tmp_path, "testmode_slow"), "fewer than 75")
+
+
+def test_testmode_slow_without_done_fails(tmp_path):
+    write_testmode(tmp_path, [0] * 8, 4, edges=75, slow=0)
+    path = tmp_path / "testmode.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    rows[1:] = [[row[0], row[1], f"{0.0: .8e}", row[3]] for row in rows[1:]]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    assert_fails(run_post(tmp_path, "testmode_slow"), "done never rises")
+
+
+def test_testmode_slow_missing_file_fails(tmp_path):
+    assert_fails(run_post(tmp_path, "testmode_slow"), "testmode.txt")
 
 
 # ---------------------------------------------------------------------------

@@ -287,6 +287,36 @@ def testmode(arguments):
                                                            for code, count in enumerate(counts)]
 
 
+# The 75-bit frame of a run with the 25 Mb/s count: eight counts, the best
+# code, then the slow count. Bit k is read on the k-th falling tclk edge
+# after done rises.
+SLOW_FRAME_BITS = 75
+
+
+def slow_frame(time, tclk, done, sdo, vddd):
+    time, tclk, done, sdo = measure.checked_scale(time, tclk, done, sdo)
+    threshold = vddd / 2
+    done_rise = measure.crossings(time, done, threshold, rising=True)
+    if len(done_rise) == 0:
+        raise MeasureError("done never rises")
+    falling = measure.crossings(time, tclk, threshold, rising=False)
+    falling = falling[falling > done_rise[0]]
+    if len(falling) < SLOW_FRAME_BITS:
+        raise MeasureError(f"{len(falling)} falling tclk edges after done, "
+                           f"fewer than {SLOW_FRAME_BITS}")
+
+    frame = np.interp(falling[:SLOW_FRAME_BITS], time, sdo) > threshold
+    counts = [measure.msb_first(frame[8 * code:8 * code + 8]) for code in range(8)]
+    return counts, measure.msb_first(frame[64:67]), measure.msb_first(frame[67:75])
+
+
+def testmode_slow(arguments):
+    time, tclk, done, sdo = read_table(run_file("testmode.txt"), 4).T
+    counts, best, slow = slow_frame(time, tclk, done, sdo, supply("SIGNOFF_VDDD"))
+    return [("errors", slow), ("best_code", best)] + [(f"count_code{code}", count)
+                                                      for code, count in enumerate(counts)]
+
+
 def tia_poles(arguments):
     freq, real, imaginary = read_table(run_file("tia.txt"), 3).T
     f0, q = measure.pole_pair(freq, real + 1j * imaginary)
@@ -348,6 +378,7 @@ def headroom(arguments):
 BENCHES = {"chain": chain, "cid": cid, "ambient_ramp": ambient_ramp,
            "core_ac": core_ac, "core_noise": core_noise, "p1db": p1db,
            "psrr": psrr, "stability": stability, "startup": startup, "testmode": testmode,
+           "testmode_slow": testmode_slow,
            "tia_poles": tia_poles, "s2d_gain": s2d_gain, "headroom": headroom}
 
 
