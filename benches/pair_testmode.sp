@@ -32,6 +32,9 @@ vsweep sweep_s 0   0
 vcode2 code2_s 0   {vddd}
 vcode1 code1_s 0   0
 vcode0 code0_s 0   0
+vrate1 rate1_s 0   0
+vrate0 rate0_s 0   0
+venab  enab_s  0   {vddd}
 vchan  chan_s  0   {vddd}
 rtclk  tclk_s  tclk    50
 rrst   rst_s   rst_n   50
@@ -41,6 +44,9 @@ rsweep sweep_s sweep   50
 rcode2 code2_s code2   50
 rcode1 code1_s code1   50
 rcode0 code0_s code0   50
+rrate1 rate1_s rate1   50
+rrate0 rate0_s rate0   50
+renab  enab_s  enable  50
 rchan  chan_s  channel 50
 ctclk  tclk    0       20f
 crst   rst_n   0       20f
@@ -50,19 +56,28 @@ csweep sweep   0       20f
 ccode2 code2   0       20f
 ccode1 code1   0       20f
 ccode0 code0   0       20f
+crate1 rate1   0       20f
+crate0 rate0   0       20f
+cenab  enable  0       20f
 cchan  channel 0       20f
 
 * ---------------------------------------------------------------------------
 * Test logic, vectors in port order, buses MSB first
 * ---------------------------------------------------------------------------
-ain    [tclk rst_n test_en start sweep code2 code1 code0 channel rx_first rx]
-+      [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_channel d_rx_first
-+       d_rx]                                                                         to_logic
-alogic [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_channel d_rx_first
-+       d_rx]
-+      [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_sdo d_done]               winlux_test
-aout   [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_sdo d_done]
-+      [tx_drv source1_drv source0_drv sel2_drv sel1_drv sel0_drv sdo done]           to_analog
+ain    [tclk rst_n test_en start sweep code2 code1 code0 rate1 rate0 enable channel rx_first rx]
++      [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_rate1 d_rate0
++       d_enable d_channel d_rx_first d_rx]
++      to_logic
+alogic [d_tclk d_rst_n d_test_en d_start d_sweep d_code2 d_code1 d_code0 d_rate1 d_rate0
++       d_enable d_channel d_rx_first d_rx]
++      [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_rsel1 d_rsel0 d_enable_sel d_sdo
++       d_done]
++      winlux_test
+aout   [d_tx_bit d_source1 d_source0 d_sel2 d_sel1 d_sel0 d_rsel1 d_rsel0 d_enable_sel d_sdo
++       d_done]
++      [tx_drv source1_drv source0_drv sel2_drv sel1_drv sel0_drv rsel1_drv rsel0_drv
++       enable_drv sdo done]
++      to_analog
 
 .model to_logic    adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 .model winlux_test d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/winlux_test.vvp"] delay=10p
@@ -74,6 +89,9 @@ rsource1 source1_drv srcen  200
 rsel2    sel2_drv    code2r 200
 rsel1    sel1_drv    code1r 200
 rsel0    sel0_drv    code0r 200
+rrsel1   rsel1_drv   rsel1  200
+rrsel0   rsel0_drv   rsel0  200
+renable  enable_drv  pwr    200
 csource0 source0_drv 0      20f
 csdo     sdo         0      20f
 cdone    done        0      20f
@@ -86,19 +104,6 @@ crxfirst rx_first    0      20f
 * ---------------------------------------------------------------------------
 * Receiver
 * ---------------------------------------------------------------------------
-* rate_sel through driver resistance, 00 (200 Mb/s) unless the bench sets it
-.param rate0 = 0
-.param rate1 = 0
-vrs0   rs0   0     {vddd * rate0}
-vrs1   rs1   0     {vddd * rate1}
-rrs0   rs0   rsel0 1k
-rrs1   rs1   rsel1 1k
-
-* Power-down pin through driver resistance, high (on) unless the bench sets it
-.param powered = 1
-vpwr   pwrs  0     {vddd * powered}
-rpwr   pwrs  pwr   1k
-
 xdut   vdda  vddd  0     pdp   pdn   pwr    code0r code1r code2r rsel0 rsel1 srcen txb rx  winlux_pair
 crx    rx    0     20f
 
