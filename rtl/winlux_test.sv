@@ -280,7 +280,9 @@ module winlux_test #(
   // -------------------------------------------------------------------------
   // At 25 Mb/s every eighth edge is a step, starting with the edge on which
   // rate_sel rises. The transmitter, the checkers and the counts move only
-  // on steps, so the slow count runs through the same logic.
+  // on steps, so the slow count runs through the same logic. A slow bit
+  // leaves on one step and is judged on the next, from samples taken 30 and
+  // 32.5 ns into it, which leaves room for the chain's latency.
   logic [2:0] beat;
 
   wire step = !slow || beat == 3'(SLOW_BEATS - 1);
