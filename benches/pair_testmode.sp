@@ -115,7 +115,7 @@ set wr_singlescale
 set wr_vecnames
 save v(tclk) v(done) v(sdo)
 * Steps of up to 200 ps, 1/25 of a bit, keep the run inside the CI budget
-tran 100p 17u 0 200p
+tran 100p 9.35u 0 200p
 wrdata testmode.txt v(tclk) v(done) v(sdo)
 .endc
 .end

@@ -115,7 +115,7 @@ set wr_vecnames
 save v(tclk) v(done) v(sdo)
 * Steps of up to 200 ps as in testmode.sp. The run ends with the frame, whose
 * slow count is its last field.
-tran 100p 22.85u 0 200p
+tran 100p 15.2u 0 200p
 wrdata testmode.txt v(tclk) v(done) v(sdo)
 .endc
 .end

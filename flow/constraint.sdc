@@ -16,7 +16,7 @@ set_output_delay -clock tclk -max 1.0 [all_outputs]
 set_output_delay -clock tclk -min 0.0 [all_outputs]
 
 # Analog pins
-# code_sel sets the degeneration array, which the logic gives 3072 cycles to
+# code_sel sets the degeneration array, which the logic gives 1536 cycles to
 # settle before its first sample, and in normal mode it passes the code pins
 # through with tclk stopped. tx_bit steers the test source, whose timing only
 # moves the latency that the checkers find, and source_en switches a source on

@@ -178,11 +178,13 @@ endmodule
 // ---------------------------------------------------------------------------
 // winlux_test    test-mode controller
 // ---------------------------------------------------------------------------
-// SETTLE covers five times the chain's slowest time constant at its slowest
-// corner, the low-pass reference's 2.77 us at ss_hot, in 5 ns cycles.
+// SETTLE (7.7 us) lets the chain recover from the test current's start,
+// whose mean steps pd by 10 uA: at ss_hot, the corner of the slowest
+// reference (2.77 us), the s2d eye's centre is then within 1 mV of its
+// settled value. A code change moves no operating point.
 // SLOW_WAIT counts the 25 Mb/s bits sent before the slow count's search.
 module winlux_test #(
-  parameter int SETTLE     = 3072,
+  parameter int SETTLE     = 1536,
   parameter int LOCK_RUN   = 16,
   parameter int LOCK_LIMIT = 381,
   parameter int SLOW_WAIT  = 2

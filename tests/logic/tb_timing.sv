@@ -59,19 +59,19 @@ module tb_timing;
   endtask
 
   initial begin
-    expect_done_edge("single code", 1'b0, 2'b00, 1'b0, 3240);
-    expect_done_edge("single code", 1'b0, 2'b10, 1'b1, 3240);
-    expect_done_edge("single code", 1'b0, 2'b11, 1'b0, 4467);
-    expect_done_edge("single code", 1'b0, 2'b11, 1'b1, 4467);
-    expect_done_edge("clean sweep", 1'b1, 2'b01, 1'b0, 25822);
-    expect_done_edge("clean sweep", 1'b1, 2'b00, 1'b1, 25822);
-    expect_done_edge("clean sweep", 1'b1, 2'b11, 1'b0, 30122);
-    expect_done_edge("clean sweep", 1'b1, 2'b11, 1'b1, 30122);
+    expect_done_edge("single code", 1'b0, 2'b00, 1'b0, 1704);
+    expect_done_edge("single code", 1'b0, 2'b10, 1'b1, 1704);
+    expect_done_edge("single code", 1'b0, 2'b11, 1'b0, 2931);
+    expect_done_edge("single code", 1'b0, 2'b11, 1'b1, 2931);
+    expect_done_edge("clean sweep", 1'b1, 2'b01, 1'b0, 13534);
+    expect_done_edge("clean sweep", 1'b1, 2'b00, 1'b1, 13534);
+    expect_done_edge("clean sweep", 1'b1, 2'b11, 1'b0, 16298);
+    expect_done_edge("clean sweep", 1'b1, 2'b11, 1'b1, 16298);
     stuck = 1'b1;
-    expect_done_edge("sweep with no lock", 1'b1, 2'b00, 1'b0, 27654);
-    expect_done_edge("sweep with no lock", 1'b1, 2'b00, 1'b1, 27654);
-    expect_done_edge("sweep with no lock", 1'b1, 2'b11, 1'b0, 33800);
-    expect_done_edge("sweep with no lock", 1'b1, 2'b11, 1'b1, 33800);
+    expect_done_edge("sweep with no lock", 1'b1, 2'b00, 1'b0, 15366);
+    expect_done_edge("sweep with no lock", 1'b1, 2'b00, 1'b1, 15366);
+    expect_done_edge("sweep with no lock", 1'b1, 2'b11, 1'b0, 19976);
+    expect_done_edge("sweep with no lock", 1'b1, 2'b11, 1'b1, 19976);
     finish_bench("tb_timing");
   end
 
