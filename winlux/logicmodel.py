@@ -31,7 +31,7 @@ def opening_amplitude(link, offset):
     delay, _ = link.channel(1.0, offset)
     phase = round((delay + 0.5 / link.rate) * link.per_bit * link.rate)
     unit = link.margins[phase]
-    fixed = model.polarity(link.chain) * offset * link.sign + link.threshold
+    fixed = offset * link.sign + link.threshold
     if (unit <= 0).any():
         raise MeasureError("the noiseless eye of the code stays closed at any amplitude")
     return float(max(0.0, (-fixed / unit).max()))
@@ -60,8 +60,9 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logicmodel_")
     modelruns.simulate(workdir)
     with open(post.environment("SIGNOFF_NETLIST")) as stream:
-        sigmas = model.pair_sigmas(stream.read())
+        text = stream.read()
     built, _, standing = model.chains(workdir, post.supply("SIGNOFF_VDDD"))
+    sigmas = model.offset_terms(workdir, text, built)
     offset, _ = model.case_offset(built, standing, sigmas)
 
     failures = 0
