@@ -719,3 +719,19 @@ startup             228 s        84 s
 pair_startup        149 s        54 s
 p1db                251 s        49 s
 ==================  ===========  ==========
+
+45 Test logic's settling wait
+-----------------------------
+The test logic waited 3072 cycles (15.4 us) before the first sample of
+each code, five times the low-pass reference's 2.77 us at ss_hot, and
+that wait made the test-mode transients the longest runs of the sign-off
+(37.6 minutes for testmode at tt on a loaded machine, and over 45 for the
+run with the 25 Mb/s count). A code change moves no operating point, so
+what must settle is the chain after the test source starts, whose mean
+steps pd by 10 uA. A scratch deck with the test source driven from a bench
+PRBS7 at code 4 (ss_hot and tt, extracted core, 1 ns steps) gave no bit
+error from 0.6 us after the start. At ss_hot the centre of the s2d eye
+moved to 18 mV below its settled value at 2 us, as the DC loop took the
+step and the reference followed, and came back with the reference's time
+constant, to within 1 mV of it by 7.6 us. The wait is now 1536 cycles
+(7.7 us), which halves the test time and each test-mode transient.
