@@ -731,7 +731,7 @@ what must settle is the chain after the test source starts, whose mean
 steps pd by 10 uA. A scratch deck with the test source driven from a bench
 PRBS7 at code 4 (ss_hot and tt, extracted core, 1 ns steps) gave no bit
 error from 0.6 us after the start. At ss_hot the centre of the s2d eye
-moved to 18 mV below its settled value at 2 us, as the DC loop took the
-step and the reference followed, and came back with the reference's time
-constant, to within 1 mV of it by 7.6 us. The wait is now 1536 cycles
+was 9.7 mV below its value at the record's end (9 us) at 2 us, as the DC
+loop took the step and the reference followed, and came back with the
+reference's time constant, to within 0.5 mV of it by 7.6 us. The wait is now 1536 cycles
 (7.7 us), which halves the test time and each test-mode transient.
