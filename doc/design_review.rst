@@ -42,7 +42,7 @@ passives and the supply against the devices (rows C, ``make crossed``).
 The plan of the second channel was reviewed before its circuits were
 designed (rows P). The finished build was reviewed by reading both
 channels' netlists and operating points and by running cases outside the
-rows (rows H and O), and the plan of the rate settings was reviewed before
+rows (rows H and O, the model in rows M and the user's view in rows U), and the plan of the rate settings was reviewed before
 their circuits were designed (rows Q). Each finding was worked as a
 concrete case. The table gives the case, its
 severity, the fix taken in the design and the run or test that covers it.
@@ -475,9 +475,15 @@ schematic.
    * - Q2
      - Zero bias does not reach 1 uA in power-down.
      - high
-     - Not built with the rate settings. Power-down comes with the next
-       change of the analog top levels.
-     - None yet.
+     - Pin enable on both channels (winlux_power). hvt PMOS headers on the
+       TIA supply and the loop replica, both constant-gm cores forced off
+       with their kicks held off, the test reference forced off, the bias
+       outputs held at their rails, rx_data held low by a nand in the vddd
+       stage, and pd clamped to vss once the headers are open (design
+       note 43). The test logic's leakage is stated apart.
+     - Rows pd_current, pd_clamp, pd_floor, pd_wake and their pair_ rows;
+       fault replica_header_inverted; tests/test_powerdown.py,
+       tests/test_leakage.py.
    * - Q3
      - A large-error window about the replica fires on every low bit.
      - medium
@@ -488,7 +494,10 @@ schematic.
      - A slow-setting screen and long ramps would blow the CI time.
      - medium
      - Short built patterns (one PRBS7 period with two inserted runs),
-       ramps of 15 us, and the test logic stays at 200 Mb/s.
+       ramps of 6 us each way at 2 uA/us (design note 44), the slow count
+       settled with the 200 Mb/s constants in a bench of its own
+       (testmode_slow), and a settling wait of 1536 cycles (design note
+       45). The whole run still exceeds the 30-minute aim.
      - CI time printed by .ci/run.
    * - Q5
      - NMOS switches are off at the nodes they switch.
@@ -498,3 +507,44 @@ schematic.
        NMOS switches in the loop's tail (0.2 V). Only resistance and
        current are switched.
      - Rows cid_*; the rate strings' corners in design note 32.
+   * - M1
+     - The model lacks the degenerated stage's coupling high-pass, so its
+       noise is 1.4 times too high below 100 kHz.
+     - high
+     - Every block fitted over 1 kHz to 3 GHz with its high-pass (design
+       note 38).
+     - Rows model_noise_agreement and model_eye_agreement (bench
+       model_check, every corner).
+   * - M2
+     - model_agreement checks only the model's own fits.
+     - medium
+     - The model is compared with transistor runs made beside it: noise at
+       code 7 (10%) and the s2d eye at codes 0 and 4 (15%).
+     - Rows model_noise_agreement, model_eye_agreement, prbs_code0.
+   * - M3
+     - Nine of eleven one-line slips pass the model's tests; the offset
+       polarity is applied twice and shot_noise() is unused.
+     - medium
+     - Polarity carried once, shot_noise() used (design note 39), tests on
+       a synthetic chain with known gains, noise, offsets, polarity and
+       ambient (design note 40).
+     - tests/test_model_chain.py, tests/test_model_figures.py.
+   * - U1
+     - make chain stops on a fresh clone.
+     - high
+     - The target builds the logic and the GDS it needs and says what it
+       runs; README section 2 gives the set-up first.
+     - make chain on a fresh clone with an empty HOME.
+   * - U2
+     - The datasheet is not usable for integration.
+     - medium
+     - One pin table per cell with its load and drive, supply currents at
+       every corner for both channels, code advice backed by chain runs at
+       code 0 on every corner.
+     - Datasheet sections 2, 5 and 6; row prbs_code0.
+   * - U3
+     - No power-down or integration views.
+     - medium
+     - Power-down as row Q2. The datasheet lists what is delivered and
+       what is not. The LEF and the drawn macro are not built yet.
+     - Rows pd_current, pd_wake; datasheet section 12.
