@@ -481,7 +481,7 @@ schematic.
        outputs held at their rails, rx_data held low by a nand in the vddd
        stage, and pd clamped to vss once the headers are open (design
        note 43). The test logic's leakage is stated apart.
-     - Rows pd_current, pd_clamp, pd_floor, pd_wake and their pair_ rows;
+     - Rows pd_current, pd_clamp, pd_floor, pd_wake and the pair's four;
        fault replica_header_inverted; tests/test_powerdown.py,
        tests/test_leakage.py.
    * - Q3
