@@ -374,7 +374,7 @@ schematic.
        degenerated stage's gate bias and of the pair's s2d coupling, and
        halves the DC loop's OTA tail (design notes 31 and 32).
      - Rows cid_low_rate, cid_low_rate_eye, cid_full_rate,
-       cid_full_rate_eye and their pair_ rows at every corner (benches
+       cid_full_rate_eye and the pair's rows at every corner (benches
        cid_low, cid_full, pair_cid_low, pair_cid_full); ``make rates`` for
        100 and 50 Mb/s.
    * - H2
