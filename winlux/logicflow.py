@@ -12,6 +12,7 @@ import subprocess
 import sys
 import time
 
+from winlux import leakage
 from winlux.measure import MeasureError
 
 ROOT        = pathlib.Path(__file__).resolve().parents[1]
@@ -191,6 +192,13 @@ def run(folder):
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
+
+    # Leakage on vddd at each analog corner, from the Liberty nearest it
+    counts = leakage.cell_counts(read_text(results / "6_final.v"))
+    liberty = pathlib.Path(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
+    for corner, name in leakage.LIBERTY.items():
+        table, voltage = leakage.liberty_leakage(read_text(liberty / name))
+        print(f"leakage_{corner}_ua = {leakage.leakage_current(counts, table, voltage) * 1e6:.4g}")
 
 
 def main():

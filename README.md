@@ -68,9 +68,9 @@ every whole-receiver bench, so there the column below is the one to read.
 | testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL in Icarus (`signoff sim ... logic_reset --corner tt`) |
 | logic_bench: failures of the sweep around the model | 0 | 0 | tt | RTL in Icarus, model from block runs (extracted core) |
-| logic_routing: routing violations, OpenROAD flow | 0 | 0 | | routed layout, section 4 |
-| logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.142 ns | tt | routed layout, section 4 |
-| logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.15 ns | tt | routed layout, section 4 |
+| logic_routing: routing violations, OpenROAD flow | 0 | 0 | | routed layout, section 2 |
+| logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.142 ns | tt | routed layout, section 2 |
+| logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.15 ns | tt | routed layout, section 2 |
 | model_agreement: model against transistors, top-code bandwidth | at most 10% | 2.79 | ff_hot | model from block runs (extracted core), run of section 1.1 |
 | sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 2.51 uA pp, missed | ff_hot | model from block runs (extracted core), run of section 1.1 |
 
@@ -137,7 +137,7 @@ The chain prints the s2d eye at the sampling point, 131 to 160 mV at
 200 Mb/s over the corners, with a latency from photocurrent to rx_data of
 1.15 to 1.57 ns. The p1db figure is the compression point itself at every
 corner. The DC loop crosses over at 174 kHz (ss_hot, no light) to 307 kHz
-(ff_hot, 50 uA) with rate_sel at 00 (section 2.1). The standing sink
+(ff_hot, 50 uA) with rate_sel at 00 (section 3.1). The standing sink
 current is higher than before the rate settings (16.5 to 28.9 uA over the
 corners at zero ambient), because the loop's skew is now taken from a
 tap of its replica (design note 33).
@@ -228,7 +228,95 @@ stretch row misses at ff_hot alone, by 0.2%, because the limiter's first
 two stages pass the front end's noise to about 1.3 GHz (datasheet,
 section 7).
 
-## 2 Integration
+## 2 Set-up and running
+
+The project needs the SKY130 kit in $PDK_ROOT (sky130A, with
+sky130_fd_pr and sky130_fd_sc_hd), ngspice 45, Icarus Verilog 13, Yosys
+with its slang frontend, OpenROAD with its flow in $FLOW_HOME, Magic,
+Netgen, KLayout, $PYTHON_EXE naming a Python with the klayout module, and
+Python 3 with numpy, pytest and matplotlib. It also needs `signoff`, the
+installed sign-off command, on the PATH. The last line of `signoff run` is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`. `.ci/run` installs
+numpy, pytest and matplotlib with pip and make with apt where they are
+missing, checks that every other tool is there, and runs `make test`.
+
+The drawn core's GDS is built from its script and is never committed:
+
+```
+make gds
+```
+
+The main job builds the logic and the GDS when they are missing, then runs
+the whole receiver on one PRBS7 period at typical and prints its bit
+errors, latency, sampling window and eye opening. It says what it runs
+before it starts and takes about two minutes on this machine (TIMING_CHAIN):
+
+```
+make chain
+```
+
+The tests run the unit tests of the measurement code, the model and the
+logic beside the whole sign-off of both configurations,
+signoff/winlux.toml and signoff/winlux_core.toml, and print the pending
+list. `signoff run` prints each check as it finishes. TIMING_TEST:
+
+```
+make test
+```
+
+After `make test`, `make datasheet RUN="..."` writes the datasheet's
+tables (doc/datasheet_rows.rst, datasheet_codes.rst, datasheet_model.rst)
+from the same run and names it, and `make datasheet-plots` redraws its
+curves. `make crossed` runs each block's shortest bench at eight crossed
+corners outside CI (corners/crossed.toml, about 25 minutes), and `make
+rates` the first channel's long-run pattern at 100 and 50 Mb/s.
+
+The test logic is placed and routed by the kit's stock OpenROAD flow (ORFS
+in $FLOW_HOME, platform sky130hd). `make flow` runs the driver,
+winlux/logicflow.py, into build/flow, and the bench logic_flow of
+signoff/winlux.toml runs the same driver in its own folder. The driver
+copies flow/ and rtl/winlux_test.sv into the run folder, runs the flow
+(Yosys with its slang frontend, 30% core utilisation, two threads), and
+then times the final database once at each corner with the parasitics that
+OpenRCX extracted at the end of the flow (one nominal RC set for both
+corners). It prints the routing violations (the detailed router's DRC
+markers and the antenna nets) and the worst setup and hold slack over both
+corners, and fails when the flow fails or a report is missing or
+unreadable. The flow repairs timing at both corners together.
+
+| Corner | Liberty |
+|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 |
+
+flow/constraint.sdc puts a 5 ns clock on tclk and derates every cell and
+net delay by 5% (0.95 early, 1.05 late). The tester changes test_en,
+start, sweep, code and channel within 0.5 ns of the falling edge (input
+delay 2.0 to 3.0 ns) and samples sdo and done with 1 ns of setup.
+code_sel, tx_bit and source_en go to the analog blocks, which the tester
+never samples, so they need only leave their flops within the cycle, and
+the normal-mode path from the code pins to code_sel is not timed. rst_n,
+rx_data and rx_pair are asynchronous, so each has a bound from its pin
+(2.5 ns for rst_n, 1.0 ns for the receiver outputs) and no hold check.
+The figures below are from the run `signoff sim signoff/winlux.toml
+logic_flow --out build/flow` on commit c759af9 (routed layout), which took
+400 s of flow on two threads.
+
+| Figure | Limit | slow | fast | Worst |
+|---|---|---|---|---|
+| violations | 0 | | | 0 |
+| setup_slack_ns | at least 0 | 0.142 | 0.762 | 0.142 |
+| hold_slack_ns | at least 0 | 0.333 | 0.150 | 0.150 |
+
+The first routed version missed setup by 2.6 ns at the slow corner,
+because the ranking scan selected a count, compared it and updated the run
+lengths and the centre in one cycle. The count is now selected a cycle
+ahead of its compare, the centre is added a cycle after the scan, and the
+smaller error count is registered before it is written into the frame
+(design note 25).
+
+## 3 Integration
 
 winlux_test drives both channels' code_sel and tx_bit, and each channel's
 test_en pin takes its own bit of source_en (bit 0 to winlux_analog, bit 1
@@ -266,7 +354,7 @@ The datasheet, doc/datasheet.rst, gives every row with its source and run,
 the behavioural model's sensitivity per code and rate, and the tester's
 procedure.
 
-### 2.1 Rate settings
+### 3.1 Rate settings
 
 The receiver serves 25 to 200 Mb/s. rate_sel[1:0] sets the three slowest
 corners of the chain for the data rate: the DC loop's crossover, the
@@ -318,7 +406,37 @@ is at most 0.41 us on the first channel over the five corners and at most
 3.23 us on the pair over the five corners (figure recovery_us of the same
 benches, printed without a limit).
 
-## 3 Layout
+### 3.2 Power-down
+
+enable low powers the receiver down. winlux_power turns the pin into an
+off line for the PMOS headers and pull-downs and an on line for the
+pull-ups, each a gate on vdda, and a clamp line that follows off two gates
+later both ways. The headers (pfet_01v8_hvt) open the TIA's supply behind
+winlux_fesupply and the loop replica's load, the two constant-gm cores
+are forced to zero current with their start-up kicks held off, the test
+reference is forced off, every bias output is held at its rail, and
+rx_data is held low by a nand in the limiter's vddd stage. Once the
+headers are open, the clamp line closes an NMOS from pd to vss, which
+takes the photodiode's ambient current, and empties the loop's
+integrator. The rate timer is rearmed, so a wake starts like a supply
+ramp, on the 200 Mb/s constants with the loop's preset. The test logic
+drives enable high in test mode (section 5).
+
+The table below gives the power-down rows (benches powerdown and
+pair_powerdown, RUN_PD). The supply current is taken from a transient with
+enable low in the dark. The clamp rows hold pd against vdda and vss on
+entering power-down while receiving on 0 and 50 uA, while powered down and
+on waking. The wake time runs from enable rising to the settled bias and
+TIA input, measured like start-up, at 200 and 25 Mb/s.
+
+TABLE_PD
+
+The test logic's own leakage on vddd comes on top. From the flow's netlist
+(1150 cells) and the kit's Liberty it is LEAK_TT at tt and LEAK_FFHOT at
+ff_hot (sky130_fd_sc_hd__ff_100C_1v95, read as 85 C), LEAK_SSHOT at ss_hot
+(ss_100C_1v60), and under 0.01 uA at both cold corners (bench logic_flow).
+
+## 4 Layout
 
 layout/winlux_core.py draws the core with klayout.db directly, 181.7 x
 147.5 um (26,797 um2 as the sign-off reports it). The two rate strings of
@@ -342,93 +460,11 @@ written in its schematic as its fingers.
 The picture is made by `make plots` (layout/plot_layout.py). `make gds`
 builds build/gds/winlux_core.gds, which is never committed.
 
-## 4 Running
-
-The main job runs the whole receiver on PRBS7 at typical and prints its bit
-errors, latency, sampling window and eye opening, in about a minute:
-
-```
-make chain
-```
-
-The tests run the unit tests of the measurement code, the model and the
-logic beside the whole sign-off of both configurations,
-signoff/winlux.toml and signoff/winlux_core.toml. The run of `.ci/run` on
-a clean clone of commit 4055d39 had run for 90 minutes on 8 cores, with
-the pair's ramp record at ff_cold still running, when this was written.
-Its test-mode transients took about 43 (first channel) and 38 minutes
-(pair) and the ramp records 25 to 35 minutes each, side by side. That is
-far over the 30 minutes that CI aims at (design note 37):
-
-```
-make test
-```
-
-After `make test`, `make datasheet RUN="..."` writes the datasheet's
-tables (doc/datasheet_rows.rst, datasheet_codes.rst, datasheet_model.rst)
-from the same run and names it, and `make datasheet-plots` redraws its
-curves. `make crossed` runs each block's shortest bench at eight crossed
-corners outside CI (corners/crossed.toml, about 25 minutes).
-
-The project needs `signoff`, the installed sign-off command, on the PATH.
-The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. It also needs ngspice 45, Icarus Verilog 13, Yosys,
-OpenROAD with its flow in $FLOW_HOME, Magic, Netgen, KLayout, Python 3
-with numpy, pytest and matplotlib, and $PYTHON_EXE naming a Python with
-the klayout module. `.ci/run` installs numpy, pytest and matplotlib with
-pip and make with apt where they are missing, checks that every other tool
-is there, and then runs `make test`.
-
-The test logic is placed and routed by the kit's stock OpenROAD flow (ORFS
-in $FLOW_HOME, platform sky130hd). `make flow` runs the driver,
-winlux/logicflow.py, into build/flow, and the bench logic_flow of
-signoff/winlux.toml runs the same driver in its own folder. The driver
-copies flow/ and rtl/winlux_test.sv into the run folder, runs the flow
-(Yosys with its slang frontend, 30% core utilisation, two threads), and
-then times the final database once at each corner with the parasitics that
-OpenRCX extracted at the end of the flow (one nominal RC set for both
-corners). It prints the routing violations (the detailed router's DRC
-markers and the antenna nets) and the worst setup and hold slack over both
-corners, and fails when the flow fails or a report is missing or
-unreadable. The flow repairs timing at both corners together.
-
-| Corner | Liberty |
-|---|---|
-| slow | sky130_fd_sc_hd__ss_100C_1v60 |
-| fast | sky130_fd_sc_hd__ff_n40C_1v95 |
-
-flow/constraint.sdc puts a 5 ns clock on tclk and derates every cell and
-net delay by 5% (0.95 early, 1.05 late). The tester changes test_en,
-start, sweep, code and channel within 0.5 ns of the falling edge (input
-delay 2.0 to 3.0 ns) and samples sdo and done with 1 ns of setup.
-code_sel, tx_bit and source_en go to the analog blocks, which the tester
-never samples, so they need only leave their flops within the cycle, and
-the normal-mode path from the code pins to code_sel is not timed. rst_n,
-rx_data and rx_pair are asynchronous, so each has a bound from its pin
-(2.5 ns for rst_n, 1.0 ns for the receiver outputs) and no hold check.
-The figures below are from the run `signoff sim signoff/winlux.toml
-logic_flow --out build/flow` on commit c759af9 (routed layout), which took
-400 s of flow on two threads.
-
-| Figure | Limit | slow | fast | Worst |
-|---|---|---|---|---|
-| violations | 0 | | | 0 |
-| setup_slack_ns | at least 0 | 0.142 | 0.762 | 0.142 |
-| hold_slack_ns | at least 0 | 0.333 | 0.150 | 0.150 |
-
-The first routed version missed setup by 2.6 ns at the slow corner,
-because the ranking scan selected a count, compared it and updated the run
-lengths and the centre in one cycle. The count is now selected a cycle
-ahead of its compare, the centre is added a cycle after the scan, and the
-smaller error count is registered before it is written into the frame
-(design note 25).
-
 ## 5 Test mode
 
 With test_en high, winlux_test sends PRBS7 (x^7 + x^6 + 1) on tx_bit at the
 tester's 200 MHz clock, and the test source steers its current into pd (pdp
-on the pair) for each one (section 2 gives its range). A start pulse with
+on the pair) for each one (section 3 gives its range). A start pulse with
 sweep high measures codes 0 to 7 in turn. With sweep low it measures the
 code on the code pins alone, and the other codes read 255. For each code,
 code_sel takes the code and the logic waits 3072 cycles (15.4 us) before it
@@ -561,7 +597,7 @@ capacitors and biases both s2d gates from one node through 1 Mohm each, so
 the DC difference of the two separately biased stages never reaches the
 s2d. The masked path takes the place of the low-pass reference, and the
 rate setting switches the resistance of these two couplings as it does
-the first channel's low-pass reference (section 2.1). The s2d and
+the first channel's low-pass reference (section 3.1). The s2d and
 the limiter are the first channel's cells, and winlux_pairbias is the
 pair's own bias cell.
 
