@@ -275,11 +275,64 @@ benches, without a limit).
 ---------------------------------------
 
 The figures of this section come from the run named in section 4, with
-the core extracted and the bias and test blocks as schematics. The
-receiver draws 3.00 mW from vdda and vddd at tt while receiving at
-200 Mb/s (row power). The photodiode's cathode must be tied to vdda, or to
-a quieter supply at least as high. The reverse bias is then vdda less pd,
-0.75 V at ss_cold, 0.93 V at tt and 1.10 V at ff_hot with no ambient light
+the core extracted and the bias and test blocks as schematics, unless a
+table names its own run. The receiver draws 3.00 mW from vdda and vddd at
+tt while receiving at 200 Mb/s (row power). The table below gives each
+supply's current and the power of both channels at every corner, each
+channel alone, receiving PRBS7 at 200 Mb/s, 20 uA pp on 50 uA of ambient,
+code 4 (benches power and pair_power, ``signoff sim signoff/winlux.toml
+power pair_power`` at the five corners on commit 35f95cd, extracted core).
+The test logic is not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - winlux_analog vdda (mA)
+     - winlux_analog vddd (uA)
+     - winlux_analog power (mW)
+     - winlux_pair vdda (mA)
+     - winlux_pair vddd (uA)
+     - winlux_pair power (mW)
+   * - tt
+     - 1.66
+     - 4.8
+     - 2.99
+     - 2.79
+     - 4.8
+     - 5.03
+   * - ss_cold
+     - 1.19
+     - 4.2
+     - 1.93
+     - 1.93
+     - 4.1
+     - 3.14
+   * - ss_hot
+     - 1.50
+     - 4.3
+     - 2.44
+     - 2.39
+     - 4.3
+     - 3.87
+   * - ff_cold
+     - 1.81
+     - 5.6
+     - 3.59
+     - 3.25
+     - 5.5
+     - 6.44
+   * - ff_hot
+     - 2.25
+     - 7.9
+     - 4.48
+     - 3.87
+     - 7.9
+     - 7.67
+
+The photodiode's cathode must be tied to vdda, or to a quieter supply at
+least as high. The reverse bias is then vdda less pd, 0.75 V at ss_cold, 0.93 V at tt and 1.10 V at ff_hot with no ambient light
 (bench ambient, extracted core). A real junction has more capacitance at
 0.75 V than the bench's fixed 300 fF.
 
