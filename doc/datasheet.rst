@@ -719,3 +719,83 @@ pdn carry the same capacitance in normal mode (row pair_input_match).
 The pair's rows are listed with the others in section 4. Every cell of
 the pair is simulated from its schematic, and the behavioural model of
 section 7 covers the first channel only. Figure 6 shows the pair's eye.
+
+12 Deliverables
+---------------
+
+The IP is delivered as source, and every generated view is built by make
+from it. The table below lists what is delivered and what is not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - View
+     - Delivered
+     - Where, or why not
+   * - Schematic netlists
+     - yes
+     - circuits/, one hand-written SPICE subcircuit per block, and the top
+       levels winlux_analog and winlux_pair.
+   * - Layout of the core
+     - yes, as a script
+     - layout/winlux_core.py. ``make gds`` builds build/gds/winlux_core.gds,
+       which is never committed. DRC and LVS clean (signoff/winlux_core.toml).
+   * - Layout of the other blocks and of the channel
+     - no
+     - The bias, test reference and source, supply filter, power control,
+       rate decoder, DC loop and limiter, and both top levels, are
+       simulated from their schematics.
+   * - Extracted netlist
+     - built
+     - ``signoff extract signoff/winlux_core.toml`` writes the core's
+       capacitance-only netlist; it is not committed.
+   * - LEF
+     - no
+     - There is no drawn macro of a whole channel to abstract yet.
+   * - Area
+     - core only
+     - 181.7 x 147.5 um (26,797 um2) for winlux_core. A whole channel has no
+       area until it is drawn.
+   * - Verilog
+     - test logic only
+     - rtl/winlux_test.sv is synthesisable SystemVerilog. There is no
+       behavioural Verilog view of the analog channels.
+   * - Liberty
+     - no
+     - The channels have no timing view. The test logic is characterised
+       by the kit's cells after synthesis with the chip.
+   * - Behavioural model
+     - yes
+     - winlux/model.py, section 7.
+   * - ESD
+     - no
+     - No pad or clamp is included. pd, pdp and pdn are internal nodes
+       meant for an on-chip photodiode; every other pin is a core-level
+       CMOS signal that must not reach a pad without the chip's own ESD
+       protection.
+
+The benches assume the supplies in the table below, and the integrator
+must keep to them. vdda and vddd rise together, in 1 us to 10 ms (benches
+startup and pair_startup), with enable held low or following vddd. vddd
+must never exceed vdda, because the limiter's output gate and the power
+control share the enable and on lines across the two supplies. The
+photodiode cathodes follow vdda. From enable rising, the receiver is
+ready within the time of row pd_wake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Supply
+     - Min
+     - Max
+     - Note
+   * - vdda
+     - 1.62 V
+     - 1.98 V
+     - analog blocks, photodiode cathode
+   * - vddd
+     - 1.62 V
+     - vdda
+     - limiter output stage, test source switches, test logic
