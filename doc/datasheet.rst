@@ -776,12 +776,12 @@ from it. The table below lists what is delivered and what is not.
        protection.
 
 The benches assume the supplies in the table below, and the integrator
-must keep to them. vdda and vddd rise together, in 1 us to 10 ms (benches
-startup and pair_startup), with enable held low or following vddd. vddd
-must never exceed vdda, because the limiter's output gate and the power
-control share the enable and on lines across the two supplies. The
-photodiode cathodes follow vdda. From enable rising, the receiver is
-ready within the time of row pd_wake.
+must keep to them. vdda and vddd rise together, in 1 us to 10 ms, with
+enable following vddd (benches startup and pair_startup). A ramp with
+enable held low was not simulated. vddd must not exceed vdda, because the
+on line, which swings to vdda, gates a PMOS of the limiter's vddd stage.
+The photodiode cathodes follow vdda. From enable rising with the supplies
+up, the receiver is ready within the time of row pd_wake.
 
 .. list-table::
    :header-rows: 1
