@@ -97,6 +97,11 @@ has the pins of winlux_analog, with pdp and pdn in place of pd.
    * - code[2:0]
      - input
      - Code pins. In normal mode code_sel follows them.
+   * - rate[1:0], enable
+     - input
+     - Rate and power-down pins. In normal mode rate_sel and enable_sel
+       follow them. rate[1:0] at 11 when a run starts asks for the 25 Mb/s
+       count.
    * - channel
      - input
      - Channel under test, 0 for winlux_analog and 1 for winlux_pair.
@@ -110,6 +115,11 @@ has the pins of winlux_analog, with pdp and pdn in place of pd.
    * - tx_bit, code_sel[2:0]
      - output
      - PRBS7 bit and code to both channels.
+   * - rate_sel[1:0], enable_sel
+     - output
+     - Rate setting and power-down pin of both channels. In test mode
+       rate_sel is 00 except during the 25 Mb/s count, and enable_sel is
+       high.
    * - sdo, done
      - output
      - Result frame and its strobe.
@@ -362,24 +372,36 @@ follows.
 1. Hold rst_n low for at least one cycle, then release it.
 2. Set channel low to test winlux_analog or high to test winlux_pair. Set
    test_en high. Set sweep high to measure all eight codes, or low to
-   measure the code on code[2:0] alone.
-3. Raise start for at least one full cycle. sweep, code[2:0] and channel
-   are sampled on the second rising edge after start is seen, so they
-   must be steady from one cycle before start rises until three cycles
-   after.
+   measure the code on code[2:0] alone. Set rate[1:0] to 11 to add the
+   count at 25 Mb/s.
+3. Raise start for at least one full cycle, and at least 5 us after test_en
+   when the receiver's enable pin is low. sweep, code[2:0], rate[1:0] and
+   channel are sampled on the second rising edge after start is seen, so
+   they must be steady from one cycle before start rises until three
+   cycles after.
 4. Wait for done. A clean sweep raises it 25,822 cycles (129.1 us) after
    start is seen, and at most 27,654 cycles (138.3 us) when no code locks.
-   A single code takes 3240 cycles (tests/logic/tb_timing.sv, Icarus).
-5. Read the 67-bit frame on sdo, one bit per cycle from the rising edge on
+   A single code takes 3240 cycles. With rate[1:0] at 11 these become
+   30,122 (150.6 us), 33,800 (169.0 us) and 4467 cycles
+   (tests/logic/tb_timing.sv, Icarus).
+5. Read the 75-bit frame on sdo, one bit per cycle from the rising edge on
    which done rose, on the falling edge inside each cycle.
 
 For each code, code_sel takes the code and the logic waits 3072 cycles
 (15.4 us) for the chain to settle, five times the slowest time constant of
-the chain at its slowest corner. The selected channel's rx_data is sampled
-on both clock edges,
+the chain at its slowest corner. Every code is measured at 200 Mb/s
+(rate_sel 00), and the receiver is held on (enable_sel high) throughout
+test mode. The selected channel's rx_data is sampled on both clock edges,
 and each stream has its own PRBS7 checker. Once both have locked, both
 count the same 127 transmitted bits, and the code reports the smaller
-count. The frame is listed in the table below.
+count.
+
+The 25 Mb/s count is taken on the best code after a sweep, which is first
+settled for another 3072 cycles at 200 Mb/s, or on the code under test
+after a single code. rate_sel is then 11, each PRBS7 bit lasts 8 cycles
+(40 ns) and is sampled once, and the count covers one 127-bit window in the
+same way. rate_sel returns to 00 before the frame is sent. The frame is
+listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -405,14 +427,17 @@ count. The frame is listed in the table below.
      - Errors at code 7
    * - 64 to 66
      - Best code, MSB first
+   * - 67 to 74
+     - Errors at 25 Mb/s, MSB first
 
 A count of 0 to 127 is the number of bit errors in the 127-bit window. A
-count of 255 means that the code was not measured, or that neither checker
-locked within 381 bits. An output stuck low or high, an inverted output and
+count of 255 means that the code (or the 25 Mb/s count) was not measured,
+or that neither checker locked within 381 bits. An output stuck low or high, an inverted output and
 one whose errors come too often for 16 bits in a row to agree all read
 255. The best code is the centre of the widest run of codes that share the
 fewest errors, the higher run among equals, with a half-integer centre
-rounded up. A part passes when code 4 reads 0.
+rounded up. A part passes when code 4 reads 0, and, with rate[1:0] at 11,
+the 25 Mb/s count reads 0.
 
 The pins are timed as in the table below. Every pin except rst_n and
 rx_data is sampled on the rising edge of tclk, and the tester should change
@@ -432,17 +457,18 @@ pin's new level.
        rising edges.
    * - test_en
      - rising edge, two flops
-     - code_sel takes its register from edge 1, and tx_bit sends the first
-       PRBS7 bit from edge 2, when the selected bit of source_en rises.
-       When test_en falls, code_sel returns to the code pins and source_en
-       falls at once, even with tclk stopped.
+     - code_sel takes its register, rate_sel 00 and enable_sel high from
+       edge 1, and tx_bit sends the first PRBS7 bit from edge 2, when the
+       selected bit of source_en rises. When test_en falls, code_sel,
+       rate_sel and enable_sel return to their pins and source_en falls at
+       once, even with tclk stopped.
    * - start
      - rising edge, two flops
      - A run begins on edge 2 after a rising edge of start. start must be
        high across at least one rising edge, two cycles when it is driven
        asynchronously. A start held high gives one run, and a new rising
        edge during a run restarts it.
-   * - sweep, code[2:0], channel
+   * - sweep, code[2:0], rate[1:0], channel
      - rising edge
      - Sampled on edge 2 of start. Steady from one cycle before start
        rises until three cycles after.

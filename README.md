@@ -400,14 +400,32 @@ code on the code pins alone, and the other codes read 255. For each code,
 code_sel takes the code and the logic waits 3072 cycles (15.4 us) before it
 takes its first sample of the receiver output. The wait covers five times
 the slowest time constant of the chain at its slowest corner, the low-pass
-reference's 2.77 us at ss_hot.
+reference's 2.77 us at ss_hot. Every code is measured with rate_sel at 00
+(200 Mb/s).
+
+With the rate pins at 11 when the run starts, the run ends with a count at
+25 Mb/s. The code under test is settled first with the 200 Mb/s constants:
+after a sweep code_sel takes the best code and the logic waits another 3072
+cycles, and after a single code the chain is already settled. rate_sel then
+goes to 11, and from that edge each PRBS7 bit is held for 8 cycles (40 ns).
+The checkers take one sample of each such bit, 6 cycles after it leaves,
+and after two bits they search for lock and count one 127-bit window in the
+same way as at 200 Mb/s. rate_sel returns to 00 when the count is written.
+Only series resistance and the loop's gain are switched, so the levels
+that the references and the loop hold carry over from 200 Mb/s, where they
+settle eight times faster than at 25 Mb/s. With the
+rate pins at any other value the slow count is not made and reads 255, so
+a run that screens only the 200 Mb/s setting saves 6.1 us on a single code
+and 21.5 us on a sweep.
 
 The logic tests one of two receivers, the first channel (winlux_analog) or
-the photodiode pair (winlux_pair), chosen by the channel pin. tx_bit and
-code_sel go to both, while source_en enables the test source of the
-selected channel alone, and the checkers read the selected receiver's
-output. The other receiver's output is ignored and its source stays off.
-The ports are listed in the table below.
+the photodiode pair (winlux_pair), chosen by the channel pin. tx_bit,
+code_sel, rate_sel and enable_sel go to both, while source_en enables the
+test source of the selected channel alone, and the checkers read the
+selected receiver's output. The other receiver's output is ignored and its
+source stays off. In test mode enable_sel is held high, so a part is
+screened whatever its enable pin, and outside test mode code_sel, rate_sel
+and enable_sel follow their pins. The ports are listed in the table below.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -417,12 +435,16 @@ The ports are listed in the table below.
 | start | input | a rising edge begins a run |
 | sweep | input | high: codes 0 to 7; low: the code on code[2:0] |
 | code[2:0] | input | code under test, and the code in normal mode |
+| rate[1:0] | input | rate setting in normal mode; 11 at start asks for the slow count |
+| enable | input | receiver power-down pin in normal mode, low for off |
 | channel | input | channel under test: 0 the first channel, 1 the pair |
 | rx_data | input | limiter output of the first channel |
 | rx_pair | input | limiter output of the pair |
 | tx_bit | output | PRBS7 bit to the test sources of both channels |
 | source_en[1:0] | output | test-source enable: bit 0 the first channel, bit 1 the pair |
 | code_sel[2:0] | output | degeneration code of both channels |
+| rate_sel[1:0] | output | rate setting of both channels, 00 in test mode except during the slow count |
+| enable_sel | output | power-down pin of both channels, high in test mode |
 | sdo | output | result frame, MSB first |
 | done | output | high when the frame is ready |
 
@@ -434,37 +456,40 @@ both have locked, each compares its stream with a PRBS7 generator that runs
 on from its locked state, over the same 127 transmitted bits, one full
 period, which starts on the second bit after the later lock. The
 falling-edge sample is taken half a cycle after the rising one and may hold
-the next bit, so its comparisons are delayed by one cycle whenever its
+the next bit, so its comparisons are delayed by one bit whenever its
 generator is one step ahead. The code reports the smaller of the two
 counts. A checker that has not locked within 381 bits (history included) is
 left out, and a code on which neither locks reads 255. An output stuck low
 or high, or inverted, therefore reads 255, since every prediction on an
 inverted PRBS7 fails (the two inverted taps predict the true bit), and so
 does an output whose errors come too often for 16 bits in a row to agree.
+At 25 Mb/s the same rules apply to the slow bits.
 
 The best code is the centre of the widest run of codes that share the
 fewest errors, the higher run among equals, with a half-integer centre
-rounded up. When the last code has been measured, done rises and the
-67-bit frame leaves on sdo, MSB first, one bit per cycle. Bit k is on sdo
-from the rising edge k cycles after the edge on which done rose, and is
-read on the falling edge inside that cycle. sdo returns low after bit 66,
-and done stays high until the next run begins or test_en falls. The frame
-is listed in the table below.
+rounded up. When the run ends, done rises and the 75-bit frame leaves on
+sdo, MSB first, one bit per cycle. Bit k is on sdo from the rising edge k
+cycles after the edge on which done rose, and is read on the falling edge
+inside that cycle. sdo returns low after bit 74, and done stays high until
+the next run begins or test_en falls. The frame's fields are listed in the
+table below.
 
-| Frame bits, in order sent | Contents |
-|---|---|
-| 0 to 7 | errors at code 0, MSB first |
-| 8 to 15 | errors at code 1 |
-| 16 to 23 | errors at code 2 |
-| 24 to 31 | errors at code 3 |
-| 32 to 39 | errors at code 4 |
-| 40 to 47 | errors at code 5 |
-| 48 to 55 | errors at code 6 |
-| 56 to 63 | errors at code 7 |
-| 64 to 66 | best code, MSB first |
+| Frame bits, in order sent | Field | Contents |
+|---|---|---|
+| 0 to 7 | count 0 | errors at code 0, MSB first |
+| 8 to 15 | count 1 | errors at code 1 |
+| 16 to 23 | count 2 | errors at code 2 |
+| 24 to 31 | count 3 | errors at code 3 |
+| 32 to 39 | count 4 | errors at code 4 |
+| 40 to 47 | count 5 | errors at code 5 |
+| 48 to 55 | count 6 | errors at code 6 |
+| 56 to 63 | count 7 | errors at code 7 |
+| 64 to 66 | best | best code, MSB first |
+| 67 to 74 | slow | errors at 25 Mb/s on the best code (sweep) or the code under test, MSB first |
 
 A count of 0 to 127 is the number of errors in the 127-bit window. A count
-of 255 means that the code was not measured or never locked.
+of 255 means that the code or the slow count was not measured or never
+locked.
 
 ### 5.1 Tester timing
 
@@ -477,29 +502,67 @@ it. The table below gives the rules.
 | Pin | Sampled | Rule |
 |---|---|---|
 | rst_n | asynchronously | Assertion clears every flop at once; release is re-timed by two rising edges. |
-| test_en | rising edge, two flops | code_sel takes its register from edge 1, and tx_bit sends PRBS7 position 0 from edge 2, when the selected bit of source_en rises. When test_en falls, code_sel returns to the code pins and source_en falls at once, even with tclk stopped, and the logic goes idle on edge 2. |
+| test_en | rising edge, two flops | code_sel takes its register, rate_sel 00 and enable_sel high from edge 1, and tx_bit sends PRBS7 position 0 from edge 2, when the selected bit of source_en rises. When test_en falls, code_sel, rate_sel and enable_sel return to their pins and source_en falls at once, even with tclk stopped, and the logic goes idle on edge 2. |
 | start | rising edge, two flops | A run begins on edge 2 after a rising edge of start in test mode. start must be high across at least one rising edge: one full cycle when it changes on the falling edge, two cycles when it is asynchronous. A start held high gives one run, a new rising edge during a run restarts it, and a start already high when test mode begins is ignored until it falls and rises again. |
-| sweep, code[2:0], channel | rising edge | All are sampled on edge 2 of start, so they must be steady from one cycle before start rises until three cycles after. They may change at any other time, and during a run they are ignored. |
+| sweep, code[2:0], rate[1:0], channel | rising edge | All are sampled on edge 2 of start, so they must be steady from one cycle before start rises until three cycles after. They may change at any other time, and during a run they are ignored. |
+| enable | not sampled | Reaches enable_sel outside test mode only. |
 | rx_data, rx_pair | both edges | Asynchronous; only the selected one is sampled, and each edge's sample passes two flops before its checker. |
 
 In test mode code_sel is driven by a register. Until the first run it
 follows the code pins one cycle late, during a run it holds the code under
 test, and after a run it keeps the last code measured (code 7 after a
-sweep). The channel register that picks the receiver output works in the
-same way, and each bit of source_en is a flop set from it one cycle later
-and gated by test_en, so that source_en never glitches. A channel changed
-after a run therefore reaches source_en one cycle after the next run
-begins, inside its settling wait. While test_en is low, source_en is 00,
-and the sampling flops, the checkers and the counters hold still.
+sweep, the best code after a sweep with the slow count). The channel
+register that picks the receiver output works in the same way, and each bit
+of source_en is a flop set from it one cycle later and gated by test_en, so
+that source_en never glitches. rate_sel comes from one flop in the same
+way. A channel changed after a run therefore reaches source_en one cycle
+after the next run begins, inside its settling wait. While test_en is low,
+source_en is 00, and the sampling flops, the checkers and the counters hold
+still.
+
+A receiver whose enable pin is low is turned on when test mode begins.
+start must then come at least 5 us after test_en rises, so that the first
+sample falls 20 us after the receiver is turned on, its power-up time.
 
 A code whose checkers lock cleanly takes 3226 cycles: the 3072-cycle wait
 and one more cycle, 24 cycles of lock search, 128 of counting and one to
 write the count. A code on which neither checker locks takes 3455. After
-the last code, ranking takes 12 cycles. Counted from edge 0 of start, done
-rises on edge 3240 of a clean single-code run (16.2 us) and on edge 25822
-of a clean sweep (129.1 us), at most on edge 27654 (138.3 us) when no code
-locks, and the frame takes 67 cycles more, on either channel
-(tests/logic/tb_timing.sv in Icarus, at the product's SETTLE).
+the last code, ranking takes 12 cycles. A clean slow count holds rate_sel
+at 11 for 1226 cycles (two slow bits of wait, 24 of lock search and 127 of
+counting, then two cycles to write the count) and one that never locks for
+3072, and done rises one cycle after rate_sel falls. The settling wait of
+the best code after a sweep takes 3073 cycles. Counted from edge 0 of
+start, done rises on the edges in the table below, and the frame takes 75
+cycles more, on either channel (tests/logic/tb_timing.sv in Icarus, at the
+product's SETTLE).
+
+| Run | Rate pins 00 to 10 | Rate pins 11 |
+|---|---|---|
+| single code, clean | 3240 (16.2 us) | 4467 (22.3 us) |
+| sweep, clean | 25822 (129.1 us) | 30122 (150.6 us) |
+| sweep, no code locks | 27654 (138.3 us) | 33800 (169.0 us) |
+
+### 5.2 Test-mode benches
+
+Three transients run a single-code run at code 4 through the receivers at
+tt (the first channel's core extracted, every other block as schematic),
+with the logic in d_cosim and every logic output,
+rate_sel and enable_sel included, reaching the receiver through 200 ohm.
+benches/testmode.sp (first channel) and benches/pair_testmode.sp (the pair)
+hold the rate pins at 00 and simulate 17 us. benches/testmode_slow.sp holds
+them at 11 on the first channel and simulates 22.85 us, to the end of the
+frame, and its row testmode_slow holds the slow count. Its length is set by
+the product's sequence (the 15.4 us settling wait, the code's own count,
+then the 6.1 us slow count), so no switch that only a bench would use is
+needed. The results of `signoff sim signoff/winlux.toml BENCH --corner tt
+-j 1` on commit ac36e56, each run on its own core beside other work on an
+8-core machine, are listed in the table below.
+
+| Bench | Code 4 count | Slow count | Wall time |
+|---|---|---|---|
+| testmode | 0 | not made (255) | 37.6 min |
+| pair_testmode | 0 | not made (255) | 43.1 min |
+| testmode_slow | 0 | 0 | 47.4 min |
 
 ## 6 Photodiode pair
 
