@@ -542,22 +542,23 @@ follows.
    test_en high. Set sweep high to measure all eight codes, or low to
    measure the code on code[2:0] alone. Set rate[1:0] to 11 to add the
    count at 25 Mb/s.
-3. Raise start for at least one full cycle, and at least 5 us after test_en
+3. Raise start for at least one full cycle, and at least 12.5 us after test_en
    when the receiver's enable pin is low. sweep, code[2:0], rate[1:0] and
    channel are sampled on the second rising edge after start is seen, so
    they must be steady from one cycle before start rises until three
    cycles after.
-4. Wait for done. A clean sweep raises it 25,822 cycles (129.1 us) after
-   start is seen, and at most 27,654 cycles (138.3 us) when no code locks.
-   A single code takes 3240 cycles. With rate[1:0] at 11 these become
-   30,122 (150.6 us), 33,800 (169.0 us) and 4467 cycles
+4. Wait for done. A clean sweep raises it 13,534 cycles (67.7 us) after
+   start is seen, and at most 15,366 cycles (76.8 us) when no code locks.
+   A single code takes 1704 cycles. With rate[1:0] at 11 these become
+   16,298 (81.5 us), 19,976 (99.9 us) and 2931 cycles
    (tests/logic/tb_timing.sv, Icarus).
 5. Read the 75-bit frame on sdo, one bit per cycle from the rising edge on
    which done rose, on the falling edge inside each cycle.
 
-For each code, code_sel takes the code and the logic waits 3072 cycles
-(15.4 us) for the chain to settle, five times the slowest time constant of
-the chain at its slowest corner. Every code is measured at 200 Mb/s
+For each code, code_sel takes the code and the logic waits 1536 cycles
+(7.7 us) for the chain to recover from the test current's start, which at
+ss_hot brings the centre of the s2d eye within 0.5 mV of its settled
+value. Every code is measured at 200 Mb/s
 (rate_sel 00), and the receiver is held on (enable_sel high) throughout
 test mode. The selected channel's rx_data is sampled on both clock edges,
 and each stream has its own PRBS7 checker. Once both have locked, both
@@ -565,7 +566,7 @@ count the same 127 transmitted bits, and the code reports the smaller
 count.
 
 The 25 Mb/s count is taken on the best code after a sweep, which is first
-settled for another 3072 cycles at 200 Mb/s, or on the code under test
+settled for another 1536 cycles at 200 Mb/s, or on the code under test
 after a single code. rate_sel is then 11, each PRBS7 bit lasts 8 cycles
 (40 ns) and is sampled once, and the count covers one 127-bit window in the
 same way. rate_sel returns to 00 before the frame is sent. The frame is

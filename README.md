@@ -467,15 +467,16 @@ tester's 200 MHz clock, and the test source steers its current into pd (pdp
 on the pair) for each one (section 3 gives its range). A start pulse with
 sweep high measures codes 0 to 7 in turn. With sweep low it measures the
 code on the code pins alone, and the other codes read 255. For each code,
-code_sel takes the code and the logic waits 3072 cycles (15.4 us) before it
-takes its first sample of the receiver output. The wait covers five times
-the slowest time constant of the chain at its slowest corner, the low-pass
-reference's 2.77 us at ss_hot. Every code is measured with rate_sel at 00
+code_sel takes the code and the logic waits 1536 cycles (7.7 us) before it
+takes its first sample of the receiver output. The wait lets the chain
+recover from the test current's start, which steps pd's mean by 10 uA: at
+ss_hot, the corner of the slowest reference (2.77 us), the centre of the
+s2d eye is then within 0.5 mV of its settled value (design note 45). Every code is measured with rate_sel at 00
 (200 Mb/s).
 
 With the rate pins at 11 when the run starts, the run ends with a count at
 25 Mb/s. The code under test is settled first with the 200 Mb/s constants:
-after a sweep code_sel takes the best code and the logic waits another 3072
+after a sweep code_sel takes the best code and the logic waits another 1536
 cycles, and after a single code the chain is already settled. rate_sel then
 goes to 11, and from that edge each PRBS7 bit is held for 8 cycles (40 ns).
 The checkers take one sample of each such bit, 6 cycles after it leaves,
@@ -486,7 +487,7 @@ that the references and the loop hold carry over from 200 Mb/s, where they
 settle eight times faster than at 25 Mb/s. With the
 rate pins at any other value the slow count is not made and reads 255, so
 a run that screens only the 200 Mb/s setting saves 6.1 us on a single code
-and 21.5 us on a sweep.
+and 13.8 us on a sweep.
 
 The logic tests one of two receivers, the first channel (winlux_analog) or
 the photodiode pair (winlux_pair), chosen by the channel pin. tx_bit,
@@ -591,26 +592,26 @@ source_en is 00, and the sampling flops, the checkers and the counters hold
 still.
 
 A receiver whose enable pin is low is turned on when test mode begins.
-start must then come at least 5 us after test_en rises, so that the first
-sample falls 20 us after the receiver is turned on, its power-up time.
+start must then come at least 12.5 us after test_en rises, so that the
+first sample falls 20 us after the receiver is turned on, its power-up time.
 
-A code whose checkers lock cleanly takes 3226 cycles: the 3072-cycle wait
+A code whose checkers lock cleanly takes 1690 cycles: the 1536-cycle wait
 and one more cycle, 24 cycles of lock search, 128 of counting and one to
-write the count. A code on which neither checker locks takes 3455. After
+write the count. A code on which neither checker locks takes 1919. After
 the last code, ranking takes 12 cycles. A clean slow count holds rate_sel
 at 11 for 1226 cycles (two slow bits of wait, 24 of lock search and 127 of
 counting, then two cycles to write the count) and one that never locks for
 3072, and done rises one cycle after rate_sel falls. The settling wait of
-the best code after a sweep takes 3073 cycles. Counted from edge 0 of
+the best code after a sweep takes 1537 cycles. Counted from edge 0 of
 start, done rises on the edges in the table below, and the frame takes 75
 cycles more, on either channel (tests/logic/tb_timing.sv in Icarus, at the
 product's SETTLE).
 
 | Run | Rate pins 00 to 10 | Rate pins 11 |
 |---|---|---|
-| single code, clean | 3240 (16.2 us) | 4467 (22.3 us) |
-| sweep, clean | 25822 (129.1 us) | 30122 (150.6 us) |
-| sweep, no code locks | 27654 (138.3 us) | 33800 (169.0 us) |
+| single code, clean | 1704 (8.5 us) | 2931 (14.7 us) |
+| sweep, clean | 13534 (67.7 us) | 16298 (81.5 us) |
+| sweep, no code locks | 15366 (76.8 us) | 19976 (99.9 us) |
 
 ### 5.2 Test-mode benches
 
@@ -619,10 +620,10 @@ tt (the first channel's core extracted, every other block as schematic),
 with the logic in d_cosim and every logic output,
 rate_sel and enable_sel included, reaching the receiver through 200 ohm.
 benches/testmode.sp (first channel) and benches/pair_testmode.sp (the pair)
-hold the rate pins at 00 and simulate 17 us. benches/testmode_slow.sp holds
-them at 11 on the first channel and simulates 22.85 us, to the end of the
+hold the rate pins at 00 and simulate 9.35 us. benches/testmode_slow.sp holds
+them at 11 on the first channel and simulates 15.2 us, to the end of the
 frame, and its row testmode_slow holds the slow count. Its length is set by
-the product's sequence (the 15.4 us settling wait, the code's own count,
+the product's sequence (the 7.7 us settling wait, the code's own count,
 then the 6.1 us slow count), so no switch that only a bench would use is
 needed. The results of `signoff sim signoff/winlux.toml BENCH --corner tt
 -j 1` on commit ac36e56, each run on its own core beside other work on an
