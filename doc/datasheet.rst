@@ -44,84 +44,147 @@ either channel.
 2 Pins
 ------
 
-The pins of the top-level cells are listed in the table below. winlux_pair
-has the pins of winlux_analog, with pdp and pdn in place of pd.
+The three cells are placed by the integrator: winlux_analog (the first
+channel), winlux_pair (the photodiode pair) and winlux_test (the test
+logic). Each table gives the pin's direction, the load or drive with which
+the benches use it, and its function. The analog cells' CMOS inputs are
+driven through 1 kohm in the receiving benches and through 200 ohm from
+the logic in the test-mode benches, and their edges need not be fast,
+because every input but tx_bit is static in normal operation.
+
+The pins of winlux_analog are listed in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 70
+   :widths: 18 11 26 45
 
    * - Pin
      - Direction
+     - Load or drive in the benches
      - Function
    * - vdda
      - supply
-     - Analog supply, 1.62 to 1.98 V.
+     - 1.62 to 1.98 V
+     - Analog supply.
    * - vddd
      - supply
-     - Supply of the limiter's output stage and the test source's switches,
-       equal to the digital supply.
+     - equal to vdda
+     - Supply of the limiter's output stage and the test source's switches.
    * - vss
      - supply
-     - Ground.
+     -
+     - Ground, the IP's only one.
    * - pd
      - analog
-     - Photodiode anode. The cathode (vpd) must be tied to vdda.
-   * - pdp, pdn
-     - analog
-     - Anodes of the pair's lit and masked photodiodes (winlux_pair). Both
-       cathodes must be tied to vdda.
+     - 300 fF to the cathode, 1 nA dark current, 0 to 50 uA of ambient
+     - Photodiode anode. The cathode must be tied to vdda.
+   * - enable
+     - input
+     - 1 kohm; 200 ohm from enable_sel in test mode
+     - Power-down, low for off (section 5.1).
    * - code_sel0 to code_sel2
      - input
-     - Bandwidth code, 0 (100 fF) to 7 (450 fF), from winlux_test.
+     - 1 kohm; 200 ohm from code_sel in test mode
+     - Bandwidth code, 0 (100 fF) to 7 (450 fF).
    * - rate_sel0, rate_sel1
      - input
-     - Rate setting (section 4.1), 00 for 200 Mb/s to 11 for 25 Mb/s, CMOS
-       on vdda. Static in normal operation.
-   * - test_en, tx_bit
+     - 1 kohm; 200 ohm from rate_sel in test mode
+     - Rate setting (section 4.1), 00 for 200 Mb/s to 11 for 25 Mb/s.
+   * - test_en
      - input
-     - Test-source enable and data bit, from winlux_test (test_en from
-       source_en[0] on winlux_analog, source_en[1] on winlux_pair).
+     - 1 kohm; 200 ohm from source_en[0] in test mode
+     - Test-source enable.
+   * - tx_bit
+     - input
+     - 1 kohm; 200 ohm from tx_bit, 100 ps edges, in test mode
+     - Test-source data bit.
    * - rx_data
      - output
-     - Received bit, CMOS on vddd.
+     - drives 20 fF (a logic input and its wire), 10 fF inside the cell
+     - Received bit, CMOS on vddd, low in power-down.
+
+winlux_pair has the pins of winlux_analog, with the two inputs in the
+table below in place of pd. Its test_en takes source_en[1].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 11 26 45
+
+   * - Pin
+     - Direction
+     - Load or drive in the benches
+     - Function
+   * - pdp
+     - analog
+     - 300 fF to the cathode, 1 nA dark current, the data and 0 to 50 uA of ambient
+     - Anode of the lit photodiode. The cathode must be tied to vdda.
+   * - pdn
+     - analog
+     - 300 fF to the cathode, 1 nA dark current, 0 to 50 uA of ambient
+     - Anode of the masked photodiode, drawn beside pdp. The cathode must be
+       tied to vdda.
+
+The pins of winlux_test are listed in the table below. Its inputs are
+driven through 50 ohm with 20 fF and 100 ps edges in the test-mode
+benches, and the flow times them from a sky130_fd_sc_hd__buf_4 with
+10 fF on every output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 11 26 45
+
+   * - Pin
+     - Direction
+     - Load or drive in the benches
+     - Function
    * - tclk
      - input
-     - Tester clock, up to 200 MHz.
+     - 200 MHz, 50% duty, 100 ps edges
+     - Tester clock.
    * - rst_n
      - input
-     - Asynchronous reset, active low.
+     - asynchronous
+     - Reset, active low.
    * - test_en, start, sweep
      - input
+     - change within 0.5 ns of tclk's falling edge
      - Test mode, run start and eight-code sweep.
    * - code[2:0]
      - input
-     - Code pins. In normal mode code_sel follows them.
+     - as start
+     - Code pins. Outside test mode code_sel follows them.
    * - rate[1:0], enable
      - input
-     - Rate and power-down pins. In normal mode rate_sel and enable_sel
+     - as start
+     - Rate and power-down pins. Outside test mode rate_sel and enable_sel
        follow them. rate[1:0] at 11 when a run starts asks for the 25 Mb/s
        count.
    * - channel
      - input
+     - as start
      - Channel under test, 0 for winlux_analog and 1 for winlux_pair.
    * - rx_data, rx_pair
      - input
+     - from the channels, asynchronous
      - rx_data of winlux_analog and of winlux_pair.
    * - source_en[1:0]
      - output
+     - 200 ohm into the channels' test_en
      - Test-source enables, bit 0 for winlux_analog and bit 1 for
        winlux_pair. Only the selected channel's bit follows test_en.
    * - tx_bit, code_sel[2:0]
      - output
+     - 200 ohm into both channels
      - PRBS7 bit and code to both channels.
    * - rate_sel[1:0], enable_sel
      - output
+     - 200 ohm into both channels
      - Rate setting and power-down pin of both channels. In test mode
        rate_sel is 00 except during the 25 Mb/s count, and enable_sel is
        high.
    * - sdo, done
      - output
+     - 20 fF, sampled by the tester
      - Result frame and its strobe.
 
 3 Operating conditions
@@ -363,6 +426,24 @@ crossed against each corner's devices, it reaches 18.31 uA on slow devices
 with low resistors, and its mean plus three sigma over 40 samples there
 stays under 20 uA (rows test_current_crossed and
 test_current_crossed_mismatch).
+
+5.1 Power-down
+~~~~~~~~~~~~~~
+
+enable low turns the receiver off. PMOS headers open the TIA's supply and
+the DC loop's replica, both bias cores are forced off with their start-up
+kicks held off, every bias output is held at its rail, rx_data is held
+low, and an NMOS then clamps pd to vss, where it takes the photodiode's
+ambient current. enable rising starts the receiver as a supply ramp does,
+on the 200 Mb/s constants with the loop's preset. The test logic holds
+enable_sel high in test mode. The table below gives the power-down rows,
+each channel alone, over the five corners (PD_RUN).
+
+PD_TABLE
+
+The test logic's leakage on vddd comes on top of the table's supply
+current. From the flow's netlist and the kit's Liberty it is LEAK_LINE
+(bench logic_flow).
 
 6 Choosing a code
 -----------------
