@@ -440,14 +440,19 @@ module winlux_test #(
   // The counts stop on the cycle the window fills, and the smaller one is
   // registered there and written into the frame on the next cycle, so that
   // neither the compare nor the slot decode sits behind the timer's compare.
-  assign window_full = (state == COUNTING) && (timer == TIMER_WIDTH'(WINDOW));
-
+  // window_full is a flop set on the step that counts the last bit, so the
+  // counters' enable does not wait for the timer's compare either.
   always_ff @(posedge tclk or negedge reset_n)
     if (!reset_n) begin
       result_held <= 8'd0;
+      window_full <= 1'b0;
       window_done <= 1'b0;
     end else begin
       result_held <= result;
+      if (!test_mode || begin_run || state != COUNTING || window_done)
+        window_full <= 1'b0;
+      else if (step && timer == TIMER_WIDTH'(WINDOW - 1))
+        window_full <= 1'b1;
       window_done <= window_full && test_mode && !begin_run;
     end
 
@@ -559,16 +564,17 @@ module winlux_test #(
 
         // Lock search over LOCK_LIMIT bits, the seven that fill each history
         // included. A lock on the bit after them comes too late to be used.
-        SEARCHING:
+        // The counts are held clear here, away from the search's compares.
+        SEARCHING: begin
+          rise_errors <= 7'd0;
+          fall_errors <= 7'd0;
           if (step) begin
             if ((rise_locked && fall_locked) || timer == TIMER_WIDTH'(LOCK_LIMIT)) begin
               if (rise_locked || fall_locked) begin
-                state       <= COUNTING;
-                rise_used   <= rise_locked;
-                fall_used   <= fall_locked;
-                fall_ahead  <= (fall_reference != rise_reference);
-                rise_errors <= 7'd0;
-                fall_errors <= 7'd0;
+                state      <= COUNTING;
+                rise_used  <= rise_locked;
+                fall_used  <= fall_locked;
+                fall_ahead <= (fall_reference != rise_reference);
               end else if (slow) begin
                 state <= RANKING;
                 slow  <= 1'b0;
@@ -583,6 +589,7 @@ module winlux_test #(
               timer <= timer + 1'b1;
             end
           end
+        end
 
         // One PRBS7 period, then the count is stored and the next code set
         COUNTING:
