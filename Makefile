@@ -51,8 +51,8 @@ stimulus:
 # Runs
 # ---------------------------------------------------------------------------
 chain: rtl gds
-	@echo "chain: the whole receiver on one PRBS7 period at tt, about one minute"
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+	@echo "chain: the whole receiver on one PRBS7 period at tt, one run of about two minutes"
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0
 
 flow:
 	$(PYTHON) -m winlux.logicflow $(BUILD)/flow
