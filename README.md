@@ -765,28 +765,31 @@ The blocks and their ports are listed in the table below.
 | Cell | Ports |
 |---|---|
 | winlux_tia | vdda vss in out fb ib |
-| winlux_dcloop | vdda vss sense sink ib fast1 fast2 fast3 start |
+| winlux_dcloop | vdda vss sense sink ib fast1 fast2 fast3 start on off clamp |
 | winlux_degen | vdda vss in out code0 code1 code2 ib slow1 slow2 slow3 |
 | winlux_lpf | vdda vss in out slow1 slow2 slow3 |
 | winlux_s2d | vdda vss inp inm outp outn ib |
-| winlux_limiter | vdda vddd vss inp inm out ib |
+| winlux_limiter | vdda vddd vss inp inm out ib on |
 | winlux_testsrc | vdda vddd vss out dump en bit ib |
-| winlux_bias | vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate |
-| winlux_rate | vdda vss rate_sel0 rate_sel1 ib fast1 fast2 fast3 slow1 slow2 slow3 start |
-| winlux_testref | vdda vss ib out |
-| winlux_fesupply | vdda vss vfe |
+| winlux_bias | vdda vss ib_tia ib_dcloop ib_degen ib_s2d ib_lim ib_testref ib_rate on off |
+| winlux_rate | vdda vss rate_sel0 rate_sel1 ib fast1 fast2 fast3 slow1 slow2 slow3 start on |
+| winlux_testref | vdda vss ib out on off |
+| winlux_fesupply | vdda vss vfe off |
+| winlux_power | vdda vss enable on off clamp |
 | winlux_core | vdda vfe vss pd fb tiaout outp outn code0 code1 code2 ib_tia ib_degen ib_s2d slow1 slow2 slow3 |
-| winlux_analog | vdda vddd vss pd code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit rx_data |
+| winlux_analog | vdda vddd vss pd enable code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit rx_data |
 | winlux_pairtia | vdda vss in out fb ib |
-| winlux_pairloop | vdda vss sense sink ib fast1 fast2 fast3 start |
+| winlux_pairloop | vdda vss sense sink ib fast1 fast2 fast3 start on off clamp |
 | winlux_pairac | vdda vss inp inn outp outn cm slow1 slow2 slow3 |
 | winlux_pairsrc | vdda vddd vss outp outn en bit ib |
-| winlux_pairbias | vdda vss ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim ib_testref ib_cm ib_rate |
-| winlux_pair | vdda vddd vss pdp pdn code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit rx_data |
-| winlux_test | tclk rst_n test_en start sweep code[2:0] channel rx_data rx_pair tx_bit source_en[1:0] code_sel[2:0] sdo done |
+| winlux_pairbias | vdda vss ib_tiap ib_tian ib_loopp ib_loopn ib_degenp ib_degenn ib_s2d ib_lim ib_testref ib_cm ib_rate on off |
+| winlux_pair | vdda vddd vss pdp pdn enable code_sel0 code_sel1 code_sel2 rate_sel0 rate_sel1 test_en tx_bit rx_data |
+| winlux_test | tclk rst_n test_en start sweep code[2:0] rate[1:0] enable channel rx_data rx_pair tx_bit source_en[1:0] code_sel[2:0] rate_sel[1:0] enable_sel sdo done |
 
 Each ib input takes 10 uA (at tt) from winlux_bias into an NMOS diode. The
 exceptions are winlux_testref, whose ib pin gives 20 uA into a sink of
 winlux_bias, and the test sources, whose ib pin is a sink of about 8.5 uA
 into winlux_testref. winlux_pairbias feeds the pair in the same way, and
-its ib_cm output sinks 10 uA from the s2d bias node of winlux_pairac.
+its ib_cm output sinks 10 uA from the s2d bias node of winlux_pairac. The
+on, off and clamp pins take winlux_power's lines of the same names, each
+a gate on vdda (section 3.2).
