@@ -9,8 +9,9 @@ light flows into the same node. A 3-bit code switches the capacitance that
 bypasses the degeneration resistor of one gain stage, which sets the
 receiver's bandwidth for the data rate. A test mode lets a production tester
 check the whole chain without light, through a switched test current and a
-PRBS7 checker in SystemVerilog. A second channel, winlux_pair, receives from
-a differential pair of photodiodes (section 6).
+PRBS7 checker in SystemVerilog. Two pins set the rate (25 to 200 Mb/s),
+and one powers the receiver down to under 1 uA. A second channel,
+winlux_pair, receives from a differential pair of photodiodes (section 6).
 
 ```
              vpd (photodiode cathode, tied to vdda)
