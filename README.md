@@ -40,11 +40,13 @@ each row of the specification over the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot), both ambients where the row asks for them, and 10
 mismatch samples where the row has samples. Every figure is from the whole
 run `signoff run signoff/winlux.toml` in `.ci/run` on a clean clone of
-commit 4055d39 (its spec check: 67 of 67 items passed; tables in
-build/signoff/winlux/spec/table.md and values.csv), unless the row names
-another run. A figure elsewhere in this README that names no run comes
-from the earlier run on commit c8c464b, before the rate settings and the
-operating-point repairs. The Source column says which netlist of the core the row's
+commit 6057465 (tables in build/signoff/winlux/spec/table.md and
+values.csv), unless the row names another run. Its spec check passed 78 of
+79 items. The 79th, pd_floor, was printed (0.0243 mV at ss_cold) but not
+judged, because the sign-off reads so small a figure as one printed in the
+wrong unit; the bench now names it as printed. A figure elsewhere in this
+README that names no run comes from the run on commit 4055d39 or, where
+it predates the rate settings, on commit c8c464b. The Source column says which netlist of the core the row's
 bench simulated. The sign-off's own table calls a row "met on the
 schematic" whenever any block of its bench is a schematic, which is true of
 every whole-receiver bench, so there the column below is the one to read.
@@ -54,26 +56,26 @@ every whole-receiver bench, so there the column below is the one to read.
 | prbs_typical: bit errors, 20 uA pp on 50 uA, 200 Mb/s | 0 | 0 | tt | extracted core |
 | prbs_corners: the same at every corner | 0 | 0 | all five | extracted core |
 | prbs_mismatch: the same over 10 samples | 0 | 0 | tt | extracted core |
-| bw_top: bandwidth at code 7 | at least 250 MHz | 421.4 MHz | ss_hot, 0 uA | extracted core |
-| bw_rise: smallest rise from one code to the next | at least 0 | 13.89 MHz | ff_hot, 0 uA | extracted core |
-| bw_ratio: code 7 over code 0 | at least 1.5 | 2.05 | ff_hot, 0 uA | extracted core |
+| bw_top: bandwidth at code 7 | at least 250 MHz | 419.6 MHz | ss_hot, 0 uA | extracted core |
+| bw_rise: smallest rise from one code to the next | at least 0 | 13.45 MHz | ff_hot, 0 uA | extracted core |
+| bw_ratio: code 7 over code 0 | at least 1.5 | 2.053 | ff_hot, 0 uA | extracted core |
 | zt_min: differential transimpedance at 10 MHz | at least 66 dBohm | 77.02 dBohm | ff_cold, 0 uA | extracted core |
-| noise: input-referred, code 7, to 375 MHz | at most 120 nA | 82.17 nA | ff_hot, 50 uA | extracted core |
-| ambient_shift: TIA input, 0 to 50 uA | at most 10 mV | 2.95 mV | ss_hot | extracted core |
-| ambient_mismatch: the same over 10 samples | at most 10 mV | 2.32 mV | tt | extracted core |
-| p1db: input 1-dB compression, sine on top of 50 uA | at least 40 uA pp | 41.58 uA pp | ss_hot | extracted core |
-| power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 3 mW | tt | extracted core |
+| noise: input-referred, code 7, to 375 MHz | at most 120 nA | 81.92 nA | ff_hot, 50 uA | extracted core |
+| ambient_shift: TIA input, 0 to 50 uA | at most 10 mV | 2.952 mV | ss_hot | extracted core |
+| ambient_mismatch: the same over 10 samples | at most 10 mV | 2.409 mV | tt | extracted core |
+| p1db: input 1-dB compression, sine on top of 50 uA | at least 40 uA pp | 41.45 uA pp | ss_hot | extracted core |
+| power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.994 mW | tt | extracted core |
 | tia_stability: TIA loop phase margin | at least 45 deg | 88.81 deg | ff_cold, 0 uA | extracted core |
-| dcloop_stability: DC loop phase margin | at least 60 deg | 83.95 deg | ff_hot, 50 uA | extracted core |
-| startup: 1 us and 10 ms ramps, test_en low and high, rate_sel 00 and 11 | at most 20 us | 14.99 us | ss_cold, 50 uA | extracted core |
+| dcloop_stability: DC loop phase margin | at least 60 deg | 84.04 deg | ff_hot, 50 uA | extracted core |
+| startup: 1 us and 10 ms ramps, test_en low and high, rate_sel 00 and 11 | at most 20 us | 14.98 us | ss_cold, 50 uA | extracted core |
 | testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL in Icarus (`signoff sim ... logic_reset --corner tt`) |
 | logic_bench: failures of the sweep around the model | 0 | 0 | tt | RTL in Icarus, model from block runs (extracted core) |
 | logic_routing: routing violations, OpenROAD flow | 0 | 0 | | routed layout, section 2 |
-| logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.142 ns | tt | routed layout, section 2 |
-| logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.15 ns | tt | routed layout, section 2 |
-| model_agreement: model against transistors, top-code bandwidth | at most 10% | 2.79 | ff_hot | model from block runs (extracted core), run of section 1.1 |
-| sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 2.51 uA pp, missed | ff_hot | model from block runs (extracted core), run of section 1.1 |
+| logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.143 ns | | routed layout, section 2 |
+| logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.134 ns | | routed layout, section 2 |
+| model_agreement: model against transistors, top-code bandwidth | at most 10% | 1.79% | ff_cold | model from block runs (extracted core), run of section 1.1 |
+| sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 1.879 uA pp | tt | model from block runs (extracted core), run of section 1.1 |
 
 The drawn core is also signed off alone by `signoff run
 signoff/winlux_core.toml`: zero DRC errors in the kit's KLayout deck and
@@ -108,42 +110,48 @@ The same run judges the project's own rows from the design review
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | prbs_low_rate: bit errors at 25 Mb/s | 0 | 0 | all five | extracted core |
-| low_rate_eye: s2d eye at 25 Mb/s | at least 60 mV | 72.93 mV | ff_cold | extracted core |
-| sampling_window: error-free window at 200 Mb/s | at least 0.5 UI | 0.93 UI | ff_hot | extracted core |
-| tia_damping: Q of the TIA pole pair | at most 0.5 | 0.456 | ff_cold | extracted core |
-| s2d_linear: s2d input range within 1 dB | at least 0.45 V pp | 0.617 V pp | ff_cold | schematic (block run) |
-| sink_standing: DC-loop sink current at zero ambient | at least 2 uA | 16.54 uA | ss_hot | extracted core |
-| sink_mismatch: the same over 10 samples | at least 2 uA | 17.71 uA | tt | extracted core |
-| sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 14.8 uA | ss_cold, 3sigma of 40 samples | extracted core |
-| ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 2.7 mV | ss_cold, 3sigma of 40 samples | extracted core |
+| low_rate_eye: s2d eye at 25 Mb/s | at least 60 mV | 72.97 mV | ff_cold | extracted core |
+| sampling_window: error-free window at 200 Mb/s | at least 0.5 UI | 0.92 UI | ff_cold | extracted core |
+| tia_damping: Q of the TIA pole pair | at most 0.5 | 0.4557 | ff_cold | extracted core |
+| s2d_linear: s2d input range within 1 dB | at least 0.45 V pp | 0.6169 V pp | ff_cold | schematic (block run) |
+| sink_standing: DC-loop sink current at zero ambient | at least 2 uA | 16.57 uA | ss_hot | extracted core |
+| sink_mismatch: the same over 10 samples | at least 2 uA | 19.95 uA | tt | extracted core |
+| sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 16.12 uA | ss_cold, 3sigma of 40 samples | extracted core |
+| ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 2.708 mV | ss_cold, 3sigma of 40 samples | extracted core |
 | test_current: test-current amplitude | at most 20 uA | 14.07 uA | ff_cold | schematic |
-| test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 14.93 uA | ff_cold, 3sigma of 40 samples | schematic |
+| test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 14.82 uA | ff_cold, 3sigma of 40 samples | schematic |
 | test_current_crossed: passives high and low, 1.62 and 1.98 V, on each corner's devices | at most 20 uA | 18.31 uA | ss_cold | schematic |
 | test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 20 uA | 19.13 uA | ss_cold, 3sigma of 40 samples | schematic |
-| psrr: input current per mV of vdda or vddd ripple, 1 to 300 MHz | at most 0.1 uA | 0.0549 uA | ff_hot, 0 uA | extracted core |
+| psrr: input current per mV of vdda or vddd ripple, 1 to 300 MHz | at most 0.1 uA | 0.04945 uA | ff_hot, 0 uA | extracted core |
 | array_unit: capacitance per 50 fF of code | 40 to 60 fF | 40.83 fF | ff_hot | extracted core |
 | array_rise: smallest capacitance step between codes | at least 0 | 38.58 fF | ff_hot | extracted core |
-| model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 8.82 uA pp | ff_hot | model from block runs (extracted core), run of section 1.1 |
-| model_noise_agreement: model against a core_noise run, code 7, 0 and 50 uA | at most 10% | 1.06% | ss_hot | model and transistors (extracted core), run of section 1.1 |
-| model_eye_agreement: model against a chain run, s2d eye, codes 0 and 4 | at most 15% | 2.84% | ss_hot | model and transistors (extracted core), run of section 1.1 |
+| model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 8.033 uA pp | ff_hot | model from block runs (extracted core), run of section 1.1 |
+| model_noise_agreement: model against a core_noise run, code 7, 0 and 50 uA | at most 10% | 0.67% | ss_hot | model and transistors (extracted core), run of section 1.1 |
+| model_eye_agreement: model against a chain run, s2d eye, codes 0 and 4 | at most 15% | 2.86% | ss_hot | model and transistors (extracted core), run of section 1.1 |
 | prbs_code0: bit errors at code 0, 20 uA pp on 50 uA, 200 Mb/s | 0 | 0 | all five | extracted core, run of section 1.1 |
 | headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | 52.49 mV | ss_hot, 0 uA | schematic (both channels, leaf blocks) |
 | cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five | extracted core |
-| cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 124.3 mV | ff_cold | extracted core |
+| cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 124.4 mV | ff_cold | extracted core |
 | cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five | extracted core |
-| cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | 119.5 mV | ff_cold | extracted core |
-| ambient_ramp: bit errors at 200 Mb/s through 2 uA/us ramps, 20 to 50 uA and back | 0 | 0 | all five | extracted core |
+| cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | 119.6 mV | ff_cold | extracted core |
+| ambient_ramp: bit errors at 200 Mb/s through 2 uA/us ramps, 38 to 50 uA and back | 0 | 0 | all five | extracted core |
+| testmode_slow: test-mode errors of the 25 Mb/s count, code 4 | 0 | 0 | tt | extracted core |
+| pd_current: supply current with enable low, dark | at most 1 uA | 0.1304 uA | ff_hot | extracted core |
+| pd_clamp: rise of pd above vdda entering, holding and leaving power-down | at most 300 mV | 0 mV | all five, 0 and 50 uA | extracted core |
+| pd_floor: dip of pd below vss in the same records | at most 1 mV | 0.0243 mV | ss_cold, 0 uA | extracted core |
+| pd_wake: enable rising to settled bias and TIA input, rate_sel 00 and 11 | at most 20 us | 15.16 us | ss_cold, 50 uA | extracted core |
 
 The chain prints the s2d eye at the sampling point, 131 to 160 mV at
-200 Mb/s over the corners, with a latency from photocurrent to rx_data of
-1.15 to 1.57 ns. The p1db figure is the compression point itself at every
+200 Mb/s over the corners and samples, with a latency from photocurrent to
+rx_data of 1.45 to 2.15 ns (longer than before by the limiter's load poles
+and its output nand). The p1db figure is the compression point itself at every
 corner. The DC loop crosses over at 174 kHz (ss_hot, no light) to 307 kHz
 (ff_hot, 50 uA) with rate_sel at 00 (section 3.1). The standing sink
-current is higher than before the rate settings (16.5 to 28.9 uA over the
+current is higher than before the rate settings (16.1 to 29.0 uA over the
 corners at zero ambient), because the loop's skew is now taken from a
 tap of its replica (design note 33).
 
-Four planted faults show that the checks catch a slip. In
+Five planted faults show that the checks catch a slip. In
 signoff/winlux_core.toml, array_unit_off leaves one unit of bit 2 off its
 plate wire, and LVS fails. In signoff/winlux.toml, switch_bits_swapped
 swaps the gates of the bit-1 and bit-2 switches in the schematic and the
@@ -154,6 +162,10 @@ rises from 4.4 to 12.6 mV, so model_sensitivity_offsets fails (14.7 to
 18.8 uA pp over the corners, 16.7 at tt, in the fault run of `.ci/run` on
 commit 835d3d0). best_code_rounds_down rounds a half-integer best code
 down, and logic_bench fails (6 failures in the same run).
+replica_header_inverted drives the DC loop's replica header from on in
+place of off, so the replica draws its own current in power-down, and
+pd_current fails (108.8 to 209.6 uA over the corners, in the fault run of
+the run of section 1).
 
 Each block's shortest bench was also run outside CI at eight corners that
 cross the passives and the supply against the devices (`make crossed`,
@@ -194,9 +206,9 @@ last 1%. The crossed test current with mismatch is held by the rows
 pair_test_current_crossed and pair_test_current_crossed_mismatch of the
 CI run.
 
-The stretch row and the DC loop's crossover spread, a target of the
-rate settings that is not a row, stand in `signoff/pending`:
-sensitivity_stretch and loop_crossover_spread.
+The DC loop's crossover spread, a target of the rate settings that is not
+a row, stands in `signoff/pending` as loop_crossover_spread. The stretch
+row is met at every corner (section 1.1).
 
 ### 1.1 Behavioural model
 
@@ -206,28 +218,31 @@ block fitted over 1 kHz to 3 GHz with its high-pass, and gives the
 sensitivity per code and rate setting (doc/datasheet.rst, sections 6 and
 7). Bench model gives the model's figures and bench model_check checks
 them against transistor runs made beside it. The model rows of the tables
-above and the figures below are from `signoff sim signoff/winlux.toml
-model model_check --corner CORNER` at each corner on commit f043791
-(extracted core), which took 1.6 to 2.2 min (model) and 3.5 to 5.1 min (model_check)
-of one core each per corner.
+above and the figures below are from the run of section 1 (commit 6057465,
+extracted core).
 
-The table below compares the model with the transistors. The noise is
-input-referred at code 7 on 50 uA, as the noise row takes it, and the eye
-is the s2d eye of the chain's PRBS7 record at code 4, 20 uA pp on 50 uA.
+The table below compares the model with the transistors at every corner.
+The bandwidth is the code-7 bandwidth against the AC run of the fits, the
+noise is input-referred at code 7 on 50 uA, as the noise row takes it,
+and the eye is the s2d eye of the chain's PRBS7 record at code 4, 20 uA pp
+on 50 uA. The limiter's offset sigma is compared with 30 mismatch samples
+of its threshold, printed without a row.
 
 | Corner | Bandwidth error | Noise, model / transistors | Eye, model / transistors | Limiter offset sigma, model / 30 samples | Sensitivity, code 0, 50 uA |
 |---|---|---|---|---|---|
-| tt | 2.30% | 74.9 / 75.3 nA | 148.4 / 147.7 mV | 4.34 / 4.78 mV | 2.41 uA pp |
-| ss_cold | 1.49% | 67.3 / 67.9 nA | 159.5 / 156.5 mV | 3.86 / 4.47 mV | 2.06 uA pp |
-| ss_hot | 2.10% | 80.3 / 81.1 nA | 165.0 / 160.5 mV | 4.65 / 5.00 mV | 2.41 uA pp |
-| ff_cold | 2.57% | 69.4 / 69.4 nA | 129.6 / 129.6 mV | 3.98 / 4.54 mV | 2.34 uA pp |
-| ff_hot | 2.79% | 81.9 / 82.0 nA | 132.1 / 132.6 mV | 5.01 / 5.27 mV | 2.51 uA pp |
+| tt | 1.73% | 75.0 / 75.0 nA | 148.3 / 147.7 mV | 4.34 / 4.22 mV | 1.88 uA pp |
+| ss_cold | 1.12% | 67.3 / 67.6 nA | 159.4 / 156.5 mV | 3.86 / 3.72 mV | 1.62 uA pp |
+| ss_hot | 1.71% | 80.3 / 80.9 nA | 164.9 / 160.4 mV | 4.66 / 4.55 mV | 1.87 uA pp |
+| ff_cold | 1.79% | 69.4 / 69.2 nA | 129.5 / 129.7 mV | 3.98 / 3.81 mV | 1.84 uA pp |
+| ff_hot | 1.68% | 81.9 / 81.8 nA | 132.1 / 132.7 mV | 5.01 / 4.92 mV | 1.87 uA pp |
 
 Code 0 is the most sensitive code at every corner and every rate
 setting, and the rate settings move the sensitivity by under 1%. The
-stretch row misses at ff_hot alone, by 0.2%, because the limiter's first
-two stages pass the front end's noise to about 1.3 GHz (datasheet,
-section 7).
+stretch row is met at every corner since the limiter's first-stage loads
+carry 90 fF each (a pole near 300 MHz), which bounds the front end's noise
+that the limiter passes. Before, about half of the circuit noise at the
+limiter's second stage lay above 500 MHz at ff_hot, and the row missed
+there by 0.2% (2.51 uA pp, model_check runs on commit f043791).
 
 ## 2 Set-up and running
 
@@ -251,7 +266,8 @@ make gds
 The main job builds the logic and the GDS when they are missing, then runs
 the whole receiver on one PRBS7 period at typical and prints its bit
 errors, latency, sampling window and eye opening. It says what it runs
-before it starts and takes about two minutes on this machine (TIMING_CHAIN):
+before it starts, and took 54 s on a quiet machine and 2.4 minutes beside
+other work here:
 
 ```
 make chain
@@ -260,7 +276,11 @@ make chain
 The tests run the unit tests of the measurement code, the model and the
 logic beside the whole sign-off of both configurations,
 signoff/winlux.toml and signoff/winlux_core.toml, and print the pending
-list. `signoff run` prints each check as it finishes. TIMING_TEST:
+list. `signoff run` prints each check as it finishes. The run of section 1
+(`.ci/run` on a clean clone of commit 6057465 with an empty HOME) took
+5513 s (92 minutes) on 8 cores, three times the 30 minutes that CI aims at.
+Its longest runs were the test-mode transients (27 to 36 minutes each at
+full load) and the ramp records (17 to 34 minutes):
 
 ```
 make test
@@ -424,18 +444,30 @@ ramp, on the 200 Mb/s constants with the loop's preset. The test logic
 drives enable high in test mode (section 5).
 
 The table below gives the power-down rows (benches powerdown and
-pair_powerdown, RUN_PD). The supply current is taken from a transient with
+pair_powerdown, in the run of section 1). The supply current is taken from a transient with
 enable low in the dark. The clamp rows hold pd against vdda and vss on
 entering power-down while receiving on 0 and 50 uA, while powered down and
 on waking. The wake time runs from enable rising to the settled bias and
 TIA input, measured like start-up, at 200 and 25 Mb/s.
 
-TABLE_PD
+| Corner | pd_current, first channel / pair | pd_wake at 200 Mb/s, 0 / 50 uA | pd_wake at 25 Mb/s, 0 / 50 uA | pd_floor, first channel / pair |
+|---|---|---|---|---|
+| tt | 0.0010 / 0.0013 uA | 2.92 / 3.43 us | 10.9 / 11.6 us | 0.005 / 0.038 mV |
+| ss_cold | 0.0004 / 0.0009 uA | 3.76 / 4.87 us | 14.3 / 15.2 us | 0.024 / 0.037 mV |
+| ss_hot | 0.0038 / 0.0044 uA | 3.54 / 4.23 us | 12.6 / 13.9 us | 0.014 / 0.035 mV |
+| ff_cold | 0.0007 / 0.0015 uA | 2.36 / 2.73 us | 9.05 / 9.19 us | 0.004 / 0.043 mV |
+| ff_hot | 0.130 / 0.101 uA | 2.11 / 2.41 us | 8.70 / 9.11 us | 0.003 / 0.015 mV |
+
+pd never rose above vdda in any record (pd_clamp 0 mV on both channels),
+so the test source's drain junction is never forward-biased. The wake
+times in the table are the first channel's. The pair's are at most
+16.0 us (ss_cold, 50 uA, 25 Mb/s).
 
 The test logic's own leakage on vddd comes on top. From the flow's netlist
-(1150 cells) and the kit's Liberty it is LEAK_TT at tt and LEAK_FFHOT at
-ff_hot (sky130_fd_sc_hd__ff_100C_1v95, read as 85 C), LEAK_SSHOT at ss_hot
-(ss_100C_1v60), and under 0.01 uA at both cold corners (bench logic_flow).
+(1150 cells) and the kit's Liberty it is 0.003 uA at tt and 8.96 uA at
+ff_hot (sky130_fd_sc_hd__ff_100C_1v95, read as 85 C), 5.75 uA at ss_hot
+(ss_100C_1v60), and under 0.01 uA at both cold corners (bench logic_flow
+in the run of section 1).
 
 ## 4 Layout
 
@@ -698,28 +730,32 @@ Every cell of the pair is simulated from its schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| pair_prbs_typical: bit errors, 20 uA pp on pdp, 200 Mb/s, code 4, 50 uA on pdp and pdn | 0 | 0 | tt |
+| pair_prbs_typical: bit errors, 20 uA pp on pdp, 200 Mb/s, code 4, 50 uA on pdp and pdn | 0 | 0 | tt, 50 uA on pdn |
 | pair_prbs_corners: the same, and with 0 uA on pdn | 0 | 0 | all five |
-| pair_prbs_mismatch: the same over 10 samples, both pdn ambients | 0 | 0 | tt |
+| pair_prbs_mismatch: the same over 10 samples, both pdn ambients | 0 | 0 | tt, 0 uA on pdn |
 | pair_ambient_shift: each input, 0 to 50 uA on it | at most 10 mV | 2.8 mV | ss_hot |
-| pair_ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 2.49 mV | ss_cold, 3sigma of 40 samples |
-| pair_sink_standing: smaller sink current at zero ambient | at least 2 uA | 12.4 uA | ss_hot |
-| pair_sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 11.88 uA | ss_cold, 3sigma of 40 samples |
-| pair_noise: code 7, to 375 MHz, over the transimpedance from the whole photocurrent on pdp | at most 120 nA | 109.5 nA | ff_hot, 50 uA |
-| pair_test_current: steered current, 40 samples, mean plus three sigma | at most 7 uA | 5.06 uA | ff_cold, 3sigma of 40 samples |
-| pair_test_current_crossed: passives and supply crossed against the devices | at most 7 uA | 6.13 uA | ss_cold |
-| pair_test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 7 uA | 6.42 uA | ss_cold, 3sigma of 40 samples |
+| pair_ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 2.485 mV | ss_cold, 3sigma of 40 samples |
+| pair_sink_standing: smaller sink current at zero ambient | at least 2 uA | 12.42 uA | ss_hot |
+| pair_sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 11.61 uA | ss_cold, 3sigma of 40 samples |
+| pair_noise: code 7, to 375 MHz, over the transimpedance from the whole photocurrent on pdp | at most 120 nA | 109.1 nA | ff_hot, 50 uA |
+| pair_test_current: steered current, 40 samples, mean plus three sigma | at most 7 uA | 4.996 uA | ff_cold, 3sigma of 40 samples |
+| pair_test_current_crossed: passives and supply crossed against the devices | at most 7 uA | 6.133 uA | ss_cold |
+| pair_test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 7 uA | 6.466 uA | ss_cold, 3sigma of 40 samples |
 | pair_testmode: test-mode errors at code 4, channel high, logic in d_cosim | 0 | 0 | tt |
-| pair_power: supply power, receiving at 200 Mb/s | at most 6 mW | 5.03 mW | tt |
-| pair_input_match: difference of the pdp and pdn input capacitances | at most 5% | 0.0019 | ss_cold |
-| pair_tia_stability: TIA loop phase margin | at least 45 deg | 96.7 deg | ff_cold, 0 uA |
-| pair_dcloop_stability: DC loop phase margin | at least 60 deg | 83.47 deg | ff_hot, 50 uA |
-| pair_startup: 1 us and 10 ms ramps, test_en low, rate_sel 00 and 11 | at most 20 us | 15.82 us | ss_cold, 50 uA |
+| pair_power: supply power, receiving at 200 Mb/s | at most 6 mW | 5.027 mW | tt |
+| pair_input_match: difference of the pdp and pdn input capacitances | at most 5% | 0.01% | ff_hot |
+| pair_tia_stability: TIA loop phase margin | at least 45 deg | 96.65 deg | ff_cold, 0 uA |
+| pair_dcloop_stability: DC loop phase margin | at least 60 deg | 83.58 deg | ff_hot, 50 uA |
+| pair_startup: 1 us and 10 ms ramps, test_en low, rate_sel 00 and 11 | at most 20 us | 15.86 us | ss_cold, 50 uA |
 | pair_cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five |
-| pair_cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 117.8 mV | ff_cold |
+| pair_cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 117.9 mV | ff_cold |
 | pair_cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five |
 | pair_cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | 113.2 mV | ff_cold |
 | pair_ambient_ramp: bit errors at 200 Mb/s through 2 uA/us ramps on pdp | 0 | 0 | all five |
+| pair_pd_current: supply current with enable low, dark | at most 1 uA | 0.1007 uA | ff_hot |
+| pair_pd_clamp: rise of pdp or pdn above vdda | at most 300 mV | 0 mV | all five, 0 and 50 uA |
+| pair_pd_floor: dip of pdp or pdn below vss | at most 1 mV | 0.0429 mV | ff_cold, 0 uA |
+| pair_pd_wake: enable rising to settled bias and both inputs | at most 20 us | 15.98 us | ss_cold, 50 uA |
 
 The s2d eye at 200 Mb/s is 124 to 151 mV over the corners and both pdn
 ambients, and the error-free window at least 0.92 UI, with a latency of
