@@ -315,27 +315,29 @@ flow/constraint.sdc puts a 5 ns clock on tclk and derates every cell and
 net delay by 5% (0.95 early, 1.05 late). The tester changes test_en,
 start, sweep, code and channel within 0.5 ns of the falling edge (input
 delay 2.0 to 3.0 ns) and samples sdo and done with 1 ns of setup.
-code_sel, tx_bit and source_en go to the analog blocks, which the tester
-never samples, so they need only leave their flops within the cycle, and
-the normal-mode path from the code pins to code_sel is not timed. rst_n,
+code_sel, rate_sel, enable_sel, tx_bit and source_en go to the analog
+blocks, which the tester never samples, so they need only leave their flops
+within the cycle, and the normal-mode paths from the code, rate and enable
+pins to code_sel, rate_sel and enable_sel are not timed. rst_n,
 rx_data and rx_pair are asynchronous, so each has a bound from its pin
 (2.5 ns for rst_n, 1.0 ns for the receiver outputs) and no hold check.
-The figures below are from the run `signoff sim signoff/winlux.toml
-logic_flow --out build/flow` on commit c759af9 (routed layout), which took
-400 s of flow on two threads.
+The figures below are from the bench logic_flow in the run of section 1
+(routed layout), whose flow took 670 s on two threads.
 
 | Figure | Limit | slow | fast | Worst |
 |---|---|---|---|---|
 | violations | 0 | | | 0 |
-| setup_slack_ns | at least 0 | 0.142 | 0.762 | 0.142 |
-| hold_slack_ns | at least 0 | 0.333 | 0.150 | 0.150 |
+| setup_slack_ns | at least 0 | 0.143 | 0.762 | 0.143 |
+| hold_slack_ns | at least 0 | 0.305 | 0.134 | 0.134 |
 
 The first routed version missed setup by 2.6 ns at the slow corner,
 because the ranking scan selected a count, compared it and updated the run
 lengths and the centre in one cycle. The count is now selected a cycle
 ahead of its compare, the centre is added a cycle after the scan, and the
 smaller error count is registered before it is written into the frame
-(design note 25).
+(design note 25). With the slow count, the end of the counting window
+missed setup by 0.13 ns at the slow corner, on the path from the timer's
+compare to the error counters, so it is now a register of its own.
 
 ## 3 Integration
 
