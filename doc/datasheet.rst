@@ -234,13 +234,14 @@ that value occurs and the netlist that made it. "Extracted core" means
 the drawn core's extracted netlist (capacitance only) with the other
 blocks as schematics. Model rows come from the behavioural model of
 section 7, whose parameters come from block runs on the same netlists.
-The run is named in the table's title, and it predates the rate settings
-and the repairs (the tables were not regenerated). The rows that the rate
-settings added, and the figures of sections 4.1 and 5, come from the
-sign-off run of .ci/run on a clean clone of commit 4055d39, read from its
-bench logs.
-The prose of sections 6 to 11 was not rewritten after the rate settings,
-so a figure there that names no run comes from the earlier run on commit
+The run is named in the table's title: .ci/run on a clean clone of
+commit 6057465, whose generated tables (this one and those of sections 6
+and 7) and curves were rebuilt from it. Its sign-off judged every row but
+pd_floor, whose figure it printed (0.0243 mV) and did not judge, because it
+read so small a figure as one printed in the wrong unit. The table gives
+that figure as read from the bench log, and the bench now names it as
+printed. A figure in the prose that names no run comes from the run on
+commit 4055d39 or, in sections 8 to 11, from the earlier run on commit
 c8c464b.
 
 .. include:: datasheet_rows.rst
@@ -437,13 +438,54 @@ low, and an NMOS then clamps pd to vss, where it takes the photodiode's
 ambient current. enable rising starts the receiver as a supply ramp does,
 on the 200 Mb/s constants with the loop's preset. The test logic holds
 enable_sel high in test mode. The table below gives the power-down rows,
-each channel alone, over the five corners (PD_RUN).
+each channel alone, over the five corners (benches powerdown and
+pair_powerdown in the run of section 4).
 
-PD_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Supply current, winlux_analog / winlux_pair
+     - Wake, 200 Mb/s, 0 / 50 uA
+     - Wake, 25 Mb/s, 0 / 50 uA
+     - pd below vss, winlux_analog / winlux_pair
+   * - tt
+     - 0.0010 / 0.0013 uA
+     - 2.92 / 3.43 us
+     - 10.9 / 11.6 us
+     - 0.005 / 0.038 mV
+   * - ss_cold
+     - 0.0004 / 0.0009 uA
+     - 3.76 / 4.87 us
+     - 14.3 / 15.2 us
+     - 0.024 / 0.037 mV
+   * - ss_hot
+     - 0.0038 / 0.0044 uA
+     - 3.54 / 4.23 us
+     - 12.6 / 13.9 us
+     - 0.014 / 0.035 mV
+   * - ff_cold
+     - 0.0007 / 0.0015 uA
+     - 2.36 / 2.73 us
+     - 9.05 / 9.19 us
+     - 0.004 / 0.043 mV
+   * - ff_hot
+     - 0.130 / 0.101 uA
+     - 2.11 / 2.41 us
+     - 8.70 / 9.11 us
+     - 0.003 / 0.015 mV
+
+The wake times are the first channel's; the pair's are at most 16.0 us
+(ss_cold, 50 uA, 25 Mb/s). pd, pdp and pdn never rose above vdda in any
+record (rows pd_clamp and pair_pd_clamp, 0 mV), so the test source's drain
+junction is never forward-biased.
 
 The test logic's leakage on vddd comes on top of the table's supply
-current. From the flow's netlist and the kit's Liberty it is LEAK_LINE
-(bench logic_flow).
+current. From the flow's netlist and the kit's Liberty it is 0.003 uA at
+tt, 5.75 uA at ss_hot and 8.96 uA at ff_hot (the 100 C files read as
+85 C), and under 0.01 uA at both cold corners (bench logic_flow in the run
+of section 4).
 
 6 Choosing a code
 -----------------
