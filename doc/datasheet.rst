@@ -247,14 +247,14 @@ c8c464b.
 .. include:: datasheet_rows.rst
 
 The sensitivity row is a stretch goal and gates nothing. The corrected
-model (section 7) puts it at 2.06 uA pp (ss_cold) to 2.51 uA pp (ff_hot)
-on 50 uA of ambient at code 0, and 1.77 to 2.23 uA pp with no ambient
-light, so it is met at every corner but ff_hot, where it misses its
-2.5 uA pp by 0.2%. About half of the circuit noise at the limiter's second
-stage lies above 500 MHz there, because the front end's input-referred
-noise rises with frequency and the limiter's first two stages pass it to
-about 1.3 GHz. These figures are from the signoff sim runs of benches
-model and model_check at each corner on commit f043791 (extracted core).
+model (section 7) puts it at 1.62 uA pp (ss_cold) to 1.88 uA pp (tt) on
+50 uA of ambient at code 0, and 1.33 to 1.61 uA pp with no ambient light,
+so it is met at every corner (run of this section). The limiter's
+first-stage loads carry 90 fF each, a pole near 300 MHz, which bounds the
+front end's noise that the limiter passes. Without them about half of the
+circuit noise at the limiter's second stage lay above 500 MHz at ff_hot,
+and the row missed there by 0.2% (2.51 uA pp, signoff sim runs of benches
+model and model_check on commit f043791, extracted core).
 
 4.1 Rate settings
 ~~~~~~~~~~~~~~~~~
