@@ -660,15 +660,16 @@ them at 11 on the first channel and simulates 15.2 us, to the end of the
 frame, and its row testmode_slow holds the slow count. Its length is set by
 the product's sequence (the 7.7 us settling wait, the code's own count,
 then the 6.1 us slow count), so no switch that only a bench would use is
-needed. The results of `signoff sim signoff/winlux.toml BENCH --corner tt
--j 1` on commit ac36e56, each run on its own core beside other work on an
-8-core machine, are listed in the table below.
+needed. The results in the run of section 1, where each ran on one core
+of a fully loaded 8-core machine, are listed in the table below, with the
+wall times of the 3072-cycle wait before it (commit ac36e56, 17 and
+22.85 us simulated, on a machine about three quarters loaded).
 
-| Bench | Code 4 count | Slow count | Wall time |
-|---|---|---|---|
-| testmode | 0 | not made (255) | 37.6 min |
-| pair_testmode | 0 | not made (255) | 43.1 min |
-| testmode_slow | 0 | 0 | 47.4 min |
+| Bench | Code 4 count | Slow count | Wall time | Wall time, 3072-cycle wait |
+|---|---|---|---|---|
+| testmode | 0 | not made (255) | 27 min | 37.6 min |
+| pair_testmode | 0 | not made (255) | 29 min | 43.1 min |
+| testmode_slow | 0 | 0 | 36 min | 47.4 min |
 
 ## 6 Photodiode pair
 
