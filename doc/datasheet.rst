@@ -338,9 +338,9 @@ smallest s2d eye over the five corners (rows cid_*, and ``make rates`` for
      - 120 mV (ff_cold)
      - 113 mV (ff_cold)
 
-At 200 Mb/s the ambient can ramp at 2 uA/us between 20 and 50 uA without a
-bit error on either channel at every corner (rows ambient_ramp and
-pair_ambient_ramp). A full-scale step of 0 to 50 uA in 1 us still costs
+At 200 Mb/s the ambient can ramp at 2 uA/us without a bit error on either
+channel at every corner (rows ambient_ramp and pair_ambient_ramp, records
+from 38 to 50 uA and back, 6 us each way). A full-scale step of 0 to 50 uA in 1 us still costs
 bits. The last error comes at most 0.41 us after the end of the edge on
 the first channel and 3.23 us on the pair (figure recovery_us of the same
 benches, without a limit).

@@ -420,9 +420,10 @@ smallest s2d eye over the five corners (rows cid_*, and `make rates` for
 | 50 Mb/s | 10 | 121 mV (ff_cold) | not run | make rates |
 | 25 Mb/s | 11 | 120 mV (ff_cold) | 113 mV (ff_cold) | rows cid_low_rate_eye, pair_cid_low_rate_eye |
 
-At 200 Mb/s the ambient may ramp at 2 uA/us between 20 and 50 uA without a
-bit error on either channel at every corner (rows ambient_ramp and
-pair_ambient_ramp). A
+At 200 Mb/s the ambient may ramp at 2 uA/us without a bit error on either
+channel at every corner (rows ambient_ramp and pair_ambient_ramp, whose
+records ramp from 38 to 50 uA and back, 6 us each way, six loop time
+constants at the slowest corner; design note 44). A
 full-scale step of 0 to 50 uA in 1 us, and back, still costs bits while
 the loop catches up. The time from the end of the edge to the last error
 is at most 0.41 us on the first channel over the five corners and at most
