@@ -113,7 +113,7 @@ xrsk   rs    vss   vss         sky130_fd_pr__res_high_po w=1 l=20.5             
 * once the headers are open: it then takes the ambient from the input in
 * place of the sink and empties the integrator, so a wake starts from the
 * preset as after a supply ramp.
-xmh    vrl   off   vdda  vdda  sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica header, 31 ohm at ss_cold as the TIA's 10
+xmh    vrl   off   vdda  vdda  sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica header, about 31 ohm at ss_cold
 xmd1   pb    on    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ pb to vdda
 xmd2   nb    off   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ nb to vss
 xmd3   kick  on    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ kick held off

@@ -4,7 +4,7 @@
 * off drives the PMOS headers and the bias pull-downs, on the pull-ups.
 * clamp follows off two gates later both ways: it closes only once the
 * headers are open, and opens only once they conduct, when the TIA already
-* pulls pd up through RF, so the clamp's gate cannot kick pd below vss.
+* pulls pd up through RF.
 
 .subckt winlux_power vdda vss enable on off clamp
 

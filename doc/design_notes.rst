@@ -735,3 +735,34 @@ was 9.7 mV below its value at the record's end (9 us) at 2 us, as the DC
 loop took the step and the reference followed, and came back with the
 reference's time constant, to within 0.5 mV of it by 7.6 us. The wait is now 1536 cycles
 (7.7 us), which halves the test time and each test-mode transient.
+
+46 Limiter noise bandwidth
+--------------------------
+With the model corrected, the stretch sensitivity missed at ff_hot alone,
+2.51 against 2.5 uA pp (benches model and model_check on commit f043791,
+extracted core). About half of the circuit noise at the limiter's second
+stage lay above 500 MHz, because the front end's input-referred noise
+rises with frequency and the limiter's first two stages passed it to about
+1.3 GHz. Each first-stage load now carries 90 fF of MIM to vdda, a pole
+near 300 MHz on its 4 kohm. The model then gives 1.62 to 1.88 uA pp over
+the corners, and the chain keeps 0 errors with a sampling window of at
+least 0.92 UI, its latency longer by about 0.2 ns (clean-clone run on
+commit 6057465).
+
+47 Slow count's window end in the flow
+--------------------------------------
+The first routed version with the 25 Mb/s count missed setup by 0.13 ns
+at the slow corner, on the path from the timer's compare to the error
+counters' enable. The end of the counting window is now a flop set on the
+step that counts the last bit, and the counts are cleared during the lock
+search. The flow then met setup by 0.143 ns and hold by 0.134 ns (bench
+logic_flow in the clean-clone run on commit 6057465), with the same
+counts in every Icarus bench.
+
+48 A figure too small for the sign-off to judge
+-----------------------------------------------
+The clean-clone run on commit 6057465 printed pd_floor's figure (0.0243 mV
+at ss_cold) but did not judge the row, because the sign-off takes so small
+a figure for one printed in the wrong unit. The power-down benches now name
+below_mv and current_ua as printed, and both benches judged every row met
+at all five corners on the next commit (signoff sim, extracted core).

@@ -6,7 +6,7 @@
 
 localparam realtime PERIOD       = 5.0;
 localparam int      FRAME_BITS   = 75;
-// A code takes the settling wait (3072 cycles by default), the lock search
+// A code takes the settling wait (1536 cycles by default), the lock search
 // (up to 381) and the 127-bit window, so done must rise within 6000 cycles
 // of a single-code start and eight times that of a sweep. A slow count adds
 // up to 8 x (4 + 381 + 130) cycles, and a second wait after a sweep.
