@@ -746,7 +746,8 @@ rises with frequency and the limiter's first two stages passed it to about
 1.3 GHz. Each first-stage load now carries 90 fF of MIM to vdda, a pole
 near 300 MHz on its 4 kohm. The model then gives 1.62 to 1.88 uA pp over
 the corners, and the chain keeps 0 errors with a sampling window of at
-least 0.92 UI, its latency longer by about 0.2 ns (clean-clone run on
+least 0.92 UI. Its latency is 1.45 to 2.15 ns, against 1.15 to 1.57 ns
+before these poles and the limiter's power-down nand (clean-clone run on
 commit 6057465).
 
 47 Slow count's window end in the flow
