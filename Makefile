@@ -67,12 +67,13 @@ test: rtl gds
 	echo; echo "pytest:"; cat $(BUILD)/pytest.log; \
 	exit $$status
 
-# Crossed corners, by hand and outside CI: each block's shortest bench
-CROSSED := ff_hot_low,ff_hot_low_rchigh,ff_cold_rchigh,ss_cold_high,ss_cold_rclow,ss_hot_rclow,sf_cold,fs_hot
+# Crossed corners, by hand and outside CI: each block's shortest bench and p1db
+CROSSED := ff_hot_low,ff_hot_low_rchigh,ff_cold_rchigh,ss_cold_high,ss_cold_rclow,ss_hot_rclow,sf_cold,fs_hot,ss_hot_high,fs_cold_rchigh
+JOBS    ?= 3
 crossed: rtl gds
 	$(SIGNOFF) sim corners/crossed.toml tia_poles stability sink s2d_gain degen_caps core_ac bias psrr \
-	  ambient chain startup pair_bias pair_ambient pair_stability pair_startup pair_chain pair_noise \
-	  --corner $(CROSSED) --samples 0 -j 3 --out $(BUILD)/crossed
+	  ambient p1db chain startup pair_bias pair_ambient pair_stability pair_startup pair_chain pair_noise \
+	  --corner $(CROSSED) --samples 0 -j $(JOBS) --out $(BUILD)/crossed
 
 # The 100 and 50 Mb/s settings on the long-run pattern, by hand and outside CI
 rates: rtl gds

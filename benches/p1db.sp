@@ -54,7 +54,8 @@ crx    rx    0     20f
 set wr_singlescale
 set wr_vecnames
 save v(xdut.s2dp) v(xdut.s2dn)
-foreach amplitude 010 020 030 040 050 060 080 100
+* The first amplitude, 2 uA pp, is the small-signal reference for the gain.
+foreach amplitude 002 010 020 030 040 050 060 080 100
   alterparam app = $amplitude
   reset
   tran 1n 400n

@@ -84,7 +84,7 @@ xmi2c  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as
 xmi2d  int   vrefs tail  vss   sky130_fd_pr__nfet_01v8 w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xmld1  mir   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ mirror load, large for matching
 xmld2  int   mir   vdda  vdda  sky130_fd_pr__pfet_01v8 w=16   l=4    ad=4.64  as=4.64  pd=32.58 ps=32.58
-xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53                                     $ 5.6 pF
+xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=70.7  l=70.7                                    $ 10 pF, crossover with RS
 
 * ---------------------------------------------------------------------------
 * Start-up preset
@@ -96,7 +96,7 @@ xcint  int   vss               sky130_fd_pr__cap_mim_m3_1 w=53    l=53          
 xmpre  ptop  pb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of the core current
 xmpb   ptop  ptop  pa    vss   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ level shift, lvt for xmpre's headroom
 xmpa   pa    pa    ra    vss   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/10 sink replica
-xrpa   ra    vss   vss         sky130_fd_pr__res_high_po w=0.35 l=78.7                                     $ 10 x the sink's RS
+xrpa   ra    vss   vss         sky130_fd_pr__res_high_po w=0.35 l=39.22                                    $ 10 x the sink's RS
 xmsi   startb start vdda vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ start inverter
 xmsn   startb start vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xmcs   cld   startb vdda  vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ clamp enable
@@ -105,8 +105,11 @@ xmcl   cld   ptop  int   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as
 * ---------------------------------------------------------------------------
 * Sink
 * ---------------------------------------------------------------------------
+* The sink carries the ambient, the signal's mean and the standing current,
+* up to about 100 uA. RS drops under 0.5 V there with high poly, so the sink
+* stays saturated below pd at every supply and temperature.
 xmsk   sink  int   rs    vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8   pd=40.58 ps=40.58  $ lvt, OTA headroom at 1.62 V and 50 uA
-xrsk   rs    vss   vss         sky130_fd_pr__res_high_po w=1 l=23.41                                       $ RS 8 kohm, flat transconductance
+xrsk   rs    vss   vss         sky130_fd_pr__res_high_po w=1 l=11.14                                       $ RS 4 kohm, flat transconductance
 
 * ---------------------------------------------------------------------------
 * Power-down

@@ -14,8 +14,9 @@ import re
 import sys
 import tomllib
 
-CONFIGS  = [("signoff/winlux.toml",      "build/signoff/winlux"),
-            ("signoff/winlux_core.toml", "build/signoff/winlux_core")]
+CONFIGS  = [("signoff/winlux.toml",         "build/signoff/winlux"),
+            ("signoff/winlux_core.toml",    "build/signoff/winlux_core"),
+            ("signoff/winlux_crossed.toml", "build/signoff/winlux_crossed")]
 PENDING  = "signoff/pending"
 MODEL    = "spec/model/tt/sensitivity.txt"
 CORNERS  = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
