@@ -256,6 +256,12 @@ circuit noise at the limiter's second stage lay above 500 MHz at ff_hot,
 and the row missed there by 0.2% (2.51 uA pp, signoff sim runs of benches
 model and model_check on commit f043791, extracted core).
 
+The compression rows refer the gain to its value at 2 uA pp. Besides the
+five corners, the row p1db_crossed holds the compression point at high
+passives with 1.98 V, where the DC loop's sink carries the most current
+through the most resistance (slow devices at 85 C, fast and fs devices at
+-40 C, schematic, signoff/winlux_crossed.toml).
+
 4.1 Rate settings
 ~~~~~~~~~~~~~~~~~
 
@@ -264,13 +270,17 @@ rate. Each step down doubles the resistance of the low-pass reference, of
 the degenerated stage's gate bias and, in the pair, of the s2d coupling,
 and halves the DC loop's OTA tail. No capacitor is switched. For about
 8.5 us after the bias starts (tt) every setting runs on the 200 Mb/s
-constants, and a timer in winlux_rate then changes over, so start-up
-takes the same time at every rate. The table below gives each setting's
+constants, and a timer in winlux_rate then changes over. On the 1 us and
+10 ms supply ramps of the start-up bench, every setting therefore starts
+on the 200 Mb/s constants and changes over once settled. On a ramp of
+about 100 us the timer can end before the supply is up, and rate_sel 11
+then settles on its own constants, later than rate_sel 00. The table below gives each setting's
 reference time constants (schematic, design note 32), the loop crossover
 over the five corners and both ambients (``signoff sim signoff/winlux.toml
-stability pair_stability --at rate0=0,1 --at rate1=0,1`` on commit
-da002e1, extracted core) and the ambient ramp that the loop follows
-within 2 uA of input error, first channel and pair.
+stability --at rate0=0,1 --at rate1=0,1`` on commit ac86f37 for the first
+channel, and with pair_stability on commit da002e1 for the pair,
+extracted core) and the ambient ramp that the loop follows within 2 uA of
+input error, first channel and pair.
 
 .. list-table::
    :header-rows: 1
@@ -285,33 +295,33 @@ within 2 uA of input error, first channel and pair.
    * - 00
      - 200 Mb/s
      - 1.6 to 3.0 us
-     - 174 to 307 kHz
+     - 160 to 308 kHz
      - 154 to 296 kHz
-     - 2.2 / 1.9 uA/us
+     - 2.0 / 1.9 uA/us
    * - 01
      - 100 Mb/s
      - 3.1 to 5.4 us
-     - 91 to 162 kHz
+     - 84 to 162 kHz
      - 80 to 155 kHz
-     - 1.1 / 1.0 uA/us
+     - 1.0 / 1.0 uA/us
    * - 10
      - 50 Mb/s
      - 6.1 to 10.6 us
-     - 47 to 84 kHz
+     - 43 to 85 kHz
      - 41 to 80 kHz
-     - 0.59 / 0.52 uA/us
+     - 0.54 / 0.52 uA/us
    * - 11
      - 25 Mb/s
      - 11.8 to 21.6 us
-     - 24 to 43 kHz
+     - 22 to 44 kHz
      - 21 to 41 kHz
-     - 0.31 / 0.27 uA/us
+     - 0.28 / 0.27 uA/us
 
 Runs of 15 equal bits, inserted into one PRBS7 period, are received
 without error at every rate and every corner, 20 uA pp on 50 uA at code 4,
 with the rate setting matched to the rate. The table below gives the
 smallest s2d eye over the five corners (rows cid_*, and ``make rates`` for
-100 and 50 Mb/s, first channel only, on commit da002e1).
+100 and 50 Mb/s, first channel only, on commit ac86f37).
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +337,7 @@ smallest s2d eye over the five corners (rows cid_*, and ``make rates`` for
      - 118 mV (ff_cold)
    * - 100 Mb/s
      - 01
-     - 123 mV (ff_cold)
+     - 122 mV (ff_cold)
      - not run
    * - 50 Mb/s
      - 10
@@ -852,7 +862,7 @@ photodiodes' cathodes must be tied to vdda.
 
 Only the fast 70% of the light reaches the s2d, and every noise source of
 the front end appears twice there. The pair's TIA therefore has twice
-the first channel's core width and RF of 18 kohm, and its DC loop's sink has 8 kohm of degeneration. The pair's
+the first channel's core width and RF of 18 kohm, and its DC loop's sink has 7 kohm of degeneration. The pair's
 noise row refers the output noise to the whole photocurrent on pdp, with
 the bench light reaching pdp as 70% fast current and 30% through a 5 ns
 lag, and pdn as the lagged part alone.
@@ -927,8 +937,11 @@ from it. The table below lists what is delivered and what is not.
 
 The benches assume the supplies in the table below, and the integrator
 must keep to them. vdda and vddd rise together, in 1 us to 10 ms, with
-enable following vddd (benches startup and pair_startup). A ramp with
-enable held low was not simulated. vddd must not exceed vdda, because the
+enable following vddd (benches startup and pair_startup). The row startup
+holds for the 1 us and 10 ms ramps that its bench runs. With rate_sel 11,
+a 100 us ramp fails it at ss_cold with 50 uA of ambient, because the rate
+timer ends before the supply is up (section 4.1). A ramp with enable held
+low was not simulated. vddd must not exceed vdda, because the
 on line, which swings to vdda, gates a PMOS of the limiter's vddd stage.
 The photodiode cathodes follow vdda. From enable rising with the supplies
 up, the receiver is ready within the time of row pd_wake.

@@ -269,8 +269,8 @@ The 8.2 pF integrator of note 16 left the DC loop with a crossover of only
 constant of 3.9 us. Five of them stretched the test logic's settling wait
 to 4096 cycles (20.5 us), and the test-mode transient, the longest run of
 the sign-off, then ran past the sign-off's 30-minute limit for one run
-(a whole ``.ci/run`` with 50 ps steps). The integrator is now 5.6 pF. The loop
-then crosses over at 59.7 kHz at ss_cold (2.67 us) and at up to 201 kHz at
+(a whole ``.ci/run`` with 50 ps steps). The integrator became 5.6 pF
+(10 pF since note 49). The loop then crossed over at 59.7 kHz at ss_cold (2.67 us) and at up to 201 kHz at
 ff_hot with 50 uA, with a phase margin of 88 deg or more. The slowest time
 constant of the chain is now the low-pass reference's, 2.77 us at ss_hot
 (2.74 us for the coupling capacitor, both from a scratch AC run of the
@@ -767,3 +767,57 @@ at ss_cold) but did not judge the row, because the sign-off takes so small
 a figure for one printed in the wrong unit. The power-down benches now name
 below_mv and current_ua as printed, and both benches judged every row met
 at all five corners on the next commit (signoff sim, extracted core).
+
+49 DC-loop sink out of drain headroom at 1.98 V
+-----------------------------------------------
+At slow devices, high passives, 1.98 V and 85 C the receiver compressed
+by 1 dB at 33.5 uA pp, against the specification's 40 uA pp. Fast and fs
+devices with high passives at 1.98 V and -40 C gave 30.9 and 39.5 uA pp
+(row p1db_crossed of signoff/winlux_crossed.toml, schematic, ``signoff
+run`` on the circuits of commit cf1570e with the bench of commit ac86f37).
+The sink carried about 90 uA there, 50 uA of ambient, the sine's 20 uA
+mean and about 20 uA of standing current, through its 8 kohm RS, which is
+9.3 kohm with high poly at 85 C. Its source sat at 0.83 V, 63 mV under
+pd (a scratch operating point of winlux_analog with 70 uA on pd, outside
+the benches), so at each low peak of the sine the sink left saturation, followed pd
+and took part of the signal current away from the TIA. The five sign-off
+corners never put high poly with 1.98 V, and the p1db sweep took its
+reference gain at 10 uA pp, already 0.06 dB compressed at that corner.
+With the reference at 2 uA pp the locked row itself gave 38.5 uA pp at
+ss_hot (``signoff sim signoff/winlux.toml p1db`` at the five corners,
+extracted core).
+
+RS is now 4 kohm, which drops under 0.5 V at 100 uA with high poly. The
+smaller RS raises the sink's transconductance, and the integrating
+capacitor grew from 5.6 to 10 pF to keep the loop's crossover. A trial
+that halved the OTA's gm through a 104 kohm xrb in place of the larger
+capacitor also kept the crossover, but the change of rate setting at the
+end of start-up then pushed pd 3.8 mV off in place of 2.4 mV (charge from
+the OTA's mirror into the integrator, read through the larger
+transconductance), and start-up with rate_sel 11 took 17.0 us at ss_cold
+against 15.0 us (benches stability and startup at the five corners,
+extracted core, not committed). The sink's noise current, about 4kT/RS,
+rose with the change. The table below compares the two loops on the
+extracted core (``signoff sim signoff/winlux.toml`` of each bench at the
+five corners, outside CI, on commit cf1570e with the 2 uA pp reference
+and on commit ac86f37).
+
+=====================================  =================  =================
+Figure, worst of the five corners      RS 8 kohm, 5.6 pF  RS 4 kohm, 10 pF
+=====================================  =================  =================
+p1db                                   38.5 uA pp         52.0 uA pp
+sink over saturation, 50 uA ambient    92 mV              402 mV
+noise, code 7, 50 uA                   81.9 nA            86.5 nA
+ambient_shift                          2.95 mV            1.72 mV
+loop crossover, rate_sel 00            174 to 303 kHz     160 to 308 kHz
+startup                                14.98 us           15.12 us
+=====================================  =================  =================
+
+The crossed rows on the schematic now give 79.3 uA pp at ss_hot_high,
+52.6 at ff_cold_rchigh and 58.6 at fs_cold_rchigh. At the corners where
+compression is nearest the limit it grows with about the square of the
+amplitude. The crossover spreads a little more (1.93 at rate_sel 00),
+because a sink on a smaller RS changes its transconductance more between
+the standing current and 50 uA of ambient. The pair's loop
+(winlux_pairloop, RS 7 kohm) has the same structure and was not changed.
+The pair has no compression row, and its compression was not measured.

@@ -46,8 +46,8 @@ rows (rows H and O, the model in rows M and the user's view in rows U), and the 
 their circuits were designed (rows Q). Each finding was worked as a
 concrete case. The table gives the case, its
 severity, the fix taken in the design and the run or test that covers it.
-Bench and row names refer to ``signoff/winlux.toml`` and
-``signoff/winlux_core.toml``, and rows marked pending stand in
+Bench and row names refer to ``signoff/winlux.toml``,
+``signoff/winlux_core.toml`` and ``signoff/winlux_crossed.toml``, and rows marked pending stand in
 ``signoff/pending``. Measured figures name their run. They come from the
 extracted core with the other blocks as schematics, unless the row says
 schematic.
@@ -118,7 +118,7 @@ schematic.
    * - R7
      - The droop budget left out the s2d reference and the loop.
      - low
-     - Reference 1 Mohm with 2 pF (2 us) since D9; loop integrator 5.6 pF.
+     - Reference 1 Mohm with 2 pF (2 us) since D9; loop integrator 10 pF.
      - Rows prbs_corners and prbs_low_rate (ff_cold included); the chain
        benches print the eye; the stability bench prints the loop
        crossover.
@@ -248,7 +248,7 @@ schematic.
        corners fell under 40 mV.
      - medium
      - The lowest rate is 25 Mb/s. The reference is 1 Mohm with 2 pF
-       (2 us), the loop integrator 5.6 pF, and the test logic waits 3072
+       (2 us), the loop integrator 10 pF, and the test logic waits 3072
        cycles, five times the reference's 2.77 us at ss_hot.
      - Bench chain_low at 25 Mb/s (rows prbs_low_rate and low_rate_eye,
        every corner); row testmode.
@@ -329,6 +329,13 @@ schematic.
        (``signoff sim corners/crossed.toml startup pair_startup --corner
        ss_hot_rclow --out build/crossed_startup`` on commit 4055d39).
      - Benches startup and pair_startup at crossed corners, outside CI.
+   * - C3
+     - High passives at 1.98 V put the loop's sink in triode: p1db 33.5 uA
+       pp at ss, 85 C.
+     - high
+     - RS 4 kohm, integrator 10 pF, gain referred to 2 uA pp (design note
+       49).
+     - Row p1db_crossed (signoff/winlux_crossed.toml).
    * - P1
      - A steered test current of up to 10 uA swings 17 to 20 uA pp across
        the pair, while light of 20 uA pp leaves only its fast 14 uA pp once
@@ -349,7 +356,7 @@ schematic.
        175 nA referred to the light, over the 120 nA limit.
      - medium
      - winlux_pairtia has twice the first channel's core width and RF of
-       18 kohm, and winlux_pairloop's sink has 8 kohm of degeneration.
+       18 kohm, and winlux_pairloop's sink has 7 kohm of degeneration.
      - Row pair_noise, code 7, every corner, 0 and 50 uA on both inputs,
        bench pair_noise, schematic.
    * - P3
@@ -384,9 +391,9 @@ schematic.
      - high
      - The OTA runs from a weak-inversion constant-gm core inside the
        loop, so its gm is set by a resistor. The crossover at 200 Mb/s
-       lies within 174 to 307 kHz (first channel) and 154 to 296 kHz
-       (pair) over the corners and both ambients, a spread of 1.76 and
-       1.92 rather than the planned 1.5 (design note 33).
+       lies within 160 to 308 kHz (first channel) and 154 to 296 kHz
+       (pair) over the corners and both ambients, a spread of 1.93 and
+       1.92 rather than the planned 1.5 (design notes 33 and 49).
      - Rows ambient_ramp and pair_ambient_ramp (2 uA/us, every corner);
        the same benches print the recovery from a full-scale step;
        benches stability and pair_stability print the crossover.
@@ -548,3 +555,9 @@ schematic.
      - Power-down as row Q2. The datasheet lists what is delivered and
        what is not. The LEF and the drawn macro are not built yet.
      - Rows pd_current, pd_wake; datasheet section 12.
+   * - U4
+     - Documents claimed equal start-up at every rate and every crossed row
+       held, untrue for 100 us ramps and p1db.
+     - low
+     - Both statements narrowed to what was run.
+     - README sections 1 and 3.1; datasheet sections 4.1 and 12.

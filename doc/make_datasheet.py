@@ -31,6 +31,10 @@ MODEL_COLUMNS = [("Corner", None),
 LIT      = 50.0
 DARK     = 0.0
 
+# What a row's limits-file text leaves out of the conditions it was run at
+SCOPE    = {"startup": "1 us and 10 ms ramps, the bench's two; with rate_sel 11 a 100 us ramp "
+                       "fails it at ss_cold on 50 uA of ambient"}
+
 
 class DatasheetError(ValueError):
     pass
@@ -148,6 +152,8 @@ def row_table(run):
         for spec in config["spec"]:
             name = spec["name"]
             label = f"{name}: {spec.get('about', '')}"
+            if name in SCOPE:
+                label += f" ({SCOPE[name]})"
             if spec.get("stretch"):
                 label += " (stretch, gates nothing)"
             if name in values:

@@ -63,7 +63,7 @@ every whole-receiver bench, so there the column below is the one to read.
 | noise: input-referred, code 7, to 375 MHz | at most 120 nA | 81.92 nA | ff_hot, 50 uA | extracted core |
 | ambient_shift: TIA input, 0 to 50 uA | at most 10 mV | 2.952 mV | ss_hot | extracted core |
 | ambient_mismatch: the same over 10 samples | at most 10 mV | 2.409 mV | tt | extracted core |
-| p1db: input 1-dB compression, sine on top of 50 uA | at least 40 uA pp | 41.45 uA pp | ss_hot | extracted core |
+| p1db: input 1-dB compression, sine on top of 50 uA, gain against 2 uA pp | at least 40 uA pp | 41.45 uA pp | ss_hot | extracted core |
 | power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.994 mW | tt | extracted core |
 | tia_stability: TIA loop phase margin | at least 45 deg | 88.81 deg | ff_cold, 0 uA | extracted core |
 | dcloop_stability: DC loop phase margin | at least 60 deg | 84.04 deg | ff_hot, 50 uA | extracted core |
@@ -130,6 +130,7 @@ The same run judges the project's own rows from the design review
 | model_eye_agreement: model against a chain run, s2d eye, codes 0 and 4 | at most 15% | 2.86% | ss_hot | model and transistors (extracted core), run of section 1.1 |
 | prbs_code0: bit errors at code 0, 20 uA pp on 50 uA, 200 Mb/s | 0 | 0 | all five | extracted core, run of section 1.1 |
 | headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | 52.49 mV | ss_hot, 0 uA | schematic (both channels, leaf blocks) |
+| p1db_crossed: input 1-dB compression on 50 uA, high passives at 1.98 V (ss at 85 C, ff and fs at -40 C) | at least 40 uA pp | 52.59 uA pp | ff_cold_rchigh | schematic, signoff/winlux_crossed.toml |
 | cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five | extracted core |
 | cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 124.4 mV | ff_cold | extracted core |
 | cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five | extracted core |
@@ -145,7 +146,7 @@ The chain prints the s2d eye at the sampling point, 131 to 160 mV at
 200 Mb/s over the corners and samples, with a latency from photocurrent to
 rx_data of 1.45 to 2.15 ns (longer than before by the limiter's load poles
 and its output nand). The p1db figure is the compression point itself at every
-corner. The DC loop crosses over at 174 kHz (ss_hot, no light) to 307 kHz
+corner. The DC loop crosses over at 160 kHz (ss_hot, no light) to 308 kHz
 (ff_hot, 50 uA) with rate_sel at 00 (section 3.1). The standing sink
 current is higher than before the rate settings (16.1 to 29.0 uA over the
 corners at zero ambient), because the loop's skew is now taken from a
@@ -167,44 +168,44 @@ place of off, so the replica draws its own current in power-down, and
 pd_current fails (108.8 to 209.6 uA over the corners, in the fault run of
 the run of section 1).
 
-Each block's shortest bench was also run outside CI at eight corners that
-cross the passives and the supply against the devices (`make crossed`,
-corners/crossed.toml, runs build/crossed and, after the test-current fix,
-build/crossed2 for bias and startup). Every row held there except two. The
-test current reached 23.5 uA on slow devices with low resistors, which the
-3/4 output mirror and the rows test_current_crossed and
-test_current_crossed_mismatch now cover (design note 23). Start-up took
-20.33 us against 20 us at slow devices, low passives, 1.62 V and 85 C on
-the 10 ms ramp (design note 24). After the rate settings and the new DC
-loops, that case alone was rerun (`signoff sim corners/crossed.toml
-startup pair_startup --corner ss_hot_rclow --out build/crossed_startup`
-on commit 4055d39, outside CI): 16.0 us on the first channel and 16.3 us
-on the pair, both ramps, both ambients and both rate settings. The other
-crossed corners were not rerun after the rate settings.
-
-The pair's benches (pair_bias, pair_ambient, pair_stability,
-pair_startup, pair_chain and pair_noise) were run at the same eight
-corners with `signoff sim corners/crossed.toml ... --samples 0 --out
-build/crossed_pair`, on the pair as it stands in commit c8c464b
-(schematic). Every pair row held there. The table below gives the worst
-value of each and where it occurs.
+Each block's shortest bench, and p1db, were also run outside CI at ten
+corners that cross the passives and the supply against the devices
+(`make crossed`, corners/crossed.toml, on commit ac86f37, runs in
+build/crossed). That run held the first channel's benches tia_poles,
+stability, sink, s2d_gain, degen_caps, core_ac, bias, psrr, ambient,
+p1db, chain and startup, and the pair's benches pair_bias, pair_ambient,
+pair_stability, pair_startup, pair_chain and pair_noise. The noise,
+headroom, power, model and long-pattern benches were not run there. Every
+row of the benches run held at all ten corners. The table below gives the
+worst value of each row that comes closest to its limit, and where it
+occurs.
 
 | Row | Limit | Worst, crossed | Where |
 |---|---|---|---|
-| pair_prbs_corners: bit errors, 0 and 50 uA on pdn | 0 | 0 | all eight, eye 116 to 176 mV |
-| pair_ambient_shift | at most 10 mV | 5.20 mV | ff_hot_low_rchigh |
-| pair_sink_standing | at least 2 uA | 8.94 uA | ss_cold_rclow |
-| pair_noise | at most 120 nA | 101.1 nA | ff_hot_low, 50 uA |
-| pair_tia_stability | at least 45 deg | 93.8 deg | ff_cold_rchigh, 0 uA |
-| pair_dcloop_stability | at least 60 deg | 89.3 deg | ff_hot_low, 50 uA |
-| pair_startup | at most 20 us | 19.24 us | ss_hot_rclow, 0 uA, 10 ms ramp |
+| prbs_corners: bit errors | 0 | 0 | all ten, eye 111 to 181 mV |
+| p1db | at least 40 uA pp | 48.41 uA pp | ff_cold_rchigh |
+| bw_top | at least 250 MHz | 346.7 MHz | ss_hot_rclow, 0 uA |
+| tia_damping | at most 0.5 | 0.4848 | ff_cold_rchigh |
+| startup | at most 20 us | 15.92 us | ss_hot_rclow, 0 uA |
+| test_current | at most 20 uA | 17.71 uA | ss_cold_rclow |
+| pair_prbs_corners: bit errors, 0 and 50 uA on pdn | 0 | 0 | all ten, eye 105 to 167 mV |
+| pair_ambient_shift | at most 10 mV | 2.90 mV | ff_hot_low_rchigh |
+| pair_sink_standing | at least 2 uA | 12.53 uA | ff_hot_low_rchigh |
+| pair_noise | at most 120 nA | 108.9 nA | ss_hot_rclow, 50 uA |
+| pair_dcloop_stability | at least 60 deg | 81.84 deg | ss_cold_rclow, 50 uA |
+| pair_startup | at most 20 us | 16.54 us | ss_cold_high, 50 uA |
 | steered test current (bench pair_bias) | at most 7 uA | 5.92 uA | ss_hot_rclow |
 
-The pair's start-up comes closest to its limit in the same case as the
-first channel's, where the inputs follow vdda through the 10 ms ramp's
-last 1%. The crossed test current with mismatch is held by the rows
+Fast devices with high passives at 1.98 V and -40 C (ff_cold_rchigh)
+now compress most, at 48.4 uA pp, and slow devices with high passives at
+1.98 V and 85 C (ss_hot_high) at 72.5 uA pp. The DC loop before design
+note 49 gave 30.9 and 33.5 uA pp at these two crossings (schematic). Those two
+crossings and fs devices with high passives at 1.98 V and -40 C hold the
+row p1db_crossed of the CI run (signoff/winlux_crossed.toml, schematic).
+The crossed test current with mismatch is held by the rows
+test_current_crossed, test_current_crossed_mismatch,
 pair_test_current_crossed and pair_test_current_crossed_mismatch of the
-CI run.
+CI run (design notes 23 and 29).
 
 The DC loop's crossover spread, a target of the rate settings that is not
 a row, stands in `signoff/pending` as loop_crossover_spread. The stretch
@@ -274,9 +275,9 @@ make chain
 ```
 
 The tests run the unit tests of the measurement code, the model and the
-logic beside the whole sign-off of both configurations,
-signoff/winlux.toml and signoff/winlux_core.toml, and print the pending
-list. `signoff run` prints each check as it finishes. The run of section 1
+logic beside the whole sign-off of the three configurations,
+signoff/winlux.toml, signoff/winlux_core.toml and
+signoff/winlux_crossed.toml, and print the pending list. `signoff run` prints each check as it finishes. The run of section 1
 (`.ci/run` on a clean clone of commit 6057465 with an empty HOME) took
 5513 s (92 minutes) on 8 cores, three times the 30 minutes that CI aims at.
 Its longest runs were the test-mode transients (27 to 36 minutes each at
@@ -289,9 +290,10 @@ make test
 After `make test`, `make datasheet RUN="..."` writes the datasheet's
 tables (doc/datasheet_rows.rst, datasheet_codes.rst, datasheet_model.rst)
 from the same run and names it, and `make datasheet-plots` redraws its
-curves. `make crossed` runs each block's shortest bench at eight crossed
-corners outside CI (corners/crossed.toml, about 25 minutes), and `make
-rates` the first channel's long-run pattern at 100 and 50 Mb/s.
+curves. `make crossed` runs each block's shortest bench and p1db at ten
+crossed corners outside CI (corners/crossed.toml, 10 minutes with
+JOBS=6 on 8 cores), and `make rates` the first channel's long-run
+pattern at 100 and 50 Mb/s.
 
 The test logic is placed and routed by the kit's stock OpenROAD flow (ORFS
 in $FLOW_HOME, platform sky130hd). `make flow` runs the driver,
@@ -388,35 +390,40 @@ capacitors are never switched, and halves the loop's OTA tail, whose
 integrating capacitor is never switched either. The pins are static
 CMOS inputs on vdda, driven by the chip's logic. winlux_rate (one per
 channel) decodes them into three lines and holds all three at the
-200 Mb/s setting for about 8.5 us after the bias starts (tt), so every
-setting starts on the 200 Mb/s constants and changes over once settled.
+200 Mb/s setting for about 8.5 us after the bias starts (tt). On the
+1 us and 10 ms supply ramps of the start-up bench, every setting
+therefore starts on the 200 Mb/s constants and changes over once
+settled. On a ramp of about 100 us the timer can end before the supply
+is up, and rate_sel 11 then settles on its own constants, later than
+rate_sel 00.
 
 The table below gives the settings. The loop crossover is the range over
 the five corners and both ambients (benches stability and pair_stability
 with both rate pins swept, `signoff sim signoff/winlux.toml stability
-pair_stability --at rate0=0,1 --at rate1=0,1 --out build/rates_loop` on
-commit da002e1, extracted core). The ramp followed within 2 uA of input
-error is 2 uA times 2 pi times the lowest crossover, first channel / pair.
-The reference time constants are from a one-off AC run of the strings'
-schematics (design note 32).
+--at rate0=0,1 --at rate1=0,1 --out build/rates_loop` on commit ac86f37
+for the first channel and the same command with pair_stability on commit
+da002e1 for the pair, extracted core). The ramp followed within 2 uA of
+input error is 2 uA times 2 pi times the lowest crossover, first channel
+/ pair. The reference time constants are from a one-off AC run of the
+strings' schematics (design note 32).
 
 | rate_sel | Rate | Reference time constants | Loop crossover, first channel | Loop crossover, pair | Ramp followed within 2 uA |
 |---|---|---|---|---|---|
-| 00 | 200 Mb/s | 1.6 to 3.0 us | 174 to 307 kHz | 154 to 296 kHz | 2.2 / 1.9 uA/us |
-| 01 | 100 Mb/s | 3.1 to 5.4 us | 91 to 162 kHz | 80 to 155 kHz | 1.1 / 1.0 uA/us |
-| 10 | 50 Mb/s | 6.1 to 10.6 us | 47 to 84 kHz | 41 to 80 kHz | 0.59 / 0.52 uA/us |
-| 11 | 25 Mb/s | 11.8 to 21.6 us | 24 to 43 kHz | 21 to 41 kHz | 0.31 / 0.27 uA/us |
+| 00 | 200 Mb/s | 1.6 to 3.0 us | 160 to 308 kHz | 154 to 296 kHz | 2.0 / 1.9 uA/us |
+| 01 | 100 Mb/s | 3.1 to 5.4 us | 84 to 162 kHz | 80 to 155 kHz | 1.0 / 1.0 uA/us |
+| 10 | 50 Mb/s | 6.1 to 10.6 us | 43 to 85 kHz | 41 to 80 kHz | 0.54 / 0.52 uA/us |
+| 11 | 25 Mb/s | 11.8 to 21.6 us | 22 to 44 kHz | 21 to 41 kHz | 0.28 / 0.27 uA/us |
 
 Runs of 15 equal bits, inserted into one PRBS7 period with a single
 opposite bit after each run, are received without error at every rate and
 every corner, 20 uA pp on 50 uA at code 4. The table below gives the
 smallest s2d eye over the five corners (rows cid_*, and `make rates` for
-100 and 50 Mb/s, run `make rates` on commit da002e1, outside CI, first channel only).
+100 and 50 Mb/s, run `make rates` on commit ac86f37, outside CI, first channel only).
 
 | Rate | rate_sel | First channel, smallest eye | Pair, smallest eye | Source |
 |---|---|---|---|---|
 | 200 Mb/s | 00 | 124 mV (ff_cold) | 118 mV (ff_cold) | rows cid_full_rate_eye, pair_cid_full_rate_eye |
-| 100 Mb/s | 01 | 123 mV (ff_cold) | not run | make rates |
+| 100 Mb/s | 01 | 122 mV (ff_cold) | not run | make rates |
 | 50 Mb/s | 10 | 121 mV (ff_cold) | not run | make rates |
 | 25 Mb/s | 11 | 120 mV (ff_cold) | 113 mV (ff_cold) | rows cid_low_rate_eye, pair_cid_low_rate_eye |
 
@@ -711,7 +718,8 @@ therefore quieter than the first channel's, as listed in the table below.
 | TIA core | 6 fingers of 2 um | 12 fingers of 2 um |
 | TIA feedback and load resistors | RF 12 kohm, RL 3 kohm | RF 18 kohm, RL 1.5 kohm |
 | TIA supply filter | 50 ohm, 20 pF | 25 ohm, 40 pF per TIA |
-| DC-loop sink | lvt 20 um on 8 kohm | lvt 20 um on 7 kohm |
+| DC-loop sink | lvt 20 um on 4 kohm | lvt 20 um on 7 kohm |
+| DC-loop integrator | 10 pF | 5.6 pF |
 | DC-loop OTA gm set by | 52 kohm | 75 kohm |
 
 Both TIA cores are built from the replica's own 2 um fingers, because
@@ -796,7 +804,7 @@ The repository is organised by view. The table below gives the folders.
 | benches/ | ngspice decks, one per bench, and generated stimulus in benches/stimulus |
 | winlux/ | Python: stimulus generator, the measurements that the benches call, the behavioural model (model.py, its block runs in modelruns.py) and the command benches |
 | flow/ | ORFS configuration, constraints, routing layers and the per-corner timing script of winlux_test |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (whole receiver, drawn core, crossed corners), the locked limits and the pending list |
 | tests/ | pytest tests, Icarus benches of the logic, a d_cosim smoke deck, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes, the generators of the datasheet's tables and plots |
 | corners/ | crossed corners, run by hand with `make crossed` |
