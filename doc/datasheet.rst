@@ -235,20 +235,16 @@ the drawn core's extracted netlist (capacitance only) with the other
 blocks as schematics. Model rows come from the behavioural model of
 section 7, whose parameters come from block runs on the same netlists.
 The run is named in the table's title: .ci/run on a clean clone of
-commit 6057465, whose generated tables (this one and those of sections 6
-and 7) and curves were rebuilt from it. Its sign-off judged every row but
-pd_floor, whose figure it printed (0.0243 mV) and did not judge, because it
-read so small a figure as one printed in the wrong unit. The table gives
-that figure as read from the bench log, and the bench now names it as
-printed. A figure in the prose that names no run comes from the run on
-commit 4055d39 or, in sections 8 to 11, from the earlier run on commit
-c8c464b.
+commit af600ce, whose generated tables (this one and those of sections 6
+and 7) and curves were rebuilt from it. Its sign-off judged every row, all
+met. A figure in the prose that names no run comes from the run on commit
+4055d39 or, in sections 8 to 11, from the earlier run on commit c8c464b.
 
 .. include:: datasheet_rows.rst
 
 The sensitivity row is a stretch goal and gates nothing. The corrected
-model (section 7) puts it at 1.62 uA pp (ss_cold) to 1.88 uA pp (tt) on
-50 uA of ambient at code 0, and 1.33 to 1.61 uA pp with no ambient light,
+model (section 7) puts it at 1.64 uA pp (ss_cold) to 1.91 uA pp (ff_hot)
+on 50 uA of ambient at code 0, and 1.35 to 1.63 uA pp with no ambient light,
 so it is met at every corner (run of this section). The limiter's
 first-stage loads carry 90 fF each, a pole near 300 MHz, which bounds the
 front end's noise that the limiter passes. Without them about half of the
@@ -345,22 +341,23 @@ smallest s2d eye over the five corners (rows cid_*, and ``make rates`` for
      - not run
    * - 25 Mb/s
      - 11
-     - 120 mV (ff_cold)
+     - 119 mV (ff_cold)
      - 113 mV (ff_cold)
 
 At 200 Mb/s the ambient can ramp at 2 uA/us without a bit error on either
 channel at every corner (rows ambient_ramp and pair_ambient_ramp, records
 from 38 to 50 uA and back, 6 us each way). A full-scale step of 0 to 50 uA in 1 us still costs
-bits. The last error comes at most 0.41 us after the end of the edge on
-the first channel and 3.23 us on the pair (figure recovery_us of the same
-benches, without a limit).
+bits. The last error comes at most 1.89 us after the end of the edge on
+the first channel (ss_hot, rising edge; at most 0.40 us at the other
+corners) and 3.23 us on the pair (figure recovery_us of the same benches
+in the run of section 4, without a limit).
 
 5 Supplies, test current and photodiode
 ---------------------------------------
 
 The figures of this section come from the run named in section 4, with
 the core extracted and the bias and test blocks as schematics, unless a
-table names its own run. The receiver draws 3.00 mW from vdda and vddd at
+table names its own run. The receiver draws 2.99 mW from vdda and vddd at
 tt while receiving at 200 Mb/s (row power). The table below gives each
 supply's current and the power of both channels at every corner, each
 channel alone, receiving PRBS7 at 200 Mb/s, 20 uA pp on 50 uA of ambient,
@@ -423,7 +420,7 @@ least as high. The reverse bias is then vdda less pd, 0.75 V at ss_cold, 0.93 V 
 Ripple on the cathode reaches pd through the diode's own capacitance, as C
 times omega (0.019 uA per mV at 10 MHz and 0.57 uA per mV at 300 MHz for
 300 fF), and must be kept off by the integrator. With the cathode held
-still, ripple on vdda gives at most 0.055 uA of equivalent input current
+still, ripple on vdda gives at most 0.050 uA of equivalent input current
 per mV and ripple on vddd under 0.001 uA per mV, from 1 to 300 MHz (row
 psrr). The TIA runs from vfe, which winlux_fesupply filters from vdda
 with 50 ohm and 20 pF.
@@ -462,28 +459,28 @@ pair_powerdown in the run of section 4).
      - pd below vss, winlux_analog / winlux_pair
    * - tt
      - 0.0010 / 0.0013 uA
-     - 2.92 / 3.43 us
-     - 10.9 / 11.6 us
-     - 0.005 / 0.038 mV
+     - 3.57 / 3.72 us
+     - 10.4 / 11.5 us
+     - 0.005 / 0.037 mV
    * - ss_cold
      - 0.0004 / 0.0009 uA
-     - 3.76 / 4.87 us
-     - 14.3 / 15.2 us
+     - 4.61 / 5.25 us
+     - 13.8 / 15.3 us
      - 0.024 / 0.037 mV
    * - ss_hot
      - 0.0038 / 0.0044 uA
-     - 3.54 / 4.23 us
-     - 12.6 / 13.9 us
+     - 4.38 / 4.50 us
+     - 11.8 / 13.8 us
      - 0.014 / 0.035 mV
    * - ff_cold
      - 0.0007 / 0.0015 uA
-     - 2.36 / 2.73 us
-     - 9.05 / 9.19 us
+     - 2.84 / 3.01 us
+     - 8.53 / 9.14 us
      - 0.004 / 0.043 mV
    * - ff_hot
      - 0.130 / 0.101 uA
-     - 2.11 / 2.41 us
-     - 8.70 / 9.11 us
+     - 2.50 / 2.59 us
+     - 7.86 / 8.98 us
      - 0.003 / 0.015 mV
 
 The wake times are the first channel's; the pair's are at most 16.0 us
@@ -522,9 +519,8 @@ The transistors bear this out. The bench model_check runs the whole
 receiver on the chain bench's PRBS7 record (200 Mb/s, 20 uA pp on
 50 uA) at codes 0 and 4 at every corner. Both codes receive without a
 bit error at all five corners (row prbs_code0 for code 0), and the s2d
-eye at code 0 is within 1.5 mV of that at code 4. The table below gives
-the eyes (signoff sim runs of model_check at each corner on commit
-f043791, extracted core).
+eye at code 0 is within 1.6 mV of that at code 4. The table below gives
+the eyes (bench model_check in the run of section 4, extracted core).
 
 .. list-table:: s2d eye and bit errors at codes 0 and 4, transistors
    :header-rows: 1
@@ -534,24 +530,24 @@ f043791, extracted core).
      - Eye, code 4 (mV)
      - Errors, codes 0 / 4
    * - tt
-     - 147.4
-     - 147.7
+     - 147.3
+     - 147.6
      - 0 / 0
    * - ss_cold
-     - 155.7
-     - 156.5
+     - 155.3
+     - 156.1
      - 0 / 0
    * - ss_hot
-     - 159.0
-     - 160.5
+     - 161.9
+     - 163.4
      - 0 / 0
    * - ff_cold
-     - 129.6
-     - 129.6
+     - 129.2
+     - 129.2
      - 0 / 0
    * - ff_hot
+     - 132.4
      - 132.5
-     - 132.6
      - 0 / 0
 
 Figure 5 plots the model's bit error rate at 3 uA pp on 50 uA against rate
@@ -617,49 +613,46 @@ column gives the worse ambient or code.
      - Eye error (%)
      - Limiter sigma, model / 30 samples (mV)
    * - tt
-     - 2.30
-     - 74.9 / 75.3
-     - 0.46
-     - 148.4 / 147.7
-     - 0.51
-     - 4.34 / 4.78
-   * - ss_cold
-     - 1.49
-     - 67.3 / 67.9
-     - 0.93
-     - 159.5 / 156.5
-     - 2.04
-     - 3.86 / 4.47
-   * - ss_hot
-     - 2.10
-     - 80.3 / 81.1
-     - 1.06
-     - 165.0 / 160.5
-     - 2.84
-     - 4.65 / 5.00
-   * - ff_cold
-     - 2.57
-     - 69.4 / 69.4
-     - 0.01
-     - 129.6 / 129.6
+     - 1.73
+     - 79.0 / 79.1
      - 0.04
-     - 3.98 / 4.54
-   * - ff_hot
-     - 2.79
-     - 81.9 / 82.0
+     - 147.9 / 147.6
+     - 0.23
+     - 4.34 / 4.22
+   * - ss_cold
+     - 1.13
+     - 70.7 / 71.0
+     - 0.44
+     - 158.7 / 156.1
+     - 1.77
+     - 3.86 / 3.72
+   * - ss_hot
+     - 1.71
+     - 84.0 / 84.5
+     - 0.66
+     - 164.7 / 163.4
+     - 0.89
+     - 4.66 / 4.55
+   * - ff_cold
+     - 1.80
+     - 73.6 / 73.3
+     - 0.38
+     - 129.0 / 129.2
      - 0.14
-     - 132.1 / 132.6
-     - 0.34
-     - 5.01 / 5.27
+     - 3.98 / 3.81
+   * - ff_hot
+     - 1.69
+     - 86.5 / 86.3
+     - 0.24
+     - 131.8 / 132.5
+     - 0.48
+     - 5.01 / 4.92
 
 The model's decision node is the limiter's second stage, and it counts
 the noise there up to 5 GHz. The limiter's later stages filter some of
-it, so the model's sensitivity is on the safe side. A capacitor of about
-90 fF from each output of the limiter's first stage to vdda would put a
-pole near 300 MHz after the core. The model then gives 1.74 to 1.93 uA pp
-at ff_hot and 1.84 to 1.97 uA pp at tt on 50 uA at code 0 (the lower
-figure with the limiter's own noise filtered too), for about 0.5 ns more
-latency. That change is not made.
+it, so the model's sensitivity is on the safe side. Each output of the
+limiter's first stage carries 90 fF to vdda, a pole near 300 MHz, which
+bounds the noise that reaches the decision node (design note 46).
 
 8 Test mode
 -----------
@@ -785,8 +778,8 @@ pin's new level.
 9 Curves
 --------
 
-The figures below are made by doc/plots/make_plots.py from the runs named
-in each caption.
+The figures below are made by doc/plots/make_plots.py from the run of
+section 4, the clean-clone run of .ci/run on commit af600ce.
 
 .. figure:: plots/bandwidth.png
 

@@ -818,6 +818,15 @@ The crossed rows on the schematic now give 79.3 uA pp at ss_hot_high,
 compression is nearest the limit it grows with about the square of the
 amplitude. The crossover spreads a little more (1.93 at rate_sel 00),
 because a sink on a smaller RS changes its transconductance more between
-the standing current and 50 uA of ambient. The pair's loop
+the standing current and 50 uA of ambient. After a full-scale ambient step of 0 to 50 uA in 1 us the last bit error
+at ss_hot now comes 1.89 us after the edge, against at most 0.41 us over
+the corners before (figure recovery_us of bench ambient_ramp, without a
+limit, in the clean-clone run of ``.ci/run`` on commit af600ce). A rerun
+of that step record at ss_hot with both loops (a copy of the bench's
+deck, outside the benches) gave the same pd within 2 mV at every point.
+The errors come from the s2d's baseline, which swings by about 90 mV as
+its low-pass reference follows the loop's transient, and 1.8 us after
+the edge the one level lay 9.4 mV above zero with the old loop and 6.4 mV
+with the new, close to the limiter's threshold in both. The pair's loop
 (winlux_pairloop, RS 7 kohm) has the same structure and was not changed.
 The pair has no compression row, and its compression was not measured.

@@ -170,6 +170,7 @@ def row_table(run):
                 where = "slow and fast Liberty"
             elif bench.startswith("logic"):
                 where = "RTL, model at tt" if bench == "logic_bench" else "RTL"
+            label = label.replace("|", "\\|")
             lines += [f"   * - {label}", f"     - {limit_text(spec)}", f"     - {value}",
                       f"     - {where}", f"     - {kind}"]
     return "\n".join(lines) + "\n"

@@ -40,13 +40,11 @@ each row of the specification over the five corners (tt, ss_cold, ss_hot,
 ff_cold, ff_hot), both ambients where the row asks for them, and 10
 mismatch samples where the row has samples. Every figure is from the whole
 run `signoff run signoff/winlux.toml` in `.ci/run` on a clean clone of
-commit 6057465 (tables in build/signoff/winlux/spec/table.md and
-values.csv), unless the row names another run. Its spec check passed 78 of
-79 items. The 79th, pd_floor, was printed (0.0243 mV at ss_cold) but not
-judged, because the sign-off reads so small a figure as one printed in the
-wrong unit; the bench now names it as printed. A figure elsewhere in this
-README that names no run comes from the run on commit 4055d39 or, where
-it predates the rate settings, on commit c8c464b. The Source column says which netlist of the core the row's
+commit af600ce (tables in build/signoff/winlux/spec/table.md and
+values.csv), unless the row names another run. Its spec check passed all
+79 items. A figure elsewhere in this README that names no run comes from
+the run on commit 4055d39 or, where it predates the rate settings, on
+commit c8c464b. The Source column says which netlist of the core the row's
 bench simulated. The sign-off's own table calls a row "met on the
 schematic" whenever any block of its bench is a schematic, which is true of
 every whole-receiver bench, so there the column below is the one to read.
@@ -56,26 +54,26 @@ every whole-receiver bench, so there the column below is the one to read.
 | prbs_typical: bit errors, 20 uA pp on 50 uA, 200 Mb/s | 0 | 0 | tt | extracted core |
 | prbs_corners: the same at every corner | 0 | 0 | all five | extracted core |
 | prbs_mismatch: the same over 10 samples | 0 | 0 | tt | extracted core |
-| bw_top: bandwidth at code 7 | at least 250 MHz | 419.6 MHz | ss_hot, 0 uA | extracted core |
-| bw_rise: smallest rise from one code to the next | at least 0 | 13.45 MHz | ff_hot, 0 uA | extracted core |
-| bw_ratio: code 7 over code 0 | at least 1.5 | 2.053 | ff_hot, 0 uA | extracted core |
-| zt_min: differential transimpedance at 10 MHz | at least 66 dBohm | 77.02 dBohm | ff_cold, 0 uA | extracted core |
-| noise: input-referred, code 7, to 375 MHz | at most 120 nA | 81.92 nA | ff_hot, 50 uA | extracted core |
-| ambient_shift: TIA input, 0 to 50 uA | at most 10 mV | 2.952 mV | ss_hot | extracted core |
-| ambient_mismatch: the same over 10 samples | at most 10 mV | 2.409 mV | tt | extracted core |
-| p1db: input 1-dB compression, sine on top of 50 uA, gain against 2 uA pp | at least 40 uA pp | 41.45 uA pp | ss_hot | extracted core |
-| power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.994 mW | tt | extracted core |
-| tia_stability: TIA loop phase margin | at least 45 deg | 88.81 deg | ff_cold, 0 uA | extracted core |
-| dcloop_stability: DC loop phase margin | at least 60 deg | 84.04 deg | ff_hot, 50 uA | extracted core |
-| startup: 1 us and 10 ms ramps, test_en low and high, rate_sel 00 and 11 | at most 20 us | 14.98 us | ss_cold, 50 uA | extracted core |
+| bw_top: bandwidth at code 7 | at least 250 MHz | 419.7 MHz | ss_hot, 0 uA | extracted core |
+| bw_rise: smallest rise from one code to the next | at least 0 | 13.50 MHz | ff_hot, 0 uA | extracted core |
+| bw_ratio: code 7 over code 0 | at least 1.5 | 2.054 | ff_hot, 0 uA | extracted core |
+| zt_min: differential transimpedance at 10 MHz | at least 66 dBohm | 77.00 dBohm | ff_cold, 0 uA | extracted core |
+| noise: input-referred, code 7, to 375 MHz | at most 120 nA | 86.52 nA | ff_hot, 50 uA | extracted core |
+| ambient_shift: TIA input, 0 to 50 uA | at most 10 mV | 1.724 mV | ss_hot | extracted core |
+| ambient_mismatch: the same over 10 samples | at most 10 mV | 1.490 mV | tt | extracted core |
+| p1db: input 1-dB compression, sine on top of 50 uA, gain against 2 uA pp | at least 40 uA pp | 52.02 uA pp | ss_cold | extracted core |
+| power: supply power, receiving at 200 Mb/s | at most 12.5 mW | 2.990 mW | tt | extracted core |
+| tia_stability: TIA loop phase margin | at least 45 deg | 88.94 deg | ff_cold, 0 uA | extracted core |
+| dcloop_stability: DC loop phase margin | at least 60 deg | 83.46 deg | ff_hot, 50 uA | extracted core |
+| startup: 1 us and 10 ms ramps, test_en low and high, rate_sel 00 and 11 | at most 20 us | 15.12 us | ss_cold, 50 uA | extracted core |
 | testmode: test-mode errors at code 4 | 0 | 0 | tt | extracted core |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL in Icarus (`signoff sim ... logic_reset --corner tt`) |
 | logic_bench: failures of the sweep around the model | 0 | 0 | tt | RTL in Icarus, model from block runs (extracted core) |
 | logic_routing: routing violations, OpenROAD flow | 0 | 0 | | routed layout, section 2 |
 | logic_setup: worst setup slack, 5% derate | at least 0 ns | 0.143 ns | | routed layout, section 2 |
 | logic_hold: worst hold slack, 5% derate | at least 0 ns | 0.134 ns | | routed layout, section 2 |
-| model_agreement: model against transistors, top-code bandwidth | at most 10% | 1.79% | ff_cold | model from block runs (extracted core), run of section 1.1 |
-| sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 1.879 uA pp | tt | model from block runs (extracted core), run of section 1.1 |
+| model_agreement: model against transistors, top-code bandwidth | at most 10% | 1.80% | ff_cold | model from block runs (extracted core), run of section 1.1 |
+| sensitivity (stretch, gates nothing): BER 1e-12, 200 Mb/s, 50 uA | at most 2.5 uA pp | 1.912 uA pp | ff_hot | model from block runs (extracted core), run of section 1.1 |
 
 The drawn core is also signed off alone by `signoff run
 signoff/winlux_core.toml`: zero DRC errors in the kit's KLayout deck and
@@ -110,45 +108,45 @@ The same run judges the project's own rows from the design review
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | prbs_low_rate: bit errors at 25 Mb/s | 0 | 0 | all five | extracted core |
-| low_rate_eye: s2d eye at 25 Mb/s | at least 60 mV | 72.97 mV | ff_cold | extracted core |
-| sampling_window: error-free window at 200 Mb/s | at least 0.5 UI | 0.92 UI | ff_cold | extracted core |
-| tia_damping: Q of the TIA pole pair | at most 0.5 | 0.4557 | ff_cold | extracted core |
+| low_rate_eye: s2d eye at 25 Mb/s | at least 60 mV | 71.62 mV | ff_cold | extracted core |
+| sampling_window: error-free window at 200 Mb/s | at least 0.5 UI | 0.91 UI | ff_cold | extracted core |
+| tia_damping: Q of the TIA pole pair | at most 0.5 | 0.4559 | ff_cold | extracted core |
 | s2d_linear: s2d input range within 1 dB | at least 0.45 V pp | 0.6169 V pp | ff_cold | schematic (block run) |
-| sink_standing: DC-loop sink current at zero ambient | at least 2 uA | 16.57 uA | ss_hot | extracted core |
-| sink_mismatch: the same over 10 samples | at least 2 uA | 19.95 uA | tt | extracted core |
-| sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 16.12 uA | ss_cold, 3sigma of 40 samples | extracted core |
-| ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 2.708 mV | ss_cold, 3sigma of 40 samples | extracted core |
+| sink_standing: DC-loop sink current at zero ambient | at least 2 uA | 16.73 uA | ss_hot | extracted core |
+| sink_mismatch: the same over 10 samples | at least 2 uA | 20.15 uA | tt | extracted core |
+| sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 16.28 uA | ss_cold, 3sigma of 40 samples | extracted core |
+| ambient_cold_mismatch: 40 samples, mean plus three sigma | at most 10 mV | 1.534 mV | ss_cold, 3sigma of 40 samples | extracted core |
 | test_current: test-current amplitude | at most 20 uA | 14.07 uA | ff_cold | schematic |
 | test_current_mismatch: 40 samples, mean plus three sigma | at most 20 uA | 14.82 uA | ff_cold, 3sigma of 40 samples | schematic |
 | test_current_crossed: passives high and low, 1.62 and 1.98 V, on each corner's devices | at most 20 uA | 18.31 uA | ss_cold | schematic |
-| test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 20 uA | 19.13 uA | ss_cold, 3sigma of 40 samples | schematic |
-| psrr: input current per mV of vdda or vddd ripple, 1 to 300 MHz | at most 0.1 uA | 0.04945 uA | ff_hot, 0 uA | extracted core |
+| test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 20 uA | 19.42 uA | ss_cold, 3sigma of 40 samples | schematic |
+| psrr: input current per mV of vdda or vddd ripple, 1 to 300 MHz | at most 0.1 uA | 0.04955 uA | ff_hot, 0 uA | extracted core |
 | array_unit: capacitance per 50 fF of code | 40 to 60 fF | 40.83 fF | ff_hot | extracted core |
 | array_rise: smallest capacitance step between codes | at least 0 | 38.58 fF | ff_hot | extracted core |
-| model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 8.033 uA pp | ff_hot | model from block runs (extracted core), run of section 1.1 |
-| model_noise_agreement: model against a core_noise run, code 7, 0 and 50 uA | at most 10% | 0.67% | ss_hot | model and transistors (extracted core), run of section 1.1 |
-| model_eye_agreement: model against a chain run, s2d eye, codes 0 and 4 | at most 15% | 2.86% | ss_hot | model and transistors (extracted core), run of section 1.1 |
+| model_sensitivity_offsets: model, BER 1e-12, 200 Mb/s, code 4, 50 uA, standing and three-sigma offsets | at most 10 uA pp | 8.087 uA pp | ff_hot | model from block runs (extracted core), run of section 1.1 |
+| model_noise_agreement: model against a core_noise run, code 7, 0 and 50 uA | at most 10% | 0.66% | ss_hot | model and transistors (extracted core), run of section 1.1 |
+| model_eye_agreement: model against a chain run, s2d eye, codes 0 and 4 | at most 15% | 1.77% | ss_cold | model and transistors (extracted core), run of section 1.1 |
 | prbs_code0: bit errors at code 0, 20 uA pp on 50 uA, 200 Mb/s | 0 | 0 | all five | extracted core, run of section 1.1 |
-| headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | 52.49 mV | ss_hot, 0 uA | schematic (both channels, leaf blocks) |
+| headroom: smallest drain-source voltage over saturation, signal path of both channels | at least 50 mV | 52.52 mV | ss_hot, 0 uA | schematic (both channels, leaf blocks) |
 | p1db_crossed: input 1-dB compression on 50 uA, high passives at 1.98 V (ss at 85 C, ff and fs at -40 C) | at least 40 uA pp | 52.59 uA pp | ff_cold_rchigh | schematic, signoff/winlux_crossed.toml |
 | cid_full_rate: bit errors, runs of 15, 200 Mb/s, rate_sel 00 | 0 | 0 | all five | extracted core |
-| cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 124.4 mV | ff_cold | extracted core |
+| cid_full_rate_eye: s2d eye on the same pattern | at least 60 mV | 123.7 mV | ff_cold | extracted core |
 | cid_low_rate: bit errors, runs of 15, 25 Mb/s, rate_sel 11 | 0 | 0 | all five | extracted core |
-| cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | 119.6 mV | ff_cold | extracted core |
+| cid_low_rate_eye: s2d eye on the same pattern | at least 60 mV | 118.9 mV | ff_cold | extracted core |
 | ambient_ramp: bit errors at 200 Mb/s through 2 uA/us ramps, 38 to 50 uA and back | 0 | 0 | all five | extracted core |
 | testmode_slow: test-mode errors of the 25 Mb/s count, code 4 | 0 | 0 | tt | extracted core |
 | pd_current: supply current with enable low, dark | at most 1 uA | 0.1304 uA | ff_hot | extracted core |
 | pd_clamp: rise of pd above vdda entering, holding and leaving power-down | at most 300 mV | 0 mV | all five, 0 and 50 uA | extracted core |
 | pd_floor: dip of pd below vss in the same records | at most 1 mV | 0.0243 mV | ss_cold, 0 uA | extracted core |
-| pd_wake: enable rising to settled bias and TIA input, rate_sel 00 and 11 | at most 20 us | 15.16 us | ss_cold, 50 uA | extracted core |
+| pd_wake: enable rising to settled bias and TIA input, rate_sel 00 and 11 | at most 20 us | 15.32 us | ss_cold, 50 uA | extracted core |
 
-The chain prints the s2d eye at the sampling point, 131 to 160 mV at
+The chain prints the s2d eye at the sampling point, 131 to 163 mV at
 200 Mb/s over the corners and samples, with a latency from photocurrent to
-rx_data of 1.45 to 2.15 ns (longer than before by the limiter's load poles
+rx_data of 1.48 to 2.13 ns (longer than before by the limiter's load poles
 and its output nand). The p1db figure is the compression point itself at every
 corner. The DC loop crosses over at 160 kHz (ss_hot, no light) to 308 kHz
 (ff_hot, 50 uA) with rate_sel at 00 (section 3.1). The standing sink
-current is higher than before the rate settings (16.1 to 29.0 uA over the
+current is higher than before the rate settings (16.7 to 29.3 uA over the
 corners at zero ambient), because the loop's skew is now taken from a
 tap of its replica (design note 33).
 
@@ -219,7 +217,7 @@ block fitted over 1 kHz to 3 GHz with its high-pass, and gives the
 sensitivity per code and rate setting (doc/datasheet.rst, sections 6 and
 7). Bench model gives the model's figures and bench model_check checks
 them against transistor runs made beside it. The model rows of the tables
-above and the figures below are from the run of section 1 (commit 6057465,
+above and the figures below are from the run of section 1 (commit af600ce,
 extracted core).
 
 The table below compares the model with the transistors at every corner.
@@ -231,11 +229,11 @@ of its threshold, printed without a row.
 
 | Corner | Bandwidth error | Noise, model / transistors | Eye, model / transistors | Limiter offset sigma, model / 30 samples | Sensitivity, code 0, 50 uA |
 |---|---|---|---|---|---|
-| tt | 1.73% | 75.0 / 75.0 nA | 148.3 / 147.7 mV | 4.34 / 4.22 mV | 1.88 uA pp |
-| ss_cold | 1.12% | 67.3 / 67.6 nA | 159.4 / 156.5 mV | 3.86 / 3.72 mV | 1.62 uA pp |
-| ss_hot | 1.71% | 80.3 / 80.9 nA | 164.9 / 160.4 mV | 4.66 / 4.55 mV | 1.87 uA pp |
-| ff_cold | 1.79% | 69.4 / 69.2 nA | 129.5 / 129.7 mV | 3.98 / 3.81 mV | 1.84 uA pp |
-| ff_hot | 1.68% | 81.9 / 81.8 nA | 132.1 / 132.7 mV | 5.01 / 4.92 mV | 1.87 uA pp |
+| tt | 1.73% | 79.0 / 79.1 nA | 147.9 / 147.6 mV | 4.34 / 4.22 mV | 1.91 uA pp |
+| ss_cold | 1.13% | 70.7 / 71.0 nA | 158.7 / 156.1 mV | 3.86 / 3.72 mV | 1.64 uA pp |
+| ss_hot | 1.71% | 84.0 / 84.5 nA | 164.7 / 163.4 mV | 4.66 / 4.55 mV | 1.89 uA pp |
+| ff_cold | 1.80% | 73.6 / 73.3 nA | 129.0 / 129.2 mV | 3.98 / 3.81 mV | 1.88 uA pp |
+| ff_hot | 1.69% | 86.5 / 86.3 nA | 131.8 / 132.5 mV | 5.01 / 4.92 mV | 1.91 uA pp |
 
 Code 0 is the most sensitive code at every corner and every rate
 setting, and the rate settings move the sensitivity by under 1%. The
@@ -277,11 +275,12 @@ make chain
 The tests run the unit tests of the measurement code, the model and the
 logic beside the whole sign-off of the three configurations,
 signoff/winlux.toml, signoff/winlux_core.toml and
-signoff/winlux_crossed.toml, and print the pending list. `signoff run` prints each check as it finishes. The run of section 1
-(`.ci/run` on a clean clone of commit 6057465 with an empty HOME) took
-5513 s (92 minutes) on 8 cores, three times the 30 minutes that CI aims at.
-Its longest runs were the test-mode transients (27 to 36 minutes each at
-full load) and the ramp records (17 to 34 minutes):
+signoff/winlux_crossed.toml, and print the pending list. `signoff run`
+prints each check as it finishes. The run of section 1 (`.ci/run` on a
+clean clone of commit af600ce with an empty HOME) took 2501 s (42
+minutes) on 8 cores, against the 30 minutes that CI aims at. Its longest
+runs were the test-mode transients (12 to 15 minutes each) and the ramp
+records (7 to 16 minutes):
 
 ```
 make test
@@ -324,7 +323,7 @@ pins to code_sel, rate_sel and enable_sel are not timed. rst_n,
 rx_data and rx_pair are asynchronous, so each has a bound from its pin
 (2.5 ns for rst_n, 1.0 ns for the receiver outputs) and no hold check.
 The figures below are from the bench logic_flow in the run of section 1
-(routed layout), whose flow took 670 s on two threads.
+(routed layout), whose flow took 331 s on two threads.
 
 | Figure | Limit | slow | fast | Worst |
 |---|---|---|---|---|
@@ -353,16 +352,16 @@ the slow tail and any disturbance reach both alike.
 The photodiode's cathode must be tied to vdda, the highest supply that the
 IP can count on, or to a quieter supply at least as high. With the cathode
 at vdda the reverse bias is vdda less pd. The ambient bench prints it, and
-the run of section 1 gives 0.72 V at ss_cold, 0.91 V at tt and 1.09 V at
+the run of section 1 gives 0.75 V at ss_cold, 0.93 V at tt and 1.10 V at
 ff_hot at zero ambient (extracted core).
-A real junction has more capacitance at 0.72 V than the bench's fixed
+A real junction has more capacitance at 0.75 V than the bench's fixed
 300 fF.
 
 The cathode's own capacitance couples any ripple on it straight into pd,
 as C times omega, computed for the bench's 300 fF: 0.019 uA per mV at
 10 MHz, 0.19 uA per mV at 100 MHz and 0.57 uA per mV at 300 MHz. That path belongs to the
 integrator, who must keep the cathode supply that quiet. The IP's own
-supply rejection, with the cathode held still, is at most 0.054 uA of
+supply rejection, with the cathode held still, is at most 0.050 uA of
 equivalent input current per mV of ripple on vdda, and under 0.001 uA per
 mV on vddd, from 1 to 300 MHz (row psrr in the run of section 1, extracted
 core). The TIA runs from vfe, which
@@ -425,7 +424,7 @@ smallest s2d eye over the five corners (rows cid_*, and `make rates` for
 | 200 Mb/s | 00 | 124 mV (ff_cold) | 118 mV (ff_cold) | rows cid_full_rate_eye, pair_cid_full_rate_eye |
 | 100 Mb/s | 01 | 122 mV (ff_cold) | not run | make rates |
 | 50 Mb/s | 10 | 121 mV (ff_cold) | not run | make rates |
-| 25 Mb/s | 11 | 120 mV (ff_cold) | 113 mV (ff_cold) | rows cid_low_rate_eye, pair_cid_low_rate_eye |
+| 25 Mb/s | 11 | 119 mV (ff_cold) | 113 mV (ff_cold) | rows cid_low_rate_eye, pair_cid_low_rate_eye |
 
 At 200 Mb/s the ambient may ramp at 2 uA/us without a bit error on either
 channel at every corner (rows ambient_ramp and pair_ambient_ramp, whose
@@ -433,9 +432,14 @@ records ramp from 38 to 50 uA and back, 6 us each way, six loop time
 constants at the slowest corner; design note 44). A
 full-scale step of 0 to 50 uA in 1 us, and back, still costs bits while
 the loop catches up. The time from the end of the edge to the last error
-is at most 0.41 us on the first channel over the five corners and at most
-3.23 us on the pair over the five corners (figure recovery_us of the same
-benches, printed without a limit).
+is at most 1.89 us on the first channel (ss_hot, rising edge; 0.07 to
+0.40 us at the other corners) and at most 3.23 us on the pair over the
+five corners (figure recovery_us of the same benches in the run of
+section 1, printed without a limit). After the step the s2d's baseline
+swings as its low-pass reference follows the loop's transient, and about
+1.8 us after the edge the one level lies within a few millivolts of the
+limiter's threshold, so this figure jumps with small changes of the
+chain (design note 49).
 
 ### 3.2 Power-down
 
@@ -462,11 +466,11 @@ TIA input, measured like start-up, at 200 and 25 Mb/s.
 
 | Corner | pd_current, first channel / pair | pd_wake at 200 Mb/s, 0 / 50 uA | pd_wake at 25 Mb/s, 0 / 50 uA | pd_floor, first channel / pair |
 |---|---|---|---|---|
-| tt | 0.0010 / 0.0013 uA | 2.92 / 3.43 us | 10.9 / 11.6 us | 0.005 / 0.038 mV |
-| ss_cold | 0.0004 / 0.0009 uA | 3.76 / 4.87 us | 14.3 / 15.2 us | 0.024 / 0.037 mV |
-| ss_hot | 0.0038 / 0.0044 uA | 3.54 / 4.23 us | 12.6 / 13.9 us | 0.014 / 0.035 mV |
-| ff_cold | 0.0007 / 0.0015 uA | 2.36 / 2.73 us | 9.05 / 9.19 us | 0.004 / 0.043 mV |
-| ff_hot | 0.130 / 0.101 uA | 2.11 / 2.41 us | 8.70 / 9.11 us | 0.003 / 0.015 mV |
+| tt | 0.0010 / 0.0013 uA | 3.57 / 3.72 us | 10.4 / 11.5 us | 0.005 / 0.037 mV |
+| ss_cold | 0.0004 / 0.0009 uA | 4.61 / 5.25 us | 13.8 / 15.3 us | 0.024 / 0.037 mV |
+| ss_hot | 0.0038 / 0.0044 uA | 4.38 / 4.50 us | 11.8 / 13.8 us | 0.014 / 0.035 mV |
+| ff_cold | 0.0007 / 0.0015 uA | 2.84 / 3.01 us | 8.53 / 9.14 us | 0.004 / 0.043 mV |
+| ff_hot | 0.130 / 0.101 uA | 2.50 / 2.59 us | 7.86 / 8.98 us | 0.003 / 0.015 mV |
 
 pd never rose above vdda in any record (pd_clamp 0 mV on both channels),
 so the test source's drain junction is never forward-biased. The wake
@@ -669,15 +673,15 @@ frame, and its row testmode_slow holds the slow count. Its length is set by
 the product's sequence (the 7.7 us settling wait, the code's own count,
 then the 6.1 us slow count), so no switch that only a bench would use is
 needed. The results in the run of section 1, where each ran on one core
-of a fully loaded 8-core machine, are listed in the table below, with the
-wall times of the 3072-cycle wait before it (commit ac36e56, 17 and
-22.85 us simulated, on a machine about three quarters loaded).
+beside the rest of the sign-off on 8 cores, are listed in the table below,
+with the wall times of the 3072-cycle wait before it (commit ac36e56, 17
+and 22.85 us simulated, on a machine about three quarters loaded).
 
 | Bench | Code 4 count | Slow count | Wall time | Wall time, 3072-cycle wait |
 |---|---|---|---|---|
-| testmode | 0 | not made (255) | 27 min | 37.6 min |
-| pair_testmode | 0 | not made (255) | 29 min | 43.1 min |
-| testmode_slow | 0 | 0 | 36 min | 47.4 min |
+| testmode | 0 | not made (255) | 12 min | 37.6 min |
+| pair_testmode | 0 | not made (255) | 14 min | 43.1 min |
+| testmode_slow | 0 | 0 | 15 min | 47.4 min |
 
 ## 6 Photodiode pair
 
@@ -737,7 +741,7 @@ pair's noise is referred to the whole photocurrent on pdp, of which only
 the fast part reaches the s2d.
 
 The table below gives the pair's rows, all project rows of
-signoff/winlux.toml, from the whole run of section 1 (commit 4055d39).
+signoff/winlux.toml, from the whole run of section 1 (commit af600ce).
 Every cell of the pair is simulated from its schematic.
 
 | Row | Limit | Worst | Where |
@@ -751,7 +755,7 @@ Every cell of the pair is simulated from its schematic.
 | pair_sink_cold_mismatch: 40 samples, mean less three sigma | at least 2 uA | 11.61 uA | ss_cold, 3sigma of 40 samples |
 | pair_noise: code 7, to 375 MHz, over the transimpedance from the whole photocurrent on pdp | at most 120 nA | 109.1 nA | ff_hot, 50 uA |
 | pair_test_current: steered current, 40 samples, mean plus three sigma | at most 7 uA | 4.996 uA | ff_cold, 3sigma of 40 samples |
-| pair_test_current_crossed: passives and supply crossed against the devices | at most 7 uA | 6.133 uA | ss_cold |
+| pair_test_current_crossed: passives and supply crossed against the devices | at most 7 uA | 6.132 uA | ss_cold |
 | pair_test_current_crossed_mismatch: the same, 40 samples, mean plus three sigma | at most 7 uA | 6.466 uA | ss_cold, 3sigma of 40 samples |
 | pair_testmode: test-mode errors at code 4, channel high, logic in d_cosim | 0 | 0 | tt |
 | pair_power: supply power, receiving at 200 Mb/s | at most 6 mW | 5.027 mW | tt |
