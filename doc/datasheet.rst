@@ -264,19 +264,19 @@ through the most resistance (slow devices at 85 C, fast and fs devices at
 rate_sel[1:0] matches the three slowest corners of the chain to the data
 rate. Each step down doubles the resistance of the low-pass reference, of
 the degenerated stage's gate bias and, in the pair, of the s2d coupling,
-and halves the DC loop's OTA tail. No capacitor is switched. For about
-8.5 us after the bias starts (tt) every setting runs on the 200 Mb/s
+and halves the DC loop's OTA tail. No capacitor is switched. For about 8.5
+us after the bias starts (tt) every setting runs on the 200 Mb/s
 constants, and a timer in winlux_rate then changes over. On the 1 us and
 10 ms supply ramps of the start-up bench, every setting therefore starts
 on the 200 Mb/s constants and changes over once settled. On a ramp of
 about 100 us the timer can end before the supply is up, and rate_sel 11
-then settles on its own constants, later than rate_sel 00. The table below gives each setting's
-reference time constants (schematic, design note 32), the loop crossover
-over the five corners and both ambients (``signoff sim signoff/winlux.toml
-stability --at rate0=0,1 --at rate1=0,1`` on commit ac86f37 for the first
-channel, and with pair_stability on commit da002e1 for the pair,
-extracted core) and the ambient ramp that the loop follows within 2 uA of
-input error, first channel and pair.
+then settles on its own constants, later than rate_sel 00. The table below
+gives each setting's reference time constants (schematic, design note 32),
+the loop crossover over the five corners and both ambients (``signoff sim
+signoff/winlux.toml stability --at rate0=0,1 --at rate1=0,1`` on commit
+ac86f37 for the first channel, and with pair_stability on commit da002e1
+for the pair, extracted core) and the ambient ramp that the loop follows
+within 2 uA of input error, first channel and pair.
 
 .. list-table::
    :header-rows: 1

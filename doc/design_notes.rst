@@ -268,16 +268,16 @@ The 8.2 pF integrator of note 16 left the DC loop with a crossover of only
 41 kHz at ss_cold without light (extracted core, stability bench), a time
 constant of 3.9 us. Five of them stretched the test logic's settling wait
 to 4096 cycles (20.5 us), and the test-mode transient, the longest run of
-the sign-off, then ran past the sign-off's 30-minute limit for one run
-(a whole ``.ci/run`` with 50 ps steps). The integrator became 5.6 pF
-(10 pF since note 49). The loop then crossed over at 59.7 kHz at ss_cold (2.67 us) and at up to 201 kHz at
-ff_hot with 50 uA, with a phase margin of 88 deg or more. The slowest time
-constant of the chain is now the low-pass reference's, 2.77 us at ss_hot
-(2.74 us for the coupling capacitor, both from a scratch AC run of the
-extracted core), so the settling wait rose from 512 to 3072 cycles
-(15.4 us), which covers five of them. At 25 Mb/s the worst eye is then
-81.6 mV at ff_cold (``signoff sim signoff/winlux.toml chain_low --corner
-ff_cold``, extracted core).
+the sign-off, then ran past the sign-off's 30-minute limit for one run (a
+whole ``.ci/run`` with 50 ps steps). The integrator became 5.6 pF (10 pF
+since note 49). The loop then crossed over at 59.7 kHz at ss_cold (2.67
+us) and at up to 201 kHz at ff_hot with 50 uA, with a phase margin of 88
+deg or more. The slowest time constant of the chain is now the low-pass
+reference's, 2.77 us at ss_hot (2.74 us for the coupling capacitor, both
+from a scratch AC run of the extracted core), so the settling wait rose
+from 512 to 3072 cycles (15.4 us), which covers five of them. At 25 Mb/s
+the worst eye is then 81.6 mV at ff_cold (``signoff sim
+signoff/winlux.toml chain_low --corner ff_cold``, extracted core).
 
 21 Loop replica unlike the drawn TIA core
 -----------------------------------------
@@ -770,22 +770,22 @@ at all five corners on the next commit (signoff sim, extracted core).
 
 49 DC-loop sink out of drain headroom at 1.98 V
 -----------------------------------------------
-At slow devices, high passives, 1.98 V and 85 C the receiver compressed
-by 1 dB at 33.5 uA pp, against the specification's 40 uA pp. Fast and fs
+At slow devices, high passives, 1.98 V and 85 C the receiver compressed by
+1 dB at 33.5 uA pp, against the specification's 40 uA pp. Fast and fs
 devices with high passives at 1.98 V and -40 C gave 30.9 and 39.5 uA pp
 (row p1db_crossed of signoff/winlux_crossed.toml, schematic, ``signoff
 run`` on the circuits of commit cf1570e with the bench of commit ac86f37).
 The sink carried about 90 uA there, 50 uA of ambient, the sine's 20 uA
 mean and about 20 uA of standing current, through its 8 kohm RS, which is
-9.3 kohm with high poly at 85 C. Its source sat at 0.83 V, 63 mV under
-pd (a scratch operating point of winlux_analog with 70 uA on pd, outside
-the benches), so at each low peak of the sine the sink left saturation, followed pd
-and took part of the signal current away from the TIA. The five sign-off
-corners never put high poly with 1.98 V, and the p1db sweep took its
-reference gain at 10 uA pp, already 0.06 dB compressed at that corner.
-With the reference at 2 uA pp the locked row itself gave 38.5 uA pp at
-ss_hot (``signoff sim signoff/winlux.toml p1db`` at the five corners,
-extracted core).
+9.3 kohm with high poly at 85 C. Its source sat at 0.83 V, 63 mV under pd
+(a scratch operating point of winlux_analog with 70 uA on pd, outside the
+benches), so at each low peak of the sine the sink left saturation,
+followed pd and took part of the signal current away from the TIA. The
+five sign-off corners never put high poly with 1.98 V, and the p1db sweep
+took its reference gain at 10 uA pp, already 0.06 dB compressed at that
+corner. With the reference at 2 uA pp the locked row itself gave 38.5 uA
+pp at ss_hot (``signoff sim signoff/winlux.toml p1db`` at the five
+corners, extracted core).
 
 RS is now 4 kohm, which drops under 0.5 V at 100 uA with high poly. The
 smaller RS raises the sink's transconductance, and the integrating
@@ -818,15 +818,28 @@ The crossed rows on the schematic now give 79.3 uA pp at ss_hot_high,
 compression is nearest the limit it grows with about the square of the
 amplitude. The crossover spreads a little more (1.93 at rate_sel 00),
 because a sink on a smaller RS changes its transconductance more between
-the standing current and 50 uA of ambient. After a full-scale ambient step of 0 to 50 uA in 1 us the last bit error
+the standing current and 50 uA of ambient.
+
+After a full-scale ambient step of 0 to 50 uA in 1 us the last bit error
 at ss_hot now comes 1.89 us after the edge, against at most 0.41 us over
-the corners before (figure recovery_us of bench ambient_ramp, without a
-limit, in the clean-clone run of ``.ci/run`` on commit af600ce). A rerun
-of that step record at ss_hot with both loops (a copy of the bench's
-deck, outside the benches) gave the same pd within 2 mV at every point.
-The errors come from the s2d's baseline, which swings by about 90 mV as
-its low-pass reference follows the loop's transient, and 1.8 us after
-the edge the one level lay 9.4 mV above zero with the old loop and 6.4 mV
-with the new, close to the limiter's threshold in both. The pair's loop
-(winlux_pairloop, RS 7 kohm) has the same structure and was not changed.
-The pair has no compression row, and its compression was not measured.
+the corners in the run on commit 6057465 (figure recovery_us of bench
+ambient_ramp, without a limit, in the clean-clone run of ``.ci/run`` on
+commit af600ce). A rerun of that step record at ss_hot with both loops (a
+copy of the bench's deck, outside the benches) gave the same pd within
+2 mV at every point. The errors come from the s2d's baseline, which swings
+by about 90 mV as its low-pass reference follows the loop's transient.
+1.8 us after the edge the highest one level within 50 ns lay 9.4 mV above
+zero with the old loop and 6.4 mV with the new, close to the limiter's
+threshold in both.
+
+With rate_sel 11 and a 100 us supply ramp, which the startup row does not
+cover, pd settles 31.0 us after vdda reaches 99% at ss_cold on 50 uA (a
+copy of the startup deck with that ramp, outside the benches, commit
+ac86f37). The rate timer ends before the supply is up, and the integrator
+then slews to its final level on the 25 Mb/s tail, more slowly on the
+larger capacitor. With rate_sel 00 the same ramp is settled when the
+supply is up.
+
+The pair's loop (winlux_pairloop, RS 7 kohm) has the same structure and
+was not changed. The pair has no compression row, and its compression was
+not measured.

@@ -194,16 +194,16 @@ occurs.
 | pair_startup | at most 20 us | 16.54 us | ss_cold_high, 50 uA |
 | steered test current (bench pair_bias) | at most 7 uA | 5.92 uA | ss_hot_rclow |
 
-Fast devices with high passives at 1.98 V and -40 C (ff_cold_rchigh)
-now compress most, at 48.4 uA pp, and slow devices with high passives at
-1.98 V and 85 C (ss_hot_high) at 72.5 uA pp. The DC loop before design
-note 49 gave 30.9 and 33.5 uA pp at these two crossings (schematic). Those two
+Fast devices with high passives at 1.98 V and -40 C (ff_cold_rchigh) now
+compress most, at 48.4 uA pp, and slow devices with high passives at 1.98
+V and 85 C (ss_hot_high) at 72.5 uA pp. The DC loop before design note 49
+gave 30.9 and 33.5 uA pp at these two crossings (schematic). Those two
 crossings and fs devices with high passives at 1.98 V and -40 C hold the
 row p1db_crossed of the CI run (signoff/winlux_crossed.toml, schematic).
 The crossed test current with mismatch is held by the rows
 test_current_crossed, test_current_crossed_mismatch,
-pair_test_current_crossed and pair_test_current_crossed_mismatch of the
-CI run (design notes 23 and 29).
+pair_test_current_crossed and pair_test_current_crossed_mismatch of the CI
+run (design notes 23 and 29).
 
 The DC loop's crossover spread, a target of the rate settings that is not
 a row, stands in `signoff/pending` as loop_crossover_spread. The stretch
