@@ -169,7 +169,7 @@ the run of section 1).
 Each block's shortest bench, and p1db, were also run outside CI at ten
 corners that cross the passives and the supply against the devices
 (`make crossed`, corners/crossed.toml, on commit ac86f37, runs in
-build/crossed). That run held the first channel's benches tia_poles,
+build/crossed, the core extracted and every other block as schematic). That run held the first channel's benches tia_poles,
 stability, sink, s2d_gain, degen_caps, core_ac, bias, psrr, ambient,
 p1db, chain and startup, and the pair's benches pair_bias, pair_ambient,
 pair_stability, pair_startup, pair_chain and pair_noise. The noise,
